@@ -1,0 +1,54 @@
+# asdrvck flows. `make all` runs the main job, `make test` the tests; each sets up its own venvs.
+SHELL := /bin/bash
+PY311 ?= python3.11
+PY312 ?= python3.12
+VENV := .venv
+PY := $(VENV)/bin/python
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= ihp-sg13g2
+
+CELLS := $(basename $(notdir $(filter-out cells/template.py cells/__init__.py,$(wildcard cells/*.py))))
+GDS := $(CELLS:%=build/%.gds)
+
+.PHONY: all setup cells drc lvs lvs-netgen signoff test test-fast io-report bench clean
+
+all: setup cells signoff io-report
+	@cat reports/signoff.md
+
+$(VENV)/.done: pyproject.toml
+	$(PY311) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --upgrade pip
+	$(VENV)/bin/pip install -q -e '.[test]'
+	touch $@
+
+setup: $(VENV)/.done
+
+cells: setup $(GDS)
+
+build/%.gds: cells/%.py cells/template.py $(wildcard asdrvck/*.py) | setup
+	$(VENV)/bin/asdrvck build $<
+
+# kit DRC (full rule set, --no_density) and kit LVS (deep), one table
+signoff: cells
+	$(PY) -m asdrvck.signoff --drc --lvs $(CELLS)
+
+drc: cells
+	$(PY) -m asdrvck.signoff --drc $(CELLS)
+
+lvs: cells
+	$(PY) -m asdrvck.signoff --lvs $(CELLS)
+
+lvs-netgen: cells
+	$(PY) -m asdrvck.signoff --netgen $(CELLS)
+
+io-report: setup
+	$(PY) -m asdrvck.ioreport
+
+bench: setup
+	$(PY) -m asdrvck.ioreport --bench
+
+test: setup
+	$(PY) -m pytest -q
+
+clean:
+	rm -rf build
