@@ -73,3 +73,48 @@ def tech_lef():
 @functools.lru_cache(None)
 def pad_lef():
     return read_lef(kit_path(PAD_LEF))
+
+
+DRC_RULES_JSON = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+
+
+@functools.lru_cache(None)
+def _drc_rules() -> dict:
+    import json
+    return json.loads(kit_path(DRC_RULES_JSON).read_text())["drc_rules"]
+
+
+def rule(name: str) -> float:
+    """A kit DRC rule value in µm, e.g. rule('V1_a') (names as in the kit's rule-deck JSON)."""
+    try:
+        return float(_drc_rules()[name])
+    except KeyError:
+        raise KitError(f"unknown DRC rule '{name}' in the kit's {DRC_RULES_JSON}") from None
+
+
+@functools.lru_cache(None)
+def model_param(lib: str, section: str, name: str) -> float:
+    """A .param value from a kit ngspice model library section, e.g. ('cornerRES.lib', 'res_typ', 'rsh_rppd')."""
+    import re
+    text = kit_path(f"libs.tech/ngspice/models/{lib}").read_text()
+    m = re.search(rf"^\.lib\s+{re.escape(section)}\b(.*?)^\.endl", text, re.S | re.M | re.I)
+    if not m:
+        raise KitError(f"section {section} not found in {lib}")
+    p = re.search(rf"\b{re.escape(name)}\s*=\s*([-+0-9.eE]+)", m.group(1))
+    if not p:
+        raise KitError(f"parameter {name} not found in {lib} {section}")
+    return float(p.group(1))
+
+
+@functools.lru_cache(None)
+def subckt_param(lib: str, subckt: str, name: str) -> float:
+    """A default parameter of a subcircuit in a kit model file, e.g. ('resistors_mod.lib', 'rppd', 'rzspec')."""
+    import re
+    text = kit_path(f"libs.tech/ngspice/models/{lib}").read_text()
+    m = re.search(rf"^\.subckt\s+{re.escape(subckt)}\b(.*?)^\.ends", text, re.S | re.M | re.I)
+    if not m:
+        raise KitError(f"subckt {subckt} not found in {lib}")
+    p = re.search(rf"\b{re.escape(name)}\s*=\s*([-+0-9.eE]+)", m.group(1))
+    if not p:
+        raise KitError(f"parameter {name} not found in {lib} {subckt}")
+    return float(p.group(1))

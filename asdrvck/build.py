@@ -1,0 +1,486 @@
+"""`asdrvck build cells/<cell>.py`: kit Magic device generators -> placed and wired GDS, LEF, CDL and SPICE.
+
+A cell file defines `define(c)`; `c` is a `Cell` (below) on which the file places devices, wires them and
+draws pins. The devices it places are the one source of truth for the reference netlists.
+"""
+from __future__ import annotations
+
+import hashlib
+import importlib.util
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+import traceback
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as kdb
+
+from . import tech
+from .markers import InputError
+
+DBU = 0.001
+METAL_STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
+               "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"]
+METALS = METAL_STACK[0::2]
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+RES_MODELS = ("rppd", "rsil")
+
+
+class BuildError(RuntimeError):
+    """A build failed: one line for the user."""
+
+
+def _cut_rules(cut: str):
+    """(size, space, enclosure below, enclosure above) of a cut layer, from the kit's DRC rule values."""
+    if cut in ("Via1", "Via2", "Via3", "Via4"):
+        # Vn.b1 (array spacing) is used everywhere so any array size is legal; c1 is the endcap enclosure
+        return tech.rule("Vn_a"), tech.rule("Vn_b1"), tech.rule("Vn_c1"), tech.rule("Vn_c1")
+    if cut == "TopVia1":
+        return tech.rule("TV1_a"), tech.rule("TV1_b"), tech.rule("TV1_c"), tech.rule("TV1_d")
+    if cut == "TopVia2":
+        return tech.rule("TV2_a"), tech.rule("TV2_b"), tech.rule("TV2_c"), tech.rule("TV2_d")
+    raise BuildError(f"unknown cut layer '{cut}'")
+
+
+def _grid(v: float) -> float:
+    return round(round(v / 0.005) * 0.005, 4)
+
+
+# ---------------------------------------------------------------------------------------------- Magic devices
+
+def _magic_cache_dir() -> Path:
+    return Path(os.environ.get("ASDRVCK_CACHE", Path.home() / ".cache" / "asdrvck" / "magic"))
+
+
+def generate_device(model: str, params: dict) -> Path:
+    """GDS of one device from the kit's Magic generator, cached by its parameters."""
+    args = " ".join(f"{k} {v}" for k, v in params.items())
+    magicrc = tech.kit_path(tech.MAGICRC)
+    key = hashlib.sha1(f"{model} {args} {magicrc.stat().st_mtime}".encode()).hexdigest()[:16]
+    cache = _magic_cache_dir()
+    out = cache / f"{model}_{key}.gds"
+    if out.exists():
+        return out
+    cache.mkdir(parents=True, exist_ok=True)
+    if shutil.which("magic") is None:
+        raise BuildError("magic not found on PATH (needed for the kit's device generators)")
+    # an empty scratch folder per run: stale .mag files with the same generated name are reloaded by Magic
+    with tempfile.TemporaryDirectory(prefix="asdrvck-magic-") as scratch:
+        tmp_gds = Path(scratch) / "dev.gds"
+        script = Path(scratch) / "gen.tcl"
+        script.write_text(
+            "load top -silent\nbox values 0 0 0 0\n"
+            f"magic::gencell sg13g2::{model} D1 {args}\n"
+            f"gds write {tmp_gds}\nquit -noprompt\n")
+        r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), str(script)],
+                           cwd=scratch, capture_output=True, text=True, timeout=120)
+        if r.returncode != 0 or not tmp_gds.exists():
+            last = (r.stderr.strip() or r.stdout.strip() or "no output").splitlines()[-1]
+            raise BuildError(f"Magic failed to generate {model} {args}: {last}")
+        shutil.move(str(tmp_gds), out)
+    return out
+
+
+# ---------------------------------------------------------------------------------------------- cell model
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    nets: dict                     # terminal -> net
+    params: dict                   # W (total, um), L, ng / w, l, m
+    box: kdb.DBox = None           # placed bounding box
+    strips: dict = field(default_factory=dict)   # MOS: 'S'/'D' -> [DBox on Metal2]; RES: 'P'/'N' -> [DBox on Metal2]
+    gates: list = field(default_factory=list)   # MOS: Metal2 gate bars (top, bottom)
+    ring: kdb.DBox = None          # guard ring Metal1 outer box, if any
+    ring_inner: kdb.DBox = None
+
+
+class Cell:
+    """A cell under construction on the template: devices, wires, vias, pins, rails."""
+
+    def __init__(self, name: str, template):
+        self.name = name
+        self.t = template
+        self.layout = kdb.Layout()
+        self.layout.dbu = DBU
+        self.top = self.layout.create_cell(name)
+        self.devices: list[Device] = []
+        self.pins: list[tuple] = []        # (net, layer, DBox, direction, use)
+        self.ports: list[str] = []         # subcircuit port order
+
+    # ---- drawing primitives
+    def li(self, name: str) -> int:
+        ln, dt = tech.layer(name)
+        return self.layout.layer(ln, dt)
+
+    def rect(self, layer: str, x1, y1, x2, y2):
+        box = kdb.DBox(_grid(min(x1, x2)), _grid(min(y1, y2)), _grid(max(x1, x2)), _grid(max(y1, y2)))
+        if box.width() <= 0 or box.height() <= 0:
+            raise BuildError(f"{self.name}: empty {layer} rectangle {x1},{y1},{x2},{y2}")
+        self.top.shapes(self.li(layer)).insert(box)
+        return box
+
+    def label(self, net: str, layer: str, x, y):
+        self.top.shapes(self.li(f"{layer}.text")).insert(kdb.DText(net, _grid(x), _grid(y)))
+
+    def cuts(self, cut: str, box: kdb.DBox):
+        """Fill `box` (the overlap of the metals below and above) with legal cuts of layer `cut`."""
+        size, space, enc_lo, enc_hi = _cut_rules(cut)
+        enc = max(enc_lo, enc_hi)
+        x1, y1, x2, y2 = box.left + enc, box.bottom + enc, box.right - enc, box.top - enc
+        nx = int((x2 - x1 + space) // (size + space) + 1e-9)
+        ny = int((y2 - y1 + space) // (size + space) + 1e-9)
+        if nx < 1 or ny < 1:
+            raise BuildError(f"{self.name}: no room for a {cut} cut in {box}")
+        # centre the array, snapped to the 5 nm grid
+        x0 = _grid((x1 + x2 - (nx * size + (nx - 1) * space)) / 2)
+        y0 = _grid((y1 + y2 - (ny * size + (ny - 1) * space)) / 2)
+        shapes = self.top.shapes(self.li(cut))
+        for i in range(nx):
+            for j in range(ny):
+                x, y = _grid(x0 + i * (size + space)), _grid(y0 + j * (size + space))
+                shapes.insert(kdb.DBox(x, y, _grid(x + size), _grid(y + size)))
+        return nx * ny
+
+    def via_stack(self, bottom: str, top: str, x1, y1, x2, y2):
+        """Metal on every layer from `bottom` to `top` over the box, with cuts between each pair."""
+        i0, i1 = METAL_STACK.index(bottom), METAL_STACK.index(top)
+        if i0 >= i1:
+            raise BuildError(f"{self.name}: via stack {bottom}->{top} goes nowhere")
+        box = kdb.DBox(x1, y1, x2, y2)
+        for i in range(i0, i1 + 1, 2):
+            self.rect(METAL_STACK[i], x1, y1, x2, y2)
+        for i in range(i0 + 1, i1, 2):
+            self.cuts(METAL_STACK[i], box)
+        return box
+
+    def pin(self, net: str, layer: str, x1, y1, x2, y2, direction="INOUT", use="SIGNAL"):
+        """Pin: drawn metal, pin-purpose box and a text on the layer's .text purpose (both LVS and Magic need it)."""
+        box = self.rect(layer, x1, y1, x2, y2)
+        self.rect(f"{layer}.pin", x1, y1, x2, y2)
+        self.label(net, layer, box.center().x, box.center().y)
+        self.pins.append((net, layer, box, direction, use))
+        if net not in self.ports:
+            self.ports.append(net)
+        return box
+
+    def edge_pin(self, net: str, x: float, width: float, length: float = 2.0, edge="top", direction="INOUT"):
+        """A Metal2 pin on the Metal2 track nearest x, touching the top (core-side) or bottom cell edge.
+        Returns the pin box; extend the wire to it with rect()."""
+        xc = self.t.m2_track_x(x)
+        y1, y2 = (self.t.HEIGHT - length, self.t.HEIGHT) if edge == "top" else (0.0, length)
+        return self.pin(net, "Metal2", xc - width / 2, y1, xc + width / 2, y2, direction=direction)
+
+    # ---- supply straps from the template
+    def rails(self, stitch_pitch: float = 6.0, stitch_width: float = 3.0):
+        """Supply straps across the full width on the template's layers and y-bands, stitched by via columns
+        where the same net overlaps on adjacent layers; pins for the LEF, labels for LVS."""
+        W = self.t.WIDTH
+        for net, bands in self.t.RAILS.items():
+            for layer, ys in bands.items():
+                for (y1, y2) in ys:
+                    self.rect(layer, 0, y1, W, y2)
+                    self.pins.append((net, layer, kdb.DBox(0, y1, W, y2), "INOUT", self.t.SUPPLY_USE[net]))
+            layers = [m for m in METALS if m in bands]
+            for lo, hi in zip(layers, layers[1:]):
+                if METALS.index(hi) != METALS.index(lo) + 1:
+                    continue
+                cut = METAL_STACK[METAL_STACK.index(lo) + 1]
+                for (a1, a2) in bands[lo]:
+                    for (b1, b2) in bands[hi]:
+                        y1, y2 = max(a1, b1), min(a2, b2)
+                        if y2 - y1 < 2.5:
+                            continue
+                        x = 2.0
+                        while x + stitch_width <= W - 2.0:
+                            self.cuts(cut, kdb.DBox(x, y1 + 0.5, x + stitch_width, y2 - 0.5))
+                            x += stitch_pitch
+            # the pad LEF splits a net into several bands per layer (joined elsewhere in the kit pads): join them
+            # inside the cell with a Metal3 column at the template's supply-column position
+            lowest = next(m for m in METALS if m in bands)
+            ys = bands[lowest]
+            if len(ys) > 1:
+                x1, x2 = self.t.SUPPLY_COLUMNS[net]
+                self.rect("Metal3", x1, ys[0][0], x2, ys[-1][1])
+                cut = METAL_STACK[METAL_STACK.index(lowest) - 1]
+                for (y1, y2) in ys:
+                    self.cuts(cut, kdb.DBox(x1, y1, x2, y2))
+            y1, y2 = ys[0]
+            # a pin box under the label: Magic makes a port only from a text over a .pin shape
+            self.rect(f"{lowest}.pin", 0, y1, W, y2)
+            self.label(net, lowest, W / 2, (y1 + y2) / 2)
+            if net not in self.ports:
+                self.ports.append(net)
+
+    def rail_band(self, net: str, layer: str = "Metal4", index: int = 0):
+        return self.t.RAILS[net][layer][index]
+
+    # ---- devices
+    def _import_device(self, gds: Path, cellname: str):
+        src = kdb.Layout()
+        src.read(str(gds))
+        devs = [c for c in src.each_cell() if c.name != "top"]
+        if len(devs) != 1:
+            raise BuildError(f"unexpected Magic output in {gds}: {[c.name for c in src.each_cell()]}")
+        target = self.layout.cell(cellname) or self.layout.create_cell(cellname)
+        target.clear()
+        target.copy_tree(devs[0])
+        return target
+
+    def mos(self, name, model, w, l, nf, at, d, g, s, b):
+        """A guarded MOS from the kit generator, centred at `at`. w is per finger (um). Its source/drain strips get
+        Via1 columns and Metal2 strips (Magic leaves fingers unstrapped); strap them with strap()."""
+        if model not in MOS_MODELS:
+            raise BuildError(f"{self.name}: unknown device '{model}' (MOS models: {', '.join(MOS_MODELS)})")
+        if nf < 2:
+            raise BuildError(f"{self.name}: {name}: use nf >= 2 (nf = 1 leaves M1.d on the gate pads)")
+        params = {"w": w, "l": l, "nf": nf, "guard": 1, "conn_gates": 1, "viagate": 1, "viasrc": 0, "viadrn": 0}
+        gds = generate_device(model, params)
+        devcell = self._import_device(gds, f"{self.name}_{name}")
+        cx, cy = _grid(at[0]), _grid(at[1])
+        self.top.insert(kdb.DCellInstArray(devcell.cell_index(), kdb.DTrans(cx, cy)))
+        dev = Device(name, model, {"D": d, "G": g, "S": s, "B": b},
+                     {"W": round(w * nf, 4), "L": l, "ng": nf})
+        m1 = kdb.Region(devcell.begin_shapes_rec(self.li("Metal1"))).merged()
+        m2 = kdb.Region(devcell.begin_shapes_rec(self.li("Metal2"))).merged()
+        ring = max(m1.each(), key=lambda p: p.bbox().area())
+        dev.ring = ring.bbox().to_dtype(DBU).moved(cx, cy)
+        hole = kdb.Region(ring.bbox()) - kdb.Region(ring)
+        dev.ring_inner = hole.bbox().to_dtype(DBU).moved(cx, cy)
+        gates = sorted((p.bbox().to_dtype(DBU).moved(cx, cy) for p in m2.each()), key=lambda bx: bx.bottom)
+        dev.gates = [gates[-1], gates[0]]                     # top, bottom
+        strips = sorted((p.bbox().to_dtype(DBU).moved(cx, cy) for p in m1.each()
+                         if p.bbox().height() > p.bbox().width() and p != ring), key=lambda bx: bx.left)
+        # Magic labels strips D0 S1 D2 ... from the left
+        gap, endcap = tech.rule("Mn_b"), tech.rule("Vn_c1")
+        y_lo, y_hi = gates[0].top + gap, gates[-1].bottom - gap
+        for i, st in enumerate(strips):
+            role = "D" if i % 2 == 0 else "S"
+            m2box = self.rect("Metal2", st.center().x - 0.1, max(y_lo, st.bottom), st.center().x + 0.1,
+                              min(y_hi, st.top))
+            self._via_column("Via1", st.center().x, m2box.bottom + endcap, m2box.top - endcap)
+            dev.strips.setdefault(role, []).append(m2box)
+        dev.box = devcell.dbbox().moved(cx, cy)
+        self.devices.append(dev)
+        return dev
+
+    def _via_column(self, cut, x, y1, y2):
+        size, space, _, _ = _cut_rules(cut)
+        n = int((y2 - y1 + space) // (size + space) + 1e-9)
+        y0 = _grid((y1 + y2 - (n * size + (n - 1) * space)) / 2)
+        for j in range(n):
+            y = _grid(y0 + j * (size + space))
+            self.top.shapes(self.li(cut)).insert(kdb.DBox(_grid(x - size / 2), y, _grid(x + size / 2),
+                                                          _grid(y + size)))
+
+    def strap(self, dev: Device, term: str, y1, y2, x1=None, x2=None, layer="Metal3"):
+        """Metal3 bar over the device from y1 to y2, with Via2 on every strip of `term` ('S'/'D', 'P'/'N')."""
+        strips = dev.strips[term]
+        x1 = min(s.left for k in dev.strips for s in dev.strips[k]) if x1 is None else x1
+        x2 = max(s.right for k in dev.strips for s in dev.strips[k]) if x2 is None else x2
+        bar = self.rect(layer, x1, y1, x2, y2)
+        for s in strips:
+            ov = s & bar
+            if ov.empty() or ov.height() < 0.4:
+                raise BuildError(f"{self.name}: strap {dev.name}.{term} at y {y1}..{y2} misses a strip")
+            self._via_column("Via2", s.center().x, ov.bottom + tech.rule("Vn_c1"), ov.top - tech.rule("Vn_c1"))
+        return bar
+
+    def res(self, name, model, w, l, at, p, n, b, guard=1):
+        """A poly resistor from the kit generator, centred at `at`; terminals 'P' (top bar) and 'N' (bottom bar)."""
+        if model not in RES_MODELS:
+            raise BuildError(f"{self.name}: unknown device '{model}' (resistor models: {', '.join(RES_MODELS)})")
+        # bar 0: single contacts on the heads (bar 1 writes contact bars that trip CntB.h1)
+        gds = generate_device(model, {"w": w, "l": l, "guard": guard, "bar": 0})
+        devcell = self._import_device(gds, f"{self.name}_{name}")
+        if model == "rppd":
+            # Magic writes rppd without EXTBlock; the kit LVS extracts rppd from PolyRes AND EXTBlock, so without
+            # it the resistor vanishes from the netlist. Draw EXTBlock over the resistor poly and its heads,
+            # enclosing GatPoly by the kit's Rsil.e value (the rule the kit states for the sister device), and
+            # clear of the guard ring: the kit excludes EXTBlock from substrate taps.
+            poly = kdb.Region(devcell.begin_shapes_rec(self.li("GatPoly"))).merged()
+            enc = int(round(tech.rule("Rsil_e") / DBU))
+            devcell.shapes(self.li("EXTBlock")).insert(kdb.Region(poly.bbox()).sized(enc))
+        cx, cy = _grid(at[0]), _grid(at[1])
+        self.top.insert(kdb.DCellInstArray(devcell.cell_index(), kdb.DTrans(cx, cy)))
+        dev = Device(name, model, {"P": p, "N": n, "B": b}, {"w": w, "l": l, "m": 1})
+        m2 = sorted((pp.bbox().to_dtype(DBU).moved(cx, cy) for pp in
+                     kdb.Region(devcell.begin_shapes_rec(self.li("Metal2"))).merged().each()),
+                    key=lambda bx: bx.bottom)
+        dev.strips = {"P": [m2[-1]], "N": [m2[0]]}
+        m1 = kdb.Region(devcell.begin_shapes_rec(self.li("Metal1"))).merged()
+        rings = [pp for pp in m1.each() if pp.holes()]
+        if rings:
+            ring = max(rings, key=lambda pp: pp.bbox().area())
+            dev.ring = ring.bbox().to_dtype(DBU).moved(cx, cy)
+            dev.ring_inner = (kdb.Region(ring.bbox()) - kdb.Region(ring)).bbox().to_dtype(DBU).moved(cx, cy)
+        dev.box = devcell.dbbox().moved(cx, cy)
+        self.devices.append(dev)
+        return dev
+
+    def tap(self, kind: str, x1, y1, x2, y2):
+        """A substrate (kind 'p') or well (kind 'n', inside an NWell the caller draws) tie: Activ, implant,
+        contacts, Metal1."""
+        self.rect("Activ", x1, y1, x2, y2)
+        if kind == "p":
+            e = tech.rule("pSD_c")
+            self.rect("pSD", x1 - e, y1 - e, x2 + e, y2 + e)
+        self.rect("Metal1", x1, y1, x2, y2)
+        size, sp = tech.rule("Cnt_a"), tech.rule("Cnt_b1")
+        enc = tech.rule("Cnt_c")
+        box = kdb.DBox(x1 + enc, y1 + enc, x2 - enc, y2 - enc)
+        nx = int((box.width() + sp) // (size + sp))
+        ny = int((box.height() + sp) // (size + sp))
+        x0 = _grid(box.center().x - (nx * size + (nx - 1) * sp) / 2)
+        y0 = _grid(box.center().y - (ny * size + (ny - 1) * sp) / 2)
+        for i in range(nx):
+            for j in range(ny):
+                x, y = _grid(x0 + i * (size + sp)), _grid(y0 + j * (size + sp))
+                self.top.shapes(self.li("Cont")).insert(kdb.DBox(x, y, _grid(x + size), _grid(y + size)))
+
+    # ---- outputs
+    def boundary(self):
+        self.top.shapes(self.li("prBoundary.boundary")).insert(kdb.DBox(0, 0, self.t.WIDTH, self.t.HEIGHT))
+
+
+# ---------------------------------------------------------------------------------------------- netlists
+
+def _um(v):
+    return f"{v:g}u"
+
+
+def cdl_netlist(cell: Cell) -> str:
+    """CDL for the kit's KLayout LVS: M and R elements, W total."""
+    lines = [f"* {cell.name}: reference netlist written by asdrvck build from cells/{cell.name}.py",
+             f".SUBCKT {cell.name} {' '.join(cell.ports)}"]
+    for d in cell.devices:
+        n = d.nets
+        if d.model in MOS_MODELS:
+            lines.append(f"M{d.name} {n['D']} {n['G']} {n['S']} {n['B']} {d.model} W={_um(d.params['W'])} "
+                         f"L={_um(d.params['L'])} ng={d.params['ng']} m=1")
+        else:
+            lines.append(f"R{d.name} {n['P']} {n['N']} {n['B']} {d.model} w={_um(d.params['w'])} "
+                         f"l={_um(d.params['l'])} m=1")
+    lines += [".ENDS", ""]
+    return "\n".join(lines)
+
+
+def spice_netlist(cell: Cell) -> str:
+    """X-style SPICE for netgen and ngspice (the kit's device subcircuits), from the same device list."""
+    lines = [f"* {cell.name}: reference netlist written by asdrvck build from cells/{cell.name}.py",
+             f".subckt {cell.name} {' '.join(cell.ports)}"]
+    for d in cell.devices:
+        n = d.nets
+        if d.model in MOS_MODELS:
+            lines.append(f"XM{d.name} {n['D']} {n['G']} {n['S']} {n['B']} {d.model} w={_um(d.params['W'])} "
+                         f"l={_um(d.params['L'])} ng={d.params['ng']} m=1")
+        else:
+            lines.append(f"XR{d.name} {n['P']} {n['N']} {n['B']} {d.model} w={_um(d.params['w'])} "
+                         f"l={_um(d.params['l'])} m=1 b=0")
+    lines += [".ends", ""]
+    return "\n".join(lines)
+
+
+def lef_text(cell: Cell) -> str:
+    """MACRO CLASS BLOCK with SIZE from the template, pins as drawn, OBS for all other metal."""
+    W, H = cell.t.WIDTH, cell.t.HEIGHT
+    out = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "", f"MACRO {cell.name}",
+           "  CLASS BLOCK ;", "  ORIGIN 0 0 ;", f"  FOREIGN {cell.name} 0 0 ;", f"  SIZE {W:g} BY {H:g} ;",
+           "  SYMMETRY X Y ;"]
+    by_net = {}
+    for net, layer, box, direction, use in cell.pins:
+        by_net.setdefault(net, (direction, use, []))[2].append((layer, box))
+    pin_regions = {}
+    for net, (direction, use, shapes) in by_net.items():
+        out += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        for layer, box in shapes:
+            out += ["    PORT", f"      LAYER {layer} ;",
+                    f"        RECT {box.left:.3f} {box.bottom:.3f} {box.right:.3f} {box.top:.3f} ;", "    END"]
+            pin_regions.setdefault(layer, kdb.Region()).insert(box.to_itype(DBU))
+        out.append(f"  END {net}")
+    out.append("  OBS")
+    for layer in METALS:
+        drawn = kdb.Region(cell.top.begin_shapes_rec(cell.li(layer))).merged()
+        obs = drawn - pin_regions.get(layer, kdb.Region())
+        if obs.is_empty():
+            continue
+        out.append(f"    LAYER {layer} ;")
+        for p in obs.merged().each():
+            b = p.bbox().to_dtype(DBU)
+            out.append(f"      RECT {b.left:.3f} {b.bottom:.3f} {b.right:.3f} {b.top:.3f} ;")
+    out += ["  END", f"END {cell.name}", "", "END LIBRARY", ""]
+    return "\n".join(out)
+
+
+# ---------------------------------------------------------------------------------------------- entry point
+
+def load_cell_file(path: Path):
+    if not path.is_file():
+        raise InputError(f"cell file {path} not found")
+    cells_dir = str(path.resolve().parent)
+    if cells_dir not in sys.path:
+        sys.path.insert(0, cells_dir)
+    spec = importlib.util.spec_from_file_location(f"asdrvck_cell_{path.stem}", path)
+    mod = importlib.util.module_from_spec(spec)
+    try:
+        spec.loader.exec_module(mod)
+    except Exception as e:  # the cell file is user code: report where it broke, in one line
+        tb = traceback.extract_tb(e.__traceback__)
+        where = next((f"{Path(f.filename).name}:{f.lineno}" for f in reversed(tb) if f.filename == str(path)),
+                     path.name)
+        raise BuildError(f"{where}: {type(e).__name__}: {e}") from None
+    if not hasattr(mod, "define"):
+        raise BuildError(f"{path}: a cell file must define define(c)")
+    return mod
+
+
+def build(path, out_dir="build") -> dict:
+    """Build one cell file; returns {'gds':…, 'lef':…, 'cdl':…, 'spice':…}. Nothing is left half-written."""
+    path = Path(path)
+    mod = load_cell_file(path)
+    import template  # the template beside the cell file
+    cell = Cell(path.stem, template)
+    try:
+        mod.define(cell)
+    except (BuildError, InputError, tech.KitError):
+        raise
+    except Exception as e:
+        tb = traceback.extract_tb(e.__traceback__)
+        where = next((f"{Path(f.filename).name}:{f.lineno}" for f in reversed(tb)
+                      if Path(f.filename).resolve() == path.resolve()), path.name)
+        raise BuildError(f"{where}: {type(e).__name__}: {e}") from None
+    cell.boundary()
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    results = {}
+    with tempfile.TemporaryDirectory(dir=out_dir, prefix=f".{cell.name}-") as tmp:
+        tmp = Path(tmp)
+        cell.layout.write(str(tmp / f"{cell.name}.gds"))
+        (tmp / f"{cell.name}.lef").write_text(lef_text(cell))
+        (tmp / f"{cell.name}.cdl").write_text(cdl_netlist(cell))
+        (tmp / f"{cell.name}.spice").write_text(spice_netlist(cell))
+        for ext in ("gds", "lef", "cdl", "spice"):
+            dst = out_dir / f"{cell.name}.{ext}"
+            os.replace(tmp / f"{cell.name}.{ext}", dst)
+            results[ext] = dst
+    return results
+
+
+def add_arguments(p):
+    p.add_argument("cell_file", nargs="+", help="cells/<cell>.py")
+    p.add_argument("-o", "--out-dir", default="build")
+
+
+def run(args) -> int:
+    for f in args.cell_file:
+        try:
+            res = build(f, args.out_dir)
+        except BuildError as e:
+            print(f"asdrvck build: error: {e}", file=sys.stderr)
+            return 2
+        print(f"built {res['gds']} {res['lef']} {res['cdl']} {res['spice']}")
+    return 0

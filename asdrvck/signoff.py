@@ -1,0 +1,151 @@
+"""Sign-off in the kit's own decks: run_drc.py (full rule set, --no_density), run_lvs.py (deep), and Magic
+extraction + netgen as a second opinion. `python -m asdrvck.signoff --drc --lvs CELL...` writes
+reports/signoff.md."""
+from __future__ import annotations
+
+import argparse
+import glob
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import tech
+
+
+def _env():
+    env = dict(os.environ)
+    # the kit scripts need the klayout module of this interpreter and the klayout binary on PATH
+    env["PATH"] = f"{Path(sys.executable).parent}:{env.get('PATH', '')}"
+    return env
+
+
+def run_drc(gds: Path, cell: str, run_dir: Path, timeout=1800) -> dict:
+    """Kit DRC with every rule but density (density is a chip-level, fill-dependent rule)."""
+    shutil.rmtree(run_dir, ignore_errors=True)
+    run_dir.mkdir(parents=True)
+    t0 = time.time()
+    r = subprocess.run([sys.executable, str(tech.kit_path(tech.RUN_DRC)), f"--path={gds}", f"--topcell={cell}",
+                        f"--run_dir={run_dir}", "--no_density"],
+                       capture_output=True, text=True, env=_env(), timeout=timeout)
+    (run_dir / "run_drc.log").write_text(r.stdout + r.stderr)
+    rules = {}
+    import klayout.rdb as rdb
+    dbs = sorted(run_dir.glob("*.lyrdb"))
+    if not dbs:
+        raise RuntimeError(f"kit DRC wrote no marker database for {cell} (see {run_dir}/run_drc.log)")
+    for f in dbs:
+        db = rdb.ReportDatabase("")
+        db.load(str(f))
+        for cat in db.each_category():
+            if cat.num_items():
+                rules[cat.name()] = rules.get(cat.name(), 0) + cat.num_items()
+    return {"markers": sum(rules.values()), "rules": rules, "seconds": time.time() - t0, "exit": r.returncode}
+
+
+def run_lvs(gds: Path, cdl: Path, cell: str, run_dir: Path, timeout=1800) -> dict:
+    """Kit LVS in deep mode. The script exits 0 even on a mismatch, so the result is read from its log."""
+    shutil.rmtree(run_dir, ignore_errors=True)
+    run_dir.mkdir(parents=True)
+    t0 = time.time()
+    r = subprocess.run([sys.executable, str(tech.kit_path(tech.RUN_LVS)), f"--layout={gds}", f"--netlist={cdl}",
+                        f"--topcell={cell}", f"--run_dir={run_dir}", "--run_mode=deep"],
+                       capture_output=True, text=True, env=_env(), timeout=timeout)
+    log = r.stdout + r.stderr
+    (run_dir / "run_lvs.log").write_text(log)
+    if "Congratulations! Netlists match" in log:
+        result = "match"
+    elif re.search(r"ERROR : Netlists don't match|Netlists don't match", log):
+        result = "mismatch"
+    else:
+        result = "error"
+    return {"result": result, "seconds": time.time() - t0, "exit": r.returncode}
+
+
+def run_netgen(gds: Path, spice: Path, cell: str, run_dir: Path, timeout=1800) -> dict:
+    """Magic extraction of the GDS and netgen against the X-style SPICE, with the kit's netgen setup."""
+    shutil.rmtree(run_dir, ignore_errors=True)
+    run_dir.mkdir(parents=True)
+    t0 = time.time()
+    (run_dir / "extract.tcl").write_text(
+        f"gds read {gds.resolve()}\nload {cell}\nselect top cell\nextract all\next2spice lvs\n"
+        f"ext2spice -o {cell}.ext.spice\nquit -noprompt\n")
+    r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(tech.kit_path(tech.MAGICRC)),
+                        "extract.tcl"], cwd=run_dir, capture_output=True, text=True, timeout=timeout)
+    (run_dir / "magic.log").write_text(r.stdout + r.stderr)
+    ext = run_dir / f"{cell}.ext.spice"
+    if not ext.exists():
+        return {"result": "error (extraction)", "seconds": time.time() - t0}
+    r = subprocess.run(["netgen", "-batch", "lvs", f"{ext.name} {cell}", f"{spice.resolve()} {cell}",
+                        str(tech.kit_path(tech.NETGEN_SETUP)), "netgen.out"],
+                       cwd=run_dir, capture_output=True, text=True, timeout=timeout)
+    (run_dir / "netgen.log").write_text(r.stdout + r.stderr)
+    out = (run_dir / "netgen.out").read_text() if (run_dir / "netgen.out").exists() else ""
+    if "Circuits match uniquely" in out or "Circuits match uniquely" in r.stdout:
+        result = "match"
+    elif "Netlists do not match" in out or "Netlists do not match" in r.stdout:
+        result = "mismatch"
+    else:
+        result = "error"
+    return {"result": result, "seconds": time.time() - t0}
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("cells", nargs="+")
+    ap.add_argument("--drc", action="store_true")
+    ap.add_argument("--lvs", action="store_true")
+    ap.add_argument("--netgen", action="store_true")
+    ap.add_argument("--build-dir", default="build")
+    ap.add_argument("--report", default="reports/signoff.md")
+    ap.add_argument("-j", "--jobs", type=int, default=max(1, min(4, os.cpu_count() or 1)))
+    a = ap.parse_args(argv)
+    b = Path(a.build_dir)
+
+    def one(cell):
+        gds = b / f"{cell}.gds"
+        row = {"cell": cell}
+        if a.drc:
+            row["drc"] = run_drc(gds, cell, b / "signoff" / cell / "drc")
+        if a.lvs:
+            row["lvs"] = run_lvs(gds, b / f"{cell}.cdl", cell, b / "signoff" / cell / "lvs")
+        if a.netgen:
+            row["netgen"] = run_netgen(gds, b / f"{cell}.spice", cell, b / "signoff" / cell / "netgen")
+        return row
+
+    with ThreadPoolExecutor(a.jobs) as ex:
+        rows = list(ex.map(one, a.cells))
+    head = ["cell"] + (["DRC markers", "DRC rules hit", "DRC s"] if a.drc else []) + \
+        (["LVS (kit, deep)", "LVS s"] if a.lvs else []) + (["netgen", "netgen s"] if a.netgen else [])
+    lines = ["# Sign-off: kit DRC (run_drc.py, all rules but density) and LVS (run_lvs.py, deep)", "",
+             f"Measured by `python -m asdrvck.signoff` on {time.strftime('%Y-%m-%d')}.", "",
+             "| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    ok = True
+    for r in rows:
+        cells = [r["cell"]]
+        if a.drc:
+            d = r["drc"]
+            cells += [str(d["markers"]), ", ".join(f"{k}:{v}" for k, v in d["rules"].items()) or "-",
+                      f"{d['seconds']:.0f}"]
+            ok &= d["markers"] == 0
+        if a.lvs:
+            cells += [r["lvs"]["result"], f"{r['lvs']['seconds']:.0f}"]
+            ok &= r["lvs"]["result"] == "match"
+        if a.netgen:
+            cells += [r["netgen"]["result"], f"{r['netgen']['seconds']:.0f}"]
+            ok &= r["netgen"]["result"] == "match"
+        lines.append("| " + " | ".join(cells) + " |")
+    text = "\n".join(lines) + "\n"
+    if a.report and (a.drc and a.lvs):
+        Path(a.report).parent.mkdir(parents=True, exist_ok=True)
+        Path(a.report).write_text(text)
+    print(text)
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

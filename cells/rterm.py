@@ -1,0 +1,54 @@
+"""Shared layout of the two series-termination cells (rppd and rsil): P half on the left, N half its mirror image.
+
+Pins on the core edge (top), Metal2 tracks: DP/DN from the driver, PADP/PADN to the pads. The resistor length
+follows from the kit's own model values (sheet resistance in cornerRES.lib res_typ, end resistance rzspec and
+width correction in resistors_mod.lib), so the drawn resistor is R_OHM at the typical corner.
+"""
+from asdrvck import tech
+
+TRUNK_W = 9.0       # Metal2 trunks: 2 mA/um (tech LEF DCCURRENTDENSITY) x 9 um = 18 mA >= 16.5 mA
+
+
+def resistor_length(model: str, r_ohm: float, w_um: float) -> float:
+    rsh = tech.model_param("cornerRES.lib", "res_typ", f"rsh_{model}")
+    rz = tech.subckt_param("resistors_mod.lib", model, "rzspec") * 1e6        # ohm*um per contact end
+    weff = w_um + _weff_delta(model)
+    l = (r_ohm - 2 * rz / w_um) * weff / rsh
+    return round(l, 2)          # Magic draws resistor lengths on a 0.01 um grid
+
+
+def _weff_delta(model):
+    import re
+    text = tech.kit_path("libs.tech/ngspice/models/resistors_mod.lib").read_text()
+    m = re.search(rf"^\.subckt\s+{model}\b.*?weff\s*=\s*w\s*\+\s*([0-9.eE+-]+)", text, re.S | re.M | re.I)
+    return float(m.group(1)) * 1e6 if m else 0.0
+
+
+def termination(c, model, r_ohm, w_um, y_centre=46.0):
+    W, H = c.t.WIDTH, c.t.HEIGHT
+    c.rails()
+    l_um = resistor_length(model, r_ohm, w_um)
+    halves = {}
+    for side, sign in (("P", -1), ("N", +1)):
+        xc = W / 2 + sign * 18.0
+        r = c.res(f"R{side}", model, w_um, l_um, (xc, y_centre), p=f"D{side}", n=f"PAD{side}", b="VSSIO")
+        halves[side] = (r, sign)
+    for side, (r, sign) in halves.items():
+        top_bar, bot_bar = r.strips["P"][0], r.strips["N"][0]
+        xc = r.box.center().x
+        # driver side: straight up from the top terminal to the core edge
+        pin = c.edge_pin(f"D{side}", xc, TRUNK_W)
+        c.rect("Metal2", pin.left, top_bar.bottom, pin.right, pin.top)
+        # pad side: down from the bottom terminal, out to a trunk beside the resistor, up to the core edge
+        outer = 1.5 if sign < 0 else W - 1.5
+        trunk_x = outer + (-sign) * TRUNK_W / 2       # trunk centre, inside the cell
+        pin2 = c.edge_pin(f"PAD{side}", trunk_x, TRUNK_W)
+        leg_y2 = bot_bar.top
+        leg_y1 = r.box.bottom - 1.0 - TRUNK_W
+        c.rect("Metal2", bot_bar.left, leg_y1, bot_bar.right, leg_y2)
+        c.rect("Metal2", min(pin2.left, bot_bar.left), leg_y1, max(pin2.right, bot_bar.right), leg_y1 + TRUNK_W)
+        c.rect("Metal2", pin2.left, leg_y1, pin2.right, pin2.top)
+        # substrate: the generator's guard ring to VSSIO on Metal4, through a stack beside the ring
+        if r.ring is not None:
+            x1 = r.ring.right if sign < 0 else r.ring.left - 2.5
+            c.via_stack("Metal1", "Metal4", x1, y_centre - 1.5, x1 + 2.5, y_centre + 1.5)
