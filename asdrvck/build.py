@@ -253,6 +253,9 @@ class Cell:
         dev.ring_inner = hole.bbox().to_dtype(DBU).moved(cx, cy)
         gates = sorted((p.bbox().to_dtype(DBU).moved(cx, cy) for p in m2.each()), key=lambda bx: bx.bottom)
         dev.gates = [gates[-1], gates[0]]                     # top, bottom
+        for g in dev.gates:
+            # fill the gate bar to its bounding box: wires landing between the via bumps leave M2.b notches
+            self.rect("Metal2", g.left, g.bottom, g.right, g.top)
         strips = sorted((p.bbox().to_dtype(DBU).moved(cx, cy) for p in m1.each()
                          if p.bbox().height() > p.bbox().width() and p != ring), key=lambda bx: bx.left)
         # Magic labels strips D0 S1 D2 ... from the left

@@ -26,6 +26,7 @@ Units are µm. Device bounding boxes are DBox in the top cell's coordinates.
 from __future__ import annotations
 
 import os
+from pathlib import Path
 from dataclasses import dataclass, field
 
 import klayout.db as kdb
@@ -56,6 +57,7 @@ class Device:
     params: dict = field(default_factory=dict)
     gate_dir: str = ""  # 'V' gate stripes run vertically, 'H' horizontally ('' for resistors)
     path: str = ""      # instance path of the cell holding the device ('' = top)
+    gates: list = field(default_factory=list)  # one DBox per finger: the channel (MOS) or the body (resistor)
 
     @property
     def is_hv(self) -> bool:
@@ -121,7 +123,7 @@ class Netlist:
         return None
 
 
-def _li(layout, name, create=True):
+def _li(layout, name, create=False):
     try:
         ln, dt = layer(name)
     except KitError:
@@ -132,10 +134,32 @@ def _li(layout, name, create=True):
     return li
 
 
+_CACHE: dict = {}
+
+
 def extract(layout_or_path, cell=None, pin_labels: bool = True, threads: int | None = None) -> Netlist:
+    """Extract devices and nets of `cell` (default: the single top cell) of a layout or GDS/OASIS file.
+
+    Results for files are cached per process (path, size, mtime, cell), so several decks share one extraction.
+    """
+    key = None
+    if not isinstance(layout_or_path, kdb.Layout):
+        p = Path(layout_or_path)
+        if p.is_file():
+            st = p.stat()
+            key = (str(p.resolve()), st.st_size, st.st_mtime_ns, cell, pin_labels)
+            if key in _CACHE:
+                return _CACHE[key]
+    nl = _extract_new(layout_or_path, cell, pin_labels, threads)
+    if key is not None:
+        if len(_CACHE) >= 4:
+            _CACHE.pop(next(iter(_CACHE)))
+        _CACHE[key] = nl
+    return nl
+
+
+def _extract_new(layout_or_path, cell, pin_labels, threads) -> Netlist:
     ly, top = load_layout(layout_or_path, cell)
-    if isinstance(cell, kdb.Cell):
-        top = cell
 
     it = kdb.RecursiveShapeIterator(ly, top, [])
     l2n = kdb.LayoutToNetlist(it)
@@ -151,6 +175,7 @@ def extract(layout_or_path, cell=None, pin_labels: bool = True, threads: int | N
 
 def _extract(ly, top, l2n, tmp_li, pin_labels):
     empty = None
+    chip = l2n.make_polygon_layer(tmp_li)
 
     def get(*names):
         """Polygons of one or more kit layers (joined), as a deep region."""
@@ -162,8 +187,7 @@ def _extract(ly, top, l2n, tmp_li, pin_labels):
                 regs.append(l2n.make_polygon_layer(li))
         if not regs:
             if empty is None:
-                empty = l2n.make_polygon_layer(_li(ly, "Activ.nofill"))  # same DSS, typically empty
-                empty = empty - empty
+                empty = chip - chip  # an empty deep region in the same store
             return empty
         r = regs[0]
         for x in regs[1:]:
@@ -174,7 +198,6 @@ def _extract(ly, top, l2n, tmp_li, pin_labels):
         li = _li(ly, name, create=False)
         return None if li is None else l2n.make_text_layer(li)
 
-    chip = l2n.make_polygon_layer(tmp_li)
     activ = get("Activ", "Activ.filler")
     gatpoly = get("GatPoly", "GatPoly.filler")
     cont = get("Cont")
@@ -405,8 +428,8 @@ def _flatten(ly, top, l2n, conductors) -> Netlist:
             W = (A * _RSH[cls] / R) ** 0.5 if R > 0 else 0.0
             L = A / W if W > 0 else 0.0
             params.update(W=W, L=L)
+        g = t * acell.dbbox_per_layer(gate_li) if cls in MOS_TYPES else box
         if cls in MOS_TYPES:
-            g = t * acell.dbbox_per_layer(gate_li)
             gd = "V" if abs(g.height() - W) <= abs(g.width() - W) else "H"
             key = (path, cls, round(L, 4), frozenset((tn.get("S"), tn.get("D"))), tn.get("G"), tn.get("B"), gd)
             prefix = "M"
@@ -419,9 +442,10 @@ def _flatten(ly, top, l2n, conductors) -> Netlist:
             d.W += W
             d.nf += 1
             d.bbox += box
+            d.gates.append(g)
             d.params["W"] = d.W
         else:
-            d = Device(f"{path}{prefix}{dev.id()}", cls, W, L, 1, tn, box, params, gd, path)
+            d = Device(f"{path}{prefix}{dev.id()}", cls, W, L, 1, tn, box, params, gd, path, [g])
             combined[key] = d
             order.append(d)
     for d in order:

@@ -31,7 +31,10 @@ def termination(c, model, r_ohm, w_um, y_centre=46.0):
     halves = {}
     for side, sign in (("P", -1), ("N", +1)):
         xc = W / 2 + sign * 18.0
-        r = c.res(f"R{side}", model, w_um, l_um, (xc, y_centre), p=f"D{side}", n=f"PAD{side}", b="VSSIO")
+        # the generator's guard ring around rsil sits 0.2 um from its EXTBlock (EXTB.c wants 0.31): no ring there
+        guard = 0 if model == "rsil" else 1
+        r = c.res(f"R{side}", model, w_um, l_um, (xc, y_centre), p=f"D{side}", n=f"PAD{side}", b="VSSIO",
+                  guard=guard)
         halves[side] = (r, sign)
     for side, (r, sign) in halves.items():
         top_bar, bot_bar = r.strips["P"][0], r.strips["N"][0]
@@ -48,7 +51,14 @@ def termination(c, model, r_ohm, w_um, y_centre=46.0):
         c.rect("Metal2", bot_bar.left, leg_y1, bot_bar.right, leg_y2)
         c.rect("Metal2", min(pin2.left, bot_bar.left), leg_y1, max(pin2.right, bot_bar.right), leg_y1 + TRUNK_W)
         c.rect("Metal2", pin2.left, leg_y1, pin2.right, pin2.top)
-        # substrate: the generator's guard ring to VSSIO on Metal4, through a stack beside the ring
+        # substrate tie to VSSIO on Metal4: through the generator's guard ring where it draws one (rppd), else a
+        # substrate tap of our own beside the resistor (rsil: the generator's ring trips EXTB.c)
+        y1, y2 = c.rail_band("VSSIO", "Metal4", 1)
+        ty = (y1 + y2) / 2
         if r.ring is not None:
             x1 = r.ring.right if sign < 0 else r.ring.left - 2.5
-            c.via_stack("Metal1", "Metal4", x1, y_centre - 1.5, x1 + 2.5, y_centre + 1.5)
+            c.via_stack("Metal1", "Metal4", x1, ty - 1.5, x1 + 2.5, ty + 1.5)
+        else:
+            x1 = r.box.right + 1.0 if sign < 0 else r.box.left - 3.0
+            c.tap("p", x1, ty - 1.5, x1 + 2.0, ty + 1.5)
+            c.via_stack("Metal1", "Metal4", x1, ty - 1.5, x1 + 2.0, ty + 1.5)
