@@ -7,7 +7,8 @@ PY := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-CELLS := $(basename $(notdir $(filter-out cells/template.py cells/__init__.py,$(wildcard cells/*.py))))
+# every cells/*.py is a cell, except the template and shared helpers (_*.py)
+CELLS := $(basename $(notdir $(filter-out cells/template.py cells/_%,$(wildcard cells/*.py))))
 GDS := $(CELLS:%=build/%.gds)
 
 .PHONY: all setup cells drc lvs lvs-netgen signoff test test-fast io-report bench clean
@@ -25,8 +26,9 @@ setup: $(VENV)/.done
 
 cells: setup $(GDS)
 
-build/%.gds: cells/%.py cells/template.py $(wildcard asdrvck/*.py) | setup
+build/%.gds: cells/%.py cells/template.py $(wildcard cells/_*.py) $(wildcard asdrvck/*.py) | setup
 	$(VENV)/bin/asdrvck build $<
+	cp build/$*.lef lef/$*.lef
 
 # kit DRC (full rule set, --no_density) and kit LVS (deep), one table
 signoff: cells

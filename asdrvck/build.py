@@ -238,6 +238,10 @@ class Cell:
             raise BuildError(f"{self.name}: unknown device '{model}' (MOS models: {', '.join(MOS_MODELS)})")
         if nf < 2:
             raise BuildError(f"{self.name}: {name}: use nf >= 2 (nf = 1 leaves M1.d on the gate pads)")
+        lmin = tech.rule({"sg13_hv_nmos": "Gat_a3", "sg13_hv_pmos": "Gat_a4"}.get(model, "Gat_a"))
+        if not (isinstance(w, (int, float)) and isinstance(l, (int, float))) or w <= 0 or l < lmin:
+            raise BuildError(f"{self.name}: {name}: w must be a positive number (um per finger) and l >= {lmin} um "
+                             f"for {model} (kit Gat.a rules); got w={w!r} l={l!r}")
         params = {"w": w, "l": l, "nf": nf, "guard": 1, "conn_gates": 1, "viagate": 1, "viasrc": 0, "viadrn": 0}
         gds = generate_device(model, params)
         devcell = self._import_device(gds, f"{self.name}_{name}")
@@ -267,6 +271,14 @@ class Cell:
                               min(y_hi, st.top))
             self._via_column("Via1", st.center().x, m2box.bottom + endcap, m2box.top - endcap)
             dev.strips.setdefault(role, []).append(m2box)
+        # Magic silently clamps parameters it dislikes: check that it drew what was asked
+        fingers = [p.bbox().to_dtype(DBU) for p in
+                   (kdb.Region(devcell.begin_shapes_rec(self.li("GatPoly"))) &
+                    kdb.Region(devcell.begin_shapes_rec(self.li("Activ")))).merged().each()]
+        if len(fingers) != nf or any(abs(f.width() - l) > 1e-3 or abs(f.height() - w) > 1e-3 for f in fingers):
+            raise BuildError(f"{self.name}: {name}: Magic drew {len(fingers)} gates of "
+                             f"{fingers[0].width() if fingers else 0:g} x {fingers[0].height() if fingers else 0:g} um, "
+                             f"not {nf} of {l:g} x {w:g} um")
         dev.box = devcell.dbbox().moved(cx, cy)
         self.devices.append(dev)
         return dev
@@ -412,7 +424,8 @@ def lef_text(cell: Cell) -> str:
         if obs.is_empty():
             continue
         out.append(f"    LAYER {layer} ;")
-        for p in obs.merged().each():
+        # rectangles, not bounding boxes: a ring's box would hide the free area inside it
+        for p in obs.merged().decompose_trapezoids_to_region().each():
             b = p.bbox().to_dtype(DBU)
             out.append(f"      RECT {b.left:.3f} {b.bottom:.3f} {b.right:.3f} {b.top:.3f} ;")
     out += ["  END", f"END {cell.name}", "", "END LIBRARY", ""]

@@ -123,15 +123,13 @@ class Netlist:
         return None
 
 
-def _li(layout, name, create=False):
+def _li(layout, name):
+    """Layer index of a kit layer in `layout`, None if the layout has no such layer."""
     try:
         ln, dt = layer(name)
     except KitError:
         return None
-    li = layout.find_layer(ln, dt)
-    if li is None and create:
-        li = layout.layer(ln, dt)  # empty layer, so the derivations stay uniform
-    return li
+    return layout.find_layer(ln, dt)
 
 
 _CACHE: dict = {}
@@ -182,7 +180,7 @@ def _extract(ly, top, l2n, tmp_li, pin_labels):
         nonlocal empty
         regs = []
         for n in names:
-            li = _li(ly, n, create=False)
+            li = _li(ly, n)
             if li is not None:
                 regs.append(l2n.make_polygon_layer(li))
         if not regs:
@@ -195,7 +193,7 @@ def _extract(ly, top, l2n, tmp_li, pin_labels):
         return r
 
     def texts(name):
-        li = _li(ly, name, create=False)
+        li = _li(ly, name)
         return None if li is None else l2n.make_text_layer(li)
 
     activ = get("Activ", "Activ.filler")
@@ -257,7 +255,7 @@ def _extract(ly, top, l2n, tmp_li, pin_labels):
         cond[m] = r
     for v in VIAS:
         vias[v] = get(v)
-    if _li(ly, "MIM", create=False) is not None:  # cap_derivations: topvia1_n_cap
+    if _li(ly, "MIM") is not None:  # cap_derivations: topvia1_n_cap
         vias["TopVia1"] = vias["TopVia1"] - ((get("Vmim") + vias["TopVia1"]) & get("MIM"))
 
     regs = dict(pwell=pwell, nwell=nwell, ntap=ntap, ptap=ptap, cont=cont, nsd_fet=nsd_fet, psd_fet=psd_fet,
@@ -376,7 +374,7 @@ def _flatten(ly, top, l2n, conductors) -> Netlist:
                 else:
                     sub_outer[inn.cluster_id] = fid
             t = trans * sc.trans
-            name = sc.name or sc.expanded_name()
+            name = sc.name or f"{inner.name}#{sc.id()}"
             walk(inner, t, f"{path}{name}/", depth + 1, sub_outer)
 
     walk(topc, kdb.DCplxTrans(), "", 0, {})

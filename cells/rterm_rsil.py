@@ -1,9 +1,9 @@
 """rterm_rsil: differential series termination in the kit's salicided poly resistor rsil (P and N halves, mirror
 images about the vertical centre line). Same value and width as rterm_rppd (see there: 45 ohm from the paper,
 shared/seeds/000_6409ff71bce2458b.txt; 18 um for 16.5 mA); rsil is about 7 ohm/sq, so it is long (l from the kit
-model, cells/rterm.py) and runs up the cell.
+model, cells/_rterm.py) and runs up the cell.
 """
-from rterm import termination
+from _rterm import termination
 
 R_OHM = 45.0
 WIDTH_UM = 18.0

@@ -1,0 +1,202 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO rterm_rppd
+  CLASS BLOCK ;
+  ORIGIN 0 0 ;
+  FOREIGN rterm_rppd 0 0 ;
+  SIZE 80 BY 180 ;
+  SYMMETRY X Y ;
+  PIN VDDIO
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal4 ;
+        RECT 0.000 66.000 80.000 91.500 ;
+    END
+    PORT
+      LAYER Metal4 ;
+        RECT 0.000 93.500 80.000 119.000 ;
+    END
+    PORT
+      LAYER Metal5 ;
+        RECT 0.000 66.000 80.000 91.500 ;
+    END
+    PORT
+      LAYER Metal5 ;
+        RECT 0.000 93.500 80.000 119.000 ;
+    END
+    PORT
+      LAYER TopMetal1 ;
+        RECT 0.000 66.000 80.000 91.500 ;
+    END
+    PORT
+      LAYER TopMetal1 ;
+        RECT 0.000 93.500 80.000 119.000 ;
+    END
+    PORT
+      LAYER TopMetal2 ;
+        RECT 0.000 67.500 80.000 90.000 ;
+    END
+    PORT
+      LAYER TopMetal2 ;
+        RECT 0.000 95.000 80.000 117.500 ;
+    END
+  END VDDIO
+  PIN VSSIO
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal4 ;
+        RECT 0.000 7.000 80.000 32.500 ;
+    END
+    PORT
+      LAYER Metal4 ;
+        RECT 0.000 34.500 80.000 60.000 ;
+    END
+    PORT
+      LAYER Metal4 ;
+        RECT 0.000 126.000 80.000 134.000 ;
+    END
+    PORT
+      LAYER Metal5 ;
+        RECT 0.000 7.000 80.000 32.500 ;
+    END
+    PORT
+      LAYER Metal5 ;
+        RECT 0.000 34.500 80.000 60.000 ;
+    END
+    PORT
+      LAYER Metal5 ;
+        RECT 0.000 126.000 80.000 134.000 ;
+    END
+    PORT
+      LAYER TopMetal1 ;
+        RECT 0.000 7.000 80.000 32.500 ;
+    END
+    PORT
+      LAYER TopMetal1 ;
+        RECT 0.000 34.500 80.000 60.000 ;
+    END
+    PORT
+      LAYER TopMetal1 ;
+        RECT 0.000 126.000 80.000 134.000 ;
+    END
+    PORT
+      LAYER TopMetal2 ;
+        RECT 0.000 8.500 80.000 31.000 ;
+    END
+    PORT
+      LAYER TopMetal2 ;
+        RECT 0.000 36.000 80.000 58.500 ;
+    END
+    PORT
+      LAYER TopMetal2 ;
+        RECT 0.000 127.500 80.000 132.500 ;
+    END
+  END VSSIO
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal4 ;
+        RECT 0.000 140.000 80.000 155.800 ;
+    END
+    PORT
+      LAYER Metal5 ;
+        RECT 0.000 140.000 80.000 158.000 ;
+    END
+    PORT
+      LAYER TopMetal1 ;
+        RECT 0.000 140.000 80.000 158.000 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal4 ;
+        RECT 0.000 162.200 80.000 178.000 ;
+    END
+    PORT
+      LAYER Metal5 ;
+        RECT 0.000 160.000 80.000 178.000 ;
+    END
+    PORT
+      LAYER TopMetal1 ;
+        RECT 0.000 160.000 80.000 178.000 ;
+    END
+  END VSS
+  PIN DP
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 17.580 178.000 26.580 180.000 ;
+    END
+  END DP
+  PIN PADP
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.260 178.000 10.260 180.000 ;
+    END
+  END PADP
+  PIN DN
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 53.580 178.000 62.580 180.000 ;
+    END
+  END DN
+  PIN PADN
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 69.420 178.000 78.420 180.000 ;
+    END
+  END PADN
+  OBS
+    LAYER Metal1 ;
+      RECT 13.020 44.190 30.980 44.480 ;
+      RECT 49.020 44.190 66.980 44.480 ;
+      RECT 13.020 47.520 30.980 47.810 ;
+      RECT 49.020 47.520 66.980 47.810 ;
+      RECT 12.360 43.505 31.640 43.665 ;
+      RECT 31.480 43.665 31.640 45.750 ;
+      RECT 12.360 43.665 12.520 48.335 ;
+      RECT 31.480 45.750 34.140 48.335 ;
+      RECT 12.360 48.335 34.140 48.495 ;
+      RECT 31.640 48.495 34.140 48.750 ;
+      RECT 48.360 43.505 67.640 43.665 ;
+      RECT 48.360 43.665 48.520 45.750 ;
+      RECT 45.860 45.750 48.520 48.335 ;
+      RECT 67.480 43.665 67.640 48.335 ;
+      RECT 45.860 48.335 67.640 48.495 ;
+      RECT 45.860 48.495 48.360 48.750 ;
+    LAYER Metal2 ;
+      RECT 31.640 45.750 34.140 48.750 ;
+      RECT 45.860 45.750 48.360 48.750 ;
+      RECT 1.260 33.405 30.930 42.405 ;
+      RECT 13.070 42.405 30.930 44.520 ;
+      RECT 1.260 42.405 10.260 178.000 ;
+      RECT 13.070 47.480 30.930 47.850 ;
+      RECT 17.580 47.850 26.580 178.000 ;
+      RECT 49.070 47.480 66.930 47.850 ;
+      RECT 53.580 47.850 62.580 178.000 ;
+      RECT 49.070 33.405 78.420 42.405 ;
+      RECT 49.070 42.405 66.930 44.520 ;
+      RECT 69.420 42.405 78.420 178.000 ;
+    LAYER Metal3 ;
+      RECT 31.640 45.750 34.140 48.750 ;
+      RECT 45.860 45.750 48.360 48.750 ;
+      RECT 77.000 66.000 79.000 119.000 ;
+      RECT 1.000 7.000 3.000 134.000 ;
+  END
+END rterm_rppd
+
+END LIBRARY

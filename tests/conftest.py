@@ -1,0 +1,28 @@
+import os
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ROOT / "cells"
+SIGNOFF_CELLS = ("vm_slice", "rterm_rppd", "rterm_rsil")
+
+
+def pdk() -> Path:
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+
+
+@pytest.fixture(scope="session")
+def built_cells(tmp_path_factory):
+    """Build the signed-off cells once per test session into a scratch folder."""
+    from asdrvck.build import build
+    out = tmp_path_factory.mktemp("build")
+    return {name: build(CELLS / f"{name}.py", out) for name in SIGNOFF_CELLS}
+
+
+def cli(*args):
+    """Run the installed console script; returns CompletedProcess."""
+    import subprocess
+    exe = Path(sys.executable).parent / "asdrvck"
+    return subprocess.run([str(exe), *map(str, args)], capture_output=True, text=True, cwd=ROOT)

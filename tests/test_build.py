@@ -1,0 +1,107 @@
+"""asdrvck build: outputs, LEF contents, and clear errors on bad input."""
+import re
+
+import pytest
+
+from conftest import CELLS, SIGNOFF_CELLS, cli
+import sys
+sys.path.insert(0, str(CELLS))
+import template as T  # noqa: E402
+
+
+@pytest.mark.parametrize("name", SIGNOFF_CELLS)
+def test_outputs_exist(built_cells, name):
+    for ext in ("gds", "lef", "cdl", "spice"):
+        assert built_cells[name][ext].stat().st_size > 0
+
+
+@pytest.mark.parametrize("name", SIGNOFF_CELLS)
+def test_lef_is_a_block_of_pad_size_with_pins_on_tracks(built_cells, name):
+    text = built_cells[name]["lef"].read_text()
+    assert re.search(r"^\s*CLASS BLOCK ;", text, re.M)
+    w, h = map(float, re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text).groups())
+    assert (w, h) == (T.WIDTH, T.HEIGHT)
+    pins = re.findall(r"PIN (\w+)(.*?)END \1", text, re.S)
+    assert pins
+    checked = 0
+    for name_, body in pins:
+        for layer, x1, y1, x2, y2 in re.findall(
+                r"LAYER (\w+) ;\s*RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)", body):
+            x1, y1, x2, y2 = map(float, (x1, y1, x2, y2))
+            if layer == "Metal2":
+                tr = T.TRACKS["Metal2"]
+                c = (x1 + x2) / 2
+                assert abs(c - tr.nearest(c)) < 1e-6, f"{name_} Metal2 pin centre {c} off track"
+                assert x2 - x1 >= tr.width
+                checked += 1
+            elif layer == "Metal1":
+                tr = T.TRACKS["Metal1"]
+                c = (y1 + y2) / 2
+                assert abs(c - tr.nearest(c)) < 1e-6, f"{name_} Metal1 pin centre {c} off track"
+                checked += 1
+    assert checked >= 3
+
+
+def test_netlists_come_from_the_cell_file(built_cells):
+    cdl = built_cells["vm_slice"]["cdl"].read_text()
+    spice = built_cells["vm_slice"]["spice"].read_text()
+    assert re.search(r"^MP OUT GP VDDIO VDDIO sg13_hv_pmos W=300u L=0.4u", cdl, re.M)
+    assert re.search(r"^XMP OUT GP VDDIO VDDIO sg13_hv_pmos w=300u l=0.4u", spice, re.M)
+
+
+def _broken(tmp_path, body):
+    f = tmp_path / "broken_cell.py"
+    f.write_text(body)
+    return f
+
+
+@pytest.mark.parametrize("body,needle", [
+    ("def define(c):\n    1/0\n", "ZeroDivisionError"),
+    ("def define(c)\n    pass\n", "SyntaxError"),
+    ("x = 1\n", "define(c)"),
+    ("def define(c):\n    c.mos('A', 'sg13_xx_nmos', w=1, l=0.45, nf=2, at=(40,40), d='a', g='b', s='c', b='d')\n",
+     "unknown device 'sg13_xx_nmos'"),
+    ("def define(c):\n    c.rect('Metal9', 0, 0, 1, 1)\n", "unknown layer 'Metal9'"),
+    ("def define(c):\n    c.mos('A', 'sg13_hv_nmos', w=-3, l=0.45, nf=2, at=(40,40), d='a', g='b', s='c', b='d')\n",
+     "w must be a positive number"),
+    ("def define(c):\n    c.mos('A', 'sg13_hv_nmos', w=2, l=0.3, nf=2, at=(40,40), d='a', g='b', s='c', b='d')\n",
+     "l >= 0.45"),
+])
+def test_bad_cell_file_gives_one_line_error_and_no_output(tmp_path, body, needle):
+    f = _broken(tmp_path, body)
+    (tmp_path / "template.py").write_text((CELLS / "template.py").read_text())
+    out = tmp_path / "out"
+    r = cli("build", f, "-o", out)
+    assert r.returncode != 0
+    assert needle in r.stderr, r.stderr
+    assert len(r.stderr.strip().splitlines()) == 1, r.stderr
+    assert "Traceback" not in r.stderr
+    assert not out.exists() or not any(p for p in out.iterdir() if not p.name.startswith("."))
+
+
+def test_missing_cell_file(tmp_path):
+    r = cli("build", tmp_path / "nope.py")
+    assert r.returncode == 2 and "not found" in r.stderr and "Traceback" not in r.stderr
+
+
+def test_magic_missing_is_a_clear_error(tmp_path, monkeypatch):
+    import os
+    import subprocess
+    import sys
+    from pathlib import Path
+    f = _broken(tmp_path, "def define(c):\n    c.mos('A', 'sg13_hv_nmos', w=2.5, l=0.45, nf=2, at=(40,40), "
+                          "d='a', g='b', s='c', b='d')\n")
+    (tmp_path / "template.py").write_text((CELLS / "template.py").read_text())
+    env = dict(os.environ, PATH=str(Path(sys.executable).parent), ASDRVCK_CACHE=str(tmp_path / "cache"))
+    r = subprocess.run([str(Path(sys.executable).parent / "asdrvck"), "build", str(f), "-o", str(tmp_path / "o")],
+                       capture_output=True, text=True, env=env)
+    assert r.returncode == 2
+    assert "magic not found" in r.stderr and "Traceback" not in r.stderr
+
+
+def test_magic_failure_is_a_clear_error(tmp_path):
+    """A generator call Magic rejects (unknown device in the kit's generator library) fails in one line."""
+    import pytest
+    from asdrvck.build import BuildError, generate_device
+    with pytest.raises(BuildError, match="Magic failed"):
+        generate_device("sg13_no_such_device", {"w": 1})

@@ -1,0 +1,57 @@
+"""The template's numbers are the kit's: read the kit LEFs here independently (plain text) and compare."""
+import re
+import sys
+
+from conftest import CELLS, pdk
+
+sys.path.insert(0, str(CELLS))
+import template as T  # noqa: E402
+
+
+def _lef_block(text, kind, name):
+    m = re.search(rf"^\s*{kind}\s+{name}\b(.*?)^\s*END\s+{name}\b", text, re.S | re.M)
+    assert m, f"{kind} {name} not in LEF"
+    return m.group(1)
+
+
+def test_cell_size_is_the_signal_pad_size():
+    lef = (pdk() / "libs.ref/sg13g2_io/lef/sg13g2_io.lef").read_text()
+    for pad in ("sg13g2_IOPadOut4mA", "sg13g2_IOPadIn", "sg13g2_IOPadOut30mA"):
+        w, h = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", _lef_block(lef, "MACRO", pad)).groups()
+        assert (T.WIDTH, T.HEIGHT) == (float(w), float(h))
+
+
+def test_tracks_are_the_tech_lef_tracks():
+    lef = (pdk() / "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef").read_text()
+    for name in ("Metal1", "Metal2"):
+        blk = _lef_block(lef, "LAYER", name)
+        tr = T.TRACKS[name]
+        assert tr.pitch == float(re.search(r"\bPITCH\s+([\d.]+)", blk).group(1))
+        assert tr.offset == float(re.search(r"\bOFFSET\s+([\d.]+)", blk).group(1))
+        assert tr.width == float(re.search(r"^\s*WIDTH\s+([\d.]+)\s*;", blk, re.M).group(1))
+        assert tr.direction == re.search(r"\bDIRECTION\s+(\w+)", blk).group(1)
+
+
+def test_supply_straps_sit_on_the_pad_rails():
+    lef = (pdk() / "libs.ref/sg13g2_io/lef/sg13g2_io.lef").read_text()
+    pad = _lef_block(lef, "MACRO", T.REFERENCE_PAD)
+    for padnet, net in T.SUPPLY_NETS.items():
+        pin = _lef_block(pad, "PIN", padnet)
+        kit = {}
+        for layer, rects in re.findall(r"LAYER\s+(\w+)\s*;\s*((?:RECT[^;]*;\s*)+)", pin):
+            for r in re.findall(r"RECT\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)", rects):
+                x1, y1, x2, y2 = map(float, r)
+                if layer in T.RAIL_LAYERS:
+                    kit.setdefault(layer, []).append((y1, y2))
+        assert {k: sorted(v) for k, v in kit.items()} == T.RAILS[net], net
+
+
+def test_bias_straps_stay_inside_the_cell_and_above_the_pad_obstruction():
+    lef = (pdk() / "libs.ref/sg13g2_io/lef/sg13g2_io.lef").read_text()
+    obs = _lef_block(lef, "MACRO", T.REFERENCE_PAD).split("OBS")[1]
+    tm2 = re.search(r"LAYER\s+TopMetal2\s*;\s*RECT\s+[-\d.]+\s+[-\d.]+\s+[-\d.]+\s+([-\d.]+)", obs)
+    top = float(tm2.group(1))
+    x1, y1, x2, y2 = T.bias_strap(0)
+    assert x1 > 0 and x2 < T.WIDTH, "a bias strap must not reach the cell edge (no shared bias rail)"
+    assert y1 > top
+    assert (y1 + y2) / 2 == T.TRACKS["TopMetal2"].nearest((y1 + y2) / 2)

@@ -1,0 +1,46 @@
+# asdrvck — I/O driver cells for IHP SG13G2, and the layout QA that proves them
+
+Driver cells at pad-ring pitch beside the kit's `sg13g2_io` (3.3 V `sg13_hv_*` and 1.2 V `sg13_lv_*` devices),
+built from the kit's Magic device generators and wired with `klayout.db`, signed off in the kit's own KLayout DRC
+and LVS; and extra QA decks the kit lacks (`sym`, `domains`, `pins`, `skew`) that return KLayout marker databases.
+
+## Set-up and use — two commands
+
+Needs the tools of this machine on PATH (Magic, Netgen, KLayout, ngspice) and the kit in `$PDK_ROOT/ihp-sg13g2`.
+Each command creates the project venv (`.venv`, Python 3.11, the package installed editable) by itself.
+
+    make all     # build every cell, kit DRC + LVS, every deck; summary to stdout and reports/
+    make test    # the tests
+
+Other flows: `make cells`, `make drc`, `make lvs`, `make lvs-netgen` (Magic extraction + netgen),
+`make io-report` (every deck on the kit's sg13g2_io), `make bench`.
+
+## The CLI (same calls in Python)
+
+    asdrvck build cells/vm_slice.py      # -> build/vm_slice.gds .lef .cdl .spice   (asdrvck.build(path))
+    asdrvck sym build/vm_slice.gds --axis y           # asdrvck.check_symmetry(layout, cell, axis)
+    asdrvck domains build/x.gds --vdd33 VDDIO --vdd12 VDD   # asdrvck.check_domains(...)
+    asdrvck pins lef/x.lef --grid m1m2                # asdrvck.check_pins(lef_path, grid)
+    asdrvck skew build/x.gds --pair A:vm_in,A:isrc_in # asdrvck.check_skew(...)
+
+Decks exit 0 when clean, 1 with findings, 2 on bad input, and write `build/<stem>.<deck>.lyrdb`
+(open it in KLayout's marker browser).
+
+## Layout
+
+- `cells/template.py` — the pad-pitch template: cell size from the kit pad LEF, Metal1/Metal2 pin tracks from the
+  tech LEF, supply straps on the pads' rail bands (Metal4…TopMetal2), bias straps on TopMetal2 that never reach the
+  cell edge. `cells/<cell>.py` — one file per cell, `define(c)` places and wires devices; `cells/_*.py` are helpers.
+- `asdrvck/` — `tech.py` (reads the kit), `lef.py`, `build.py`, `signoff.py`, one module per deck, `cli.py`.
+- `lef/` — the cells' LEF (copied from `build/` by `make cells`); `reports/` — short measured reports.
+- `tests/cases/` — inputs we write ourselves; `tests/fixtures/` — inputs taken from elsewhere (source named).
+
+## Cells
+
+| cell | what | status |
+|---|---|---|
+| `vm_slice` | voltage-mode driver output slice, hv PMOS 300/0.40 + hv NMOS 150/0.45 | DRC/LVS clean |
+| `rterm_rppd` | 45 Ω differential series termination, rppd 18 µm wide | DRC/LVS clean |
+| `rterm_rsil` | 45 Ω differential series termination, rsil 18 µm wide | DRC/LVS clean |
+
+See `reports/signoff.md` for the measured sign-off table.
