@@ -216,6 +216,15 @@ class Cell:
             if net not in self.ports:
                 self.ports.append(net)
 
+    def bias(self, net: str, slot: int, drops=()):
+        """Bias strap `net` on the template's TopMetal2 slot (never crossing the cell edge), with a pin, and a via
+        stack down to Metal2 at each x in `drops`. Returns the strap box."""
+        x1, y1, x2, y2 = self.t.bias_strap(slot)
+        box = self.pin(net, self.t.BIAS_LAYER, x1, y1, x2, y2, direction="INPUT", use="ANALOG")
+        for x in drops:
+            self.via_stack("Metal2", self.t.BIAS_LAYER, x - 1.5, y1, x + 1.5, y2)
+        return box
+
     def rail_band(self, net: str, layer: str = "Metal4", index: int = 0):
         return self.t.RAILS[net][layer][index]
 

@@ -6,8 +6,8 @@ All numbers are read from the kit when this module is imported:
 - supply straps: the y-bands of the pad's iovdd/iovss/vdd/vss rails on the thick metals (pad LEF), so a cell of
   ours abuts a kit pad and the rings continue. Metal3 is left to in-cell routing (the pads also run rails on
   Metal3; ours start at Metal4 — "Metal3–Metal5 where needed"), the ring continues on Metal4…TopMetal2;
-- bias straps: TopMetal2 tracks in the band above the pads' TopMetal2 obstruction, one strap per bias net and
-  cell, stopping short of the cell edge so bias never rides a shared rail.
+- bias straps: TopMetal2, one per bias net and cell, in the gaps between the supply bands (so they can drop to the
+  devices), stopping short of the cell edge so bias never rides a shared rail.
 """
 from __future__ import annotations
 
@@ -44,7 +44,7 @@ class Track:
         return f"Track({self.layer} {self.direction} pitch={self.pitch} offset={self.offset} width={self.width})"
 
 
-TRACKS = {name: Track(tech.tech_lef().layers[name]) for name in PIN_LAYERS + ("TopMetal2",)}
+TRACKS = {name: Track(tech.tech_lef().layers[name]) for name in PIN_LAYERS}
 
 
 def _rails():
@@ -66,22 +66,37 @@ RAILS = _rails()
 SUPPLY_COLUMNS = {"VSSIO": (1.0, 3.0), "VDDIO": (WIDTH - 3.0, WIDTH - 1.0),
                   "VDD": (WIDTH - 3.0, WIDTH - 1.0), "VSS": (1.0, 3.0)}
 
-# The pads obstruct TopMetal2 up to this height; above it the band is free for our bias straps.
-_tm2_obs_top = max(y2 for layer, x1, y1, x2, y2 in _pad.obs if layer == "TopMetal2")
 BIAS_LAYER = "TopMetal2"
 # inset from the cell edge: the kit's TopMetal2 spacing (TM2.b) to a neighbour's strap
 BIAS_EDGE_INSET = tech.rule("TM2_b")
 
 
-def bias_strap(index: int, width_tracks: int = 1):
-    """(x1, y1, x2, y2) of bias strap number `index` (0 = lowest) on TopMetal2 above the pads' obstruction."""
-    tr = TRACKS["TopMetal2"]
-    k0 = int(-(-(_tm2_obs_top + tech.rule("TM2_b") + tr.width / 2 - tr.offset) // tr.pitch))
-    y = tr.at(k0 + 2 * index)
-    half = tr.width * width_tracks / 2
-    if y + half > HEIGHT - tech.rule("TM2_b"):
-        raise ValueError(f"bias strap {index} does not fit below the cell top")
-    return (BIAS_EDGE_INSET, y - half, WIDTH - BIAS_EDGE_INSET, y + half)
+def _bias_slots():
+    """y-centres of the bias straps: the middle of each gap between the supply bands (all nets, all rail layers)
+    that is tall enough to drop a strap down through TopVia2 onto a TopMetal1 landing pad spaced TM1.b from the
+    TopMetal1 rails. Straps in these gaps reach the devices below without touching a supply strap."""
+    landing = tech.rule("TV2_a") + 2 * tech.rule("TV2_c")
+    need = landing + 2 * tech.rule("TM1_b")
+    bands = sorted((y1, y2) for net in RAILS.values() for ys in net.values() for (y1, y2) in ys)
+    slots, y = [], 0.0
+    for y1, y2 in bands + [(HEIGHT, HEIGHT)]:
+        if y1 - y >= need:
+            slots.append(round((y + y1) / 2, 3))
+        y = max(y, y2)
+    return slots
+
+
+BIAS_SLOTS = _bias_slots()
+BIAS_WIDTH = max(tech.rule("TM2_a"), tech.rule("TV2_a") + 2 * tech.rule("TV2_d"))
+
+
+def bias_strap(index: int):
+    """(x1, y1, x2, y2) of bias strap slot `index` on TopMetal2. It stops BIAS_EDGE_INSET short of both cell
+    edges, so a bias net never continues into the neighbour: bias never rides a shared rail."""
+    if not 0 <= index < len(BIAS_SLOTS):
+        raise ValueError(f"bias slot {index} does not exist (the template has {len(BIAS_SLOTS)})")
+    y = BIAS_SLOTS[index]
+    return (BIAS_EDGE_INSET, y - BIAS_WIDTH / 2, WIDTH - BIAS_EDGE_INSET, y + BIAS_WIDTH / 2)
 
 
 def m2_track_x(x: float) -> float:

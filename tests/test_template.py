@@ -46,12 +46,12 @@ def test_supply_straps_sit_on_the_pad_rails():
         assert {k: sorted(v) for k, v in kit.items()} == T.RAILS[net], net
 
 
-def test_bias_straps_stay_inside_the_cell_and_above_the_pad_obstruction():
-    lef = (pdk() / "libs.ref/sg13g2_io/lef/sg13g2_io.lef").read_text()
-    obs = _lef_block(lef, "MACRO", T.REFERENCE_PAD).split("OBS")[1]
-    tm2 = re.search(r"LAYER\s+TopMetal2\s*;\s*RECT\s+[-\d.]+\s+[-\d.]+\s+[-\d.]+\s+([-\d.]+)", obs)
-    top = float(tm2.group(1))
-    x1, y1, x2, y2 = T.bias_strap(0)
-    assert x1 > 0 and x2 < T.WIDTH, "a bias strap must not reach the cell edge (no shared bias rail)"
-    assert y1 > top
-    assert (y1 + y2) / 2 == T.TRACKS["TopMetal2"].nearest((y1 + y2) / 2)
+def test_bias_straps_stay_inside_the_cell_and_clear_of_every_supply_band():
+    assert len(T.BIAS_SLOTS) >= 2, "an LVDS driver needs two bias nets"
+    for k in range(len(T.BIAS_SLOTS)):
+        x1, y1, x2, y2 = T.bias_strap(k)
+        assert x1 > 0 and x2 < T.WIDTH, "a bias strap must not reach the cell edge (no shared bias rail)"
+        for net, bands in T.RAILS.items():
+            for layer, ys in bands.items():
+                for b1, b2 in ys:
+                    assert y2 <= b1 or y1 >= b2, f"bias slot {k} overlaps {net} on {layer}"
