@@ -11,6 +11,8 @@ Endpoint specs
 * ``CELL/LABEL``   a label drawn inside cell CELL (any instance), e.g. ``sg13g2_Clamp_N15N15D/gate``.
 * ``gate@SPEC``    (sink only) the MOS gates on the net of SPEC: the path ends at the gate fingers
   (the worst finger counts), e.g. ``gate@ngate`` or ``gate@sg13g2_Clamp_P15N15D/gate``.
+``gate@`` takes every gate on that net, so on a fan-out inside the source's own net (both sinks on one
+net) it cannot tell the branches apart: name each branch end with a plain label there.
 A plain label sink ends the path at the label's position (the wire and gate load beyond it still load
 the net). Source and sink must be distinct positions; they may be on the same net (fan-out branches).
 
@@ -464,26 +466,22 @@ def _elmore(ex, ng: NetGraph, roots, targets, rdrive):
     for r in roots:
         G.add_edge(root, r, r=0.0, pt=ng.g.nodes[r]["box"].center() if ng.g.nodes[r]["box"] else None,
                    cuts=0, kind="root")
-    pred, dist = nx.dijkstra_predecessor_and_distance(G, root, weight="r")
-    order = sorted(dist, key=dist.get)
+    dist, paths = nx.single_source_dijkstra(G, root, weight="r")
+    parent = {n: (p[-2] if len(p) > 1 else None) for n, p in paths.items()}
+    order = sorted(dist, key=lambda n: (dist[n], len(paths[n])))   # parents before children
     csub = {n: G.nodes[n]["cap"] for n in order}
     for n in reversed(order):
-        if pred[n]:
-            csub[pred[n][0]] += csub[n]
-    unreached = sum(d["cap"] for n, d in G.nodes(data=True) if n not in dist)
+        if parent[n] is not None:
+            csub[parent[n]] += csub[n]
     t = {root: 0.0}
     for n in order[1:]:
-        p = pred[n][0]
+        p = parent[n]
         t[n] = t[p] + G.edges[p, n]["r"] * csub[n]
     reach = [x for x in targets if x in t]
     if not reach:
         return None
     tgt = max(reach, key=lambda x: t[x])
-    # route root -> tgt
-    route = [tgt]
-    while pred[route[-1]]:
-        route.append(pred[route[-1]][0])
-    route.reverse()
+    route = paths[tgt]
     lengths, vias, boxes = {}, 0, []
     dbu = ex.dbu
     for i, n in enumerate(route[1:], 1):
@@ -502,7 +500,7 @@ def _elmore(ex, ng: NetGraph, roots, targets, rdrive):
     ctot = ng.ctotal
     delay_fs = t[tgt] + rdrive * ctot
     return dict(delay=delay_fs / 1000.0, r_path=dist[tgt], lengths=lengths, vias=vias, boxes=boxes,
-                target=tgt, unreached=unreached)
+                target=tgt)
 
 
 def _combine_drive(devs):
