@@ -31,7 +31,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
-from .markers import InputError, load_layout
+from .markers import load_layout
 from .tech import KitError, layer
 
 MOS_TYPES = ("sg13_lv_nmos", "sg13_hv_nmos", "sg13_lv_pmos", "sg13_hv_pmos")
@@ -284,7 +284,7 @@ def _extract(ly, top, l2n, tmp_li, pin_labels):
         l2n.extract_devices(kdb.DeviceExtractorResistor(t, _RSH[t]), {"R": body, "C": poly_con})
 
     # general_connections (the DSL's connect() is intra- and inter-layer; the API needs both)
-    for r in (pwell, nwell, ntap, ptap, cont, nsd_fet, psd_fet, nsd_ptap_abutt, psd_ntap_abutt,
+    for r in (pwell, nwell, ntap, ptap, nsd_fet, psd_fet, nsd_ptap_abutt, psd_ntap_abutt,
               *cond.values(), *vias.values()):
         l2n.connect(r)
     for a, b in ((pwell, ptap), (nwell, ntap), (ntap, cont), (ptap, cont), (poly_con, cont),

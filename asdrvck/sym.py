@@ -9,7 +9,9 @@ Findings (categories):
   wiring_asymmetry   metal (per layer Metal1..TopMetal2) whose mirror image is missing, per connected piece
                      larger than `xor_threshold` µm² (default 0.05 µm², about half the Metal1 minimum area)
   net_pairing        a pair of nets (P/N, x_p/x_n, A/A_b, outp/outn, or given with `pairs`) whose shapes or
-                     device connections are not mirror images of each other
+                     device connections are not mirror images of each other. A pair found by name whose nets
+                     reach disjoint device types (VBP on pmos only, VBN on nmos only) is a polarity pair and
+                     is not compared; pairs given explicitly always are.
 """
 from __future__ import annotations
 
@@ -239,7 +241,7 @@ def _signature(nl, netname):
     return w, f
 
 
-def _net_pairing(db, nl, T, pairs, threshold):
+def _net_pairing(db, nl, T, pairs, threshold, explicit=()):
     dbu = nl.dbu
     it = kdb.VCplxTrans(1 / dbu) * T * kdb.CplxTrans(dbu)
     layers = ("GatPoly",) + WIRING_LAYERS
@@ -248,10 +250,14 @@ def _net_pairing(db, nl, T, pairs, threshold):
         problems, shapes = [], []
         wa, fa = _signature(nl, na.name)
         wb, fb = _signature(nl, nb.name)
+        ta, tb = {k[0] for k in wa}, {k[0] for k in wb}
+        if (a, b) not in explicit and ta and tb and not ta & tb:
+            continue  # a polarity pair by name (e.g. VBP on pmos, VBN on nmos), not mirror halves
         for k in sorted(set(wa) | set(wb)):
             if abs(wa[k] - wb[k]) > 1e-6 or fa[k] != fb[k]:
-                problems.append(f"{k[0]} {k[1]}: W {_fmt(wa[k])} ({fa[k]} fingers) vs {_fmt(wb[k])} "
-                                f"({fb[k]} fingers)")
+                sa = f"W {_fmt(wa[k])} µm in {fa[k]} finger(s)" if fa[k] else "none"
+                sb = f"W {_fmt(wb[k])} µm in {fb[k]} finger(s)" if fb[k] else "none"
+                problems.append(f"{k[0]} {k[1]}: {sa} vs {sb}")
         for name in layers:
             ra, rb = na.shapes(name), nb.shapes(name)
             if ra.is_empty() and rb.is_empty():
@@ -303,7 +309,7 @@ def check_symmetry(layout_or_path, cell=None, axis="y", at=None, pairs=None, xor
 
     _match_devices(db, T, axis, at, nl.devices)
     _wiring(db, ly, top, T, axis, at, xor_threshold)
-    _net_pairing(db, nl, T, all_pairs, xor_threshold)
+    _net_pairing(db, nl, T, all_pairs, xor_threshold, explicit)
     return db
 
 

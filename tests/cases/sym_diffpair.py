@@ -2,7 +2,7 @@
 
 P half at x > 0 (gate inp, drain outp), N half its mirror image at x < 0 (inn, outn), common source `tail`
 on a Metal2 bar, bulk tap `vss` below. prBoundary -6..6 x -2..4 µm, so the centre line is x = 0.
-`nf_p`/`nf_n` set the fingers of each half: removing one finger from the P half drops its outermost
+`extra` adds a lone lv nmos on the P side. `nf_p`/`nf_n` set the fingers of each half: removing one finger from the P half drops its outermost
 gate and source strip only.
 
     python sym_diffpair.py OUT.gds [nf_p nf_n [rot90]]
@@ -24,7 +24,7 @@ def half_right(nf):
     return X0 + nf * PITCH + SD
 
 
-def make(path, nf_p=4, nf_n=4, rot90=False):
+def make(path, nf_p=4, nf_n=4, rot90=False, extra=False):
     d = Drawer("diffpair")
     nmax = max(nf_p, nf_n)
     for sign, nf, g, o in ((1, nf_p, "inp", "outp"), (-1, nf_n, "inn", "outn")):
@@ -48,6 +48,8 @@ def make(path, nf_p=4, nf_n=4, rot90=False):
     for k in range(-n, n + 1):
         d.cont(k * 0.5, -1.25)
     d.label("Metal1", "vss", 0.0, -1.25)
+    if extra:  # a lone device on the P side only, Activ (2.0, 5.0; 3.13, 6.0)
+        d.mos(2.0, 5.0, 1.0, 0.13, nf=1)
     d.box("prBoundary.boundary", -6, -2, 6, 4)
     if rot90:
         d.top.transform(kdb.Trans(kdb.Trans.R90))
