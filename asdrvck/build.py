@@ -168,12 +168,23 @@ class Cell:
             self.ports.append(net)
         return box
 
-    def edge_pin(self, net: str, x: float, width: float, length: float = 2.0, edge="top", direction="INOUT"):
+    def edge_pin(self, net: str, x: float, width: float, length: float = 2.0, edge="top", direction="INOUT",
+                 symmetric=False):
         """A Metal2 pin on the Metal2 track nearest x, touching the top (core-side) or bottom cell edge.
-        Returns the pin box; extend the wire to it with rect()."""
+        Returns the pin box; extend the wire to it with rect().
+
+        symmetric=True: the metal is centred on x itself, one track pitch wider than the pin, and the pin box sits
+        on the nearest track inside it. The Metal2 track grid (0.48 um from x = 0) is not symmetric about the
+        centre of an 80 um cell, so this is how a true/complement pair keeps mirror-image metal while each pin
+        stays on its track. Returns the metal box then."""
         xc = self.t.m2_track_x(x)
         y1, y2 = (self.t.HEIGHT - length, self.t.HEIGHT) if edge == "top" else (0.0, length)
-        return self.pin(net, "Metal2", xc - width / 2, y1, xc + width / 2, y2, direction=direction)
+        if not symmetric:
+            return self.pin(net, "Metal2", xc - width / 2, y1, xc + width / 2, y2, direction=direction)
+        pitch = self.t.TRACKS["Metal2"].pitch
+        metal = self.rect("Metal2", x - width / 2 - pitch / 2, y1, x + width / 2 + pitch / 2, y2)
+        self.pin(net, "Metal2", xc - width / 2, y1, xc + width / 2, y2, direction=direction)
+        return metal
 
     # ---- supply straps from the template
     def rails(self, stitch_pitch: float = 6.0, stitch_width: float = 3.0):
@@ -204,11 +215,11 @@ class Cell:
             lowest = next(m for m in METALS if m in bands)
             ys = bands[lowest]
             if len(ys) > 1:
-                x1, x2 = self.t.SUPPLY_COLUMNS[net]
-                self.rect("Metal3", x1, ys[0][0], x2, ys[-1][1])
-                cut = METAL_STACK[METAL_STACK.index(lowest) - 1]
-                for (y1, y2) in ys:
-                    self.cuts(cut, kdb.DBox(x1, y1, x2, y2))
+                for x1, x2 in self.t.SUPPLY_COLUMNS[net]:
+                    self.rect("Metal3", x1, ys[0][0], x2, ys[-1][1])
+                    cut = METAL_STACK[METAL_STACK.index(lowest) - 1]
+                    for (y1, y2) in ys:
+                        self.cuts(cut, kdb.DBox(x1, y1, x2, y2))
             y1, y2 = ys[0]
             # a pin box under the label: Magic makes a port only from a text over a .pin shape
             self.rect(f"{lowest}.pin", 0, y1, W, y2)

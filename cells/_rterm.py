@@ -40,12 +40,12 @@ def termination(c, model, r_ohm, w_um, y_centre=46.0):
         top_bar, bot_bar = r.strips["P"][0], r.strips["N"][0]
         xc = r.box.center().x
         # driver side: straight up from the top terminal to the core edge
-        pin = c.edge_pin(f"D{side}", xc, TRUNK_W)
+        pin = c.edge_pin(f"D{side}", xc, TRUNK_W, symmetric=True)
         c.rect("Metal2", pin.left, top_bar.bottom, pin.right, pin.top)
         # pad side: down from the bottom terminal, out to a trunk beside the resistor, up to the core edge
         outer = 1.5 if sign < 0 else W - 1.5
         trunk_x = outer + (-sign) * TRUNK_W / 2       # trunk centre, inside the cell
-        pin2 = c.edge_pin(f"PAD{side}", trunk_x, TRUNK_W)
+        pin2 = c.edge_pin(f"PAD{side}", trunk_x, TRUNK_W, symmetric=True)
         leg_y2 = bot_bar.top
         leg_y1 = r.box.bottom - 1.0 - TRUNK_W
         c.rect("Metal2", bot_bar.left, leg_y1, bot_bar.right, leg_y2)

@@ -61,10 +61,13 @@ def _rails():
 
 RAILS = _rails()
 
-# Metal3 columns that join a net's separate rail bands inside the cell (the pads join them elsewhere).
-# 1 um from the edge: wide-metal spacing (Mn.f, 0.6 um) to a neighbour's solid Metal3 rails.
-SUPPLY_COLUMNS = {"VSSIO": (1.0, 3.0), "VDDIO": (WIDTH - 3.0, WIDTH - 1.0),
-                  "VDD": (WIDTH - 3.0, WIDTH - 1.0), "VSS": (1.0, 3.0)}
+# Metal3 columns that join a net's separate rail bands inside the cell (the pads join them elsewhere), one at
+# each side so the template stays mirror-symmetric about the cell's centre line. 1 um from the edge: wide-metal
+# spacing (Mn.f, 0.6 um) to a neighbour's solid Metal3 rails. In-cell Metal3 keeps out of x < SUPPLY_COLUMN_KEEPOUT
+# (and its mirror) over the height of the bands.
+SUPPLY_COLUMNS = {"VSSIO": [(0.8, 2.3), (WIDTH - 2.3, WIDTH - 0.8)],
+                  "VDDIO": [(3.1, 4.6), (WIDTH - 4.6, WIDTH - 3.1)]}
+SUPPLY_COLUMN_KEEPOUT = 4.6 + tech.rule("Mn_e")     # in-cell Metal3 stays this far inside the cell edges
 
 BIAS_LAYER = "TopMetal2"
 # inset from the cell edge: the kit's TopMetal2 spacing (TM2.b) to a neighbour's strap
@@ -92,11 +95,22 @@ BIAS_WIDTH = max(tech.rule("TM2_a"), tech.rule("TV2_a") + 2 * tech.rule("TV2_d")
 
 def bias_strap(index: int):
     """(x1, y1, x2, y2) of bias strap slot `index` on TopMetal2. It stops BIAS_EDGE_INSET short of both cell
-    edges, so a bias net never continues into the neighbour: bias never rides a shared rail."""
+    edges, so a bias net never continues into the neighbour: bias never rides a shared rail.
+
+    A slot closer than the kit's TM2.bR (5 um) to a wide TopMetal2 supply band (wider than TM2_bR_w) would break
+    that rule over a parallel run longer than TM2_bR_cr (50 um): there the strap is TM2_bR_cr - 2 um long,
+    centred on the cell."""
     if not 0 <= index < len(BIAS_SLOTS):
         raise ValueError(f"bias slot {index} does not exist (the template has {len(BIAS_SLOTS)})")
     y = BIAS_SLOTS[index]
-    return (BIAS_EDGE_INSET, y - BIAS_WIDTH / 2, WIDTH - BIAS_EDGE_INSET, y + BIAS_WIDTH / 2)
+    y1, y2 = y - BIAS_WIDTH / 2, y + BIAS_WIDTH / 2
+    x1, x2 = BIAS_EDGE_INSET, WIDTH - BIAS_EDGE_INSET
+    wide = [(a, b) for bands in RAILS.values() for (a, b) in bands.get(BIAS_LAYER, ())
+            if b - a > tech.rule("TM2_bR_w")]
+    if any(y1 - b < tech.rule("TM2_bR") and a - y2 < tech.rule("TM2_bR") for a, b in wide):
+        half = (tech.rule("TM2_bR_cr") - 2.0) / 2
+        x1, x2 = WIDTH / 2 - half, WIDTH / 2 + half
+    return (x1, y1, x2, y2)
 
 
 def m2_track_x(x: float) -> float:
