@@ -32,7 +32,7 @@ build/%.gds: cells/%.py cells/template.py $(wildcard cells/_*.py) $(wildcard asd
 
 # kit DRC (full rule set, --no_density) and kit LVS (deep), one table
 signoff: cells
-	$(PY) -m asdrvck.signoff --drc --lvs $(CELLS)
+	$(PY) -m asdrvck.signoff --drc --lvs --netgen --decks $(CELLS)
 
 drc: cells
 	$(PY) -m asdrvck.signoff --drc $(CELLS)

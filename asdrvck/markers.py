@@ -82,3 +82,13 @@ def markers(db: rdb.ReportDatabase):
         texts = [v.string() for v in item.each_value() if v.is_string()]
         geoms = [v for v in item.each_value() if not v.is_string()]
         yield cat, " ".join(texts), geoms
+
+
+def is_info(cat) -> bool:
+    """Decks mark information-only categories with a description starting 'info'."""
+    return (cat.description or "").lower().startswith("info")
+
+
+def errors(db: rdb.ReportDatabase) -> int:
+    """Findings that count for the exit code: items in every category not marked as information."""
+    return sum(c.num_items() for c in db.each_category() if not is_info(c))

@@ -94,12 +94,37 @@ def run_netgen(gds: Path, spice: Path, cell: str, run_dir: Path, timeout=1800) -
     return {"result": result, "seconds": time.time() - t0}
 
 
+def run_decks(cell: str, build_dir: Path, cells_dir: Path = Path("cells")) -> dict:
+    """Our own decks on one built cell: domains on the GDS, pins on the LEF, sym where the cell file declares a
+    SYMMETRY axis. Findings (information categories not counted) per deck; lyrdb files beside the GDS."""
+    import asdrvck
+    from .build import load_cell_file
+    from .markers import errors
+    gds, lef = build_dir / f"{cell}.gds", build_dir / f"{cell}.lef"
+    out = {}
+    db = asdrvck.check_domains(str(gds), cell)
+    db.save(str(build_dir / f"{cell}.domains.lyrdb"))
+    out["domains"] = errors(db)
+    db = asdrvck.check_pins(str(lef), "m1m2")
+    db.save(str(build_dir / f"{cell}.pins.lyrdb"))
+    out["pins"] = errors(db)
+    axis = getattr(load_cell_file(cells_dir / f"{cell}.py"), "SYMMETRY", None)
+    if axis:
+        db = asdrvck.check_symmetry(str(gds), cell, axis)
+        db.save(str(build_dir / f"{cell}.sym.lyrdb"))
+        out["sym"] = errors(db)
+    else:
+        out["sym"] = None
+    return out
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("cells", nargs="+")
     ap.add_argument("--drc", action="store_true")
     ap.add_argument("--lvs", action="store_true")
     ap.add_argument("--netgen", action="store_true")
+    ap.add_argument("--decks", action="store_true", help="also run asdrvck domains, pins and sym on each cell")
     ap.add_argument("--build-dir", default="build")
     ap.add_argument("--report", default="reports/signoff.md")
     ap.add_argument("-j", "--jobs", type=int, default=max(1, min(4, os.cpu_count() or 1)))
@@ -115,13 +140,19 @@ def main(argv=None) -> int:
             row["lvs"] = run_lvs(gds, b / f"{cell}.cdl", cell, b / "signoff" / cell / "lvs")
         if a.netgen:
             row["netgen"] = run_netgen(gds, b / f"{cell}.spice", cell, b / "signoff" / cell / "netgen")
+        if a.decks:
+            row["decks"] = run_decks(cell, b)
         return row
 
     with ThreadPoolExecutor(a.jobs) as ex:
         rows = list(ex.map(one, a.cells))
     head = ["cell"] + (["DRC markers", "DRC rules hit", "DRC s"] if a.drc else []) + \
-        (["LVS (kit, deep)", "LVS s"] if a.lvs else []) + (["netgen", "netgen s"] if a.netgen else [])
-    lines = ["# Sign-off: kit DRC (run_drc.py, all rules but density) and LVS (run_lvs.py, deep)", "",
+        (["LVS (kit, deep)", "LVS s"] if a.lvs else []) + (["netgen", "netgen s"] if a.netgen else []) + \
+        (["domains", "pins", "sym"] if a.decks else [])
+    what = (["kit DRC (run_drc.py, all rules but density)"] if a.drc else []) + \
+        (["kit LVS (run_lvs.py, deep)"] if a.lvs else []) + (["Magic extraction + netgen"] if a.netgen else []) + \
+        (["our decks (findings; sym on the cells that declare SYMMETRY)"] if a.decks else [])
+    lines = ["# Sign-off: " + ", ".join(what), "",
              f"Measured by `python -m asdrvck.signoff` on {time.strftime('%Y-%m-%d')}.", "",
              "| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     ok = True
@@ -138,6 +169,10 @@ def main(argv=None) -> int:
         if a.netgen:
             cells += [r["netgen"]["result"], f"{r['netgen']['seconds']:.0f}"]
             ok &= r["netgen"]["result"] == "match"
+        if a.decks:
+            d = r["decks"]
+            cells += [str(d["domains"]), str(d["pins"]), "–" if d["sym"] is None else str(d["sym"])]
+            ok &= d["domains"] == 0 and d["pins"] == 0 and not d["sym"]
         lines.append("| " + " | ".join(cells) + " |")
     text = "\n".join(lines) + "\n"
     if a.report and (a.drc and a.lvs):

@@ -69,6 +69,10 @@ def _tie(c, dev, side, y1, y2):
     c.via_stack("Metal1", "Metal4", x, y1, x + TIE, y2)
 
 
+# P and N halves are mirror images about the vertical centre line: `asdrvck sym --axis y` checks it
+SYMMETRY = "y"
+
+
 def define(c):
     W = c.t.WIDTH
     H = c.t.HEIGHT

@@ -13,5 +13,9 @@ R_OHM = 45.0        # paper: 5 ohm driver + 45 ohm series termination = 50 ohm p
 WIDTH_UM = 18.0     # >= 16.5 mA / 1.2 mA/um
 
 
+# P and N halves are mirror images about the vertical centre line: `asdrvck sym --axis y` checks it
+SYMMETRY = "y"
+
+
 def define(c):
     termination(c, "rppd", R_OHM, WIDTH_UM)

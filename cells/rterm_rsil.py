@@ -9,5 +9,9 @@ R_OHM = 45.0
 WIDTH_UM = 18.0
 
 
+# P and N halves are mirror images about the vertical centre line: `asdrvck sym --axis y` checks it
+SYMMETRY = "y"
+
+
 def define(c):
     termination(c, "rsil", R_OHM, WIDTH_UM, y_centre=92.0)
