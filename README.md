@@ -42,5 +42,9 @@ Decks exit 0 when clean, 1 with findings, 2 on bad input, and write `build/<stem
 | `vm_slice` | voltage-mode driver output slice, hv PMOS 300/0.40 + hv NMOS 150/0.45 | DRC/LVS clean |
 | `rterm_rppd` | 45 Ω differential series termination, rppd 18 µm wide | DRC/LVS clean |
 | `rterm_rsil` | 45 Ω differential series termination, rsil 18 µm wide | DRC/LVS clean |
+| `lvds_tx` | conventional LVDS driver (A): hv current source, H-bridge, sink; VBP/VBN on own bias straps | DRC/LVS clean, mirror-symmetric |
+| `lshift` | 1.2 V → 3.3 V level shifter (lv inverter, hv latch, buffers, OUT/OUTB) | DRC/LVS clean |
+
+Benches on the built netlists: `sim/lvds_tx_dc.spice`, `sim/lshift_tran.spice` (ngspice with the kit models).
 
 See `reports/signoff.md` for the measured sign-off table.
