@@ -251,9 +251,12 @@ class Cell:
         target.copy_tree(devs[0])
         return target
 
-    def mos(self, name, model, w, l, nf, at, d, g, s, b):
+    def mos(self, name, model, w, l, nf, at, d, g, s, b, outer="D"):
         """A guarded MOS from the kit generator, centred at `at`. w is per finger (um). Its source/drain strips get
-        Via1 columns and Metal2 strips (Magic leaves fingers unstrapped); strap them with strap()."""
+        Via1 columns and Metal2 strips (Magic leaves fingers unstrapped); strap them with strap(). `outer` says
+        which terminal the outermost strips are ('D' or 'S'), so the drain can be the smaller diffusion."""
+        if outer not in ("D", "S"):
+            raise BuildError(f"{self.name}: {name}: outer must be 'D' or 'S'")
         if model not in MOS_MODELS:
             raise BuildError(f"{self.name}: unknown device '{model}' (MOS models: {', '.join(MOS_MODELS)})")
         if nf < 2:
@@ -286,7 +289,7 @@ class Cell:
         gap, endcap = tech.rule("Mn_b"), tech.rule("Vn_c1")
         y_lo, y_hi = gates[0].top + gap, gates[-1].bottom - gap
         for i, st in enumerate(strips):
-            role = "D" if i % 2 == 0 else "S"
+            role = outer if i % 2 == 0 else ("S" if outer == "D" else "D")
             m2box = self.rect("Metal2", st.center().x - 0.1, max(y_lo, st.bottom), st.center().x + 0.1,
                               min(y_hi, st.top))
             self._via_column("Via1", st.center().x, m2box.bottom + endcap, m2box.top - endcap)
