@@ -86,11 +86,13 @@ def _supply(nl, name, what):
     return nets
 
 
-def check_domains(layout_or_path, cell=None, vdd33="VDDIO", vdd12="VDD", gnd=("VSS", "VSSIO")):
-    """Returns a klayout.rdb.ReportDatabase with categories lv_device_on_3v3 and domain_crossing (info)."""
+def check_domains(layout_or_path, cell=None, vdd33="VDDIO", vdd12="VDD", gnd=("VSS", "VSSIO"), netlist=None):
+    """Returns a klayout.rdb.ReportDatabase with categories lv_device_on_3v3 and domain_crossing (info).
+
+    `netlist`: the cell's asdrvck.netlist.Netlist if already extracted (shared with the other decks)."""
     if isinstance(gnd, str):
         gnd = [x.strip() for x in gnd.split(",") if x.strip()]
-    nl = _netlist.extract(layout_or_path, cell)
+    nl = _netlist.extract(layout_or_path, cell, netlist=netlist)
     hi = {n.name for n in _supply(nl, vdd33, "3.3 V supply")}
     lo = {n.name for n in _supply(nl, vdd12, "1.2 V supply")} if vdd12 else set()
     gnd_found = {name: [n.name for n in _nets_named(nl, name)] for name in gnd}

@@ -3,6 +3,8 @@ benchmark of the four decks against the kit's own DRC on one pad cell.
 
     python -m asdrvck.ioreport            # reports/sg13g2_io_{sym,domains,pins,skew}.md
     python -m asdrvck.ioreport --bench    # reports/bench.md
+    (--jobs N: worker processes over the cells, default the usable CPUs; each cell is extracted once and the
+    netlist shared by sym, domains and skew)
 """
 from __future__ import annotations
 
@@ -43,15 +45,20 @@ EXPLAIN = {
     ("domains", "lv_device_on_3v3"): "Real issue if it appears: a thin-oxide device with a terminal on a 3.3 V net.",
     ("domains", "domain_crossing"): "Information: an unlabelled net reached from both supplies, where a level "
     "shifter or decoder crosses domains; expected in level shifters and the cells that contain them.",
-    ("pins", "off_track"): "Real (minor) issue for routing: the kit's core-side pins are not centred on the "
-    "tech LEF's Metal2 track grid (shared/notes/sg13g2_io.md), so a router has to jog onto them.",
-    ("pins", "off_track_wide"): "Expected: a wide pin (e.g. the 70 um pad pin or the wide c2p stubs) covers "
-    "several whole tracks, so its centre being off-grid does not stop a router from landing on it.",
+    ("pins", "off_track"): "On the pad macros (the cells in sg13g2_io.lef): a real, minor routing issue — the "
+    "core-side pins (p2c, c2p_en, ...) are not centred on the tech LEF's Metal2 track grid (shared/notes/"
+    "sg13g2_io.md), so a router has to jog onto them. On the internal subcells (clamps, level shifters, decode "
+    "gates, not in the LEF) the pins are connection points for the pad's own wiring, not router targets: expected.",
+    ("pins", "off_track_wide"): "Expected: a wide pin (the 70 um pad pin, the 3.7 um c2p stubs, wide supply or "
+    "clamp pins) covers several whole tracks, so its centre being off-grid does not stop a router from landing "
+    "on it.",
     ("pins", "too_narrow"): "Real issue if it appears: a pin narrower than the track width.",
-    ("pins", "unreachable"): "Real issue if it appears: a pin a router cannot reach from the cell edge.",
+    ("pins", "unreachable"): "Only on internal subcells (the clamps' gate/diode pins and the io_nand2/io_nor2 "
+    "inputs, which sit inside their cell's own metal): expected there, because the pad wires them from above "
+    "inside the pad; no pad macro of the LEF has an unreachable pin.",
     ("pins", "other_layer"): "Information: supply and pad pins on Metal3 and above are out of the Metal1/Metal2 "
     "grid check.",
-    ("pins", "unnamed_pin"): "Information: a pin-purpose shape without a label naming it.",
+    ("pins", "unnamed_pin"): "Information: a pin-purpose shape without a label naming it (inside the clamps).",
     ("skew", "delay_mismatch"): "Expected consequence of the design: the two level shifters are identical while "
     "the PMOS clamp gate is about three times the NMOS clamp gate (199.8 vs 66 um on the 30 mA pad, "
     "shared/notes/sg13g2_io.md), so the PMOS path is slower; the mismatch scales with the drive strength.",
@@ -71,17 +78,22 @@ def _quiet(fn, *a, **kw):
         return fn(*a, **kw)
 
 
-def run_deck(deck: str, layout, cell: str, lef_path: Path):
-    """(counts per category, note) for one deck on one kit cell; note explains 'not applicable'."""
+EXTRACTED = ("sym", "domains", "skew")   # the decks that share one netlist extraction per cell
+
+
+def run_deck(deck: str, layout, cell: str, lef_path: Path, netlist=None):
+    """(counts per category, note) for one deck on one kit cell; note explains 'not applicable'.
+
+    `netlist`: the cell's extraction (asdrvck.netlist.extract), shared by sym, domains and skew; extracted
+    here if not given."""
     from . import domains, pins, skew, sym
     try:
         if deck == "sym":
-            db = _quiet(sym.check_symmetry, layout, cell, "y")
+            db = _quiet(sym.check_symmetry, layout, cell, "y", netlist=netlist)
         elif deck == "domains":
-            db = _quiet(domains.check_domains, layout, cell, vdd33=VDD33, vdd12=VDD12, gnd=GNDS)
+            db = _quiet(domains.check_domains, layout, cell, vdd33=VDD33, vdd12=VDD12, gnd=GNDS, netlist=netlist)
         elif deck == "pins":
-            from .lef import read_lef
-            if cell in read_lef(lef_path).macros:
+            if cell in pins._read_lef(lef_path).macros:
                 db = _quiet(pins.check_pins, str(lef_path), "m1m2", macro=cell)
             else:
                 with tempfile.TemporaryDirectory() as d:
@@ -92,7 +104,7 @@ def run_deck(deck: str, layout, cell: str, lef_path: Path):
                     one.write(str(p))
                     db = _quiet(pins.check_pins, str(p), "m1m2", macro=cell)
         elif deck == "skew":
-            db = _quiet(skew.check_skew, layout, cell, [SKEW_PAIR])
+            db = _quiet(skew.check_skew, layout, cell, [SKEW_PAIR], netlist=netlist)
         else:
             raise ValueError(deck)
     except InputError as e:
@@ -100,22 +112,89 @@ def run_deck(deck: str, layout, cell: str, lef_path: Path):
     return {k: v for k, v in counts(db).items() if v}, ""
 
 
-def io_report(decks=("sym", "domains", "pins", "skew"), out_dir="reports") -> dict:
+def run_cell(layout, cell: str, lef_path: Path, decks) -> dict:
+    """Every deck in `decks` on one cell, with one extraction shared by sym, domains and skew.
+
+    Returns {deck: (counts, note, seconds)} and {'extract': seconds}."""
+    from . import netlist as _netlist
+    out = {}
+    nl, err = None, None
+    if any(d in EXTRACTED for d in decks):
+        t0 = time.perf_counter()
+        try:
+            nl = _netlist.extract(layout, cell, threads=1)
+        except InputError as e:
+            err = f"not applicable: {e}"
+        out["extract"] = time.perf_counter() - t0
+    for deck in decks:
+        t0 = time.perf_counter()
+        if deck in EXTRACTED and err:
+            cnt, note = None, err
+        else:
+            cnt, note = run_deck(deck, layout, cell, lef_path, nl if deck in EXTRACTED else None)
+        out[deck] = (cnt, note, time.perf_counter() - t0)
+    return out
+
+
+_WORKER = {}
+
+
+def _worker_init(gds: str, lef: str, decks):
+    ly = kdb.Layout()
+    ly.read(gds)
+    _WORKER.update(layout=ly, lef=Path(lef), decks=tuple(decks))
+
+
+def _worker_cell(cell: str):
+    return cell, run_cell(_WORKER["layout"], cell, _WORKER["lef"], _WORKER["decks"])
+
+
+def default_jobs() -> int:
+    """CPUs this process may run on (respects taskset/cgroup affinity), else os.cpu_count()."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:
+        return max(1, os.cpu_count() or 1)
+
+
+def io_report(decks=("sym", "domains", "pins", "skew"), out_dir="reports", jobs: int | None = None) -> dict:
+    """Run `decks` on every kit I/O cell and write one report per deck. The cells are spread over `jobs`
+    worker processes (default: os.cpu_count()); each cell is extracted once for sym, domains and skew.
+
+    Returns seconds per deck (summed over the cells), 'extract' (the shared extraction, summed over the
+    cells) and 'wall' (elapsed time of the whole run)."""
+    t_start = time.perf_counter()
     gds = tech.kit_path(tech.PAD_GDS)
     lef = tech.kit_path(tech.PAD_LEF)
     layout = kdb.Layout()
     layout.read(str(gds))
     cells = io_cells(layout)
-    timing = {}
+    jobs = max(1, min(jobs or default_jobs(), len(cells)))
+    results = {}
+    if jobs == 1:
+        for c in cells:
+            results[c] = run_cell(layout, c, lef, decks)
+    else:
+        import concurrent.futures as cf
+        import multiprocessing as mp
+        # largest cells first so that no big cell is left for the end
+        order = sorted(cells, key=lambda c: -layout.cell(c).bbox().area())
+        with cf.ProcessPoolExecutor(jobs, mp_context=mp.get_context("spawn"), initializer=_worker_init,
+                                    initargs=(str(gds), str(lef), tuple(decks))) as ex:
+            for c, r in ex.map(_worker_cell, order):
+                results[c] = r
+    timing = {"extract": sum(r.get("extract", 0.0) for r in results.values())}
     for deck in decks:
-        t0 = time.time()
-        rows = [(c, *run_deck(deck, layout, c, lef)) for c in cells]
-        timing[deck] = time.time() - t0
-        _write(deck, rows, Path(out_dir) / f"sg13g2_io_{deck}.md", timing[deck])
+        timing[deck] = sum(results[c][deck][2] for c in cells)
+        rows = [(c, results[c][deck][0], results[c][deck][1]) for c in cells]
+        _write(deck, rows, Path(out_dir) / f"sg13g2_io_{deck}.md", timing[deck],
+               timing["extract"] if deck in EXTRACTED else None)
+    timing["wall"] = time.perf_counter() - t_start
+    timing["jobs"] = jobs
     return timing
 
 
-def _write(deck, rows, path: Path, seconds: float):
+def _write(deck, rows, path: Path, seconds: float, extract_s: float | None = None):
     kinds = sorted({k for _, cnt, _ in rows if cnt for k in cnt})
     missing = [k for k in kinds if (deck, k) not in EXPLAIN]
     if missing:
@@ -124,7 +203,10 @@ def _write(deck, rows, path: Path, seconds: float):
     lines = [f"# `asdrvck {deck}` on the kit's sg13g2_io", "",
              f"Every cell of `$PDK_ROOT/ihp-sg13g2/{tech.PAD_GDS}` (read in place; pins also on `{tech.PAD_LEF}` "
              f"for the cells it lists). Written by `make io-report`; {n_cells} of {len(rows)} cells checked in "
-             f"{seconds:.1f} s. Every finding is counted; none is filtered.", ""]
+             f"{seconds:.1f} s (deck time summed over the cells"
+             + (f"; the device/net extraction it shares with the other decks, {extract_s:.1f} s, not included"
+                if extract_s is not None else "")
+             + "). Every finding is counted; none is filtered.", ""]
     if deck == "domains":
         lines += [f"Options: `--vdd33 {VDD33} --vdd12 {VDD12} --gnd {','.join(GNDS)}` (the kit's net names).", ""]
     if deck == "skew":
@@ -149,24 +231,39 @@ def _write(deck, rows, path: Path, seconds: float):
     print(f"wrote {path}")
 
 
-def bench(out="reports/bench.md") -> float:
-    """Time the four decks over the whole sg13g2_io.gds and the kit's run_drc.py on one pad cell, in one run."""
+def bench(out="reports/bench.md", jobs: int | None = None) -> float:
+    """Time the four decks over the whole sg13g2_io.gds and the kit's run_drc.py on one pad cell, in one run.
+
+    The decks run twice: in `jobs` worker processes (default: the CPUs this process may use), which gives the
+    ratio, and in one process, to show what the decks cost without parallelism."""
     from .signoff import run_drc
-    t0 = time.time()
+    jobs = jobs or default_jobs()
+    n_cells = len(io_cells_cached())
+    t0 = time.perf_counter()
     with tempfile.TemporaryDirectory() as d:
-        timing = io_report(out_dir=d)
-    decks_s = time.time() - t0
+        timing = io_report(out_dir=d, jobs=jobs)
+    decks_s = time.perf_counter() - t0
+    t0 = time.perf_counter()
+    with tempfile.TemporaryDirectory() as d:
+        serial = io_report(out_dir=d, jobs=1)
+    serial_s = time.perf_counter() - t0
     with tempfile.TemporaryDirectory() as d:
         drc = run_drc(tech.kit_path(tech.PAD_GDS), BENCH_CELL, Path(d) / "drc")
     ratio = drc["seconds"] / decks_s
+    names = ["extract"] + [k for k in timing if k not in ("extract", "wall", "jobs")]
+    label = {"extract": "device/net extraction shared by sym, domains and skew (once per cell)"}
     text = "\n".join([
         "# Bench: the four asdrvck decks vs the kit's DRC", "",
-        f"Measured by `make bench` on {time.strftime('%Y-%m-%d')}, {os.cpu_count()} cores, one run.", "",
-        "| what | seconds |", "|---|---|",
-        *[f"| asdrvck {k}, all {len(io_cells_cached())} sg13g2_io cells | {v:.1f} |" for k, v in timing.items()],
-        f"| **all four decks, all cells (incl. reading the GDS)** | **{decks_s:.1f}** |",
-        f"| kit `run_drc.py --no_density` on {BENCH_CELL} alone | {drc['seconds']:.1f} |", "",
-        f"Ratio kit DRC (one cell) / our four decks (all cells): **{ratio:.2f}** (> 1 means the decks are faster).",
+        f"Measured by `make bench` on {time.strftime('%Y-%m-%d')}, {default_jobs()} usable cores "
+        f"({os.cpu_count()} in the machine), one run.", "",
+        f"| what (all {n_cells} sg13g2_io cells) | seconds, {timing['jobs']} processes (summed over cells) "
+        "| seconds, 1 process |", "|---|---|---|",
+        *[f"| asdrvck {label.get(k, k)} | {timing[k]:.1f} | {serial[k]:.1f} |" for k in names],
+        f"| **all four decks, all cells (elapsed, incl. reading the GDS and starting the workers)** "
+        f"| **{decks_s:.1f}** | **{serial_s:.1f}** |",
+        f"| kit `run_drc.py --no_density` on {BENCH_CELL} alone | {drc['seconds']:.1f} | |", "",
+        f"Ratio kit DRC (one cell) / our four decks (all cells): **{ratio:.2f}** with {timing['jobs']} processes, "
+        f"{drc['seconds'] / serial_s:.2f} in one process (> 1 means the decks are faster).",
         ""])
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(text)
@@ -184,11 +281,14 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--bench", action="store_true")
     ap.add_argument("--decks", default="sym,domains,pins,skew")
+    ap.add_argument("--jobs", "-j", type=int, default=None,
+                    help="worker processes (default: the number of CPUs this process may use)")
     a = ap.parse_args(argv)
     if a.bench:
-        r = bench()
+        r = bench(jobs=a.jobs)
         return 0 if r > 1 else 1
-    io_report(tuple(a.decks.split(",")))
+    t = io_report(tuple(a.decks.split(",")), jobs=a.jobs)
+    print(f"{t['wall']:.1f} s elapsed with {t['jobs']} process(es)")
     return 0
 
 

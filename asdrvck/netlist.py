@@ -31,7 +31,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
-from .markers import load_layout
+from .markers import InputError, load_layout
 from .tech import KitError, layer
 
 MOS_TYPES = ("sg13_lv_nmos", "sg13_hv_nmos", "sg13_lv_pmos", "sg13_hv_pmos")
@@ -58,6 +58,7 @@ class Device:
     gate_dir: str = ""  # 'V' gate stripes run vertically, 'H' horizontally ('' for resistors)
     path: str = ""      # instance path of the cell holding the device ('' = top)
     gates: list = field(default_factory=list)  # one DBox per finger: the channel (MOS) or the body (resistor)
+    finger_W: list = field(default_factory=list)  # W of each finger (parallel to `gates`), µm
 
     @property
     def is_hv(self) -> bool:
@@ -79,18 +80,24 @@ class Net:
         self._parts = []  # (klayout Net, DCplxTrans in µm)
         self._cache = {}
 
-    def shapes(self, layer_name: str) -> kdb.Region:
-        """Flat Region (dbu, top-cell coordinates) of this net on a kit layer ('Metal1', 'GatPoly', ...)."""
-        if layer_name not in self._cache:
-            lay = self._nl._conductors.get(layer_name)
-            r = kdb.Region()
-            if lay is not None:
-                dbu = self._nl.dbu
-                for knet, t in self._parts:
-                    it = kdb.VCplxTrans(1 / dbu) * t * kdb.CplxTrans(dbu)
-                    r.insert(self._nl.l2n.shapes_of_net(knet, lay, False, it))
-            self._cache[layer_name] = r.merged()
-        return self._cache[layer_name]
+    def shapes(self, layer_name: str, merged: bool = True) -> kdb.Region:
+        """Flat Region (dbu, top-cell coordinates) of this net on a layer of `Netlist.layers` ('Metal1',
+        'GatPoly', 'Cont', 'Via1', 'nsd_fet', ...); merged, or (merged=False) the shapes as drawn/derived,
+        e.g. to count via cuts."""
+        key = (layer_name, merged)
+        if key not in self._cache:
+            if merged:
+                self._cache[key] = self.shapes(layer_name, False).merged()
+            else:
+                lay = self._nl.layers.get(layer_name)
+                r = kdb.Region()
+                if lay is not None:
+                    dbu = self._nl.dbu
+                    for knet, t in self._parts:
+                        it = kdb.VCplxTrans(1 / dbu) * t * kdb.CplxTrans(dbu)
+                        r.insert(self._nl.l2n.shapes_of_net(knet, lay, False, it))
+                self._cache[key] = r
+        return self._cache[key]
 
     def __repr__(self):
         return f"Net({self.name!r})"
@@ -104,10 +111,26 @@ class Netlist:
     nets: dict
     l2n: kdb.LayoutToNetlist
     _conductors: dict
+    layers: dict = field(default_factory=dict)  # name -> deep Region of the extraction (conductors, cuts, diffusions)
+    _by_part: dict = field(default_factory=dict)  # (instance path, circuit name, cluster id) -> Net
 
     @property
     def dbu(self):
         return self.layout.dbu
+
+    def net_at(self, layer_name: str, point: kdb.Point):
+        """The flat Net with a shape on `layer_name` (a key of `layers`) at `point` (dbu, top cell), or None."""
+        lay = self.layers.get(layer_name)
+        if lay is None:
+            return None
+        path = []
+        knet = self.l2n.probe_net(lay, point, path)
+        if knet is None:
+            return None
+        p = ""
+        for sc in path:
+            p += (sc.name or f"{sc.circuit_ref().name}#{sc.id()}") + "/"
+        return self._by_part.get((p, knet.circuit().name, knet.cluster_id))
 
     def net(self, name: str):
         """Net by label (case-sensitive first, then case-insensitive); None if absent."""
@@ -135,11 +158,20 @@ def _li(layout, name):
 _CACHE: dict = {}
 
 
-def extract(layout_or_path, cell=None, pin_labels: bool = True, threads: int | None = None) -> Netlist:
+def extract(layout_or_path, cell=None, pin_labels: bool = True, threads: int | None = None,
+            netlist: Netlist | None = None) -> Netlist:
     """Extract devices and nets of `cell` (default: the single top cell) of a layout or GDS/OASIS file.
 
     Results for files are cached per process (path, size, mtime, cell), so several decks share one extraction.
+    For a Layout object, extract once and hand the result to each deck (their `netlist=` argument): `netlist`,
+    if given, is returned as is after checking it is of `cell` (and of the same Layout object).
     """
+    if netlist is not None:
+        if cell and netlist.cell.name != cell:
+            raise InputError(f"the netlist given is of cell '{netlist.cell.name}', not '{cell}'")
+        if isinstance(layout_or_path, kdb.Layout) and layout_or_path is not netlist.layout:
+            raise InputError("the netlist given was extracted from another layout")
+        return netlist
     key = None
     if not isinstance(layout_or_path, kdb.Layout):
         p = Path(layout_or_path)
@@ -305,7 +337,10 @@ def _extract(ly, top, l2n, tmp_li, pin_labels):
     l2n.extract_netlist()
     conductors = dict(cond)
     conductors["NWell"] = nwell
-    return _flatten(ly, top, l2n, conductors)
+    layers = dict(conductors)
+    layers.update(vias)
+    layers.update(Cont=cont, pwell=pwell, nsd_fet=nsd_fet, psd_fet=psd_fet, ntap=ntap, ptap=ptap)
+    return _flatten(ly, top, l2n, conductors, layers)
 
 
 class _UF:
@@ -329,7 +364,7 @@ class _UF:
             self.p[max(a, b)] = min(a, b)
 
 
-def _flatten(ly, top, l2n, conductors) -> Netlist:
+def _flatten(ly, top, l2n, conductors, layers) -> Netlist:
     knl = l2n.netlist()
     topc = knl.circuit_by_name(top.name)
     dbu = ly.dbu
@@ -383,7 +418,7 @@ def _flatten(ly, top, l2n, conductors) -> Netlist:
     groups = {}
     for fid in range(len(net_info)):
         groups.setdefault(uf.find(fid), []).extend(net_info[fid])
-    nl = Netlist(ly, top, [], {}, l2n, conductors)
+    nl = Netlist(ly, top, [], {}, l2n, conductors, layers)
     root_net = {}
     used = set()
     for root, parts in groups.items():
@@ -404,6 +439,8 @@ def _flatten(ly, top, l2n, conductors) -> Netlist:
         used.add(name)
         net = Net(nl, name, names, bool(top_names))
         net._parts = [(knet, t) for _d, _p, knet, t in parts]
+        for _d, p, knet, _t in parts:
+            nl._by_part[(p, knet.circuit().name, knet.cluster_id)] = net
         nl.nets[name] = net
         root_net[root] = net
 
@@ -441,9 +478,10 @@ def _flatten(ly, top, l2n, conductors) -> Netlist:
             d.nf += 1
             d.bbox += box
             d.gates.append(g)
+            d.finger_W.append(W)
             d.params["W"] = d.W
         else:
-            d = Device(f"{path}{prefix}{dev.id()}", cls, W, L, 1, tn, box, params, gd, path, [g])
+            d = Device(f"{path}{prefix}{dev.id()}", cls, W, L, 1, tn, box, params, gd, path, [g], [W])
             combined[key] = d
             order.append(d)
     for d in order:

@@ -48,6 +48,27 @@ _DESCR = {
 }
 LABEL_SEARCH_UM = 1.0   # a .text label this close to a .pin shape names it (GDS input)
 
+_LEFS: dict = {}
+
+
+def _read_lef(path):
+    """read_lef, memoised per process on (path, size, mtime): the decks only read the parsed LEF."""
+    p = Path(path)
+    try:
+        st = p.stat()
+    except OSError:
+        return read_lef(p)  # let read_lef report the error
+    key = (str(p.resolve()), st.st_size, st.st_mtime_ns)
+    if key not in _LEFS:
+        if len(_LEFS) >= 8:
+            _LEFS.pop(next(iter(_LEFS)))
+        _LEFS[key] = read_lef(p)
+    return _LEFS[key]
+
+
+def _tech_lef():
+    return _read_lef(tech.kit_path(tech.TECH_LEF))
+
 
 @dataclass
 class _Macro:
@@ -74,7 +95,7 @@ def _grid_layers(grid: str) -> list[str]:
     if not ds:
         raise InputError(f"unknown grid '{grid}' (use e.g. m1m2)")
     names = [f"Metal{d}" for d in re.findall(r"m(\d)", grid.lower())]
-    lef = tech.tech_lef()
+    lef = _tech_lef()
     for n in names:
         L = lef.layers.get(n)
         if L is None or L.pitch is None or L.direction not in ("HORIZONTAL", "VERTICAL"):
@@ -83,18 +104,18 @@ def _grid_layers(grid: str) -> list[str]:
 
 
 def _routing_order() -> list[str]:
-    return [n for n, L in tech.tech_lef().layers.items() if L.type == "ROUTING"]
+    return [n for n, L in _tech_lef().layers.items() if L.type == "ROUTING"]
 
 
 def _layer_above(name: str):
     """(cut layer, routing layer) one step up from routing layer `name`, from the tech LEF order."""
-    names = list(tech.tech_lef().layers)
+    names = list(_tech_lef().layers)
     order = _routing_order()
     if name not in order or order.index(name) + 1 >= len(order):
         return None, None
     up = order[order.index(name) + 1]
     between = names[names.index(name) + 1:names.index(up)]
-    cut = next((n for n in between if tech.tech_lef().layers[n].type == "CUT"), None)
+    cut = next((n for n in between if _tech_lef().layers[n].type == "CUT"), None)
     return cut, up
 
 
@@ -106,7 +127,7 @@ def _box_i(x1, y1, x2, y2, dbu):
 
 def _from_lef(path: Path, macro: str | None) -> list[_Macro]:
     try:
-        lef = read_lef(path)
+        lef = _read_lef(path)
     except LefError as e:
         raise InputError(str(e)) from None
     if not lef.macros:
@@ -122,7 +143,7 @@ def _from_lef(path: Path, macro: str | None) -> list[_Macro]:
         for pname, pin in m.pins.items():
             mm.pins[pname] = [(r[0], _box_i(*r[1:], dbu)) for r in pin.rects]
         for r in m.obs:
-            tl = tech.tech_lef().layers.get(r[0])
+            tl = _tech_lef().layers.get(r[0])
             target = mm.cuts if tl is not None and tl.type == "CUT" else mm.obs
             target.setdefault(r[0], kdb.Region()).insert(_box_i(*r[1:], dbu))
         out.append(mm)
@@ -250,7 +271,7 @@ def _tracks(lo: int, hi: int, off: int, pitch: int, width: int):
 
 
 def _check_shape(mm, pname, layer, b, db):
-    L = tech.tech_lef().layers[layer]
+    L = _tech_lef().layers[layer]
     dbu = mm.dbu
     pitch, off, width = round(L.pitch / dbu), round(L.offset / dbu), round(L.width / dbu)
     horiz = L.direction == "HORIZONTAL"
@@ -282,7 +303,7 @@ def _reach_shape(mm, pname, layer, b):
     B = mm.boundary
     if b.left <= B.left or b.right >= B.right or b.bottom <= B.bottom or b.top >= B.top:
         return None
-    L = tech.tech_lef().layers[layer]
+    L = _tech_lef().layers[layer]
     dbu = mm.dbu
     half = round(L.width / dbu) // 2
     horiz = L.direction == "HORIZONTAL"
@@ -305,7 +326,7 @@ def _reach_shape(mm, pname, layer, b):
     cut, up = _layer_above(layer)
     if up is None:
         return "; ".join(reasons)
-    U = tech.tech_lef().layers[up]
+    U = _tech_lef().layers[up]
     upitch, uoff, uw = round(U.pitch / dbu), round(U.offset / dbu), round(U.width / dbu)
     uhalf = uw // 2
     ublk = _blockers(mm, up, pname)

@@ -21,14 +21,17 @@ shifters to the NMOS and PMOS clamp gates.
 
 Extraction
 ----------
-The cell is flattened and extracted with KLayout's LayoutToNetlist: Activ/GatPoly/pSD/NWell/ThickGateOx
-give lv/hv NMOS/PMOS (gate = GatPoly over Activ), Cont joins poly/diffusion to Metal1, Via1..TopVia2 join the
-metals; each finger is one device. For each net on a path a networkx graph is built of the net's polygon
+The deck uses the shared extraction of asdrvck.netlist (the kit LVS deck's devices and connectivity, one run per
+cell, shared with sym and domains; pass ``netlist=`` to reuse one): each finger of an sg13_lv/hv_nmos/pmos is one
+stage device, its gate box the finger's channel; a net's pieces are its GatPoly, diffusion (``pdiff`` = p+ S/D
+and ptap, ``ndiff`` = n+ S/D and ntap) and Metal1..TopMetal2 shapes, joined by its Cont and via cuts. For each
+net on a path a networkx graph is built of the net's polygon
 pieces (trapezoid decomposition of each layer) joined by overlap/abutment and by via cuts; resistance of a
 piece from its sheet resistance and the Manhattan distance between its contact points; via resistance per
 cut, parallel cuts in parallel. Stages: a net reaches a MOS gate; the stage output is the device's other
-diffusion net that is not a supply (names matching ``SUPPLY_RE`` or given with ``supplies``). Between
-source and sink every simple stage path (up to ``max_stages``) is evaluated and the slowest is reported.
+diffusion net that is not a supply (any label on the net, at any level, matching ``SUPPLY_RE`` or given with
+``supplies``). Between source and sink every simple stage path (up to ``max_stages``) is evaluated and the
+slowest is reported.
 
 Numbers
 -------
@@ -61,8 +64,9 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 import networkx as nx
 
+from . import netlist as _netlist
 from . import tech
-from .markers import InputError, add_marker, category, load_layout, new_db
+from .markers import InputError, add_marker, category, new_db
 
 DEFAULT_THRESHOLD_PS = 10.0
 
@@ -78,6 +82,18 @@ SUPPLY_RE = r"(?i)^(vdd|vss|iovdd|iovss|vcc|vee|gnd|agnd|avdd|avss|dvdd|dvss|vpw
 METALS_MAX = 7
 
 _DIFF = ("pdiff", "ndiff")
+_LEF = {}
+
+
+def _tech_lef():
+    """The kit's tech LEF, read once per process (per file version)."""
+    p = tech.kit_path(tech.TECH_LEF)
+    st = p.stat()
+    key = (str(p), st.st_size, st.st_mtime_ns)
+    if key not in _LEF:
+        _LEF.clear()
+        _LEF[key] = tech.tech_lef()
+    return _LEF[key]
 
 
 @dataclass
@@ -151,99 +167,58 @@ class PathResult:
 
 
 class _Extraction:
-    def __init__(self, layout_or_path, cell=None):
-        self.ly0, self.cell0 = load_layout(layout_or_path, cell)
-        ly = kdb.Layout()
-        ly.dbu = self.ly0.dbu
-        top = ly.create_cell(self.cell0.name)
-        top.copy_tree(self.cell0)
-        top.flatten(-1, True)
-        self.ly, self.top, self.dbu = ly, top, ly.dbu
-        self._extract()
+    """The deck's view of the shared extraction (asdrvck.netlist): MOS fingers, flat nets and their shapes.
 
-    def _li(self, name):
-        try:
-            ln, dt = tech.layer(name)
-        except tech.KitError:
-            return None
-        return self.ly.find_layer(ln, dt)
+    Nets are keyed by their flat name (netlist.Net.name); each finger of a (combined) MOS device is one Device.
+    """
 
-    def _mk(self, name):
-        li = self._li(name)
-        return self.l2n.make_layer(li, name) if li is not None else self.l2n.make_layer(name)
-
-    def _extract(self):
-        lef = tech.tech_lef()
+    def __init__(self, layout_or_path, cell=None, netlist=None):
+        nl = _netlist.extract(layout_or_path, cell, netlist=netlist)
+        self.nl = nl
+        self.ly0, self.cell0 = nl.layout, nl.cell
+        self.top, self.dbu = nl.cell, nl.dbu
+        lef = _tech_lef()
         self.metals = [n for n, L in lef.layers.items() if L.type == "ROUTING"][:METALS_MAX]
         names = list(lef.layers)
         self.vias = []          # (cut, lower, upper)
         for a, b in zip(self.metals, self.metals[1:]):
             cut = next(n for n in names[names.index(a) + 1:names.index(b)] if lef.layers[n].type == "CUT")
             self.vias.append((cut, a, b))
-        l2n = self.l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(self.ly, self.top, []))
-        activ, poly, psd = self._mk("Activ"), self._mk("GatPoly"), self._mk("pSD")
-        nwell, tgo, cont = self._mk("NWell"), self._mk("ThickGateOx"), self._mk("Cont")
-        M = {m: self._mk(m) for m in self.metals}
-        V = {v: self._mk(v) for v, _, _ in self.vias}
-        gate = activ & poly
-        sd = activ - poly
-        pgate, ngate = gate & psd, gate - psd
-        pdiff, ndiff = sd & psd, sd - psd
-        l2n.register(pdiff, "pdiff")
-        l2n.register(ndiff, "ndiff")
-        gates = {"lv_pmos": pgate - tgo, "hv_pmos": pgate & tgo, "lv_nmos": ngate - tgo, "hv_nmos": ngate & tgo}
-        for t, g in gates.items():
-            l2n.extract_devices(kdb.DeviceExtractorMOS3Transistor(t), {"SD": pdiff if "pmos" in t else ndiff,
-                                                                        "G": g, "P": poly})
-        for r in (pdiff, ndiff, poly):
-            l2n.connect(r)
-            l2n.connect(r, cont)
-        l2n.connect(cont)
-        l2n.connect(cont, M[self.metals[0]])
-        for v, a, b in self.vias:
-            l2n.connect(V[v])
-            l2n.connect(M[a], V[v])
-            l2n.connect(V[v], M[b])
-        for m in self.metals:
-            l2n.connect(M[m])
-            li = self._li(f"{m}.text")
-            if li is not None:
-                t = l2n.make_text_layer(li, f"{m}.text")
-                l2n.connect(M[m], t)
-        l2n.extract_netlist()
-        self.regions = {"GatPoly": poly, "pdiff": pdiff, "ndiff": ndiff, "Cont": cont, **M, **V}
-        self.circuit = l2n.netlist().circuit_by_name(self.top.name)
-        self.nets = {n.cluster_id: n for n in self.circuit.each_net()}
-        # devices, matched to their gate polygon (the device origin is the gate's bbox centre)
-        gate_boxes = {}
-        for t, g in gates.items():
-            for p in g.each():
-                b = p.bbox()
-                gate_boxes.setdefault((b.center().x, b.center().y), []).append(b)
+        missing = [n for n in self.metals + [v for v, _, _ in self.vias] if n not in nl.layers]
+        if missing:
+            raise InputError(f"tech LEF layers {', '.join(missing)} are not in the extraction")
+        self.nets = nl.nets
         self.devices = []
-        for d in self.circuit.each_device():
-            cls = d.device_class()
-            tid = {t.name: t.id() for t in cls.terminal_definitions()}
-            c = d.trans.disp
-            key = (round(c.x / self.dbu), round(c.y / self.dbu))
-            box = next(iter(gate_boxes.get(key, [])), None)
-            if box is None:
-                cands = [b for bs in gate_boxes.values() for b in bs if b.contains(kdb.Point(*key))]
-                box = cands[0] if cands else kdb.Box(kdb.Point(*key), kdb.Point(*key))
-            nets = {k: d.net_for_terminal(v) for k, v in tid.items()}
-            if any(n is None for n in nets.values()):
+        for d in nl.devices:
+            if d.type not in _netlist.MOS_TYPES:
                 continue
-            self.devices.append(Device(len(self.devices), d.expanded_name(), cls.name, d.parameter("W"),
-                                       d.parameter("L"), nets["G"].cluster_id,
-                                       (nets["S"].cluster_id, nets["D"].cluster_id), box))
+            g, s, dr = (d.terminals.get(t) for t in ("G", "S", "D"))
+            if g is None or s is None or dr is None:
+                continue
+            for k, (w, gb) in enumerate(zip(d.finger_W, d.gates)):
+                self.devices.append(Device(len(self.devices), f"{d.name}.{k}" if d.nf > 1 else d.name,
+                                           d.type[len("sg13_"):], w, d.L, g, (s, dr), gb.to_itype(self.dbu)))
         self._graphs = {}
 
     # ----------------------------------------------------------------------------- names
     def net_name(self, nid):
-        return self.nets[nid].expanded_name()
+        """Display name: every label on the net (any level, sorted, comma-joined), else its flat name."""
+        names = sorted({n.rsplit("/", 1)[-1] for n in self.nets[nid].names})
+        return ",".join(names) if names else nid
 
     def is_supply(self, nid, supply_re):
-        return any(re.match(supply_re, part) for part in self.net_name(nid).split(","))
+        net = self.nets[nid]
+        names = [n.rsplit("/", 1)[-1] for n in net.names] or [nid]
+        return any(re.match(supply_re, part) for part in names)
+
+    def shapes(self, nid, layer, merged=True) -> kdb.Region:
+        """Flat shapes of a net on a metal, 'GatPoly', a cut layer, or 'pdiff'/'ndiff' (S/D diffusion and taps)."""
+        net = self.nets[nid]
+        if layer in _DIFF:
+            parts = ("psd_fet", "ptap") if layer == "pdiff" else ("nsd_fet", "ntap")
+            r = net.shapes(parts[0], False) + net.shapes(parts[1], False)
+            return r.merged() if merged else r
+        return net.shapes(layer, merged)
 
     def labels(self):
         """(text, cell name, layer name, flat DPoint) for every .text label of the conductor metals."""
@@ -280,9 +255,9 @@ class _Extraction:
             raise InputError(f"no label '{label}'{where} in {self.top.name}")
         hits = {}
         for text, cname, layer, p in labs:
-            net = self.l2n.probe_net(self.regions[layer], p)
+            net = self.nl.net_at(layer, p)
             if net is not None:
-                hits.setdefault(net.cluster_id, (layer, p, cname))
+                hits.setdefault(net.name, (layer, p, cname))
         if not hits:
             raise InputError(f"label '{label}' is not on a drawn shape of its layer")
         if len(hits) > 1:
@@ -296,13 +271,12 @@ class _Extraction:
     def graph(self, nid) -> NetGraph:
         if nid in self._graphs:
             return self._graphs[nid]
-        lef = tech.tech_lef()
-        net = self.nets[nid]
+        lef = _tech_lef()
         dbu = self.dbu
         G = nx.Graph()
         pieces = {}
         for layer in ("GatPoly",) + _DIFF + tuple(self.metals):
-            reg = self.l2n.shapes_of_net(net, self.regions[layer], True).merged()
+            reg = self.shapes(nid, layer)
             if reg.is_empty():
                 continue
             boxes = [p.bbox() for p in reg.decompose_trapezoids_to_region().each()]
@@ -345,7 +319,7 @@ class _Extraction:
         for cut, lowers, upper in steps:
             if upper not in pieces:
                 continue
-            cuts = self.l2n.shapes_of_net(net, self.regions[cut], True)
+            cuts = self.shapes(nid, cut, merged=False)
             if cuts.is_empty():
                 continue
             rcut = lef.layers[cut].resistance or 0.0
@@ -614,12 +588,14 @@ def _parse_pair(pair):
 
 
 def analyse(layout_or_path, cell=None, pairs=(), threshold_ps=DEFAULT_THRESHOLD_PS, source_ohm=0.0,
-            supplies=None, max_stages=12):
-    """Run the deck; returns (rdb, [(path_a, path_b, mismatch_ps)])."""
+            supplies=None, max_stages=12, netlist=None):
+    """Run the deck; returns (rdb, [(path_a, path_b, mismatch_ps)]).
+
+    `netlist`: an asdrvck.netlist.Netlist of the cell already extracted (shared with the other decks)."""
     pairs = [_parse_pair(p) for p in (pairs or ())]
     if not pairs:
         raise InputError("no --pair given")
-    ex = _Extraction(layout_or_path, cell)
+    ex = _Extraction(layout_or_path, cell, netlist)
     supply_re = SUPPLY_RE
     if supplies:
         supply_re = "(?:" + SUPPLY_RE[4:] + "|" + "|".join(f"^{re.escape(s)}$" for s in supplies) + ")"
@@ -674,7 +650,7 @@ def format_report(results, threshold_ps=DEFAULT_THRESHOLD_PS) -> str:
                 for k in r.lengths():
                     if k not in layers:
                         layers.append(k)
-    order = ["GatPoly", "ndiff", "pdiff"] + [n for n, L in tech.tech_lef().layers.items() if L.type == "ROUTING"]
+    order = ["GatPoly", "ndiff", "pdiff"] + [n for n, L in _tech_lef().layers.items() if L.type == "ROUTING"]
     layers.sort(key=lambda n: order.index(n) if n in order else 99)
     short = {"GatPoly": "Poly", "TopMetal1": "TM1", "TopMetal2": "TM2"}
     hdr = f"{'path':34s} {'stg':>3s} " + " ".join(f"{short.get(l, l.replace('Metal', 'M')) + ' um':>9s}" for l in layers) + \
@@ -693,7 +669,8 @@ def format_report(results, threshold_ps=DEFAULT_THRESHOLD_PS) -> str:
             for k, s in enumerate(r.stages):
                 drv = f"driven by {_sizes(s.drivers)} (R {s.rdrive:.0f} ohm)" if s.drivers else "from source"
                 load = f"-> {_sizes(s.loads)}" if s.loads else "-> sink"
-                lines.append(f"    {k}: net {s.net[:30]:30s} {drv} {load}; wire R {s.r_path:.1f} ohm, "
+                net = s.net if len(s.net) <= 30 else "..." + s.net[-27:]
+                lines.append(f"    {k}: net {net:30s} {drv} {load}; wire R {s.r_path:.1f} ohm, "
                              f"C {s.c_wire:.2f}+{s.c_gate:.2f} fF, {s.elmore:.2f} ps")
             if r.alternatives > 1:
                 lines.append(f"    (slowest of {r.alternatives} stage paths)")

@@ -279,12 +279,15 @@ def _net_pairing(db, nl, T, pairs, threshold, explicit=()):
             add_marker(db, "net_pairing", shapes[:50], f"nets {a}/{b}: " + "; ".join(problems))
 
 
-def check_symmetry(layout_or_path, cell=None, axis="y", at=None, pairs=None, xor_threshold=XOR_THRESHOLD):
-    """Mirror-symmetry check; returns a klayout.rdb.ReportDatabase (categories: see module doc)."""
+def check_symmetry(layout_or_path, cell=None, axis="y", at=None, pairs=None, xor_threshold=XOR_THRESHOLD,
+                   netlist=None):
+    """Mirror-symmetry check; returns a klayout.rdb.ReportDatabase (categories: see module doc).
+
+    `netlist`: the cell's asdrvck.netlist.Netlist if already extracted (shared with the other decks)."""
     axis = str(axis).lower()
     if axis not in ("x", "y"):
         raise InputError(f"axis must be 'x' or 'y', not '{axis}'")
-    nl = _netlist.extract(layout_or_path, cell)
+    nl = _netlist.extract(layout_or_path, cell, netlist=netlist)
     ly, top = nl.layout, nl.cell
     if at is None:
         at = centre_line(ly, top, axis)

@@ -189,3 +189,31 @@ def test_cli_clean_and_fault(tmp_path, capsys):
     assert main(["skew", str(bad), "--pair", PAIR, "-o", str(out)]) == 1
     assert "delay_mismatch" in capsys.readouterr().out
     assert out.is_file() and "delay_mismatch" in out.read_text()
+
+
+def test_shared_netlist(monkeypatch):
+    """One extraction handed to sym, domains and skew gives what each deck finds on its own, and is not redone."""
+    from asdrvck import netlist as N
+    from asdrvck.domains import check_domains
+    from asdrvck.markers import InputError
+    from asdrvck.sym import check_symmetry
+    ly = kdb.Layout()
+    ly.read(str(kit_path(PAD_GDS)))
+    cell, pair = "sg13g2_IOPadOut30mA", ["c2p:gate@ngate,c2p:gate@pgate"]
+    alone = (analyse(ly, cell, pairs=pair), check_symmetry(ly, cell, "y"),
+             check_domains(ly, cell, vdd33="iovdd", vdd12="vdd", gnd=("iovss", "vss")))
+    nl = N.extract(ly, cell)
+
+    def no_extraction(*a, **k):
+        raise AssertionError("extracted again")
+    monkeypatch.setattr(N, "_extract_new", no_extraction)
+    shared = (analyse(ly, cell, pairs=pair, netlist=nl), check_symmetry(ly, cell, "y", netlist=nl),
+              check_domains(ly, cell, vdd33="iovdd", vdd12="vdd", gnd=("iovss", "vss"), netlist=nl))
+    (db_a, res_a), (db_s, res_s) = alone[0], shared[0]
+    assert [r.delay for r in res_s[0][:2]] == pytest.approx([r.delay for r in res_a[0][:2]])
+    assert res_s[0][0].delay > 0
+    for x, y in ((db_a, db_s), (alone[1], shared[1]), (alone[2], shared[2])):
+        assert counts(x) == counts(y)
+        assert sorted(t for _, t, _ in markers(x)) == sorted(t for _, t, _ in markers(y))
+    with pytest.raises(InputError):       # a netlist of another cell is refused
+        analyse(ly, "sg13g2_IOPadOut4mA", pairs=pair, netlist=nl)
