@@ -391,36 +391,32 @@ def _um(v):
     return f"{v:g}u"
 
 
-def cdl_netlist(cell: Cell) -> str:
-    """CDL for the kit's KLayout LVS: M and R elements, W total."""
+def _netlist(cell: Cell, style: str) -> str:
+    """One device list, two spellings: 'cdl' (M/R elements, for the kit's KLayout LVS) and 'spice' (X calls of
+    the kit's device subcircuits, for netgen and ngspice). W is the total width in both."""
+    cdl = style == "cdl"
     lines = [f"* {cell.name}: reference netlist written by asdrvck build from cells/{cell.name}.py",
-             f".SUBCKT {cell.name} {' '.join(cell.ports)}"]
+             f"{'.SUBCKT' if cdl else '.subckt'} {cell.name} {' '.join(cell.ports)}"]
+    x = "" if cdl else "X"
     for d in cell.devices:
-        n = d.nets
+        n, p = d.nets, d.params
         if d.model in MOS_MODELS:
-            lines.append(f"M{d.name} {n['D']} {n['G']} {n['S']} {n['B']} {d.model} W={_um(d.params['W'])} "
-                         f"L={_um(d.params['L'])} ng={d.params['ng']} m=1")
+            w, l = ("W", "L") if cdl else ("w", "l")
+            lines.append(f"{x}M{d.name} {n['D']} {n['G']} {n['S']} {n['B']} {d.model} {w}={_um(p['W'])} "
+                         f"{l}={_um(p['L'])} ng={p['ng']} m=1")
         else:
-            lines.append(f"R{d.name} {n['P']} {n['N']} {n['B']} {d.model} w={_um(d.params['w'])} "
-                         f"l={_um(d.params['l'])} m=1")
-    lines += [".ENDS", ""]
+            lines.append(f"{x}R{d.name} {n['P']} {n['N']} {n['B']} {d.model} w={_um(p['w'])} l={_um(p['l'])} m=1"
+                         + ("" if cdl else " b=0"))
+    lines += [".ENDS" if cdl else ".ends", ""]
     return "\n".join(lines)
+
+
+def cdl_netlist(cell: Cell) -> str:
+    return _netlist(cell, "cdl")
 
 
 def spice_netlist(cell: Cell) -> str:
-    """X-style SPICE for netgen and ngspice (the kit's device subcircuits), from the same device list."""
-    lines = [f"* {cell.name}: reference netlist written by asdrvck build from cells/{cell.name}.py",
-             f".subckt {cell.name} {' '.join(cell.ports)}"]
-    for d in cell.devices:
-        n = d.nets
-        if d.model in MOS_MODELS:
-            lines.append(f"XM{d.name} {n['D']} {n['G']} {n['S']} {n['B']} {d.model} w={_um(d.params['W'])} "
-                         f"l={_um(d.params['L'])} ng={d.params['ng']} m=1")
-        else:
-            lines.append(f"XR{d.name} {n['P']} {n['N']} {n['B']} {d.model} w={_um(d.params['w'])} "
-                         f"l={_um(d.params['l'])} m=1 b=0")
-    lines += [".ends", ""]
-    return "\n".join(lines)
+    return _netlist(cell, "spice")
 
 
 def lef_text(cell: Cell) -> str:
