@@ -35,6 +35,8 @@ def load_layout(layout_or_path, cell: str | None = None):
         if len(tops) != 1:
             raise InputError(f"layout has {len(tops)} top cells; name one with --cell")
         c = tops[0]
+    if c.bbox().empty():
+        raise InputError(f"cell '{c.name}' is empty (no shapes)")
     return ly, c
 
 
