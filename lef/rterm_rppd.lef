@@ -183,19 +183,28 @@ MACRO rterm_rppd
       RECT 45.860 45.750 48.360 48.750 ;
       RECT 1.260 33.405 30.930 42.405 ;
       RECT 13.070 42.405 30.930 44.520 ;
-      RECT 1.260 42.405 10.260 178.000 ;
+      RECT 1.260 42.405 10.740 178.000 ;
+      RECT 10.260 178.000 10.740 180.000 ;
       RECT 13.070 47.480 30.930 47.850 ;
-      RECT 17.580 47.850 26.580 178.000 ;
+      RECT 17.260 47.850 26.740 178.000 ;
+      RECT 17.260 178.000 17.580 180.000 ;
+      RECT 26.580 178.000 26.740 180.000 ;
       RECT 49.070 47.480 66.930 47.850 ;
-      RECT 53.580 47.850 62.580 178.000 ;
-      RECT 49.070 33.405 78.420 42.405 ;
+      RECT 53.260 47.850 62.740 178.000 ;
+      RECT 53.260 178.000 53.580 180.000 ;
+      RECT 62.580 178.000 62.740 180.000 ;
+      RECT 49.070 33.405 78.740 42.405 ;
       RECT 49.070 42.405 66.930 44.520 ;
-      RECT 69.420 42.405 78.420 178.000 ;
+      RECT 69.260 42.405 78.740 178.000 ;
+      RECT 69.260 178.000 69.420 180.000 ;
+      RECT 78.420 178.000 78.740 180.000 ;
     LAYER Metal3 ;
       RECT 31.640 45.750 34.140 48.750 ;
       RECT 45.860 45.750 48.360 48.750 ;
-      RECT 77.000 66.000 79.000 119.000 ;
-      RECT 1.000 7.000 3.000 134.000 ;
+      RECT 3.100 66.000 4.600 119.000 ;
+      RECT 75.400 66.000 76.900 119.000 ;
+      RECT 0.800 7.000 2.300 134.000 ;
+      RECT 77.700 7.000 79.200 134.000 ;
   END
 END rterm_rppd
 

@@ -173,19 +173,28 @@ MACRO rterm_rsil
       RECT 45.820 45.750 47.820 48.750 ;
       RECT 1.260 24.225 30.930 33.225 ;
       RECT 13.070 33.225 30.930 34.700 ;
-      RECT 1.260 33.225 10.260 178.000 ;
+      RECT 1.260 33.225 10.740 178.000 ;
+      RECT 10.260 178.000 10.740 180.000 ;
       RECT 13.070 149.300 30.930 149.590 ;
-      RECT 17.580 149.590 26.580 178.000 ;
+      RECT 17.260 149.590 26.740 178.000 ;
+      RECT 17.260 178.000 17.580 180.000 ;
+      RECT 26.580 178.000 26.740 180.000 ;
       RECT 49.070 149.300 66.930 149.590 ;
-      RECT 53.580 149.590 62.580 178.000 ;
-      RECT 49.070 24.225 78.420 33.225 ;
+      RECT 53.260 149.590 62.740 178.000 ;
+      RECT 53.260 178.000 53.580 180.000 ;
+      RECT 62.580 178.000 62.740 180.000 ;
+      RECT 49.070 24.225 78.740 33.225 ;
       RECT 49.070 33.225 66.930 34.700 ;
-      RECT 69.420 33.225 78.420 178.000 ;
+      RECT 69.260 33.225 78.740 178.000 ;
+      RECT 69.260 178.000 69.420 180.000 ;
+      RECT 78.420 178.000 78.740 180.000 ;
     LAYER Metal3 ;
       RECT 32.180 45.750 34.180 48.750 ;
       RECT 45.820 45.750 47.820 48.750 ;
-      RECT 77.000 66.000 79.000 119.000 ;
-      RECT 1.000 7.000 3.000 134.000 ;
+      RECT 3.100 66.000 4.600 119.000 ;
+      RECT 75.400 66.000 76.900 119.000 ;
+      RECT 0.800 7.000 2.300 134.000 ;
+      RECT 77.700 7.000 79.200 134.000 ;
   END
 END rterm_rsil
 

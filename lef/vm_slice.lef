@@ -237,8 +237,10 @@ MACRO vm_slice
       RECT 34.050 96.385 64.000 105.750 ;
       RECT 31.060 104.750 33.560 107.750 ;
       RECT 34.050 106.750 45.950 116.115 ;
-      RECT 77.000 66.000 79.000 119.000 ;
-      RECT 1.000 7.000 3.000 134.000 ;
+      RECT 3.100 66.000 4.600 119.000 ;
+      RECT 75.400 66.000 76.900 119.000 ;
+      RECT 0.800 7.000 2.300 134.000 ;
+      RECT 77.700 7.000 79.200 134.000 ;
   END
 END vm_slice
 
