@@ -6,7 +6,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
-SIGNOFF_CELLS = ("vm_slice", "rterm_rppd", "rterm_rsil")
+# every shipped cell: cells/*.py except the template and helpers (_*.py), as the Makefile's CELLS
+SIGNOFF_CELLS = tuple(sorted(p.stem for p in CELLS.glob("*.py") if p.stem != "template" and not p.stem.startswith("_")))
 
 
 def pdk() -> Path:
