@@ -44,6 +44,7 @@ Decks exit 0 when clean, 1 with findings, 2 on bad input, and write `build/<stem
 | `rterm_rsil` | 45 Ω differential series termination, rsil 18 µm wide | DRC/LVS clean |
 | `lvds_tx` | conventional LVDS driver (A): hv current source, H-bridge, sink; VBP/VBN on own bias straps | DRC/LVS clean, mirror-symmetric |
 | `hyb_isrc` | hybrid driver's switched current-source slice, I_A = 25 mA from eq. 9 (hv nmos tail + switch pair) | DRC/LVS clean, mirror-symmetric |
+| `lvds_rx` | LVDS receiver: hv PMOS-input comparator (VBP bias slot), hv level-down to VDD, lv output inverter | DRC/LVS clean |
 | `bias` | IREF (100 µA) → VBP/VBN for `lvds_tx` on the same bias slots; common mode not regulated (no CMFB yet) | DRC/LVS clean |
 | `lshift` | 1.2 V → 3.3 V level shifter (lv inverter, hv latch, buffers, OUT/OUTB) | DRC/LVS clean |
 
