@@ -5,13 +5,14 @@ PY312 ?= python3.12
 VENV := .venv
 PY := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
-export PDK ?= ihp-sg13g2
+# the machine may set PDK to another kit; the kit .spiceinit finds its models through $PDK_ROOT/$PDK
+export PDK := ihp-sg13g2
 
 # every cells/*.py is a cell, except the template and shared helpers (_*.py)
 CELLS := $(basename $(notdir $(filter-out cells/template.py cells/_%,$(wildcard cells/*.py))))
 GDS := $(CELLS:%=build/%.gds)
 
-.PHONY: all setup cells drc lvs lvs-netgen signoff test test-fast io-report bench clean
+.PHONY: all setup cells drc lvs lvs-netgen signoff sim test io-report bench clean
 
 all: setup cells signoff io-report
 	@cat reports/signoff.md
@@ -42,6 +43,16 @@ lvs: cells
 
 lvs-netgen: cells
 	$(PY) -m asdrvck.signoff --netgen $(CELLS)
+
+# ngspice benches in sim/ on the built netlists; ngspice wants the kit's .spiceinit in its working folder
+SPICEINIT := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit
+sim: cells
+	@mkdir -p build/sim
+	@for f in sim/*.spice; do \
+	  d=$$(mktemp -d); cp $(SPICEINIT) $$d/; log=build/sim/$$(basename $$f .spice).log; \
+	  (cd $$d && ngspice -b $(CURDIR)/$$f) > $$log 2>&1; rc=$$?; rm -rf $$d; \
+	  if [ $$rc -ne 0 ] || grep -q "Error" $$log; then echo "$$f FAILED (see $$log)"; exit 1; fi; \
+	  echo "$$f -> $$log"; done
 
 io-report: setup
 	$(PY) -m asdrvck.ioreport
