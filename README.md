@@ -42,6 +42,7 @@ Decks exit 0 when clean, 1 with findings, 2 on bad input, and write `build/<stem
 | `vm_slice` | voltage-mode driver output slice, hv PMOS 300/0.40 + hv NMOS 150/0.45 | DRC/LVS clean |
 | `rterm_rppd` | 45 Ω differential series termination, rppd 18 µm wide | DRC/LVS clean |
 | `rterm_rsil` | 45 Ω differential series termination, rsil 18 µm wide | DRC/LVS clean |
+| `vm_ea` | NMOS-side error amplifier of the voltage-mode driver (eq. 5–8; α = 0.1, β = 75): A = 9.3, I_q = 1.29 mA, R_out 10.7 Ω for this half (simulated) | DRC/LVS clean |
 | `lvds_tx` | conventional LVDS driver (A): hv current source, H-bridge, sink; VBP/VBN on own bias straps | DRC/LVS clean, mirror-symmetric |
 | `hyb_isrc` | hybrid driver's switched current-source slice, I_A = 25 mA from eq. 9 (hv nmos tail + switch pair) | DRC/LVS clean, mirror-symmetric |
 | `lvds_rx` | LVDS receiver: hv PMOS-input comparator (VBP bias slot), hv level-down to VDD, lv output inverter | DRC/LVS clean |
