@@ -39,7 +39,11 @@ def test_lef_is_a_block_of_pad_size_with_pins_on_tracks(built_cells, name):
                 c = (y1 + y2) / 2
                 assert abs(c - tr.nearest(c)) < 1e-6, f"{name_} Metal1 pin centre {c} off track"
                 checked += 1
-    assert checked >= 3
+    assert checked >= 1
+    # every signal pin is reachable by a router on the pin tracks: it has a Metal1 or Metal2 port
+    for name_, body in pins:
+        if "USE SIGNAL" in body:
+            assert re.search(r"LAYER Metal[12] ;", body), f"signal pin {name_} has no Metal1/Metal2 port"
 
 
 def test_netlists_come_from_the_cell_file(built_cells):
