@@ -43,6 +43,7 @@ Decks exit 0 when clean, 1 with findings, 2 on bad input, and write `build/<stem
 | `rterm_rppd` | 45 Ω differential series termination, rppd 18 µm wide | DRC/LVS clean |
 | `rterm_rsil` | 45 Ω differential series termination, rsil 18 µm wide | DRC/LVS clean |
 | `vm_ea` | NMOS-side error amplifier of the voltage-mode driver (eq. 5–8; α = 0.1, β = 75): A = 9.3, I_q = 1.29 mA, R_out 10.7 Ω for this half (simulated) | DRC/LVS clean |
+| `vm_ea_p` | PMOS-side error amplifier (complement of `vm_ea`, I_q balanced at 1.29 mA); both amps around `vm_slice`: R_out 4.93 Ω closed loop (paper ~5 Ω) | DRC/LVS clean |
 | `lvds_tx` | conventional LVDS driver (A): hv current source, H-bridge, sink; VBP/VBN on own bias straps | DRC/LVS clean, mirror-symmetric |
 | `hyb_isrc` | hybrid driver's switched current-source slice, I_A = 25 mA from eq. 9 (hv nmos tail + switch pair) | DRC/LVS clean, mirror-symmetric |
 | `lvds_c` | current-reuse LVDS driver (C): U bridge stacked on D bridge, shared sink switches, NMOS source follower on MID (VCM bias); C/2A supply current 0.50 at equal VOD (sim) | DRC/LVS clean, mirror-symmetric |
