@@ -187,9 +187,11 @@ class Cell:
         return metal
 
     # ---- supply straps from the template
-    def rails(self, stitch_pitch: float = 6.0, stitch_width: float = 3.0):
+    def rails(self, stitch_width: float = 2.0):
         """Supply straps across the full width on the template's layers and y-bands, stitched by via columns
-        where the same net overlaps on adjacent layers; pins for the LEF, labels for LVS."""
+        where the same net overlaps on adjacent layers; pins for the LEF, labels for LVS.
+        Three stitch columns per band suffice (the ring current runs along the straps, not between layers); a dense
+        stitch (every 6 um) put ~30 000 vias in every cell and klayout-pex's RC mode did not finish (reports/pex.md)."""
         W = self.t.WIDTH
         for net, bands in self.t.RAILS.items():
             for layer, ys in bands.items():
@@ -206,10 +208,9 @@ class Cell:
                         y1, y2 = max(a1, b1), min(a2, b2)
                         if y2 - y1 < 2.5:
                             continue
-                        x = 2.0
-                        while x + stitch_width <= W - 2.0:
+                        # three columns, at both ends and in the middle: mirror-symmetric about the centre line
+                        for x in (2.0, (W - stitch_width) / 2, W - 2.0 - stitch_width):
                             self.cuts(cut, kdb.DBox(x, y1 + 0.5, x + stitch_width, y2 - 0.5))
-                            x += stitch_pitch
             # the pad LEF splits a net into several bands per layer (joined elsewhere in the kit pads): join them
             # inside the cell with a Metal3 column at the template's supply-column position
             lowest = next(m for m in METALS if m in bands)
