@@ -12,7 +12,7 @@ export PDK := ihp-sg13g2
 CELLS := $(basename $(notdir $(filter-out cells/template.py cells/_%,$(wildcard cells/*.py))))
 GDS := $(CELLS:%=build/%.gds)
 
-.PHONY: all setup cells drc lvs lvs-netgen signoff sim test io-report bench clean
+.PHONY: all setup cells drc lvs lvs-netgen signoff sim test io-report bench clean pex
 
 all: setup cells signoff io-report
 	@cat reports/signoff.md
@@ -53,6 +53,22 @@ sim: cells
 	  (cd $$d && ngspice -b $(CURDIR)/$$f) > $$log 2>&1; rc=$$?; rm -rf $$d; \
 	  if [ $$rc -ne 0 ] || grep -q "Error" $$log; then echo "$$f FAILED (see $$log)"; exit 1; fi; \
 	  echo "$$f -> $$log"; done
+
+# parasitic extraction: klayout-pex (Python 3.12 only) in its own venv; 2.5D engine, RC mode, every cell.
+# Netlists under build/pex/<cell>/, table in reports/pex.md. python3.12 may be a pyenv shim that is not
+# active; then the installed pyenv 3.12 is used.
+PEX_VENV := .venv-pex
+PEX_ARGS ?=
+$(PEX_VENV)/.done:
+	py=$(PY312); $$py -c '' 2>/dev/null || py=$$(ls -d $$(pyenv root 2>/dev/null)/versions/3.12*/bin/python3.12 2>/dev/null | tail -1); \
+	  [ -n "$$py" ] || { echo "python3.12 not found (needed by klayout-pex)"; exit 1; }; \
+	  $$py -m venv $(PEX_VENV)
+	$(PEX_VENV)/bin/pip install -q --upgrade pip
+	$(PEX_VENV)/bin/pip install -q klayout-pex
+	touch $@
+
+pex: cells $(PEX_VENV)/.done
+	$(PY) -m asdrvck.pex --kpex $(PEX_VENV)/bin/kpex $(PEX_ARGS) $(CELLS)
 
 io-report: setup
 	$(PY) -m asdrvck.ioreport

@@ -14,6 +14,7 @@ Each command creates the project venv (`.venv`, Python 3.11, the package install
 
 Other flows: `make cells`, `make drc`, `make lvs`, `make lvs-netgen` (Magic extraction + netgen),
 `make io-report` (every deck on the kit's sg13g2_io), `make bench`.
+`make pex`: klayout-pex 2.5D RC extraction of every cell in its own venv `.venv-pex` (Python 3.12) → build/pex/, reports/pex.md.
 
 ## The CLI (same calls in Python)
 
