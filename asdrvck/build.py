@@ -293,7 +293,7 @@ class Cell:
             role = outer if i % 2 == 0 else ("S" if outer == "D" else "D")
             m2box = self.rect("Metal2", st.center().x - 0.1, max(y_lo, st.bottom), st.center().x + 0.1,
                               min(y_hi, st.top))
-            self._via_column("Via1", st.center().x, m2box.bottom + endcap, m2box.top - endcap)
+            self.via_column("Via1", st.center().x, m2box.bottom + endcap, m2box.top - endcap)
             dev.strips.setdefault(role, []).append(m2box)
         # Magic silently clamps parameters it dislikes: check that it drew what was asked
         fingers = [p.bbox().to_dtype(DBU) for p in
@@ -307,14 +307,26 @@ class Cell:
         self.devices.append(dev)
         return dev
 
-    def _via_column(self, cut, x, y1, y2):
+    def via_column(self, cut, x, y1, y2):
+        """A column of `cut` cuts centred on x between y1 and y2 (the caller has taken off the enclosure)."""
         size, space, _, _ = _cut_rules(cut)
         n = int((y2 - y1 + space) // (size + space) + 1e-9)
+        if n < 1:
+            raise BuildError(f"{self.name}: no room for {cut} at x={x:g} y={y1:g}..{y2:g}")
         y0 = _grid((y1 + y2 - (n * size + (n - 1) * space)) / 2)
         for j in range(n):
             y = _grid(y0 + j * (size + space))
             self.top.shapes(self.li(cut)).insert(kdb.DBox(_grid(x - size / 2), y, _grid(x + size / 2),
                                                           _grid(y + size)))
+
+    def supply_strips(self, dev: Device, term: str):
+        """Each `term` strip of a small device straight up into the Metal4 supply band over it: a Metal3 pad and
+        Via2 + Via3 columns on the strip (for devices too small for a strap bar)."""
+        enc = tech.rule("Vn_c1")
+        for st in dev.strips[term]:
+            self.rect("Metal3", st.left, st.bottom, st.right, st.top)
+            for cut in ("Via2", "Via3"):
+                self.via_column(cut, st.center().x, st.bottom + enc, st.top - enc)
 
     def strap(self, dev: Device, term: str, y1, y2, x1=None, x2=None, layer="Metal3"):
         """Metal3 bar over the device from y1 to y2, with Via2 on every strip of `term` ('S'/'D', 'P'/'N')."""
@@ -326,7 +338,7 @@ class Cell:
             ov = s & bar
             if ov.empty() or ov.height() < 0.4:
                 raise BuildError(f"{self.name}: strap {dev.name}.{term} at y {y1}..{y2} misses a strip")
-            self._via_column("Via2", s.center().x, ov.bottom + tech.rule("Vn_c1"), ov.top - tech.rule("Vn_c1"))
+            self.via_column("Via2", s.center().x, ov.bottom + tech.rule("Vn_c1"), ov.top - tech.rule("Vn_c1"))
         return bar
 
     def res(self, name, model, w, l, at, p, n, b, guard=1):

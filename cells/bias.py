@@ -47,32 +47,13 @@ X_IR, X_P, X_N = 20.0, 32.0, 56.0  # columns: IREF diode, VBP column, VBN column
 
 LINE = 0.30                        # Metal3 drain lines
 GW = 0.50                          # Metal2 gate wires
-VSZ, VSP, VEC = tech.rule("Vn_a"), tech.rule("Vn_b1"), tech.rule("Vn_c1")
-
-
-def column(c, cut, x, y1, y2):
-    n = int((y2 - y1 + VSP) // (VSZ + VSP) + 1e-9)
-    if n < 1:
-        raise ValueError(f"no room for {cut} at x={x} y={y1}..{y2}")
-    y0 = (y1 + y2 - (n * VSZ + (n - 1) * VSP)) / 2
-    for j in range(n):
-        y = y0 + j * (VSZ + VSP)
-        c.rect(cut, x - VSZ / 2, y, x + VSZ / 2, y + VSZ)
-
-
-def supply_strips(c, dev):
-    """Outer (source) strips: Metal3 pad + Via2 + Via3 into the Metal4 supply band overhead."""
-    for s in dev.strips["S"]:
-        x = s.center().x
-        c.rect("Metal3", s.left, s.bottom, s.right, s.top)
-        column(c, "Via2", x, s.bottom + VEC, s.top - VEC)
-        column(c, "Via3", x, s.bottom + VEC, s.top - VEC)
+VEC = tech.rule("Vn_c1")      # via endcap enclosure
 
 
 def drain_via(c, dev):
     """Via2 column on the middle (drain) strip; returns its x."""
     s = dev.strips["D"][0]
-    column(c, "Via2", s.center().x, s.bottom + VEC, s.top - VEC)
+    c.via_column("Via2", s.center().x, s.bottom + VEC, s.top - VEC)
     return s.center().x
 
 
@@ -105,7 +86,7 @@ def define(c):
     mp2 = c.mos("P2", at=(X_N, yp), d="VBN", g="VBP", **sp, **CS_P)
 
     for d in (mnr, mn1, mnd, mpd, mp2):
-        supply_strips(c, d)
+        c.supply_strips(d, "S")
     bulk(c, mnr, "left")
     bulk(c, mn1, "right")
     bulk(c, mnd, "right")

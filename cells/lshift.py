@@ -59,27 +59,7 @@ LINE = 0.30            # Metal3 signal lines
 GW = 0.40              # Metal2 gate wires
 PAD = 0.50             # via landing pads
 
-VSZ, VSP, VEC = tech.rule("Vn_a"), tech.rule("Vn_b1"), tech.rule("Vn_c1")
-
-
-def column(c, cut, x, y1, y2):
-    """A column of cuts centred on x between y1 and y2 (endcap enclosure already taken off by the caller)."""
-    n = int((y2 - y1 + VSP) // (VSZ + VSP) + 1e-9)
-    if n < 1:
-        raise ValueError(f"no room for {cut} at x={x} y={y1}..{y2}")
-    y0 = (y1 + y2 - (n * VSZ + (n - 1) * VSP)) / 2
-    for j in range(n):
-        y = y0 + j * (VSZ + VSP)
-        c.rect(cut, x - VSZ / 2, y, x + VSZ / 2, y + VSZ)
-
-
-def supply_strips(c, dev):
-    """Outer strips: Metal3 pad + Via2 + Via3 into the Metal4 supply band over the device."""
-    for s in dev.strips["D"]:
-        x = s.center().x
-        c.rect("Metal3", s.left, s.bottom, s.right, s.top)
-        column(c, "Via2", x, s.bottom + VEC, s.top - VEC)
-        column(c, "Via3", x, s.bottom + VEC, s.top - VEC)
+VEC = tech.rule("Vn_c1")      # via endcap enclosure
 
 
 def signal_line(c, dev, y1, y2):
@@ -88,7 +68,7 @@ def signal_line(c, dev, y1, y2):
     x = s.center().x
     lo, hi = min(y1, s.bottom), max(y2, s.top)
     c.rect("Metal3", x - LINE / 2, lo, x + LINE / 2, hi)
-    column(c, "Via2", x, s.bottom + VEC, s.top - VEC)
+    c.via_column("Via2", x, s.bottom + VEC, s.top - VEC)
     return x
 
 
@@ -147,7 +127,7 @@ def define(c):
 
     hv = [mn1, mn2, mp1, mp2, mn3, mp3, mn4, mp4, mno, mpo, mnb, mpb]
     for d in hv + [mpi, mni]:
-        supply_strips(c, d)
+        c.supply_strips(d, "D")
     for d in hv:
         bulk(c, d, side="left" if d.box.center().x < c.t.WIDTH / 2 else "right")
 

@@ -73,26 +73,7 @@ GATE_W = 1.0        # input gate wires up to the pins
 PAD = 0.50
 TIE = 2.5
 
-VSZ, VSP, VEC = tech.rule("Vn_a"), tech.rule("Vn_b1"), tech.rule("Vn_c1")
-
-
-def column(c, cut, x, y1, y2):
-    n = int((y2 - y1 + VSP) // (VSZ + VSP) + 1e-9)
-    if n < 1:
-        raise ValueError(f"no room for {cut} at x={x} y={y1}..{y2}")
-    y0 = (y1 + y2 - (n * VSZ + (n - 1) * VSP)) / 2
-    for j in range(n):
-        y = y0 + j * (VSZ + VSP)
-        c.rect(cut, x - VSZ / 2, y, x + VSZ / 2, y + VSZ)
-
-
-def supply_strips(c, dev):
-    """Outer (S) strips of a small device: Metal3 pad + Via2 + Via3 into the Metal4 supply band overhead."""
-    for s in dev.strips["S"]:
-        x = s.center().x
-        c.rect("Metal3", s.left, s.bottom, s.right, s.top)
-        column(c, "Via2", x, s.bottom + VEC, s.top - VEC)
-        column(c, "Via3", x, s.bottom + VEC, s.top - VEC)
+VEC = tech.rule("Vn_c1")      # via endcap enclosure
 
 
 def signal_line(c, dev, y1, y2):
@@ -100,7 +81,7 @@ def signal_line(c, dev, y1, y2):
     s = dev.strips["D"][0]
     x = s.center().x
     c.rect("Metal3", x - LINE / 2, min(y1, s.bottom), x + LINE / 2, max(y2, s.top))
-    column(c, "Via2", x, s.bottom + VEC, s.top - VEC)
+    c.via_column("Via2", x, s.bottom + VEC, s.top - VEC)
     return x
 
 
@@ -178,7 +159,7 @@ def define(c):
 
     # ---- small devices: outer strips to the supply overhead, bulk ties
     for d in (m3, m4, m5, n7, p7, p8, n8, p9, n9):
-        supply_strips(c, d)
+        c.supply_strips(d, "S")
     for d, side in ((m3, -1), (m4, +1), (m5, -1), (n7, +1), (p7, -1), (p8, +1), (p9, +1)):
         y = d.ring.center().y
         tie(c, d, side, y - 1.5, y + 1.5)

@@ -87,17 +87,7 @@ BUS_DY = 2.2        # bus centre above the nmos centre
 PAD = 0.50
 TIE = 2.5
 
-VSZ, VSP, VEC = tech.rule("Vn_a"), tech.rule("Vn_b1"), tech.rule("Vn_c1")
-
-
-def column(c, cut, x, y1, y2):
-    n = int((y2 - y1 + VSP) // (VSZ + VSP) + 1e-9)
-    if n < 1:
-        raise ValueError(f"no room for {cut} at x={x} y={y1}..{y2}")
-    y0 = (y1 + y2 - (n * VSZ + (n - 1) * VSP)) / 2
-    for j in range(n):
-        y = y0 + j * (VSZ + VSP)
-        c.rect(cut, x - VSZ / 2, y, x + VSZ / 2, y + VSZ)
+VSZ, VEC = tech.rule("Vn_a"), tech.rule("Vn_c1")   # via size, endcap enclosure
 
 
 def source_pads(c, dev):
@@ -105,8 +95,8 @@ def source_pads(c, dev):
     for s in dev.strips["S"]:
         x = s.center().x
         c.rect("Metal3", x - LINE / 2, s.bottom, x + LINE / 2, s.top)
-        column(c, "Via2", x, s.bottom + VEC, s.top - VEC)
-        column(c, "Via3", x, s.bottom + VEC, s.top - VEC)
+        c.via_column("Via2", x, s.bottom + VEC, s.top - VEC)
+        c.via_column("Via3", x, s.bottom + VEC, s.top - VEC)
 
 
 def drain_lines(c, dev, bus_y, diode=False):
@@ -117,7 +107,7 @@ def drain_lines(c, dev, bus_y, diode=False):
     for s in dev.strips["D"]:
         x = s.center().x
         c.rect("Metal3", x - LINE / 2, s.bottom, x + LINE / 2, bus_y + BUS / 2)
-        column(c, "Via2", x, s.bottom + VEC, s.top - VEC)
+        c.via_column("Via2", x, s.bottom + VEC, s.top - VEC)
         if diode:
             c.rect("Via2", x - VSZ / 2, g.center().y - VSZ / 2, x + VSZ / 2, g.center().y + VSZ / 2)
         xs.append(x)
