@@ -93,28 +93,30 @@ def rule(name: str) -> float:
 
 
 @functools.lru_cache(None)
+def model_block(lib: str, kind: str, name: str) -> str:
+    """Text of a `.lib` section (kind 'lib') or `.subckt` (kind 'subckt') in a kit ngspice model file."""
+    import re
+    text = kit_path(f"libs.tech/ngspice/models/{lib}").read_text()
+    end = {"lib": "endl", "subckt": "ends"}[kind]
+    m = re.search(rf"^\.{kind}\s+{re.escape(name)}\b(.*?)^\.{end}", text, re.S | re.M | re.I)
+    if not m:
+        raise KitError(f"{kind} {name} not found in {lib}")
+    return m.group(1)
+
+
+def _number(lib: str, kind: str, block: str, name: str) -> float:
+    import re
+    p = re.search(rf"\b{re.escape(name)}\s*=\s*([-+0-9.eE]+)", model_block(lib, kind, block))
+    if not p:
+        raise KitError(f"parameter {name} not found in {lib} {block}")
+    return float(p.group(1))
+
+
 def model_param(lib: str, section: str, name: str) -> float:
     """A .param value from a kit ngspice model library section, e.g. ('cornerRES.lib', 'res_typ', 'rsh_rppd')."""
-    import re
-    text = kit_path(f"libs.tech/ngspice/models/{lib}").read_text()
-    m = re.search(rf"^\.lib\s+{re.escape(section)}\b(.*?)^\.endl", text, re.S | re.M | re.I)
-    if not m:
-        raise KitError(f"section {section} not found in {lib}")
-    p = re.search(rf"\b{re.escape(name)}\s*=\s*([-+0-9.eE]+)", m.group(1))
-    if not p:
-        raise KitError(f"parameter {name} not found in {lib} {section}")
-    return float(p.group(1))
+    return _number(lib, "lib", section, name)
 
 
-@functools.lru_cache(None)
 def subckt_param(lib: str, subckt: str, name: str) -> float:
     """A default parameter of a subcircuit in a kit model file, e.g. ('resistors_mod.lib', 'rppd', 'rzspec')."""
-    import re
-    text = kit_path(f"libs.tech/ngspice/models/{lib}").read_text()
-    m = re.search(rf"^\.subckt\s+{re.escape(subckt)}\b(.*?)^\.ends", text, re.S | re.M | re.I)
-    if not m:
-        raise KitError(f"subckt {subckt} not found in {lib}")
-    p = re.search(rf"\b{re.escape(name)}\s*=\s*([-+0-9.eE]+)", m.group(1))
-    if not p:
-        raise KitError(f"parameter {name} not found in {lib} {subckt}")
-    return float(p.group(1))
+    return _number(lib, "subckt", subckt, name)

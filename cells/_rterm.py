@@ -18,9 +18,9 @@ def resistor_length(model: str, r_ohm: float, w_um: float) -> float:
 
 
 def _weff_delta(model):
+    """The model's width correction: weff = w + delta (resistors_mod.lib)."""
     import re
-    text = tech.kit_path("libs.tech/ngspice/models/resistors_mod.lib").read_text()
-    m = re.search(rf"^\.subckt\s+{model}\b.*?weff\s*=\s*w\s*\+\s*([0-9.eE+-]+)", text, re.S | re.M | re.I)
+    m = re.search(r"weff\s*=\s*w\s*\+\s*([0-9.eE+-]+)", tech.model_block("resistors_mod.lib", "subckt", model))
     return float(m.group(1)) * 1e6 if m else 0.0
 
 
