@@ -29,6 +29,7 @@ Y -> PADN (12.6 um: I_A = 25 mA at 2 mA/um, hyb_isrc docstring). X meets PADP ac
 Metal2 bridge as tall as the trunks are wide. The lane keeps the template height.
 """
 import vm_driver as V
+from _lane import bias_pins, pin_on, place_halves
 
 R_IN_OHM = 1940.0       # R x V_C / (V_O1 - V_C) = 1000 x 1.65 / 0.85 (paper V_O1 = 2.5 V)
 R_IN_W = 2.0
@@ -44,21 +45,7 @@ def define(c):
     from functools import partial
     W = c.t.WIDTH
     c.slots(9)
-    I = {}
-    VA = {"A": "INP", "B": "INN"}
-    for h, s0, mirror in (("A", 0, False), ("B", 6, True)):
-        order = ("eap", "ean", "slice") if not mirror else ("slice", "ean", "eap")
-        for k, what in enumerate(order):
-            x = (s0 + k) * W
-            if what == "eap":
-                I[f"eap_{h}"] = c.place("vm_ea_p", x, mirror=mirror, name=f"EAP_{h}",
-                                        nets={"VA": VA[h], "VC": "VC", "GP": f"GP_{h}", "VBN": f"VBN_{h}"})
-            elif what == "ean":
-                I[f"ean_{h}"] = c.place("vm_ea", x, mirror=mirror, name=f"EAN_{h}",
-                                        nets={"VA": VA[h], "VC": "VC", "GN": f"GN_{h}", "VBP": f"VBP_{h}"})
-            else:
-                I[f"slice_{h}"] = c.place("vm_slice", x, mirror=mirror, name=f"SL_{h}",
-                                          nets={"OUT": f"OUT_{h}", "GP": f"GP_{h}", "GN": f"GN_{h}"})
+    I = place_halves(c, (("A", 0, False), ("B", 6, True)))
     isrc = c.place("hyb_isrc", 4 * W, mirror=True, name="ISRC",
                    nets={"X": "PADP", "Y": "PADN", "A": "A", "AB": "AB", "VBN": "VBNI"})
     rt = c.place("rterm_rppd", 5 * W, name="RT", nets={"DP": "OUT_A", "DN": "OUT_B", "PADP": "PADP", "PADN": "PADN"})
@@ -119,18 +106,9 @@ def define(c):
     assert 0 < x2 - x1 < 5.0
     c.rect("Metal2", x1 - 1.0, V.Y_TOP - I_A_W - 1.0, x2 + 1.0, V.Y_TOP)
 
-    def pin_on(net, ins, port, direction="INOUT"):
-        b = ins.pin(port, "Metal2")
-        x = c.t.m2_track_x(b.center().x)
-        hw = min(0.5, b.right - x, x - b.left)
-        return c.pin(net, "Metal2", x - hw, b.bottom, x + hw, b.top, direction=direction)
-
-    pin_on("PADP", rt, "PADP", "OUTPUT")
-    pin_on("PADN", rt, "PADN", "OUTPUT")
-    for h in "AB":
-        for port, ins in (("VBP", I[f"ean_{h}"]), ("VBN", I[f"eap_{h}"])):
-            b = ins.pin(port, "TopMetal2")
-            c.pin(f"{port}_{h}", "TopMetal2", b.left, b.bottom, b.right, b.top, direction="INPUT", use="ANALOG")
+    pin_on(c, "PADP", rt, "PADP", "OUTPUT")
+    pin_on(c, "PADN", rt, "PADN", "OUTPUT")
+    bias_pins(c, I)
     b = isrc.pin("VBN", "TopMetal2")
     c.pin("VBNI", "TopMetal2", b.left, b.bottom, b.right, b.top, direction="INPUT", use="ANALOG")
 

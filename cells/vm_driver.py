@@ -31,6 +31,7 @@ and 2 are shortened to 48 um next to the wide TopMetal2 supply bands (TM2.bR), s
 the lane would break TM2.bR; the bias network that drives them is not part of this cell. Supplies: the slots'
 rails abut into straps along the whole lane (Cell.abutted_rails).
 """
+from _lane import bias_pins, pin_on, place_halves
 from _rterm import resistor_length
 
 SLOTS = 8
@@ -195,22 +196,7 @@ def lane(c, with_isrc=False):
     """Place the eight slots (and, for hybrid_tx, hyb_isrc in a ninth) and wire them; returns the instances."""
     W = c.t.WIDTH
     c.slots(SLOTS + (1 if with_isrc else 0))
-    I = {}
-    halves = (("A", 0, False), ("B", 5, True))
-    VA = {"A": "INP", "B": "INN"}                  # the input node V_A of each half is the lane input
-    for h, s0, mirror in halves:
-        order = ("eap", "ean", "slice") if not mirror else ("slice", "ean", "eap")
-        for k, what in enumerate(order):
-            x = (s0 + k) * W
-            if what == "eap":
-                I[f"eap_{h}"] = c.place("vm_ea_p", x, mirror=mirror, name=f"EAP_{h}",
-                                        nets={"VA": VA[h], "VC": "VC", "GP": f"GP_{h}", "VBN": f"VBN_{h}"})
-            elif what == "ean":
-                I[f"ean_{h}"] = c.place("vm_ea", x, mirror=mirror, name=f"EAN_{h}",
-                                        nets={"VA": VA[h], "VC": "VC", "GN": f"GN_{h}", "VBP": f"VBP_{h}"})
-            else:
-                I[f"slice_{h}"] = c.place("vm_slice", x, mirror=mirror, name=f"SL_{h}",
-                                          nets={"OUT": f"OUT_{h}", "GP": f"GP_{h}", "GN": f"GN_{h}"})
+    I = place_halves(c, (("A", 0, False), ("B", 5, True)))
     I["fb"] = c.place(define_fb, 3 * W, name="FB", cellname="vm_fb",
                       nets={"VA_A": "INP", "OUT_A": "OUT_A", "VC": "VC", "OUT_B": "OUT_B", "VA_B": "INN"})
     I["rt"] = c.place("rterm_rppd", 4 * W, name="RT",
@@ -235,20 +221,11 @@ def lane(c, with_isrc=False):
     tracks = route(c, nets)
 
     # lane pins on the subcells' own risers, on the Metal2 track inside each
-    def pin_on(net, ins, port, direction="INOUT"):
-        b = ins.pin(port, "Metal2")
-        x = c.t.m2_track_x(b.center().x)
-        hw = min(0.5, b.right - x, x - b.left)
-        return c.pin(net, "Metal2", x - hw, b.bottom, x + hw, b.top, direction=direction)
-
-    pin_on("INP", I["eap_A"], "VA", "INPUT")
-    pin_on("INN", I["eap_B"], "VA", "INPUT")
-    pin_on("PADP", rt, "PADP", "OUTPUT")
-    pin_on("PADN", rt, "PADN", "OUTPUT")
-    for h in "AB":
-        for port, ins in (("VBP", I[f"ean_{h}"]), ("VBN", I[f"eap_{h}"])):
-            b = ins.pin(port, "TopMetal2")
-            c.pin(f"{port}_{h}", "TopMetal2", b.left, b.bottom, b.right, b.top, direction="INPUT", use="ANALOG")
+    pin_on(c, "INP", I["eap_A"], "VA", "INPUT")
+    pin_on(c, "INN", I["eap_B"], "VA", "INPUT")
+    pin_on(c, "PADP", rt, "PADP", "OUTPUT")
+    pin_on(c, "PADN", rt, "PADN", "OUTPUT")
+    bias_pins(c, I)
     return I, tracks
 
 
