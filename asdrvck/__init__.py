@@ -25,3 +25,8 @@ def check_pins(lef_path, grid="m1m2", **kw):
 def check_skew(layout, cell=None, pairs=(), **kw):
     from .skew import check_skew as f
     return f(layout, cell, pairs, **kw)
+
+
+def check_density(layout, cell=None, currents=None, **kw):
+    from .density import check_density as f
+    return f(layout, cell, currents, **kw)

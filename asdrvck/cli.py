@@ -16,6 +16,7 @@ COMMANDS = {
     "domains": ("asdrvck.domains", "every device on a 3.3 V net is sg13_hv_*"),
     "pins": ("asdrvck.pins", "LEF pins on Metal1/Metal2 tracks and reachable from the edge"),
     "skew": ("asdrvck.skew", "matched-path report"),
+    "density": ("asdrvck.density", "DC current of a net against the kit's metal/via current limits"),
 }
 
 
