@@ -285,6 +285,16 @@ class _NetGraph:
         for i, ks in above.items():
             for k in ks:
                 below[k].append(i)
+        right = {i: [] for i in range(len(bands))}    # bands side by side (the decomposition makes them too)
+        for i, b in enumerate(bands):
+            probe = kdb.Box(b.right, b.bottom, b.right, b.top)
+            for k, a in bidx.query(probe):
+                if k != i and a.left == b.right and min(a.top, b.top) - max(a.bottom, b.bottom) > 0:
+                    right[i].append(k)
+        left = {i: [] for i in range(len(bands))}
+        for i, ks in right.items():
+            for k in ks:
+                left[k].append(i)
         grids = []
         for i, b in enumerate(bands):
             xs = {b.left, b.right}
@@ -293,6 +303,10 @@ class _NetGraph:
                 for x in (bands[k].left, bands[k].right):
                     if b.left < x < b.right:
                         xs.add(x)
+            for k in left[i] + right[i]:
+                for y in (bands[k].bottom, bands[k].top):
+                    if b.bottom < y < b.top:
+                        ys.add(y)
             for _, f in fidx.query(b):
                 if f.right <= b.left or f.left >= b.right or f.top <= b.bottom or f.bottom >= b.top:
                     continue
@@ -335,6 +349,19 @@ class _NetGraph:
                             self.add((m, i, a, len(yi) - 2), (m, k, c, 0),
                                      Edge("metal", m, j * (hi - lo) * self.dbu, (hi - lo) * self.dbu,
                                           [kdb.Box(lo, y, hi, y)]))
+        # side by side: right column of i against left column of k
+        for i, ks in right.items():
+            xi, yi = grids[i]
+            for k in ks:
+                xk, yk = grids[k]
+                x = bands[i].right
+                for a in range(len(yi) - 1):
+                    for c in range(len(yk) - 1):
+                        lo, hi = max(yi[a], yk[c]), min(yi[a + 1], yk[c + 1])
+                        if hi - lo > 0:
+                            self.add((m, i, len(xi) - 2, a), (m, k, 0, c),
+                                     Edge("metal", m, j * (hi - lo) * self.dbu, (hi - lo) * self.dbu,
+                                          [kdb.Box(x, lo, x, hi)]))
 
     def add(self, u, v, e: Edge):
         key = (u, v) if u <= v else (v, u)
@@ -368,10 +395,11 @@ class GroupResult:
     flow: float             # mA reached the fingers with every limit held
     cuts: list = field(default_factory=list)
     res_over: list = field(default_factory=list)   # (device, W, share mA, limit mA)
+    no_path: float = 0.0    # mA that found no conductor path at all (the fingers beyond are not wired to the pin)
 
     @property
     def ok(self):
-        return not self.cuts and not self.res_over
+        return not self.cuts and not self.res_over and not self.no_path
 
 
 def _parse_current(spec):
@@ -550,6 +578,8 @@ def _check_group(nl, net, gname, devs, current, lim, ng: _NetGraph, pins):
                         cut.append((key, e))
         needed = current - sum(d for n, d in demand_edges.items() if n in Sset)
         cap = sum(e.cap for _, e in cut)
+        if not cut and not res.cuts:
+            res.no_path = current - flow
         if not cut or (res.cuts and cap > res.cuts[0].capacity * (1 + 1e-6) + EPS):
             break
         res.cuts.append(Cut([e for _, e in cut], needed, cap))
@@ -577,6 +607,7 @@ def analyse(layout_or_path, cell=None, currents=None, netlist=None, table=TABLE,
     category(db, "over_limit", "a cross-section of metal, vias or contacts on the path from the pin to the devices "
              "carries less than the current that must cross it")
     category(db, "resistor_body", "a resistor body carries more than its width allows")
+    category(db, "no_path", "part of the current finds no drawn conductor path from the pin to the devices")
     results = []
     for name, current in items:
         net = nl.net(name)
@@ -597,6 +628,10 @@ def analyse(layout_or_path, cell=None, currents=None, netlist=None, table=TABLE,
             results.append(r)
             for cut in r.cuts:
                 _mark_cut(db, r, cut, lim, dbu)
+            if r.no_path:
+                add_marker(db, "no_path", [b.to_dtype(dbu) for bs in pins.values() for b in bs],
+                           f"{name} ({r.group}): {r.no_path:.2f} mA of {current:g} mA find no drawn path from the pin "
+                           f"to the {r.group} fingers")
             for d, w, share, limit in r.res_over:
                 add_marker(db, "resistor_body", d.gates[0],
                            f"{name} ({r.group}): {d.type} {d.name} W {w:.2f} um carries {share:.3f} mA > limit "
