@@ -11,8 +11,10 @@ tests/test_density.py re-reads the PDF and compares, and compares the metal and 
 
 Model (what is assumed)
 -----------------------
-* ``--current NET=mA``: the DC current of a labelled net. It enters at the net's pin (the top cell's ``.pin``
-  shapes holding a label of the net, else the label points) and leaves through the source/drain diffusion of the
+* ``--current NET=mA[@OTHER]``: the DC current of a labelled net (with ``@OTHER``: only into the devices whose
+  other source/drain is on net OTHER, e.g. ``iovss=30@pad`` for a pad's driver, not its level shifters). It
+  enters at the net's pin (every port of the cell's LEF pin: <gds stem>.lef beside the GDS or ``--lef``; without
+  a LEF the top cell's ``.pin`` shapes holding a label of the net, else the label points) and leaves through the source/drain diffusion of the
   net's MOS devices (or the heads of its resistors). A driver pulls up or down, not both: the FULL current is
   checked once into the NMOS fingers of the net and once into the PMOS fingers (and once into its resistors);
   inside a group it splits over the fingers in proportion to finger width (W_f / W_group). Gates carry no DC.
@@ -395,6 +397,7 @@ class GroupResult:
     flow: float             # mA reached the fingers with every limit held
     cuts: list = field(default_factory=list)
     res_over: list = field(default_factory=list)   # (device, W, share mA, limit mA)
+    through: str | None = None   # only devices whose other channel terminal is on this net
     no_path: float = 0.0    # mA that found no conductor path at all (the fingers beyond are not wired to the pin)
 
     @property
@@ -403,16 +406,20 @@ class GroupResult:
 
 
 def _parse_current(spec):
+    """'NET=mA' or 'NET=mA@OTHER' -> (net, mA, other net or None)."""
     name, sep, val = str(spec).partition("=")
     if not sep or not name.strip():
-        raise InputError(f"--current wants NET=mA, not '{spec}'")
+        raise InputError(f"--current wants NET=mA[@OTHER], not '{spec}'")
+    val, at, other = val.partition("@")
+    if at and not other.strip():
+        raise InputError(f"--current {spec}: name the other net after '@'")
     try:
         v = float(val)
     except ValueError:
         raise InputError(f"--current {spec}: '{val}' is not a number (mA)") from None
     if not math.isfinite(v) or v <= 0:
         raise InputError(f"--current {spec}: the current must be a finite number > 0 mA")
-    return name.strip(), v
+    return name.strip(), v, (other.strip() or None)
 
 
 def _lef_macro(lef, layout_or_path, cellname):
@@ -483,9 +490,13 @@ def _pins(nl, net, macro=None):
     return out
 
 
-def _groups(nl, net):
+def _groups(nl, net, other=None):
+    """Device groups of the net; with `other` (a Net) only devices whose other channel terminal is on it."""
     out = {}
     for d in nl.devices:
+        ends = [d.terminals.get(t) for t in d.channel_terminals]
+        if other is not None and not (net.name in ends and other.name in ends):
+            continue
         if d.type in _netlist.MOS_TYPES:
             if net.name not in (d.terminals.get("S"), d.terminals.get("D")):
                 continue
@@ -597,6 +608,9 @@ def analyse(layout_or_path, cell=None, currents=None, netlist=None, table=TABLE,
     items = []
     for spec in (currents.items() if isinstance(currents, dict) else (currents or ())):
         items.append(_parse_current(f"{spec[0]}={spec[1]}" if isinstance(spec, tuple) else spec))
+    # the same net twice would be checked twice on one graph: refuse
+    if len({(n, o) for n, _, o in items}) != len(items):
+        raise InputError("a net is given twice in --current")
     if not items:
         raise InputError("no --current NET=mA given")
     lim = limits(table)
@@ -609,13 +623,19 @@ def analyse(layout_or_path, cell=None, currents=None, netlist=None, table=TABLE,
     category(db, "resistor_body", "a resistor body carries more than its width allows")
     category(db, "no_path", "part of the current finds no drawn conductor path from the pin to the devices")
     results = []
-    for name, current in items:
+    for name, current, other in items:
         net = nl.net(name)
         if net is None:
             raise InputError(f"no net '{name}' in {nl.cell.name}")
-        groups = _groups(nl, net)
+        onet = None
+        if other is not None:
+            onet = nl.net(other)
+            if onet is None:
+                raise InputError(f"no net '{other}' in {nl.cell.name}")
+        groups = _groups(nl, net, onet)
         if not groups:
-            raise InputError(f"net {name}: no MOS source/drain or resistor terminal on it")
+            via = f" with the other end on {other}" if other else ""
+            raise InputError(f"net {name}: no MOS source/drain or resistor terminal on it{via}")
         pins = _pins(nl, net, macro)
         if not pins:
             raise InputError(f"net {name}: no pin or label of the net on its metal in the top cell")
@@ -625,6 +645,7 @@ def analyse(layout_or_path, cell=None, currents=None, netlist=None, table=TABLE,
             if gname not in groups:
                 continue
             r = _check_group(nl, net, gname, groups[gname], current, lim, ng, pins)
+            r.through = other
             results.append(r)
             for cut in r.cuts:
                 _mark_cut(db, r, cut, lim, dbu)
@@ -661,7 +682,8 @@ def _mark_cut(db, r, cut, lim, dbu):
         size = sum(e.size for e in es)
         what = f"{size:.2f} um wide" if es[0].kind == "metal" else f"{int(size)} cut(s)"
         add_marker(db, "over_limit", shapes,
-                   f"{r.net} -> {r.group} ({devs}, W {r.width:.1f} um): {layer} section {what}, limit "
+                   f"{r.net}{'@' + r.through if r.through else ''} -> {r.group} ({devs}, W {r.width:.1f} um): "
+                   f"{layer} section {what}, limit "
                    f"{sum(e.cap for e in es):.2f} mA ({lim.text(layer)}); {cut.needed:.2f} mA must cross, the whole "
                    f"cut ({summary}) carries {cut.capacity:.2f} mA")
 
@@ -678,7 +700,8 @@ def format_report(results) -> str:
                        ", ".join(sorted({e.layer for e in c.edges})) for c in r.cuts) or "-"
         if r.res_over:
             b += " | resistor body: " + ", ".join(f"{d.name} {s:.2f}>{l:.2f} mA" for d, _, s, l in r.res_over)
-        lines.append(f"{r.net[:12]:12s} {r.group:6s} {r.current:7.2f} {r.width:8.1f} {r.flow:10.2f}  {b}")
+        name = r.net + ("@" + r.through if r.through else "")
+        lines.append(f"{name[:12]:12s} {r.group:6s} {r.current:7.2f} {r.width:8.1f} {r.flow:10.2f}  {b}")
     return "\n".join(lines)
 
 
@@ -686,8 +709,9 @@ def format_report(results) -> str:
 
 def add_arguments(p):
     p.add_argument("file", help="GDS/OASIS layout")
-    p.add_argument("--current", action="append", default=[], metavar="NET=mA",
-                   help="DC current of a labelled net in mA (repeatable)")
+    p.add_argument("--current", action="append", default=[], metavar="NET=mA[@OTHER]",
+                   help="DC current of a labelled net in mA (repeatable); @OTHER: only through the devices whose "
+                        "other source/drain is on net OTHER (e.g. iovss=30@pad)")
     p.add_argument("--cell", default=None, help="top cell (default: the single top cell)")
     p.add_argument("--lef", default=None, help="LEF with the cell's pin ports (default <stem>.lef beside the GDS)")
     p.add_argument("-o", "--output", default=None, help="marker database (default build/<stem>.density.lyrdb)")

@@ -115,6 +115,8 @@ def test_cli_exit_codes(tmp_path, capsys):
     txt.write_text("no layout\n")
     for argv in ([str(p)], [str(p), "--current", "D"], [str(p), "--current", "D=-1"],
                  [str(p), "--current", "D=abc"], [str(p), "--current", "nosuch=1"],
+                 [str(p), "--current", "D=1@"], [str(p), "--current", "D=1@nosuch"],
+                 [str(p), "--current", "D=1", "--current", "D=2"],
                  ["/nonexistent.gds", "--current", "D=1"], [str(txt), "--current", "D=1"],
                  [str(p), "--current", "D=1", "--lef", "/nonexistent.lef"]):
         capsys.readouterr()

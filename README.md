@@ -29,11 +29,18 @@ netlists → lib/asdrvck_<corner>.lib and reports/liberty.md (about 25 min per c
     asdrvck domains build/x.gds --vdd33 VDDIO --vdd12 VDD   # asdrvck.check_domains(...)
     asdrvck pins lef/x.lef --grid m1m2                # asdrvck.check_pins(lef_path, grid)
     asdrvck skew build/x.gds --pair A:vm_in,A:isrc_in # asdrvck.check_skew(...)
+    asdrvck density build/x.gds --current OUT=16.5    # asdrvck.check_density(layout, cell, currents)
 
 Decks exit 0 when clean, 1 with findings, 2 on bad input, and write `build/<stem>.<deck>.lyrdb`
 (open it in KLayout's marker browser).
 Planted faults on the shipped cells (one script each in `tests/cases/fault_*.py`) and the marker each deck puts
 on them: `reports/faults.md` (`python tests/cases/fault_report.py`).
+
+`density`: the DC current of a net (`--current NET=mA`, `NET=mA@OTHER` for the devices between NET and OTHER
+only) from its LEF pin to the source/drain fingers of its NMOS and of its PMOS, as a max-flow over the net's metal
+tiles, vias and contacts against the process spec's electromigration limits (section 2.15, read from the kit PDF
+into `asdrvck/data/jmax.csv` by `make density-table`, checked against the tech LEF's DCCURRENTDENSITY); marks the
+narrowest cross-section or fewest cuts that cannot carry it. `make density`, findings in `reports/density.md`.
 
 ## Layout
 
