@@ -116,6 +116,9 @@ class Cell:
         self.width = template.WIDTH        # slots(n) widens a cell of cells to n pad-pitch slots
         self.cells_dir = None              # where place() finds cells/<stem>.py (set by build())
         self._subcells: dict = {}          # cell name -> built sub Cell, shared by every instance of it
+        self.lane_slot = False             # True for a slot placed in a cell of cells (place())
+        self.pad_nets: dict = {}           # cell file PAD_NETS: pad-facing net -> direction (LEF CLASS PAD)
+        self.pad_pins: list = []           # (net, slot) drawn by pad_pin()
 
     # ---- drawing primitives
     def li(self, name: str) -> int:
@@ -196,8 +199,9 @@ class Cell:
         """Supply straps across the full width on the template's layers and y-bands, stitched by via columns
         where the same net overlaps on adjacent layers; pins for the LEF, labels for LVS.
         Three stitch columns per band suffice (the ring current runs along the straps, not between layers); a dense
-        stitch (every 6 um) put ~30 000 vias in every cell and klayout-pex's RC mode did not finish (reports/pex.md)."""
-        W = self.t.WIDTH
+        stitch (every 6 um) put ~30 000 vias in every cell and klayout-pex's RC mode did not finish (reports/pex.md).
+        The straps span the cell's width (self.width: a cell widened by slots() gets them over every slot)."""
+        W = self.width
         for net, bands in self.t.RAILS.items():
             for layer, ys in bands.items():
                 for (y1, y2) in ys:
@@ -216,22 +220,61 @@ class Cell:
                         # three columns, at both ends and in the middle: mirror-symmetric about the centre line
                         for x in (2.0, (W - stitch_width) / 2, W - 2.0 - stitch_width):
                             self.cuts(cut, kdb.DBox(x, y1 + 0.5, x + stitch_width, y2 - 0.5))
-            # the pad LEF splits a net into several bands per layer (joined elsewhere in the kit pads): join them
-            # inside the cell with a Metal3 column at the template's supply-column position
             lowest = next(m for m in METALS if m in bands)
             ys = bands[lowest]
-            if len(ys) > 1:
-                for x1, x2 in self.t.SUPPLY_COLUMNS[net]:
-                    self.rect("Metal3", x1, ys[0][0], x2, ys[-1][1])
-                    cut = METAL_STACK[METAL_STACK.index(lowest) - 1]
-                    for (y1, y2) in ys:
-                        self.cuts(cut, kdb.DBox(x1, y1, x2, y2))
             y1, y2 = ys[0]
             # a pin box under the label: Magic makes a port only from a text over a .pin shape
             self.rect(f"{lowest}.pin", 0, y1, W, y2)
             self.label(net, lowest, W / 2, (y1 + y2) / 2)
             if net not in self.ports:
                 self.ports.append(net)
+        # Metal3 edge rails at the kit heights (template EDGE_M3); they also join a net's separate bands. A slot of
+        # a lane leaves out VDD/VSS (the lane wires over its slot edges in y 150..176; the lane draws them at its
+        # own outer edges, abutted_rails()).
+        skip = ("VDD", "VSS") if self.lane_slot else ()
+        self.edge_rails(0.0, self.width, [n for n in getattr(self.t, "EDGE_M3", {}) if n not in skip])
+
+    def edge_rails(self, x_left: float, x_right: float, nets):
+        """The template's Metal3 edge rails of `nets` at the edge x_left (as drawn) and x_right (mirrored), with
+        Via3 onto the Metal4 bands and LEF pins."""
+        for net in nets:
+            use = self.t.SUPPLY_USE[net]
+            boxes = [(layer, x_left + x1, y1, x_left + x2, y2) for layer, x1, y1, x2, y2 in self.t.EDGE_M3[net]]
+            boxes += [(layer, x_right - x2, y1, x_right - x1, y2) for layer, x1, y1, x2, y2 in self.t.EDGE_M3[net]]
+            for layer, x1, y1, x2, y2 in boxes:
+                self.rect(layer, x1, y1, x2, y2)
+                self.pins.append((net, layer, kdb.DBox(x1, y1, x2, y2), "INOUT", use))
+            for n, x1, y1, x2, y2 in self.t.edge_m3_via3():
+                if n == net:
+                    self.cuts("Via3", kdb.DBox(x_left + x1, y1, x_left + x2, y2))
+                    self.cuts("Via3", kdb.DBox(x_right - x2, y1, x_right - x1, y2))
+
+    def pad_pin(self, net: str, slot: int):
+        """The kit pad's `pad` pin (template PAD_PIN_BOX, on PAD_PIN_LAYERS with every via between) in pad-pitch
+        slot `slot` of this cell, as pin `net`. The Metal2 port is the widest box inside the drawn metal whose
+        centre sits on a Metal2 track (the pins deck); the metal itself is the kit's box. Returns the box."""
+        x1, y1, x2, y2 = self.t.PAD_PIN_BOX
+        x0 = slot * self.t.WIDTH
+        if not 0 <= x0 + x2 <= self.width:
+            raise BuildError(f"{self.name}: pad pin {net} in slot {slot} is outside the cell ({self.width:g} um)")
+        layers = self.t.PAD_PIN_LAYERS
+        box = self.via_stack(layers[0], layers[-1], x0 + x1, y1, x0 + x2, y2)
+        use = self.pad_nets.get(net)
+        if use is None:
+            raise BuildError(f"{self.name}: pad pin {net}: not in the cell file's PAD_NETS")
+        for layer in layers:
+            bx1, bx2 = x0 + x1, x0 + x2
+            if layer in self.t.TRACKS:
+                c = self.t.TRACKS[layer].nearest((bx1 + bx2) / 2)
+                half = min(c - bx1, bx2 - c)
+                bx1, bx2 = c - half, c + half
+            self.rect(f"{layer}.pin", bx1, y1, bx2, y2)
+            self.pins.append((net, layer, kdb.DBox(bx1, y1, bx2, y2), use, "SIGNAL"))
+        self.label(net, layers[0], box.center().x, box.center().y)
+        self.pad_pins.append((net, slot))
+        if net not in self.ports:
+            self.ports.append(net)
+        return box
 
     def bias(self, net: str, slot: int, drops=()):
         """Bias strap `net` on the template's TopMetal2 slot (never crossing the cell edge), with a pin, and a via
@@ -265,6 +308,8 @@ class Cell:
         for (net, layer, use), reg in regions.items():
             for p in reg.merged().decompose_trapezoids_to_region().each():
                 self.pins.append((net, layer, p.bbox().to_dtype(DBU), "INOUT", use))
+        # the lane's own VDD/VSS Metal3 edge rails at its outer edges (its slots leave them out, rails())
+        self.edge_rails(0.0, W, [n for n in getattr(self.t, "EDGE_M3", {}) if n in ("VDD", "VSS")])
         for net, bands in self.t.RAILS.items():
             lowest = next(m for m in METALS if m in bands)
             y1, y2 = bands[lowest][0]
@@ -292,7 +337,7 @@ class Cell:
             define = load_cell_file(Path(self.cells_dir) / f"{key}.py").define
         subcell = self._subcells.get(key)
         if subcell is None:
-            subcell = _make_cell(key, self.t, define, self.cells_dir)
+            subcell = _make_cell(key, self.t, define, self.cells_dir, lane_slot=True)
             target = self.layout.create_cell(key)
             target.copy_tree(subcell.top)
             subcell.layout_cell = target
@@ -602,14 +647,21 @@ def spice_netlist(cell: Cell) -> str:
 def lef_text(cell: Cell) -> str:
     """MACRO CLASS BLOCK with SIZE from the template, pins as drawn, OBS for all other metal."""
     W, H = cell.width, cell.t.HEIGHT
+    cls, sym, site = getattr(cell.t, 'LEF_CLASS', 'BLOCK'), "X Y", getattr(cell.t, "SITE", None)
+    if cell.pad_nets:                          # a pad-ring IO cell: as the kit's signal pads
+        dirs = set(cell.pad_nets.values())
+        cls = f"PAD {dirs.pop() if len(dirs) == 1 else 'INOUT'}"
+        sym = cell.t.PAD_SYMMETRY
+    elif getattr(cell.t, "LEF_CLASS", None) is None:
+        site = None                            # a pad-pitch block without pad pins: no SITE
     out = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "", f"MACRO {cell.name}",
-           f"  CLASS {getattr(cell.t, 'LEF_CLASS', 'BLOCK')} ;", "  ORIGIN 0 0 ;", f"  FOREIGN {cell.name} 0 0 ;",
-           f"  SIZE {W:g} BY {H:g} ;", "  SYMMETRY X Y ;"]
-    if getattr(cell.t, "SITE", None):          # core-row cells
-        out.append(f"  SITE {cell.t.SITE} ;")
+           f"  CLASS {cls} ;", "  ORIGIN 0 0 ;", f"  FOREIGN {cell.name} 0 0 ;",
+           f"  SIZE {W:g} BY {H:g} ;", f"  SYMMETRY {sym} ;"]
+    if site:
+        out.append(f"  SITE {site} ;")
     by_net = {}
     for net, layer, box, direction, use in cell.pins:
-        by_net.setdefault(net, (direction, use, []))[2].append((layer, box))
+        by_net.setdefault(net, (cell.pad_nets.get(net, direction), use, []))[2].append((layer, box))
     pin_regions = {}
     for net, (direction, use, shapes) in by_net.items():
         out += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
@@ -655,9 +707,15 @@ def load_cell_file(path: Path):
     return mod
 
 
-def _make_cell(name: str, template, define, cells_dir, path: Path = None) -> Cell:
+def _make_cell(name: str, template, define, cells_dir, path: Path = None, lane_slot: bool = False,
+               pad_nets: dict = None) -> Cell:
     """A Cell of the template, drawn by `define` (a cell file's define(c)), with its boundary."""
     cell = Cell(name, template)
+    cell.lane_slot = lane_slot
+    cell.pad_nets = dict(pad_nets or {})
+    bad = {n: d for n, d in cell.pad_nets.items() if d not in ("INPUT", "OUTPUT", "INOUT")}
+    if bad:
+        raise BuildError(f"{name}: PAD_NETS directions must be INPUT, OUTPUT or INOUT: {bad}")
     cell.cells_dir = cells_dir
     if path is None:
         # a subcell drawn by a function of another cell file (e.g. vm_fb in cells/vm_driver.py)
@@ -673,6 +731,14 @@ def _make_cell(name: str, template, define, cells_dir, path: Path = None) -> Cel
         where = next((f"{Path(f.filename).name}:{f.lineno}" for f in reversed(tb)
                       if Path(f.filename).resolve() == src.resolve()), src.name)
         raise BuildError(f"{where}: {type(e).__name__}: {e}") from None
+    missing = sorted(set(cell.pad_nets) - {n for n, _ in cell.pad_pins})
+    if missing:
+        raise BuildError(f"{name}: PAD_NETS {', '.join(missing)} without a pad pin (c.pad_pin(net, slot))")
+    slots = [s for _, s in cell.pad_pins]
+    if len(slots) != len(set(slots)):
+        raise BuildError(f"{name}: two pad pins in one 80 um slot: {cell.pad_pins}")
+    if cell.pad_nets and abs(cell.width - round(cell.width)) > 1e-9:
+        raise BuildError(f"{name}: a pad cell's width must be a whole number of um, not {cell.width:g}")
     cell.boundary()
     return cell
 
@@ -685,7 +751,7 @@ def build(path, out_dir="build") -> dict:
         import _template_core as template  # core-row cells (cells/_template_core.py)
     else:
         import template  # the template beside the cell file
-    cell = _make_cell(path.stem, template, mod.define, path.parent, path)
+    cell = _make_cell(path.stem, template, mod.define, path.parent, path, pad_nets=getattr(mod, "PAD_NETS", None))
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     results = {}

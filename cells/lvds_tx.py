@@ -72,8 +72,31 @@ def _tie(c, dev, side, y1, y2):
 # P and N halves are mirror images about the vertical centre line: `asdrvck sym --axis y` checks it
 SYMMETRY = "y"
 
+# A pad-ring IO cell (cells/template.py, LEF CLASS PAD OUTPUT as the kit's IOPadOut*): OUTP and OUTN each need a
+# bond pad, so the cell is two 80 um slots wide with one kit-position pad pin per slot (OUTP in slot 0, OUTN in
+# slot 1). The driver itself (_core, 80 um) sits centred on the slot edge, so the cell stays mirror-symmetric;
+# its OUTP/OUTN trunks (x 47.2 and 112.8 in the cell) run straight down to the pad pins.
+PAD_NETS = {"OUTP": "OUTPUT", "OUTN": "OUTPUT"}
+CORE_PORTS = ("OUTP", "OUTN", "DP", "DN", "VBN", "VBP")
+
 
 def define(c):
+    W = c.t.WIDTH
+    c.slots(2)
+    c.rails()
+    core = c.place(_core, W / 2, name="CORE", cellname="lvds_tx_core", nets={p: p for p in CORE_PORTS})
+    for net, layer, box, direction, use in core.cell.pins:
+        if use not in ("POWER", "GROUND"):
+            b = box.transformed(core.trans)
+            c.pin(net, layer, b.left, b.bottom, b.right, b.top, direction=direction, use=use)
+    for slot, net in enumerate(("OUTP", "OUTN")):
+        # the trunk column from the pad pin up into the core's trunk (its bottom: core.cell.trunk_bottom)
+        x = W / 2 + (TRUNK_X if slot == 0 else W - TRUNK_X)
+        c.rect("Metal2", x - TRUNK_W / 2, 0.0, x + TRUNK_W / 2, core.cell.trunk_bottom + 1.0)
+        c.pad_pin(net, slot)
+
+
+def _core(c):
     W = c.t.WIDTH
     H = c.t.HEIGHT
     c.rails()
@@ -134,6 +157,7 @@ def define(c):
             bars.append(bar)
         pin = c.edge_pin(out, tx, TRUNK_W, symmetric=True)
         y_bot = bars[1].bottom
+        c.trunk_bottom = y_bot
         trunk = c.rect("Metal2", t1, y_bot, t2, pin.bottom)
         for bar in bars:
             c.cuts("Via2", trunk & bar)

@@ -4,8 +4,11 @@ All numbers are read from the kit when this module is imported:
 - cell width and height: SIZE of the kit's signal pad (sg13g2_io.lef), so our cells sit in the pad ring;
 - Metal1/Metal2 pin tracks: PITCH/OFFSET/WIDTH/DIRECTION from the kit's tech LEF (sg13g2_tech.lef);
 - supply straps: the y-bands of the pad's iovdd/iovss/vdd/vss rails on the thick metals (pad LEF), so a cell of
-  ours abuts a kit pad and the rings continue. Metal3 is left to in-cell routing (the pads also run rails on
-  Metal3; ours start at Metal4 — "Metal3–Metal5 where needed"), the ring continues on Metal4…TopMetal2;
+  ours abuts a kit pad and the rings continue on Metal4…TopMetal2;
+- Metal3 rails: the pads run Metal3 rails too (M3_RAILS, same names and heights as the pad LEF). Full-width Metal3
+  bands would cover 7–178 µm of the 180 µm height and leave no Metal3 for in-cell routing, so ours are edge rails
+  (EDGE_M3): Metal3 at the kit heights from each cell edge to EDGE_M3_DEPTH inside, tied to the net's Metal4 band
+  by Via3. A kit pad or filler beside our cell sees its Metal3 rails continue into the same net.
 - bias straps: TopMetal2, one per bias net and cell, in the gaps between the supply bands (so they can drop to the
   devices), stopping short of the cell edge so bias never rides a shared rail.
 """
@@ -61,13 +64,104 @@ def _rails():
 
 RAILS = _rails()
 
+
+def _m3_rails():
+    """{net: [(y1, y2), ...]} of the reference pad's full-width Metal3 supply bands."""
+    out = {}
+    for padnet, net in SUPPLY_NETS.items():
+        out[net] = sorted((y1, y2) for layer, x1, y1, x2, y2 in _pad.pins[padnet].rects
+                          if layer == "Metal3" and x1 <= 0 and x2 >= WIDTH)
+    return out
+
+
+M3_RAILS = _m3_rails()
+
 # Metal3 columns that join a net's separate rail bands inside the cell (the pads join them elsewhere), one at
 # each side so the template stays mirror-symmetric about the cell's centre line. 1 um from the edge: wide-metal
 # spacing (Mn.f, 0.6 um) to a neighbour's solid Metal3 rails. In-cell Metal3 keeps out of x < SUPPLY_COLUMN_KEEPOUT
 # (and its mirror) over the height of the bands.
 SUPPLY_COLUMNS = {"VSSIO": [(0.8, 2.3), (WIDTH - 2.3, WIDTH - 0.8)],
                   "VDDIO": [(3.1, 4.6), (WIDTH - 4.6, WIDTH - 3.1)]}
-SUPPLY_COLUMN_KEEPOUT = 4.6 + tech.rule("Mn_e")     # in-cell Metal3 stays this far inside the cell edges
+# in-cell Metal3 stays this far inside the cell edges: the Metal3 edge rails (EDGE_M3, below) are wide metal, so
+# the kit's wide-metal spacing Mn.f applies to them (Mn.e, 0.24 um, was enough for the old 1.5 um columns)
+SUPPLY_COLUMN_KEEPOUT = 4.6 + tech.rule("Mn_f")
+
+# ---- Metal3 edge rails (left edge; the right edge is the mirror image about the cell centre line)
+EDGE_M3_DEPTH = SUPPLY_COLUMNS["VDDIO"][0][1]         # 4.6 um: the in-cell keepout above still holds
+_INNER = SUPPLY_COLUMNS["VSSIO"][0][1]                # 2.3 um: the outer column's inner edge
+
+
+def _edge_m3():
+    """{net: [(layer, x1, y1, x2, y2), ...]} of the Metal3 edge rails at the left edge, with what ties each to
+    its net: Via3 wherever the Metal3 overlaps the net's Metal4 band (EDGE_VIA3 lists those boxes).
+
+    - VDDIO: one Metal3 rect x 0..DEPTH' over both its bands (the 2 um gap between them filled), where DEPTH' is
+      the outer column edge; VSSIO: its bands 7–60 and 126–134 from x 0 to EDGE_M3_DEPTH, joined by a column
+      beside the VDDIO rect (Mn.f wide spacing between them) — the old supply columns, now the rails' own.
+    - VDD and VSS swap between Metal3 (vdd 160–178, vss 140–158) and Metal4 (vdd 140–155.8, vss 162.2–178) in the
+      kit pad; the kit leaves Metal4 free in 155.8–162.2. VSS: Metal3 x 0..inner, y 140–158, up through Via3 into
+      a Metal4 tab x 0..inner in that gap, joined to the vss Metal4 band. VDD: Metal3 x 0..DEPTH, y 160–178, and
+      a column beside the VSS rect (Mn.f) down to 140 onto the vdd Metal4 band."""
+    sp = tech.rule("Mn_f")
+    m3, m4 = M3_RAILS, RAILS
+    outer = _INNER + sp                                 # inner edge of the outer (left) rects + spacing
+    d = EDGE_M3_DEPTH
+    if not (len(m3["VDDIO"]) == 2 and m3["VDDIO"] == m4["VDDIO"]["Metal4"] and m3["VSSIO"] == m4["VSSIO"]["Metal4"]
+            and len(m3["VSSIO"]) == 3 and m3["VSSIO"][1][1] < m3["VDDIO"][0][0]
+            and m3["VDDIO"][1][1] < m3["VSSIO"][2][0]):
+        raise tech.KitError("the kit pad's iovss/iovdd Metal3 bands are not where cells/template.py expects them")
+    (vss3,), (vdd3,) = m3["VSS"], m3["VDD"]
+    (vss4,), (vdd4,) = m4["VSS"]["Metal4"], m4["VDD"]["Metal4"]
+    if not (vss3[0] == vdd4[0] and vss3[1] < vdd3[0] and vdd4[1] + sp < vss3[1] and vss4[0] > vss3[1] + 0.5):
+        raise tech.KitError("the kit pad's vdd/vss Metal3/Metal4 swap is not where cells/template.py expects it")
+    vi, vo = m3["VSSIO"], m3["VDDIO"]
+    return {
+        "VDDIO": [("Metal3", 0.0, vo[0][0], _INNER, vo[1][1])],
+        "VSSIO": [("Metal3", 0.0, vi[0][0], d, vi[1][1]), ("Metal3", 0.0, vi[2][0], d, vi[2][1]),
+                  ("Metal3", outer, vi[1][1], d, vi[2][0])],
+        "VSS": [("Metal3", 0.0, vss3[0], _INNER, vss3[1]),
+                ("Metal4", 0.0, round(vdd4[1] + sp, 3), _INNER, vss4[0])],
+        "VDD": [("Metal3", 0.0, vdd3[0], d, vdd3[1]), ("Metal3", outer, vdd4[0], d, vdd3[0])],
+    }
+
+
+EDGE_M3 = _edge_m3()
+
+
+def edge_m3_via3():
+    """[(net, x1, y1, x2, y2)] left-edge boxes where an edge rail's Metal3 meets the net's Metal4 (Via3 there)."""
+    out = []
+    for net, rects in EDGE_M3.items():
+        m4 = [(0.0, y1, WIDTH, y2) for (y1, y2) in RAILS[net]["Metal4"]]
+        m4 += [(x1, y1, x2, y2) for (layer, x1, y1, x2, y2) in rects if layer == "Metal4"]
+        for layer, x1, y1, x2, y2 in rects:
+            if layer != "Metal3":
+                continue
+            for a1, b1, a2, b2 in m4:
+                box = (max(x1, a1), max(y1, b1), min(x2, a2), min(y2, b2))
+                if box[2] - box[0] > 0.5 and box[3] - box[1] > 0.5:
+                    out.append((net,) + box)
+    return out
+
+# ---- pad-ring IO cells (cells that declare PAD_NETS = {net: "INPUT"|"OUTPUT"|"INOUT"})
+# LEF: CLASS PAD <dir>, SITE and SYMMETRY as the kit's signal pads (sg13g2_io.lef: IOPadOut4mA "CLASS PAD OUTPUT ;
+# SYMMETRY X Y R90 ; SITE sg13g2_ioSite ;"); one `pad` pin per pad-facing net, in its own 80 um slot, where the kit
+# pad has it: PAD_PIN, read from the reference pad's `pad` pin (x 5-75, y 0-3, Metal2...TopMetal2).
+SITE = "sg13g2_ioSite"
+PAD_SYMMETRY = "X Y R90"
+
+
+def _pad_pin():
+    rects = [r for r in _pad.pins["pad"].rects]
+    layers = sorted({r[0] for r in rects}, key=lambda n: ("Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1",
+                                                          "TopMetal2").index(n))
+    boxes = {(x1, y1, x2, y2) for _, x1, y1, x2, y2 in rects}
+    if len(boxes) != 1:
+        raise tech.KitError(f"{REFERENCE_PAD}'s pad pin is not one box on every layer: {sorted(boxes)}")
+    return layers, boxes.pop()
+
+
+PAD_PIN_LAYERS, PAD_PIN_BOX = _pad_pin()
 
 BIAS_LAYER = "TopMetal2"
 # inset from the cell edge: the kit's TopMetal2 spacing (TM2.b) to a neighbour's strap
