@@ -244,7 +244,11 @@ class Cell:
             for layer, x1, y1, x2, y2 in boxes:
                 self.rect(layer, x1, y1, x2, y2)
                 self.pins.append((net, layer, kdb.DBox(x1, y1, x2, y2), "INOUT", use))
+            # cuts stay half a cut space (Vn.b1) plus their enclosure inside the cell edge, so a neighbour's edge
+            # rail cuts (ours, mirrored, or a kit pad's) keep Vn.b1 across the boundary
+            inset = tech.rule("Vn_b1") / 2
             for n, x1, y1, x2, y2 in self.t.edge_m3_via3():
+                x1 = max(x1, inset)
                 if n == net:
                     self.cuts("Via3", kdb.DBox(x_left + x1, y1, x_left + x2, y2))
                     self.cuts("Via3", kdb.DBox(x_right - x2, y1, x_right - x1, y2))

@@ -88,7 +88,14 @@ def define(c):
     for net, layer, box, direction, use in core.cell.pins:
         if use not in ("POWER", "GROUND"):
             b = box.transformed(core.trans)
-            c.pin(net, layer, b.left, b.bottom, b.right, b.top, direction=direction, use=use)
+            x1, x2 = b.left, b.right
+            if layer in c.t.TRACKS:
+                # the core sits at x 40 (not a multiple of the 0.48 um Metal2 pitch): the pin box is the widest box
+                # inside the core's pin metal whose centre is on a track (the metal itself is the core's)
+                xc = c.t.m2_track_x((x1 + x2) / 2)
+                half = min(xc - x1, x2 - xc)
+                x1, x2 = xc - half, xc + half
+            c.pin(net, layer, x1, b.bottom, x2, b.top, direction=direction, use=use)
     for slot, net in enumerate(("OUTP", "OUTN")):
         # the trunk column from the pad pin up into the core's trunk (its bottom: core.cell.trunk_bottom)
         x = W / 2 + (TRUNK_X if slot == 0 else W - TRUNK_X)

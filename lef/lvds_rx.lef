@@ -43,6 +43,14 @@ MACRO lvds_rx
       LAYER TopMetal2 ;
         RECT 0.000 95.000 80.000 117.500 ;
     END
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 66.000 2.300 119.000 ;
+    END
+    PORT
+      LAYER Metal3 ;
+        RECT 77.700 66.000 80.000 119.000 ;
+    END
   END VDDIO
   PIN VSSIO
     DIRECTION INOUT ;
@@ -95,6 +103,30 @@ MACRO lvds_rx
       LAYER TopMetal2 ;
         RECT 0.000 127.500 80.000 132.500 ;
     END
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 7.000 4.600 60.000 ;
+    END
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 126.000 4.600 134.000 ;
+    END
+    PORT
+      LAYER Metal3 ;
+        RECT 2.900 60.000 4.600 126.000 ;
+    END
+    PORT
+      LAYER Metal3 ;
+        RECT 75.400 7.000 80.000 60.000 ;
+    END
+    PORT
+      LAYER Metal3 ;
+        RECT 75.400 126.000 80.000 134.000 ;
+    END
+    PORT
+      LAYER Metal3 ;
+        RECT 75.400 60.000 77.100 126.000 ;
+    END
   END VSSIO
   PIN VDD
     DIRECTION INOUT ;
@@ -111,6 +143,22 @@ MACRO lvds_rx
       LAYER TopMetal1 ;
         RECT 0.000 140.000 80.000 158.000 ;
     END
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 160.000 4.600 178.000 ;
+    END
+    PORT
+      LAYER Metal3 ;
+        RECT 2.900 140.000 4.600 160.000 ;
+    END
+    PORT
+      LAYER Metal3 ;
+        RECT 75.400 160.000 80.000 178.000 ;
+    END
+    PORT
+      LAYER Metal3 ;
+        RECT 75.400 140.000 77.100 160.000 ;
+    END
   END VDD
   PIN VSS
     DIRECTION INOUT ;
@@ -126,6 +174,22 @@ MACRO lvds_rx
     PORT
       LAYER TopMetal1 ;
         RECT 0.000 160.000 80.000 178.000 ;
+    END
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 140.000 2.300 158.000 ;
+    END
+    PORT
+      LAYER Metal4 ;
+        RECT 0.000 156.400 2.300 162.200 ;
+    END
+    PORT
+      LAYER Metal3 ;
+        RECT 77.700 140.000 80.000 158.000 ;
+    END
+    PORT
+      LAYER Metal4 ;
+        RECT 77.700 156.400 80.000 162.200 ;
     END
   END VSS
   PIN OUT
@@ -475,14 +539,10 @@ MACRO lvds_rx
       RECT 57.140 106.750 62.860 111.115 ;
       RECT 54.150 108.250 56.650 111.250 ;
       RECT 63.350 108.250 65.850 111.250 ;
-      RECT 3.100 66.000 4.600 119.000 ;
-      RECT 75.400 66.000 76.900 119.000 ;
       RECT 38.500 121.500 41.500 123.500 ;
       RECT 58.500 121.500 61.500 123.500 ;
       RECT 56.400 128.500 58.900 131.500 ;
       RECT 66.080 128.500 68.580 131.500 ;
-      RECT 0.800 7.000 2.300 134.000 ;
-      RECT 77.700 7.000 79.200 134.000 ;
       RECT 69.850 46.885 70.150 143.390 ;
       RECT 69.750 143.390 70.250 143.890 ;
       RECT 59.390 147.135 59.590 148.865 ;

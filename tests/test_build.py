@@ -26,6 +26,28 @@ def test_lef_is_a_block_of_pad_size_with_pins_on_tracks(built_cells, name):
         assert re.search(r"^\s*CLASS CORE ;", text, re.M) and re.search(r"^\s*SITE CoreSite ;", text, re.M)
         assert abs(w / TC.SITE_WIDTH - round(w / TC.SITE_WIDTH)) < 1e-9
         assert h >= TC.ROW_HEIGHT and abs(h / TC.ROW_HEIGHT - round(h / TC.ROW_HEIGHT)) < 1e-9
+    elif getattr(load_cell_file(CELLS / f"{name}.py"), "PAD_NETS", None):
+        # a pad-ring IO cell (cells/template.py PAD_NETS): as the kit's signal pads, one pad pin per 80 um slot
+        pad_nets = load_cell_file(CELLS / f"{name}.py").PAD_NETS
+        dirs = set(pad_nets.values())
+        want = dirs.pop() if len(dirs) == 1 else "INOUT"
+        assert re.search(rf"^\s*CLASS PAD {want} ;", text, re.M)
+        assert re.search(r"^\s*SITE sg13g2_ioSite ;", text, re.M) and re.search(r"^\s*SYMMETRY X Y R90 ;", text, re.M)
+        assert h == T.HEIGHT and w == round(w) and abs(w / T.WIDTH - round(w / T.WIDTH)) < 1e-9
+        assert w / T.WIDTH >= len(pad_nets)
+        px1, py1, px2, py2 = T.PAD_PIN_BOX
+        slots = set()
+        for net in pad_nets:
+            body = re.search(rf"PIN {net}\b(.*?)END {net}\b", text, re.S).group(1)
+            rects = [(lay, *map(float, r)) for lay, *r in re.findall(
+                r"LAYER (\w+) ;\s*RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)", body)]
+            pad = [r for r in rects if r[0] == "TopMetal2" and r[2] == py1 and r[4] == py2]
+            assert len(pad) == 1, f"{net}: one TopMetal2 pad pin at y {py1}..{py2}"
+            slot = round((pad[0][1] - px1) / T.WIDTH)
+            assert (pad[0][1], pad[0][3]) == (slot * T.WIDTH + px1, slot * T.WIDTH + px2)
+            assert {r[0] for r in rects if r[2] == py1 and r[4] == py2} == set(T.PAD_PIN_LAYERS)
+            slots.add(slot)
+        assert len(slots) == len(pad_nets), "two pad pins in one slot"
     else:
         assert re.search(r"^\s*CLASS BLOCK ;", text, re.M)
         # a cell of cells (the lanes) is n pad-pitch slots wide
