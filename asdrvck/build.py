@@ -274,7 +274,7 @@ class Cell:
                 bx1, bx2 = c - half, c + half
             self.rect(f"{layer}.pin", bx1, y1, bx2, y2)
             self.pins.append((net, layer, kdb.DBox(bx1, y1, bx2, y2), use, "SIGNAL"))
-        self.label(net, layers[0], box.center().x, box.center().y)
+            self.label(net, layer, box.center().x, box.center().y)
         self.pad_pins.append((net, slot))
         if net not in self.ports:
             self.ports.append(net)

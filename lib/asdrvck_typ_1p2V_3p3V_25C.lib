@@ -309,7 +309,7 @@ library (asdrvck_typ_1p2V_3p3V_25C) {
     }
   }
   cell (lvds_tx) {
-    area : 14400;
+    area : 28800;
     dont_use : true;
     pg_pin (VDDIO) {
       pg_type : primary_power;

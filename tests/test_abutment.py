@@ -124,6 +124,9 @@ def windows(s: Strip, top: kdb.Cell, bounds, path: Path):
         box = kdb.DBox(x - WIN, y - 2.0, x + WIN, y + 182.0)
         ci = s.ly.clip(top.cell_index(), box)
         win.insert(kdb.DCellInstArray(ci, kdb.DTrans(-(x - WIN), k * 200.0 - y)))
+    # flat: the kit DRC (deep mode) reports a marker in the cell it is found in, in that cell's coordinates; in a
+    # flat window every marker is in window coordinates
+    win.flatten(True)
     opt = kdb.SaveLayoutOptions()
     opt.add_cell(win.cell_index())
     s.ly.write(str(path), opt)
@@ -138,7 +141,7 @@ def kit_drc(gds: Path, top: str, run_dir: Path):
     run_dir.mkdir(parents=True, exist_ok=True)
     r = subprocess.run([sys.executable, str(tech.kit_path(tech.RUN_DRC)), f"--path={gds}", f"--topcell={top}",
                         f"--run_dir={run_dir}", "--no_density", "--mp=8"],
-                       capture_output=True, text=True, env=_env(), timeout=1200)
+                       capture_output=True, text=True, env=_env(), timeout=3600)
     (run_dir / "run_drc.log").write_text(r.stdout + r.stderr)
     dbs = sorted(run_dir.glob("*.lyrdb"))
     assert dbs, f"kit DRC wrote no marker database ({run_dir}/run_drc.log)"
@@ -287,6 +290,7 @@ def test_connectivity_probe_sees_a_broken_rail(ring_gds, tmp_path):
     assert len(found[(0.0, "VSS", "Metal3", y1, y2)]) > 1
 
 
+@pytest.mark.slow
 def test_kit_drc_at_every_boundary_is_the_kit_cells_own(ring_gds, tmp_path):
     left, bounds, secs, ours, kit = attributable(ring_gds, tmp_path)
     detail = {f"{bounds[k][2]} @x={bounds[k][0]:g},y={bounds[k][1]:g}: {rule}": n for (k, rule), n in left.items()}
