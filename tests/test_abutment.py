@@ -270,19 +270,21 @@ def test_every_supply_rail_is_one_net_across_every_boundary(ring_gds, tmp_path):
 
 
 def test_connectivity_probe_sees_a_broken_rail(ring_gds, tmp_path):
-    """The probe can fail: cut the array's Metal3 VSS rail at the first boundary and it must split."""
+    """The probe can fail: take out the Via3 that tie the Metal3 VSS edge rails at the array's first boundary to
+    their Metal4 (both sides of it); the two abutted Metal3 stubs are then an island of their own and the band
+    must split."""
     sys.path.insert(0, str(CELLS))
     import template as T
     from asdrvck import tech
     s, top, rows, bounds, _ = build_strips(ring_gds, tmp_path)
-    # flatten the first cell of the array and erase its Metal3 at the right edge
     first = rows[0][1][0]
-    x, w = first[0], first[1]
-    ln, dt = tech.layer("Metal3")
-    li = s.ly.layer(ln, dt)
-    top.flatten(True)
+    xb = first[0] + first[1]
     (y1, y2), = T.M3_RAILS["VSS"]
-    cut = kdb.Region(kdb.DBox(x + w - 5.0, y1 - 1, x + w + 0.5, y2 + 1).to_itype(DBU))
+    top.flatten(False)          # keep the (now unreferenced) cells: rows still names them
+    ln, dt = tech.layer("Via3")
+    li = s.ly.layer(ln, dt)
+    cut = kdb.Region(kdb.DBox(xb - T.EDGE_M3_DEPTH, y1, xb + T.EDGE_M3_DEPTH, T.RAILS["VSS"]["Metal4"][0][0])
+                     .to_itype(DBU))
     reg = kdb.Region(top.shapes(li)) - cut
     top.shapes(li).clear()
     top.shapes(li).insert(reg)
