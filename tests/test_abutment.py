@@ -16,6 +16,7 @@ Run as a script (`python tests/test_abutment.py OUTDIR`) to write the GDS and pr
 """
 from __future__ import annotations
 
+import os
 import subprocess
 import sys
 import time
@@ -293,6 +294,9 @@ def test_connectivity_probe_sees_a_broken_rail(ring_gds, tmp_path):
 
 
 @pytest.mark.slow
+@pytest.mark.skipif(not os.environ.get("ASDRVCK_ABUT_DRC"),
+                    reason="kit DRC of the 83 boundary windows (with and without our cells) takes ~20 min on this "
+                           "machine, over the make test budget: set ASDRVCK_ABUT_DRC=1 (CI / make abut-drc)")
 def test_kit_drc_at_every_boundary_is_the_kit_cells_own(ring_gds, tmp_path):
     left, bounds, secs, ours, kit = attributable(ring_gds, tmp_path)
     detail = {f"{bounds[k][2]} @x={bounds[k][0]:g},y={bounds[k][1]:g}: {rule}": n for (k, rule), n in left.items()}
