@@ -273,7 +273,10 @@ class Cell:
                 half = min(c - bx1, bx2 - c)
                 bx1, bx2 = c - half, c + half
             self.rect(f"{layer}.pin", bx1, y1, bx2, y2)
-            self.pins.append((net, layer, kdb.DBox(bx1, y1, bx2, y2), use, "SIGNAL"))
+            # the pin keeps the direction the cell gave the net elsewhere (Verilog/LEF agree); PAD_NETS sets the
+            # LEF CLASS PAD direction
+            direction = next((d for n, _, _, d, _ in self.pins if n == net), use)
+            self.pins.append((net, layer, kdb.DBox(bx1, y1, bx2, y2), direction, "SIGNAL"))
             self.label(net, layer, box.center().x, box.center().y)
         self.pad_pins.append((net, slot))
         if net not in self.ports:
@@ -665,7 +668,7 @@ def lef_text(cell: Cell) -> str:
         out.append(f"  SITE {site} ;")
     by_net = {}
     for net, layer, box, direction, use in cell.pins:
-        by_net.setdefault(net, (cell.pad_nets.get(net, direction), use, []))[2].append((layer, box))
+        by_net.setdefault(net, (direction, use, []))[2].append((layer, box))
     pin_regions = {}
     for net, (direction, use, shapes) in by_net.items():
         out += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]

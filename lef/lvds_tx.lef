@@ -194,7 +194,7 @@ MACRO lvds_tx
     END
   END VSS
   PIN OUTP
-    DIRECTION OUTPUT ;
+    DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
@@ -234,7 +234,7 @@ MACRO lvds_tx
     END
   END DN
   PIN OUTN
-    DIRECTION OUTPUT ;
+    DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
