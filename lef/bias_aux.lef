@@ -43,6 +43,14 @@ MACRO bias_aux
       LAYER TopMetal2 ;
         RECT 0.000 95.000 80.000 117.500 ;
     END
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 66.000 2.300 119.000 ;
+    END
+    PORT
+      LAYER Metal3 ;
+        RECT 77.700 66.000 80.000 119.000 ;
+    END
   END VDDIO
   PIN VSSIO
     DIRECTION INOUT ;
@@ -95,6 +103,30 @@ MACRO bias_aux
       LAYER TopMetal2 ;
         RECT 0.000 127.500 80.000 132.500 ;
     END
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 7.000 4.600 60.000 ;
+    END
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 126.000 4.600 134.000 ;
+    END
+    PORT
+      LAYER Metal3 ;
+        RECT 2.900 60.000 4.600 126.000 ;
+    END
+    PORT
+      LAYER Metal3 ;
+        RECT 75.400 7.000 80.000 60.000 ;
+    END
+    PORT
+      LAYER Metal3 ;
+        RECT 75.400 126.000 80.000 134.000 ;
+    END
+    PORT
+      LAYER Metal3 ;
+        RECT 75.400 60.000 77.100 126.000 ;
+    END
   END VSSIO
   PIN VDD
     DIRECTION INOUT ;
@@ -111,6 +143,22 @@ MACRO bias_aux
       LAYER TopMetal1 ;
         RECT 0.000 140.000 80.000 158.000 ;
     END
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 160.000 4.600 178.000 ;
+    END
+    PORT
+      LAYER Metal3 ;
+        RECT 2.900 140.000 4.600 160.000 ;
+    END
+    PORT
+      LAYER Metal3 ;
+        RECT 75.400 160.000 80.000 178.000 ;
+    END
+    PORT
+      LAYER Metal3 ;
+        RECT 75.400 140.000 77.100 160.000 ;
+    END
   END VDD
   PIN VSS
     DIRECTION INOUT ;
@@ -126,6 +174,22 @@ MACRO bias_aux
     PORT
       LAYER TopMetal1 ;
         RECT 0.000 160.000 80.000 178.000 ;
+    END
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 140.000 2.300 158.000 ;
+    END
+    PORT
+      LAYER Metal4 ;
+        RECT 0.000 156.400 2.300 162.200 ;
+    END
+    PORT
+      LAYER Metal3 ;
+        RECT 77.700 140.000 80.000 158.000 ;
+    END
+    PORT
+      LAYER Metal4 ;
+        RECT 77.700 156.400 80.000 162.200 ;
     END
   END VSS
   PIN VBNEA
@@ -272,12 +336,8 @@ MACRO bias_aux
       RECT 20.780 77.445 20.980 80.055 ;
       RECT 16.030 77.250 18.530 80.250 ;
       RECT 41.470 77.250 43.970 80.250 ;
-      RECT 3.100 66.000 4.600 119.000 ;
-      RECT 75.400 66.000 76.900 119.000 ;
       RECT 39.850 46.185 40.150 121.500 ;
       RECT 38.500 121.500 41.500 123.500 ;
-      RECT 0.800 7.000 2.300 134.000 ;
-      RECT 77.700 7.000 79.200 134.000 ;
     LAYER Metal4 ;
       RECT 18.500 62.000 21.500 64.000 ;
       RECT 38.500 121.500 41.500 123.500 ;

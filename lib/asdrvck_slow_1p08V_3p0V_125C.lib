@@ -309,7 +309,7 @@ library (asdrvck_slow_1p08V_3p0V_125C) {
     }
   }
   cell (lvds_tx) {
-    area : 14400;
+    area : 28800;
     dont_use : true;
     pg_pin (VDDIO) {
       pg_type : primary_power;
