@@ -17,7 +17,7 @@
 ## Sign-off (`.venv/bin/python -m asdrvck.signoff --drc --lvs --netgen --decks <cells> --report '' -j 8`)
 bias, hyb_isrc, lshift, lvds_c, lvds_cmfb, lvds_rx, lvds_tx, rterm_rppd, rterm_rsil, vm_ea, vm_ea_p, vm_slice,
 vm_driver, hybrid_tx: kit DRC 0 markers; kit LVS and netgen match where a schematic exists (vm_slice and the lanes
-have none); domains/pins/sym 0. Kit DRC 353–875 s per cell at load average ~80.
+have none); domains/pins/sym 0. bias_aux (version before main 1cb05bc): kit DRC 0 (`--drc --decks`), 75 s. Kit DRC 353–875 s per cell at load average ~80.
 Before the Via3 inset: vm_driver V3.b 1484, hybrid_tx V3.b 1696 (cuts of abutted slots' edge rails 0.1 µm apart).
 
 ## Pad cells (PAD_NETS in the cell file; Cell.pad_pin(); LEF CLASS PAD <dir>, SITE sg13g2_ioSite, SYMMETRY X Y R90)
