@@ -45,7 +45,10 @@ def derive(clean, out):
             assert left, "no Via2 cut left on the sliver"
             c = left[0].dbbox().center()
             EXPECT["at"] = (round(c.x, 3), round(c.y, 3))
-    return fc.write(ly, Path(out) / f"{CELL}_density_strap.gds")
+    path = fc.write(ly, Path(out) / f"{CELL}_density_strap.gds")
+    # the cell's LEF beside the copy: the deck takes the pin ports from <stem>.lef (the pins are unchanged)
+    path.with_suffix(".lef").write_text(Path(clean["lef"]).read_text())
+    return path
 
 
 def deck_args(path):

@@ -36,7 +36,10 @@ def derive(clean, out):
         if s != kept:
             s.delete()
     EXPECT["at"] = (round(c.x, 3), round(c.y, 3))
-    return fc.write(ly, Path(out) / f"{CELL}_density_via.gds")
+    path = fc.write(ly, Path(out) / f"{CELL}_density_via.gds")
+    # the cell's LEF beside the copy: the deck takes the pin ports from <stem>.lef (the pins are unchanged)
+    path.with_suffix(".lef").write_text(Path(clean["lef"]).read_text())
+    return path
 
 
 def deck_args(path):
