@@ -143,8 +143,11 @@ def test_vm_slice_out_trunk_finding(built_cells):
     spec's 2 mA/um, below the driver's 16.5 mA. The deck marks the trunk, nowhere else."""
     gds = built_cells["vm_slice"]["gds"]
     db, res = analyse(gds, currents={"OUT": 16.5})
-    assert {r.group for r in res} == {"nmos", "pmos"}
-    assert all(r.flow == pytest.approx(16.0) for r in res)
+    by = {r.group: r for r in res}
+    assert set(by) == {"nmos", "pmos"}
+    # the PMOS is reached over the trunk alone (wherever the pin is); a group that fails carries the trunk's 16 mA
+    assert by["pmos"].flow == pytest.approx(16.0)
+    assert all(r.flow == pytest.approx(16.0) for r in res if r.cuts)
     ms = [m for m in markers(db) if m[0] == "over_limit"]
     assert ms
     for _, t, g in ms:
