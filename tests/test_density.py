@@ -128,20 +128,31 @@ def test_cli_exit_codes(tmp_path, capsys):
 
 # ------------------------------------------------------------------------------------------------ the cells
 
-def test_clean_cells_at_bench_currents(built_cells):
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    """vm_slice and hyb_isrc built from source (only these two: a broken cell elsewhere does not stop these tests)."""
+    from pathlib import Path
+
+    from asdrvck.build import build
+    cells = Path(__file__).resolve().parent.parent / "cells"
+    out = tmp_path_factory.mktemp("density_build")
+    return {n: build(cells / f"{n}.py", out) for n in ("vm_slice", "hyb_isrc")}
+
+
+def test_clean_cells_at_bench_currents(built):
     """vm_slice's supplies at the driver's 16.5 mA, hyb_isrc's X, Y and VSSIO at I_A = 25 mA (cell docstrings)."""
     for cell, cur in (("vm_slice", {"VSSIO": 16.5, "VDDIO": 16.5}), ("hyb_isrc", {"X": 25, "Y": 25, "VSSIO": 25})):
-        db, res = analyse(built_cells[cell]["gds"], currents=cur)
+        db, res = analyse(built[cell]["gds"], currents=cur)
         assert counts(db).get("over_limit", 0) == 0, (cell, [t for _, t, _ in markers(db)][:3])
         assert res and all(r.flow == pytest.approx(r.current) for r in res)
         assert {r.net for r in res} == set(cur)
 
 
-def test_vm_slice_out_trunk_finding(built_cells):
+def test_vm_slice_out_trunk_finding(built):
     """A measured finding on the shipped vm_slice: its OUT trunk is Metal2 8 um wide (cells/vm_slice.py, 'OUT trunk,
     Metal2, 8 um (16 mA)') and nothing runs beside it between the drain straps and the pin: 16.0 mA under the
     spec's 2 mA/um, below the driver's 16.5 mA. The deck marks the trunk, nowhere else."""
-    gds = built_cells["vm_slice"]["gds"]
+    gds = built["vm_slice"]["gds"]
     db, res = analyse(gds, currents={"OUT": 16.5})
     by = {r.group: r for r in res}
     assert set(by) == {"nmos", "pmos"}
@@ -170,6 +181,6 @@ def test_kit_pad_4ma():
         assert all(39.69 <= _bb(v).left and _bb(v).right <= 40.31 for v in g)
 
 
-def test_no_terminals(built_cells):
+def test_no_terminals(built):
     with pytest.raises(InputError, match="no MOS"):
-        analyse(built_cells["vm_slice"]["gds"], currents={"VDD": 1.0})
+        analyse(built["vm_slice"]["gds"], currents={"VDD": 1.0})
