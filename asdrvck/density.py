@@ -39,6 +39,10 @@ Model (what is assumed)
   "limited by contacts", spec 2.7).
 * Nets without MOS or resistor terminals, or without a pin, are bad input (exit 2).
 
+Currents from a bench: ``--op RAW --current X=i(VMX)`` takes |I(VMX)| of the operating point in the ngspice raw
+file RAW (a bench with a 0 V source in series with the pin, ``op`` then ``write RAW``; e.g.
+tests/cases/density_hyb_op.spice on the Magic-extracted hyb_isrc).
+
 CLI: ``asdrvck density GDS --current OUT=16.5 [--current VDDIO=16.5] [--cell C] [-o X.lyrdb]``; exit 0 clean,
 1 findings, 2 bad input. Python: ``asdrvck.check_density(gds, cell, currents={'OUT': 16.5})`` returns the
 marker database; ``analyse(...)`` also returns the per-group results.
@@ -184,6 +188,62 @@ def lef_dc_density(path=None) -> dict:
             layer = None
         elif layer and len(s) >= 3 and s[0] == "DCCURRENTDENSITY" and s[1] == "AVERAGE":
             out[layer] = float(s[2])
+    return out
+
+
+# ------------------------------------------------------------------------------------------------- ngspice .op
+
+def read_op(path) -> dict:
+    """{name: value} of the first point of an ngspice raw file (binary or ascii; e.g. `op` then `write x.raw`).
+    Names are lower case as ngspice writes them: 'v(x)', 'i(vmx)' (older ngspice: 'vmx#branch' -> also 'i(vmx)')."""
+    import struct
+    path = Path(path)
+    try:
+        data = path.read_bytes()
+    except OSError as e:
+        raise InputError(f"cannot read {path}: {e.strerror}") from None
+    names, nvar, npts, flags, pos = [], None, None, "", 0
+    lines = iter(data.split(b"\n"))
+    consumed = 0
+    mode = None
+    for raw in lines:
+        consumed += len(raw) + 1
+        line = raw.decode("latin-1").rstrip("\r")
+        key = line.split(":", 1)[0].strip().lower()
+        if key == "flags":
+            flags = line.split(":", 1)[1].strip().lower()
+        elif key == "no. variables":
+            nvar = int(line.split(":", 1)[1])
+        elif key == "no. points":
+            npts = int(line.split(":", 1)[1])
+        elif key == "variables":
+            for _ in range(nvar or 0):
+                v = next(lines)
+                consumed += len(v) + 1
+                parts = v.decode("latin-1").split()
+                names.append(parts[1].lower())
+        elif key in ("binary", "values"):
+            mode = key
+            pos = consumed
+            break
+    if mode is None or not names or not npts:
+        raise InputError(f"{path} is not an ngspice raw file with data")
+    cplx = "complex" in flags
+    if mode == "binary":
+        n = len(names) * (2 if cplx else 1)
+        if len(data) < pos + 8 * n:
+            raise InputError(f"{path}: truncated raw data")
+        vals = struct.unpack_from(f"<{n}d", data, pos)
+        vals = vals[0::2] if cplx else vals
+    else:
+        toks = data[pos:].decode("latin-1").split()
+        # '0 v0' then one value per line: drop the point index
+        vals = [float(t.split(",")[0]) for t in toks[1:1 + len(names)]]
+    out = {}
+    for nme, v in zip(names, vals):
+        out[nme] = float(v)
+        if nme.endswith("#branch"):
+            out[f"i({nme[:-7]})"] = float(v)
     return out
 
 
@@ -405,18 +465,30 @@ class GroupResult:
         return not self.cuts and not self.res_over and not self.no_path
 
 
-def _parse_current(spec):
-    """'NET=mA' or 'NET=mA@OTHER' -> (net, mA, other net or None)."""
+def _parse_current(spec, op=None):
+    """'NET=mA', 'NET=i(VSRC)' (|current| of a voltage source in the operating point `op`, read_op()), each with
+    an optional '@OTHER' -> (net, mA, other net or None)."""
     name, sep, val = str(spec).partition("=")
     if not sep or not name.strip():
         raise InputError(f"--current wants NET=mA[@OTHER], not '{spec}'")
     val, at, other = val.partition("@")
     if at and not other.strip():
         raise InputError(f"--current {spec}: name the other net after '@'")
+    m = re.fullmatch(r"\s*i\(\s*([^()\s]+)\s*\)\s*", val, re.I)
+    if m:
+        if op is None:
+            raise InputError(f"--current {spec}: a current from the operating point needs --op RAW")
+        key = f"i({m.group(1).lower()})"
+        if key not in op:
+            raise InputError(f"--current {spec}: no {key} in the operating point")
+        v = abs(op[key]) * 1e3
+        if not math.isfinite(v) or v <= 0:
+            raise InputError(f"--current {spec}: {key} is {op[key]:g} A in the operating point")
+        return name.strip(), v, (other.strip() or None)
     try:
         v = float(val)
     except ValueError:
-        raise InputError(f"--current {spec}: '{val}' is not a number (mA)") from None
+        raise InputError(f"--current {spec}: '{val}' is not a number (mA) nor i(SOURCE)") from None
     if not math.isfinite(v) or v <= 0:
         raise InputError(f"--current {spec}: the current must be a finite number > 0 mA")
     return name.strip(), v, (other.strip() or None)
@@ -602,12 +674,14 @@ def _check_group(nl, net, gname, devs, current, lim, ng: _NetGraph, pins):
     return res
 
 
-def analyse(layout_or_path, cell=None, currents=None, netlist=None, table=TABLE, lef=None):
+def analyse(layout_or_path, cell=None, currents=None, netlist=None, table=TABLE, lef=None, op=None):
     """Run the deck; returns (rdb, [GroupResult]). `lef`: the cell's LEF for its pin ports (default <gds stem>.lef
-    beside the layout file, if there is one; else the GDS .pin shapes and labels)."""
+    beside the layout file, if there is one; else the GDS .pin shapes and labels). `op`: an ngspice raw file of
+    an operating point, for currents given as 'NET=i(VSRC)'."""
     items = []
+    opv = read_op(op) if op is not None else None
     for spec in (currents.items() if isinstance(currents, dict) else (currents or ())):
-        items.append(_parse_current(f"{spec[0]}={spec[1]}" if isinstance(spec, tuple) else spec))
+        items.append(_parse_current(f"{spec[0]}={spec[1]}" if isinstance(spec, tuple) else spec, opv))
     # the same net twice would be checked twice on one graph: refuse
     if len({(n, o) for n, _, o in items}) != len(items):
         raise InputError("a net is given twice in --current")
@@ -709,19 +783,23 @@ def format_report(results) -> str:
 
 def add_arguments(p):
     p.add_argument("file", help="GDS/OASIS layout")
-    p.add_argument("--current", action="append", default=[], metavar="NET=mA[@OTHER]",
-                   help="DC current of a labelled net in mA (repeatable); @OTHER: only through the devices whose "
+    p.add_argument("--current", action="append", default=[], metavar="NET=mA|i(VSRC)[@OTHER]",
+                   help="DC current of a labelled net in mA, or i(VSRC) from --op (repeatable); @OTHER: only through the devices whose "
                         "other source/drain is on net OTHER (e.g. iovss=30@pad)")
+    p.add_argument("--op", default=None, metavar="RAW",
+                   help="ngspice raw file of an operating point (`op` + `write`): --current NET=i(VSRC) takes "
+                        "|I(VSRC)| from it")
     p.add_argument("--cell", default=None, help="top cell (default: the single top cell)")
     p.add_argument("--lef", default=None, help="LEF with the cell's pin ports (default <stem>.lef beside the GDS)")
     p.add_argument("-o", "--output", default=None, help="marker database (default build/<stem>.density.lyrdb)")
 
 
 def run(args) -> int:
+    opv = read_op(args.op) if args.op else None
     for c in args.current:
-        _parse_current(c)
+        _parse_current(c, opv)
     out = output_path(args.output, args.file, "density")
-    db, results = analyse(args.file, args.cell, args.current, lef=args.lef)
+    db, results = analyse(args.file, args.cell, args.current, lef=args.lef, op=args.op)
     print(format_report(results))
     save_db(db, out)
     bad = sum(1 for _ in db.each_item())

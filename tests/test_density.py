@@ -140,7 +140,8 @@ def built(tmp_path_factory):
 
 
 def test_clean_cells_at_bench_currents(built):
-    """vm_slice's supplies at the driver's 16.5 mA, hyb_isrc's X, Y and VSSIO at I_A = 25 mA (cell docstrings)."""
+    """vm_slice's supplies at the driver's 16.5 mA, hyb_isrc's X, Y and VSSIO at the nominal I_A = 25 mA (cell
+    docstrings; at the extracted bench's 25.25 mA X is over: test_currents_from_extracted_operating_point)."""
     for cell, cur in (("vm_slice", {"VSSIO": 16.5, "VDDIO": 16.5}), ("hyb_isrc", {"X": 25, "Y": 25, "VSSIO": 25})):
         db, res = analyse(built[cell]["gds"], currents=cur)
         assert counts(db).get("over_limit", 0) == 0, (cell, [t for _, t, _ in markers(db)][:3])
@@ -184,3 +185,58 @@ def test_kit_pad_4ma():
 def test_no_terminals(built):
     with pytest.raises(InputError, match="no MOS"):
         analyse(built["vm_slice"]["gds"], currents={"VDD": 1.0})
+
+
+# ------------------------------------------------------------------------------------------------ bench currents
+
+def _run_op(workdir, netlist, ascii=False):
+    """tests/cases/density_hyb_op.spice on `netlist` in `workdir` -> op.raw."""
+    import os
+    import shutil
+    import subprocess
+    from pathlib import Path
+
+    cases = Path(__file__).parent / "cases"
+    workdir.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit_path("libs.tech/ngspice/.spiceinit"), workdir / ".spiceinit")
+    shutil.copy(netlist, workdir / "hyb_isrc.net.spice")
+    deck = (cases / "density_hyb_op.spice").read_text()
+    if ascii:
+        deck = deck.replace("write op.raw", "set filetype=ascii\nwrite op.raw")
+    (workdir / "bench.spice").write_text(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    r = subprocess.run(["ngspice", "-b", "bench.spice"], cwd=workdir, env=env, capture_output=True, text=True,
+                       timeout=300)
+    assert r.returncode == 0 and (workdir / "op.raw").is_file(), r.stdout[-2000:] + r.stderr[-2000:]
+    return workdir / "op.raw"
+
+
+def test_currents_from_extracted_operating_point(built, tmp_path):
+    """hyb_isrc's I_A out of X at the bench's operating point (ngspice `op` on the Magic R+C extracted netlist),
+    read from the raw file by the deck: the deck fires on X exactly when that current exceeds what X's drawn wiring
+    carries (its 12.6 um Metal2 trunk, 25.20 mA), and VSSIO (the same current) passes."""
+    from asdrvck.density import read_op
+    from asdrvck.pex import extract
+    gds = built["hyb_isrc"]["gds"]
+    net = extract("hyb_isrc", tool="magic", build_dir=gds.parent, out_dir=tmp_path / "pex")
+    raw = _run_op(tmp_path / "op", net)
+    op = read_op(raw)
+    ascii_op = read_op(_run_op(tmp_path / "op_ascii", net, ascii=True))
+    assert ascii_op["i(vmx)"] == pytest.approx(op["i(vmx)"], rel=1e-9)
+    ix, iy, iss = (abs(op[k]) * 1e3 for k in ("i(vmx)", "i(vmy)", "i(vms)"))
+    assert ix > 20.0 and iy < 1e-3 and iss == pytest.approx(ix, rel=1e-3)     # A low: I_A out of X, into VSSIO
+    db, res = analyse(gds, currents=["X=i(VMX)", "VSSIO=i(vms)"], op=raw)
+    by = {r.net: r for r in res}
+    assert by["X"].current == pytest.approx(ix) and by["VSSIO"].current == pytest.approx(iss)
+    assert not by["VSSIO"].cuts
+    cap = 25.2
+    if ix > cap * (1 + 1e-6):
+        assert by["X"].flow == pytest.approx(cap)
+        ms = [t for c, t, _ in markers(db) if c == "over_limit"]
+        assert ms and all(t.startswith("X -> nmos") and "Metal2 section 12.60 um wide" in t for t in ms)
+    else:
+        assert not by["X"].cuts
+    with pytest.raises(InputError, match="needs --op"):
+        analyse(gds, currents=["X=i(vmx)"])
+    with pytest.raises(InputError, match="no i\\(nosuch\\)"):
+        analyse(gds, currents=["X=i(nosuch)"], op=raw)
