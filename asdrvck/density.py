@@ -14,8 +14,8 @@ Model (what is assumed)
 * ``--current NET=mA[@OTHER]``: the DC current of a labelled net (with ``@OTHER``: only into the devices whose
   other source/drain is on net OTHER, e.g. ``iovss=30@pad`` for a pad's driver, not its level shifters). It
   enters at the net's pin (every port of the cell's LEF pin: <gds stem>.lef beside the GDS or ``--lef``; without
-  a LEF the top cell's ``.pin`` shapes holding a label of the net, else the label points) and leaves through the source/drain diffusion of the
-  net's MOS devices (or the heads of its resistors). A driver pulls up or down, not both: the FULL current is
+  a LEF the top cell's ``.pin`` shapes holding a label of the net, else the label points) and leaves through the
+  source/drain diffusion of the net's MOS devices (or the heads of its resistors). A driver pulls up or down, not both: the FULL current is
   checked once into the NMOS fingers of the net and once into the PMOS fingers (and once into its resistors);
   inside a group it splits over the fingers in proportion to finger width (W_f / W_group). Gates carry no DC.
 * The net's conductors are taken from the shared extraction (asdrvck.netlist: the kit LVS deck's connectivity,
@@ -784,7 +784,8 @@ def format_report(results) -> str:
 def add_arguments(p):
     p.add_argument("file", help="GDS/OASIS layout")
     p.add_argument("--current", action="append", default=[], metavar="NET=mA|i(VSRC)[@OTHER]",
-                   help="DC current of a labelled net in mA, or i(VSRC) from --op (repeatable); @OTHER: only through the devices whose "
+                   help="DC current of a labelled net in mA, or i(VSRC) from --op (repeatable); "
+                        "@OTHER: only through the devices whose "
                         "other source/drain is on net OTHER (e.g. iovss=30@pad)")
     p.add_argument("--op", default=None, metavar="RAW",
                    help="ngspice raw file of an operating point (`op` + `write`): --current NET=i(VSRC) takes "

@@ -130,13 +130,13 @@ def test_cli_exit_codes(tmp_path, capsys):
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    """vm_slice and hyb_isrc built from source (only these two: a broken cell elsewhere does not stop these tests)."""
+    """vm_slice, hyb_isrc, rterm_rppd built from source (only these: a broken cell elsewhere does not stop these)."""
     from pathlib import Path
 
     from asdrvck.build import build
     cells = Path(__file__).resolve().parent.parent / "cells"
     out = tmp_path_factory.mktemp("density_build")
-    return {n: build(cells / f"{n}.py", out) for n in ("vm_slice", "hyb_isrc")}
+    return {n: build(cells / f"{n}.py", out) for n in ("vm_slice", "hyb_isrc", "rterm_rppd")}
 
 
 def test_clean_cells_at_bench_currents(built):
@@ -180,6 +180,20 @@ def test_kit_pad_4ma():
     for _, t, g in markers(db):
         assert "Metal2" in t
         assert all(39.69 <= _bb(v).left and _bb(v).right <= 40.31 for v in g)
+
+
+def test_resistor_body(built):
+    """rterm_rppd: the rppd body (W 18 um from the extraction; IMRPPD 1.2 mA/um, spec p.11) takes 21.6 mA."""
+    gds = built["rterm_rppd"]["gds"]
+    db, res = analyse(gds, currents={"PADP": 22.0})
+    (r,) = res
+    assert r.group == "res" and r.width == pytest.approx(18.0, abs=0.01)
+    (m,) = [m for m in markers(db) if m[0] == "resistor_body"]
+    assert "rppd" in m[1] and "22.000 mA > limit 21.600 mA" in m[1]
+    b = _bb(m[2][0])
+    assert b.width() > 1 and b.height() > 1
+    db, _ = analyse(gds, currents={"PADP": 21.5})
+    assert counts(db).get("resistor_body", 0) == 0
 
 
 def test_no_terminals(built):
