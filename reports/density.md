@@ -44,6 +44,23 @@ VDD/(4 Z0) = 16.5 mA. The deck marks 5 trunk sections on the NMOS path (y 56.0, 
 clean (tests/test_density.py::test_vm_slice_out_trunk_finding). A trunk ≥ 8.25 µm or a Metal3 strap in parallel
 fixes it.
 
+**Finding on `hyb_isrc` at its bench operating point:** with the current taken from ngspice instead of the nominal
+25 mA, X is over. `tests/cases/density_hyb_op.spice` (the bias of sim/hyb_isrc_dc.spice, A low, 0 V ammeters on
+X, Y, VSSIO) on the Magic R+C extracted netlist (`asdrvck.pex.extract('hyb_isrc')`), mos_tt, `op` + `write op.raw`;
+then `asdrvck density build/hyb_isrc.gds --op op.raw --current "X=i(vmx)" --current "VSSIO=i(vms)"`:
+I(VMX) = 25.25 mA (I(VMS) 25.25 mA, I(VMY) 1e-8 mA); exit 1, X carries 25.20 mA: "Metal2 section 12.60 um wide,
+limit 25.20 mA … 25.25 mA must cross" (the X trunk, `TRUNK_W = 12.6 um` sized for 25.0 mA in cells/hyb_isrc.py);
+VSSIO clean. 0.2 % over at tt; the cell docstring measured 25.2–25.5 mA over corners, so the trunk wants
+≥ 12.8 µm. (tests/test_density.py::test_currents_from_extracted_operating_point: the deck fires on X exactly
+when the bench current exceeds 25.20 mA.) Left to the cell's owner.
+
+**Finding on `rterm_rppd` / `rterm_rsil`** (the 45 Ω series terminations, in series with the driver's output,
+so at the same 16.5 mA): `asdrvck density build/rterm_rppd.gds --current PADP=16.5 --current DP=16.5 --current
+PADN=16.5 --current DN=16.5` exits 1 (1.7 s; rterm_rsil the same): each resistor head is one row of 53 contacts,
+53 × 0.3 mA = 15.90 mA (PADP/PADN side, y 44.3), and the DP/DN head is reached through 24 Via1 plus 0.74 µm of
+Metal2 beside them, 11.08 mA (rsil: 10.76 mA). The rppd body itself (18 µm × 1.2 mA/µm = 21.6 mA) is fine.
+Left to the cells' owner (a second contact row and a Via1 array over the head).
+
 Headroom (flow when far more is asked, `--current X=100 ...`; an upper bound of what the drawn wiring carries):
 hyb_isrc X and Y 25.20 mA (the 12.6 µm Metal2 trunk), VSSIO 78.4 mA; vm_slice VSSIO 28.8 mA (72 Via2 cuts),
 VDDIO 59.9 mA.
@@ -82,9 +99,10 @@ limit to check them against (the spec gives none). Markers: build/density/IOPadO
 
 ## Not done / limits
 
-- Currents from an ngspice `.op` on the extracted netlist: not implemented; `--current` only.
+- Currents from an ngspice operating point: only voltage-source currents (`i(VSRC)`, put a 0 V source on the pin);
+  device terminal currents from the raw file are not mapped to layout devices.
 - Per-terminal currents other than `NET=mA@OTHER`; unlabelled internal nets (e.g. hyb_isrc's tail node T) cannot be
   named and are not checked.
-- Lanes (vm_driver, hybrid_tx), lvds_* and the rterm cells not run; resistor-body check (rppd/rhigh) is implemented
-  but exercised by no test.
+- Lanes (vm_driver, hybrid_tx) and the lvds_* cells not run. rhigh is in the table, but the shared extraction
+  (asdrvck.netlist) knows rppd and rsil only.
 - The IMAX plateau of minimum-width lines is not applied (conservative), see the model.
