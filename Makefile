@@ -138,12 +138,14 @@ IOLEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_io/lef/sg13g2_io.lef
 density-table: setup
 	$(PY) -m asdrvck.density --table asdrvck/data/jmax.csv
 
-density: setup build/vm_slice.gds build/hyb_isrc.gds
+density: setup build/vm_slice.gds build/hyb_isrc.gds build/rterm_rppd.gds build/rterm_rsil.gds
 	@mkdir -p build/density
 	-$(VENV)/bin/asdrvck density build/vm_slice.gds --current OUT=16.5 --current VDDIO=16.5 --current VSSIO=16.5 \
 	  -o build/density/vm_slice.density.lyrdb | tee build/density/vm_slice.txt
 	-$(VENV)/bin/asdrvck density build/hyb_isrc.gds --current X=25 --current Y=25 --current VSSIO=25 \
 	  -o build/density/hyb_isrc.density.lyrdb | tee build/density/hyb_isrc.txt
+	-for c in rterm_rppd rterm_rsil; do $(VENV)/bin/asdrvck density build/$$c.gds --current PADP=16.5 --current DP=16.5 \
+	  --current PADN=16.5 --current DN=16.5 -o build/density/$$c.density.lyrdb | tee build/density/$$c.txt; done
 	-for c in 4 16 30; do $(VENV)/bin/asdrvck density $(IOGDS) --cell sg13g2_IOPadOut$${c}mA --lef $(IOLEF) \
 	  --current pad=$$c --current iovdd=$$c@pad --current iovss=$$c@pad \
 	  -o build/density/IOPadOut$${c}mA.density.lyrdb | tee build/density/IOPadOut$${c}mA.txt; done
