@@ -125,6 +125,15 @@ liberty: cells
 	$(PY) -m asdrvck.liberty
 	$(PY) -m asdrvck.liberty --report
 
+# Liberty without simulation: every shipped cell's entry rewritten from lef/ (area, pins) and the tables the files
+# hold; reports/liberty.md's library table and OpenSTA path through the kit pad (tests/cases/sta_pad.tcl)
+.PHONY: liberty-views sta-pad
+liberty-views: setup
+	$(PY) -m asdrvck.liberty --write-only
+	$(PY) -m asdrvck.liberty --report-views
+sta-pad:
+	sta -no_init -exit tests/cases/sta_pad.tcl
+
 # views agree (issue 7 section 4): committed LEF = rebuilt LEF, LEF pins on their GDS nets, same pins in every view
 .PHONY: views-check
 views-check: setup

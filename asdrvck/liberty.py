@@ -1,10 +1,20 @@
-"""Liberty (NLDM) of the logic cells, characterised by our own ngspice harness on the Magic-extracted RC netlist.
+"""Liberty (NLDM) of every shipped cell; the logic cells characterised by our own ngspice harness on the
+Magic-extracted RC netlist.
 
-    python -m asdrvck.liberty [--cells lshift lvds_tx lvds_rx] [--corners typ ...] [--jobs N]   (make liberty)
+    python -m asdrvck.liberty [--cells lshift ...] [--corners typ ...] [--jobs N] [--merge DIR ...]   (make liberty)
+    python -m asdrvck.liberty --write-only          (no simulation: rewrite the files from what they hold + the LEF)
 
 writes lib/asdrvck_{typ_1p2V_3p3V_25C,slow_1p08V_3p0V_125C,fast_1p32V_3p6V_m40C}.lib: the kit's sg13g2_io corner
 names, supplies and temperatures (libs.ref/sg13g2_io/lib/sg13g2_io_<corner>.lib: voltage_map vdd/iovdd,
 nom_temperature), with the kit's model corners (mos_tt/res_typ, mos_ss/res_wcs, mos_ff/res_bcs).
+Every cell with a lef/<cell>.lef is in every file: area = the LEF SIZE, pg_pins = the LEF's POWER/GROUND pins,
+pins = the LEF's signal pins (direction from the LEF for the untimed ones), read when the file is written.
+Timed cells (SPECS: lshift, lvds_tx, lvds_rx, ls_up, ls_dn, lvds_c) carry NLDM tables; the others (bias,
+terminations, amplifiers, slices, the lanes vm_driver and hybrid_tx) carry pins and supplies only. A run of some
+cells replaces those cells; every other timed cell is read back from the existing file (results_from_lib: the .lib
+is the store of a corner's runs) or from the same-named file in a --merge folder.
+Level shifters (lshift, ls_up LH; ls_dn HL): is_level_shifter, level_shifter_type, std_cell_main_rail on VDD,
+input_signal_level, input/output_voltage_range = the span of the supply over the three corners.
 
 Extraction: asdrvck.pex.extract(cell, tool='magic', build_dir=...) if that exists, else Magic here
 (build/liberty/<cell>/): `gds read; load CELL; extract do resistance/capacitance/coupling; extract all;
@@ -27,7 +37,10 @@ dumps the node voltages and source currents; Python measures
 Test conditions outside the cells: lvds_tx: 100 ohm between OUTP and OUTN (TIA/EIA-644 standard load), VBP from
 3.5 mA into a diode-connected replica of MCS, VBN from a low-passed common-mode loop holding 1.2 V (as
 sim/lvds_tx_dc.spice), DP and DN driven complementary 0/VDDIO; lvds_rx: VBP from 300 uA into a replica of MT (as
-sim/lvds_rx_tran.spice), INP/INN complementary +-100 mV around 1.2 V. Replicas sit on their own supply source.
+sim/lvds_rx_tran.spice), INP/INN complementary +-100 mV around 1.2 V; lvds_c: 100 ohm across each port, bias as
+asdrvck/vectors.py (VBP 2.5 mA into a replica of MCS, VBN 1.06 x 2.5 mA / 40 into a 1:40 replica of MSK, VCM from a
+loop holding the ports' mean common mode at VDDIO / 2), DP and DN complementary 0/VDDIO; ls_up: A 0/VDD; ls_dn: A
+0/VDDIO (its only supply is VDD). Replicas sit on their own supply source.
 """
 from __future__ import annotations
 
@@ -83,7 +96,22 @@ def kit_indices() -> dict:
 
 # ---- the cells ----
 # drive: node -> (low, high, +1 rises at T1 / -1 falls at T1); values are functions of the corner
-# outputs: pin -> dict(power, ground, swing 'full'|'own', function, arcs [(related, sense)])
+# inputs: timed input pin -> (related power, related ground); outputs: pin -> dict(power, ground, swing 'full'|'own',
+# function, arcs [(related, sense)]); extra: bench text outside the cell (str or function of the corner);
+# level: level-shifter data (type LH/HL, the supply the input swings to, the output's), or None.
+# Every other LEF pin of a cell is written without timing (analog bias, passive nodes), related to the cell's 3.3 V
+# supply pair if it has one (ANALOG_RELATED overrides).
+_LVDS_C_EXTRA = """V_VDDR VDDR 0 {vio}
+IBP VBP 0 2.5m
+XRP VBP VBP VDDR VDDR sg13_hv_pmos w=240u l=0.5u ng=12
+IBN VDDR VBN {ibn:.6g}
+XRN VBN VBN 0 0 sg13_hv_nmos w=4u l=0.8u ng=1
+BCM VCMX 0 V=2.8 - 10*((V(OUTUP)+V(OUTUN)+V(OUTDP)+V(OUTDN))/4 - {half_vio:.6g})
+RCM VCMX VCM 1k
+CCM VCM 0 1n
+RLU OUTUP OUTUN 100
+RLD OUTDP OUTDN 100
+"""
 SPECS = {
     "lshift": dict(
         template="core", ref="IN",
@@ -93,7 +121,7 @@ SPECS = {
                              arcs=[("IN", "positive_unate")]),
                  "OUTB": dict(power="VDDIO", ground="VSSIO", swing="full", function="!IN",
                               arcs=[("IN", "negative_unate")])},
-        bias={}, extra="", level_shifter=True, states=("IN", "!IN")),
+        extra="", level=dict(type="LH", main="VDD", inp="VDD", out="VDDIO"), states=("IN", "!IN")),
     "lvds_tx": dict(
         template="pad", ref="DP",
         drive={"DP": (lambda c: 0.0, lambda c: c["vio"], +1), "DN": (lambda c: 0.0, lambda c: c["vio"], -1)},
@@ -102,24 +130,55 @@ SPECS = {
                               arcs=[("DN", "negative_unate")]),
                  "OUTN": dict(power="VDDIO", ground="VSSIO", swing="own", function="!DP",
                               arcs=[("DP", "negative_unate")])},
-        bias={"VBP": ("VDDIO", "VSSIO"), "VBN": ("VDDIO", "VSSIO")},
         extra="""IREF VBP 0 3.5m
 XREF VBP VBP VDDIO_B VDDIO_B sg13_hv_pmos w=240u l=0.5u ng=12
 BCM VBNX 0 V=1.0 + 20*((V(OUTP)+V(OUTN))/2 - 1.2)
 RCM VBNX VBN 1k
 CCM VBN 0 1n
 RL OUTP OUTN 100
-""", level_shifter=False, states=("DP&!DN", "!DP&DN")),
+""", level=None, states=("DP&!DN", "!DP&DN")),
     "lvds_rx": dict(
         template="core", ref="INP",
         drive={"INP": (lambda c: 1.1, lambda c: 1.3, +1), "INN": (lambda c: 1.1, lambda c: 1.3, -1)},
         inputs={"INP": ("VDDIO", "VSSIO"), "INN": ("VDDIO", "VSSIO")},
         outputs={"OUT": dict(power="VDD", ground="VSS", swing="full", function="INP",
                              arcs=[("INP", "positive_unate"), ("INN", "negative_unate")])},
-        bias={"VBP": ("VDDIO", "VSSIO")},
         extra="""IREF VBP 0 300u
 XREF VBP VBP VDDIO_B VDDIO_B sg13_hv_pmos w=40u l=1u ng=4
-""", level_shifter=False, states=("INP&!INN", "!INP&INN")),
+""", level=None, states=("INP&!INN", "!INP&INN")),
+    # the row level shifters (cells/ls_up.py, cells/ls_dn.py): A -> X, no bench parts outside the cell
+    "ls_up": dict(
+        template="core", ref="A",
+        drive={"A": (lambda c: 0.0, lambda c: c["vdd"], +1)},
+        inputs={"A": ("VDD", "VSS")},
+        outputs={"X": dict(power="VDDIO", ground="VSS", swing="full", function="A",
+                           arcs=[("A", "positive_unate")])},
+        extra="", level=dict(type="LH", main="VDD", inp="VDD", out="VDDIO"), states=("A", "!A")),
+    # ls_dn has no VDDIO pin: its input swings to VDDIO (input_signal_level), its only supply is VDD
+    "ls_dn": dict(
+        template="core", ref="A",
+        drive={"A": (lambda c: 0.0, lambda c: c["vio"], +1)},
+        inputs={"A": ("VDD", "VSS")},
+        outputs={"X": dict(power="VDD", ground="VSS", swing="full", function="A",
+                           arcs=[("A", "positive_unate")])},
+        extra="", level=dict(type="HL", main="VDD", inp="VDDIO", out="VDD"), states=("A", "!A")),
+    # lvds_c (cells/lvds_c.py): both ports carry DP/DN; bench as asdrvck/vectors.py and sim/lvds_c_dc.spice
+    # (VBP from I_M = 2.5 mA into a diode replica of MCS, VBN from 1.06 I_M / 40 into a 1:40 replica of MSK, VCM from
+    # a behavioural loop holding the mean port common mode at VDDIO / 2; 100 ohm across each port)
+    "lvds_c": dict(
+        template="pad", ref="DP",
+        drive={"DP": (lambda c: 0.0, lambda c: c["vio"], +1), "DN": (lambda c: 0.0, lambda c: c["vio"], -1)},
+        inputs={"DP": ("VDDIO", "VSSIO"), "DN": ("VDDIO", "VSSIO")},
+        outputs={"OUTUP": dict(power="VDDIO", ground="VSSIO", swing="own", function="DP",
+                               arcs=[("DP", "positive_unate")]),
+                 "OUTDP": dict(power="VDDIO", ground="VSSIO", swing="own", function="DP",
+                               arcs=[("DP", "positive_unate")]),
+                 "OUTUN": dict(power="VDDIO", ground="VSSIO", swing="own", function="DN",
+                               arcs=[("DN", "positive_unate")]),
+                 "OUTDN": dict(power="VDDIO", ground="VSSIO", swing="own", function="DN",
+                               arcs=[("DN", "positive_unate")])},
+        extra=lambda c: _LVDS_C_EXTRA.format(vio=c["vio"], ibn=1.06 * 2.5e-3 / 40, half_vio=c["vio"] / 2),
+        level=None, states=("DP&!DN", "!DP&DN")),
 }
 # the kit's sg13g2_LevelUp, simulated from its CDL (ports renamed to ours) for reports/liberty.md only
 REF_SPECS = {
@@ -129,12 +188,58 @@ REF_SPECS = {
         inputs={"IN": ("VDD", "VSS")},
         outputs={"OUT": dict(power="VDDIO", ground="VSS", swing="full", function="IN",
                              arcs=[("IN", "positive_unate")])},
-        bias={}, extra="", level_shifter=True, states=("IN", "!IN")),
+        extra="", level=dict(type="LH", main="VDD", inp="VDD", out="VDDIO"), states=("IN", "!IN")),
 }
 ALL_SPECS = {**SPECS, **REF_SPECS}
 SUPPLIES = ("VDDIO", "VDD")
 GROUNDS = ("VSSIO", "VSS")
+# untimed pins whose domain is not the cell's 3.3 V pair: pin -> (power, ground), per cell
+ANALOG_RELATED = {}
 T1 = 0.2e-9
+
+
+def extra_text(cell: str, corner: dict) -> str:
+    e = ALL_SPECS[cell]["extra"]
+    return (e(corner) if callable(e) else e).strip()
+
+
+# ---- what the LEF says (read at generation time: sizes and pins change with the layout) ----
+def lef_path(cell: str) -> Path:
+    return ROOT / "lef" / f"{cell}.lef"
+
+
+def lef_cells() -> list[str]:
+    """Every shipped cell: one lef/<cell>.lef each."""
+    return sorted(p.stem for p in (ROOT / "lef").glob("*.lef"))
+
+
+def lef_info(cell: str) -> dict:
+    """{'size': (w, h), 'pins': {name: (direction, use)}} in LEF order, from lef/<cell>.lef."""
+    text = lef_path(cell).read_text()
+    m = re.search(rf"^\s*MACRO\s+{re.escape(cell)}\b(.*?)^\s*END\s+{re.escape(cell)}\b", text, re.S | re.M)
+    if not m:
+        raise LibertyError(f"{lef_path(cell)}: no MACRO {cell}")
+    body = m.group(1)
+    s = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", body, re.M)
+    pins = {}
+    for pm in re.finditer(r"^\s*PIN\s+(\S+)(.*?)^\s*END\s+\1\b", body, re.S | re.M):
+        d = re.search(r"DIRECTION\s+(\w+)", pm.group(2))
+        u = re.search(r"USE\s+(\w+)", pm.group(2))
+        pins[pm.group(1)] = ((d.group(1) if d else "INOUT").upper(), (u.group(1) if u else "SIGNAL").upper())
+    return {"size": (float(s.group(1)), float(s.group(2))), "pins": pins}
+
+
+def lef_area(cell: str) -> float:
+    w, h = lef_info(cell)["size"]
+    return w * h
+
+
+def cell_supplies(cell: str) -> tuple[list, list]:
+    """(power pins, ground pins) of a cell, in our order (VDDIO, VDD / VSSIO, VSS) and as its LEF has them."""
+    pins = lef_info(cell)["pins"] if lef_path(cell).is_file() else {}
+    pw = [p for p in SUPPLIES if pins.get(p, ("", ""))[1] == "POWER"]
+    gd = [p for p in GROUNDS if pins.get(p, ("", ""))[1] == "GROUND"]
+    return pw, gd
 
 
 class LibertyError(RuntimeError):
@@ -215,7 +320,7 @@ def deck(cell: str, netlist: Path, corner: dict, slew: float, load: float, half:
         L.append(f"V_{node} {node} 0 PWL(0 {a} {T1:.4e} {a} {T1 + ramp:.4e} {b} {t2:.4e} {b} {t2 + ramp:.4e} {a})")
     for pin, o in spec["outputs"].items():
         L.append(f"C_{pin} {pin} 0 {load}p")
-    L.append(spec["extra"].strip())
+    L.append(extra_text(cell, corner))
     L.append(f"X1 {' '.join(ports)} {cell}")
     vecs = [f"v({n})" for n in list(spec["drive"]) + list(spec["outputs"])]
     vecs += [f"i(V_{n})" for n in list(spec["drive"]) + list(SUPPLIES)]
@@ -360,7 +465,7 @@ def static_deck(cell: str, netlist: Path, corner: dict, state: int, ports=None) 
     for node, (lo, hi, pol) in spec["drive"].items():
         v = hi(corner) if (pol > 0) == (state == 1) else lo(corner)
         L.append(f"V_{node} {node} 0 {v}")
-    L.append(spec["extra"].strip())
+    L.append(extra_text(cell, corner))
     L.append(f"X1 {' '.join(ports)} {cell}")
     L += [".control", "option numdgt=9", "op", "print " + " ".join(f"i(V_{s})" for s in SUPPLIES), ".endc", ".end"]
     return "\n".join(L) + "\n"
@@ -391,27 +496,82 @@ def _row(vals):
     return ", ".join(f"{v:.6g}" for v in vals)
 
 
-def _table(name, tmpl, slews, loads, grid, key, indent):
+def _template(group: str, name: str, var1: str, slews, loads) -> list[str]:
+    """One lu_table_template / power_lut_template: slew x load."""
+    return [f"  {group} ({name}) {{", f"    variable_1 : {var1};", "    variable_2 : total_output_net_capacitance;",
+            f'    index_1 ("{_row(slews)}");', f'    index_2 ("{_row(loads)}");', "  }"]
+
+
+def _table(name: str, tmpl: str, slews, loads, value, indent: int) -> list[str]:
+    """One NLDM table group `name (tmpl) { index_1 index_2 values }`; value(i, j) is the entry at slew i, load j.
+    The single writer of every delay, transition and energy table."""
     p = " " * indent
-    rows = [p + '  "' + _row([key(grid[(i, j)]) for j in range(len(loads))]) + '"' for i in range(len(slews))]
+    rows = [p + '  "' + _row([value(i, j) for j in range(len(loads))]) + '"' for i in range(len(slews))]
     return [p + f"{name} ({tmpl}) {{", p + f'  index_1 ("{_row(slews)}");', p + f'  index_2 ("{_row(loads)}");',
             p + "  values ( \\", ", \\\n".join(rows) + " \\", p + "  );", p + "}"]
 
 
-def cell_text(cell: str, corner_name: str, res: dict, idx: dict, area: float) -> list[str]:
+def _pg_pins(cell: str, level) -> list[str]:
+    pw, gd = cell_supplies(cell)
+    L = []
+    for p in pw + gd:
+        L += [f"    pg_pin ({p}) {{", f"      pg_type : {'primary_power' if p in pw else 'primary_ground'};",
+              f"      voltage_name : {p};"]
+        if level and p == level["main"]:
+            L += ["      std_cell_main_rail : true;"]
+        L += ["    }"]
+    return L
+
+
+def _related(cell: str, pin: str) -> tuple[str, str]:
+    if pin in ANALOG_RELATED.get(cell, {}):
+        return ANALOG_RELATED[cell][pin]
+    pw, gd = cell_supplies(cell)
+    return (pw[0] if pw else "VDD"), (gd[0] if gd else "VSS")
+
+
+def _untimed_pins(cell: str, skip=()) -> list[str]:
+    """Every LEF signal pin not in `skip`: direction from the LEF, related supplies, no timing."""
+    L = []
+    for pin, (d, use) in lef_info(cell)["pins"].items():
+        if use in ("POWER", "GROUND") or pin in skip:
+            continue
+        pw, gd = _related(cell, pin)
+        L += [f"    pin ({pin}) {{", f"      /* {use.lower()} pin: not timed */",
+              f"      direction : {d.lower()};", f"      related_power_pin : {pw};", f"      related_ground_pin : {gd};",
+              "    }"]
+    return L
+
+
+def _vrange(corners_key: str) -> str:
+    vals = [c[corners_key] for c in CORNERS.values()]
+    return f"{min(vals):g}, {max(vals):g}"
+
+
+VKEY = {"VDD": "vdd", "VDDIO": "vio"}
+
+
+def cell_text(cell: str, corner_name: str, res: dict | None, idx: dict, area: float) -> list[str]:
+    """The cell group. `res` None: the cell is written with its pins and pg_pins only (no timing: an analog cell)."""
+    L = [f"  cell ({cell}) {{", f"    area : {area:.10g};", "    dont_use : true;"]
+    if res is None:
+        L += ["    /* logic cell not characterised at this corner: pins and supplies only */" if cell in SPECS else
+              "    /* analog / passive cell (no logic function): pins and supplies only */"]
+        L += _pg_pins(cell, None) + _untimed_pins(cell) + ["  }"]
+        return L
     spec = SPECS[cell]
     slews, loads = idx[spec["template"]]
     tmpl = f"delay_{spec['template']}_7x7"
     ptmpl = f"energy_{spec['template']}_7x7"
-    mid = (len(slews) // 2, 0)
-    L = [f"  cell ({cell}) {{", f"    area : {area:g};", "    dont_use : true;"]
-    if spec["level_shifter"]:
-        L += ["    is_level_shifter : true;", "    level_shifter_type : LH;"]
-    for p, t in (("VDDIO", "primary_power"), ("VSSIO", "primary_ground"), ("VDD", "primary_power"),
-                 ("VSS", "primary_ground")):
-        L += [f"    pg_pin ({p}) {{", f"      pg_type : {t};", f"      voltage_name : {p};", "    }"]
-    any_pt = res[mid]
-    for s in SUPPLIES:
+    lv = spec["level"]
+    if lv:
+        L += ["    is_level_shifter : true;", f"    level_shifter_type : {lv['type']};",
+              f"    input_voltage_range ({_vrange(VKEY[lv['inp']])});",
+              f"    output_voltage_range ({_vrange(VKEY[lv['out']])});"]
+    L += _pg_pins(cell, lv)
+    pw_pins, _ = cell_supplies(cell)
+    any_pt = res[(len(slews) // 2, 0)]
+    for s in pw_pins:
         a, b = res["static"][s]
         for st, v in zip(spec["states"], (a, b)):
             L += ["    leakage_power () {", f"      value : {v * 1e12:.6g};", f'      when : "{st}";',
@@ -423,30 +583,30 @@ def cell_text(cell: str, corner_name: str, res: dict, idx: dict, area: float) ->
         L += [f"    pin ({pin}) {{", "      direction : input;", f"      related_power_pin : {pw};",
               f"      related_ground_pin : {gd};", f"      capacitance : {(cr + cf) / 2:.6g};",
               f"      rise_capacitance : {cr:.6g};", f"      fall_capacitance : {cf:.6g};"]
-        if spec["level_shifter"]:
-            L += [f"      input_signal_level : {pw};", "      level_shifter_data_pin : true;"]
+        if lv:
+            L += [f"      input_signal_level : {lv['inp']};", f"      input_voltage_range ({_vrange(VKEY[lv['inp']])});",
+                  "      level_shifter_data_pin : true;"]
         L += ["    }"]
-    for pin, (pw, gd) in spec["bias"].items():
-        L += [f"    pin ({pin}) {{", "      /* analog bias input: no timing */", "      direction : input;",
-              f"      related_power_pin : {pw};", f"      related_ground_pin : {gd};", "    }"]
+    L += _untimed_pins(cell, skip=set(spec["inputs"]) | set(spec["outputs"]))
     first = next(iter(spec["outputs"]))
+    pts = lambda f: (lambda i, j: f(res[(i, j)]))
     for pin, o in spec["outputs"].items():
         L += [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{o["function"]}";',
               f"      related_power_pin : {o['power']};", f"      related_ground_pin : {o['ground']};",
               f"      max_capacitance : {loads[-1]:g};"]
+        if lv:
+            L += [f"      output_voltage_range ({_vrange(VKEY[lv['out']])});"]
         for rel, sense in o["arcs"]:
             L += ["      timing () {", f'        related_pin : "{rel}";', f"        timing_sense : {sense};",
                   "        timing_type : combinational;"]
             for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                L += _table(k, tmpl, slews, loads, {ij: res[ij]["out"][pin] for ij in res if ij != "static"}, lambda r, k=k: r[k], 8)
+                L += _table(k, tmpl, slews, loads, pts(lambda r, k=k: r["out"][pin][k]), 8)
             L += ["      }"]
-            if pin == first:
-                for s in SUPPLIES:
+            if pin == first:        # the whole event's energy on the first output only (no double count)
+                for s in pw_pins:
                     L += ["      internal_power () {", f'        related_pin : "{rel}";', f"        related_pg_pin : {s};"]
                     for k in ("rise", "fall"):
-                        L += _table(f"{k}_power", ptmpl, slews, loads,
-                                    {ij: res[ij]["energy"] for ij in res if ij != "static"},
-                                    lambda e, k=k, s=s: e[(s, k)], 8)
+                        L += _table(f"{k}_power", ptmpl, slews, loads, pts(lambda r, k=k, s=s: r["energy"][(s, k)]), 8)
                     L += ["      }"]
         L += ["    }"]
     L += ["  }"]
@@ -454,12 +614,14 @@ def cell_text(cell: str, corner_name: str, res: dict, idx: dict, area: float) ->
 
 
 def library_text(corner_name: str, cells: dict, idx: dict) -> str:
+    """cells: {cell: (results or None, area)}, written in that order."""
     c = CORNERS[corner_name]
     name = f"asdrvck_{corner_name}"
     L = [f"/* {name}: asdrvck cells, characterised by asdrvck.liberty (`make liberty`) with ngspice on the",
          f"   Magic-extracted RC netlists at {c['mos']}/{c['res']}, VDD {c['vdd']} V, VDDIO {c['vio']} V, "
          f"{c['temp']} C (the kit's sg13g2_io_{corner_name}.lib corner).",
-         "   Measurement conventions and test conditions: see the docstring of asdrvck/liberty.py. */",
+         "   Measurement conventions and test conditions: see the docstring of asdrvck/liberty.py.",
+         "   Cells without timing tables (analog, passive and the lanes) carry pins, supplies and the LEF area only. */",
          f"library ({name}) {{", "  delay_model : table_lookup;", "  capacitive_load_unit (1,pf);",
          '  current_unit : "1uA";', '  leakage_power_unit : "1pW";', '  time_unit : "1ns";', '  voltage_unit : "1V";',
          "  default_input_pin_cap : 0;", "  default_output_pin_cap : 0;", "  default_inout_pin_cap : 0;",
@@ -475,24 +637,15 @@ def library_text(corner_name: str, cells: dict, idx: dict) -> str:
          f"  operating_conditions ({name}) {{", "    process : 1;", f"    temperature : {c['temp']};",
          f"    voltage : {c['vdd']};", "  }", f"  default_operating_conditions : {name};"]
     for t, (sl, ld) in idx.items():
-        L += [f"  lu_table_template (delay_{t}_7x7) {{", "    variable_1 : input_net_transition;",
-              "    variable_2 : total_output_net_capacitance;", f'    index_1 ("{_row(sl)}");',
-              f'    index_2 ("{_row(ld)}");', "  }",
-              f"  power_lut_template (energy_{t}_7x7) {{", "    variable_1 : input_transition_time;",
-              "    variable_2 : total_output_net_capacitance;", f'    index_1 ("{_row(sl)}");',
-              f'    index_2 ("{_row(ld)}");', "  }"]
+        L += _template("lu_table_template", f"delay_{t}_7x7", "input_net_transition", sl, ld)
+        L += _template("power_lut_template", f"energy_{t}_7x7", "input_transition_time", sl, ld)
     for cell, (res, area) in cells.items():
         L += cell_text(cell, corner_name, res, idx, area)
     L += ["}"]
     return "\n".join(L) + "\n"
 
 
-def lef_area(cell: str) -> float:
-    m = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", (ROOT / "lef" / f"{cell}.lef").read_text())
-    return float(m.group(1)) * float(m.group(2))
-
-
-# ---- reading a table back (the re-simulation check) ----
+# ---- reading a library back (the re-simulation check; merging a run of some cells into a file) ----
 def _block(text: str, head: str, start=0) -> tuple[int, int]:
     i = text.find(head, start)
     if i < 0:
@@ -506,17 +659,21 @@ def _block(text: str, head: str, start=0) -> tuple[int, int]:
     raise LibertyError(f"unbalanced braces after '{head}'")
 
 
-def read_table(lib_text: str, cell: str, pin: str, related: str, kind: str) -> tuple[list, list, list]:
-    """index_1, index_2, values (rows) of table `kind` (cell_rise, ...) of arc related -> pin of cell."""
+def _group(lib_text: str, cell: str, pin: str, group: str, related: str, pg: str | None = None) -> str:
+    """Text of the first `group ()` (timing / internal_power) of pin of cell with that related_pin (and pg pin)."""
     a, b = _block(lib_text, f"cell ({cell})")
     c, d = _block(lib_text[:b], f"pin ({pin})", a)
     pos = c
     while True:
-        t0, t1 = _block(lib_text[:d], "timing ()", pos)
+        t0, t1 = _block(lib_text[:d], f"{group} ()", pos)
         blk = lib_text[t0:t1]
-        if re.search(rf'related_pin : "{related}";', blk):
-            break
+        if f'related_pin : "{related}";' in blk and (pg is None or re.search(rf"related_pg_pin : {pg};", blk)) \
+                and "when" not in blk:
+            return blk
         pos = t1
+
+
+def _read(blk: str, kind: str) -> tuple[list, list, list]:
     k0, k1 = _block(blk, f"{kind} (")
     tb = blk[k0:k1]
     i1 = _floats(re.search(r'index_1 \("([^"]+)"\)', tb).group(1))
@@ -525,8 +682,70 @@ def read_table(lib_text: str, cell: str, pin: str, related: str, kind: str) -> t
     return i1, i2, rows
 
 
+def read_table(lib_text: str, cell: str, pin: str, related: str, kind: str) -> tuple[list, list, list]:
+    """index_1, index_2, values (rows) of table `kind` (cell_rise, ...) of arc related -> pin of cell."""
+    return _read(_group(lib_text, cell, pin, "timing", related), kind)
+
+
+def read_power(lib_text, cell, pin, related, pg, kind):
+    """index_1, index_2, values of internal_power table `kind` (rise_power, fall_power) of related -> pin on pg."""
+    return _read(_group(lib_text, cell, pin, "internal_power", related, pg), kind)
+
+
+def results_from_lib(lib_text: str, cell: str) -> dict:
+    """The characterisation results of a timed cell as cell_text wants them, read back from a .lib that holds
+    the cell (every number cell_text writes comes from these; the .lib is the store of a corner's runs)."""
+    spec = SPECS[cell]
+    a, b = _block(lib_text, f"cell ({cell})")
+    ctext = lib_text[a:b]
+    pw_pins, _ = cell_supplies(cell)
+    res = {}
+    first = next(iter(spec["outputs"]))
+    for pin, o in spec["outputs"].items():
+        rel = o["arcs"][0][0]
+        for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            _, _, rows = read_table(lib_text, cell, pin, rel, k)
+            for i, row in enumerate(rows):
+                for j, v in enumerate(row):
+                    res.setdefault((i, j), {"out": {}, "energy": {}, "cap": {}}) \
+                        ["out"].setdefault(pin, {})[k] = v
+    rel = spec["outputs"][first]["arcs"][0][0]
+    for s in pw_pins:
+        for k in ("rise", "fall"):
+            _, _, rows = read_power(lib_text, cell, first, rel, s, f"{k}_power")
+            for i, row in enumerate(rows):
+                for j, v in enumerate(row):
+                    res[(i, j)]["energy"][(s, k)] = v
+    caps = {}
+    for pin in spec["inputs"]:
+        c0, c1 = _block(ctext, f"pin ({pin})")
+        pt = ctext[c0:c1]
+        caps[pin] = tuple(float(re.search(rf"{k}_capacitance : ([-\d.e+]+);", pt).group(1)) for k in ("rise", "fall"))
+    for r in res.values():
+        r["cap"] = dict(caps)
+    static = {}
+    for s in pw_pins:
+        static[s] = tuple(float(re.search(rf'leakage_power \(\) \{{\s*value : ([-\d.e+]+);\s*when : "{re.escape(st)}";'
+                                          rf"\s*related_pg_pin : {s};", ctext).group(1)) * 1e-12
+                          for st in spec["states"])
+    res["static"] = static
+    return res
+
+
+def lib_cells(lib_text: str) -> list[str]:
+    return re.findall(r"^  cell \((\w+)\) \{", lib_text, re.M)
+
+
+def has_timing(lib_text: str, cell: str) -> bool:
+    if cell not in lib_cells(lib_text):
+        return False
+    a, b = _block(lib_text, f"cell ({cell})")
+    return "timing ()" in lib_text[a:b]
+
+
 CHECK_ARC = {"lshift": ("OUT", "IN", "cell_rise"), "lvds_tx": ("OUTP", "DN", "cell_rise"),
-             "lvds_rx": ("OUT", "INP", "cell_fall")}
+             "lvds_rx": ("OUT", "INP", "cell_fall"), "ls_up": ("X", "A", "cell_rise"),
+             "ls_dn": ("X", "A", "cell_fall"), "lvds_c": ("OUTUP", "DP", "cell_fall")}
 
 
 def check_arc(lib_path: Path, cell: str, simulated: dict, i: int, j: int, tol=0.10) -> tuple[float, float, float]:
@@ -572,22 +791,62 @@ def kit_cell_netlist(cell: str, out: Path) -> Path:
     return out
 
 
-def read_power(lib_text, cell, pin, related, pg, kind):
-    a, b = _block(lib_text, f"cell ({cell})")
-    c, d = _block(lib_text[:b], f"pin ({pin})", a)
-    pos = c
-    while True:
-        t0, t1 = _block(lib_text[:d], "internal_power ()", pos)
-        blk = lib_text[t0:t1]
-        if f'related_pin : "{related}";' in blk and re.search(rf"related_pg_pin : {pg};", blk) and "when" not in blk:
-            break
-        pos = t1
-    k0, k1 = _block(blk, f"{kind} (")
-    tb = blk[k0:k1]
-    i1 = _floats(re.search(r'index_1 \("([^"]+)"\)', tb).group(1))
-    i2 = _floats(re.search(r'index_2 \("([^"]+)"\)', tb).group(1))
-    rows = [_floats(r) for r in re.findall(r'"([-\d.e, +]+)"', tb.split("values")[1])]
-    return i1, i2, rows
+VIEWS_HEAD = "## Library contents"
+
+
+def sta_run(corner: str = "typ_1p2V_3p3V_25C", lib_dir: Path | None = None) -> str:
+    """OpenSTA on tests/cases/sta_pad.tcl (our lvds_rx, ls_up, ls_dn into the kit's IOPadOut4mA); its report."""
+    env = dict(os.environ, ASDRVCK_CORNER=corner)
+    if lib_dir is not None:
+        env["ASDRVCK_LIBDIR"] = str(lib_dir)
+    r = subprocess.run(["sta", "-no_init", "-exit", "tests/cases/sta_pad.tcl"], cwd=ROOT, capture_output=True,
+                       text=True, timeout=300, env=env)
+    out = r.stdout + r.stderr
+    if r.returncode != 0 or re.search(r"\b(Error|Warning)\b", out):
+        raise LibertyError(f"sta failed: {out[-800:]}")
+    return out[out.index("Startpoint"):].rstrip() if "Startpoint" in out else out
+
+
+def views_section(lib_dir: Path) -> str:
+    """reports/liberty.md from VIEWS_HEAD on: what each .lib holds (read from the files) and the OpenSTA paths."""
+    L = [VIEWS_HEAD, "",
+         "Every cell with a LEF is in every corner's file (`python -m asdrvck.liberty --write-only` rewrites them from "
+         "the LEF and the tables they hold; `tests/test_liberty.py` checks both). Area = LEF SIZE, read when the file "
+         "is written. Delay: the middle point of each table (slew index 3, load index 3), first arc of the first "
+         "output, rise / fall in ns; `-`: no timing (analog/passive cells and lanes: pins and pg_pins only).", "",
+         "| cell | LEF size (µm) | area (µm²) | arc | " + " | ".join(f"{cn.split('_')[0]} rise / fall (ns)"
+                                                           for cn in CORNERS) + " |",
+         "|---|---|---|---|" + "---|" * len(CORNERS)]
+    texts = {cn: (lib_dir / f"asdrvck_{cn}.lib").read_text() for cn in CORNERS}
+    for cell in list(SPECS) + [c for c in lef_cells() if c not in SPECS]:
+        w, h = lef_info(cell)["size"]
+        row = f"| {cell} | {w:g} × {h:g} | {lef_area(cell):g} | "
+        if cell in SPECS:
+            pin, o = next(iter(SPECS[cell]["outputs"].items()))
+            rel = o["arcs"][0][0]
+            row += f"{rel}→{pin} |"
+            for cn, t in texts.items():
+                if not has_timing(t, cell):
+                    row += " (missing) |"
+                    continue
+                r = read_table(t, cell, pin, rel, "cell_rise")[2][3][3]
+                f = read_table(t, cell, pin, rel, "cell_fall")[2][3][3]
+                row += f" {r:.3f} / {f:.3f} |"
+        else:
+            row += "- |" + " - |" * len(CORNERS)
+        L.append(row)
+    L += ["", "lvds_c's OUTUP rises slightly before DP crosses 50 % at the fast end of the table (its PMOS switch "
+          "turns on as DN starts to fall; the 50 % point is of the port's own ~0.35 V swing): the small or negative "
+          "entries are measured, not clipped.", "",
+          "## OpenSTA through the kit's pad", "",
+          "Our `lvds_rx` (1.2 V output) drives the kit's `sg13g2_IOPadOut4mA` core input `c2p`; a core signal goes "
+          "through our `ls_up` and `ls_dn` into a second kit pad. Netlist `tests/cases/sta_pad.v`, script "
+          "`tests/cases/sta_pad.tcl` (reads `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/lib/sg13g2_io_<corner>.lib` "
+          "and `lib/asdrvck_<corner>.lib`; 0.2 ns input transition, 1 pF on the pads). Command and output, typ corner:",
+          "", "    sta -no_init -exit tests/cases/sta_pad.tcl", "", "```", sta_run(lib_dir=lib_dir), "```", "",
+          "Slow and fast: `ASDRVCK_CORNER=slow_1p08V_3p0V_125C sta -no_init -exit tests/cases/sta_pad.tcl` "
+          "(tests/test_liberty.py runs all three)."]
+    return "\n".join(L) + "\n"
 
 
 def report(build_dir: Path, lib_dir: Path, jobs: int) -> str:
@@ -638,7 +897,7 @@ def report(build_dir: Path, lib_dir: Path, jobs: int) -> str:
           "Against LevelUp (schematic vs schematic) lshift is faster on the falling edge and "
           "burns several times the VDDIO energy per cycle (its cross-coupled latch fights 16 um pull-downs; "
           "see the sizing notes in cells/lshift.py).",
-          "", f"Area: lshift is a pad-pitch cell, 80 × 180 = {lef_area('lshift'):.0f} µm² (lef/lshift.lef); the kit's "
+          "", f"Area: lshift is a pad-pitch cell, {lef_info('lshift')['size'][0]:g} × {lef_info('lshift')['size'][1]:g} = {lef_area('lshift'):.0f} µm² (lef/lshift.lef); the kit's "
           f"LevelUp cell bounding box is {lu_area:.1f} µm² (sg13g2_io.gds) and it has no LEF or Liberty of its own.", ""]
     kit = tech.kit_path(KIT_IO_LIB.format(cn)).read_text()
     i1, i2, cr = read_table(kit, "sg13g2_IOPadOut4mA", "pad", "c2p", "cell_rise")
@@ -669,7 +928,7 @@ def report(build_dir: Path, lib_dir: Path, jobs: int) -> str:
           "", "lvds_tx draws its loop current all the time (static power, not leakage); its switching energy per "
           "edge is small because the current is steered, not switched. Its 10-90 % transition at 10 pF is "
           "set by the 100 Ω termination and load (τ = 50 Ω · 10 pF ≈ 0.5 ns per side).", ""]
-    return "\n".join(L) + "\n"
+    return "\n".join(L) + "\n" + views_section(lib_dir)
 
 
 # ---- the flow ----
@@ -710,15 +969,51 @@ def characterise(cells, corners, jobs, build_dir: Path, log=print, on_corner=Non
     return out, idx
 
 
+def assemble(corner_name: str, new: dict, sources: list[Path], idx: dict, log=print) -> str:
+    """The library text of one corner: every shipped cell (lef/*.lef), timed cells (SPECS) first. A timed cell's
+    results come from `new` (this run) or are read back from the first of `sources` (.lib files) that holds it."""
+    texts = [p.read_text() for p in sources if p.is_file()]
+    cells = {}
+    for cell in list(SPECS) + [c for c in lef_cells() if c not in SPECS]:
+        res = None
+        if cell in SPECS:
+            res = new.get(cell)
+            for t in texts:
+                if res is None and has_timing(t, cell):
+                    res = results_from_lib(t, cell)
+            if res is None:
+                log(f"warning: {cell} not characterised at {corner_name}: written without timing")
+        cells[cell] = (res, lef_area(cell))
+    return library_text(corner_name, cells, idx)
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m asdrvck.liberty", description=__doc__.split("\n\n")[0])
-    ap.add_argument("--cells", nargs="+", default=list(SPECS), choices=list(SPECS))
+    ap.add_argument("--cells", nargs="*", default=list(SPECS), choices=list(SPECS),
+                    help="timed cells to characterise now (the others are read back from the existing files)")
     ap.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
     ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     ap.add_argument("--build", default="build")
     ap.add_argument("-o", "--out-dir", default="lib")
+    ap.add_argument("--merge", nargs="*", default=[], metavar="DIR",
+                    help="more folders of asdrvck_<corner>.lib files to read cells from (after the out-dir's)")
+    ap.add_argument("--write-only", action="store_true",
+                    help="no simulation: rewrite every corner's file from what it holds and the LEF")
     ap.add_argument("--report", action="store_true", help="write reports/liberty.md (needs the .lib files)")
+    ap.add_argument("--report-views", action="store_true",
+                    help="rewrite reports/liberty.md from its '## Library contents' on only (no simulation)")
     a = ap.parse_args(argv)
+    if a.report_views:
+        rp = ROOT / "reports" / "liberty.md"
+        old = rp.read_text()
+        head = old[:old.index(VIEWS_HEAD)] if VIEWS_HEAD in old else old.rstrip("\n") + "\n\n"
+        try:
+            rp.write_text(head + views_section(Path(a.out_dir)))
+        except LibertyError as e:
+            print(f"liberty: error: {e}", file=sys.stderr)
+            return 2
+        print("wrote reports/liberty.md (views sections)")
+        return 0
     if a.report:
         try:
             text = report(Path(a.build), Path(a.out_dir), a.jobs)
@@ -734,16 +1029,21 @@ def main(argv=None) -> int:
     idx = kit_indices()
 
     def write(cn, res):       # each corner's file as soon as its runs are done
-        cells = {c: (res[c], lef_area(c)) for c in a.cells}
         p = out / f"asdrvck_{cn}.lib"
+        srcs = [p] + [Path(d) / p.name for d in a.merge]
+        text = assemble(cn, res, srcs, idx, log=lambda m: print(m, flush=True))
         tmp = p.with_suffix(".lib.tmp")
-        tmp.write_text(library_text(cn, cells, idx))
+        tmp.write_text(text)
         os.replace(tmp, p)
         print(f"wrote {p} ({time.time() - t0:.0f} s)", flush=True)
 
     try:
-        characterise(a.cells, a.corners, a.jobs, Path(a.build), on_corner=write,
-                     log=lambda m: print(m, flush=True))
+        if a.write_only or not a.cells:
+            for cn in a.corners:
+                write(cn, {})
+        else:
+            characterise(a.cells, a.corners, a.jobs, Path(a.build), on_corner=write,
+                         log=lambda m: print(m, flush=True))
     except LibertyError as e:
         print(f"liberty: error: {e}", file=sys.stderr)
         return 2

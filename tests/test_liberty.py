@@ -1,6 +1,10 @@
-"""Liberty views (lib/asdrvck_<corner>.lib, `make liberty`): OpenSTA reads every file and sees our cells, pins and
-arcs; one arc per cell, re-simulated from scratch at typ (fresh build, fresh Magic extraction, fresh ngspice run),
-lands within 10 % of its table entry; a copy of the .lib with that delay halved fails the same check."""
+"""Liberty views (lib/asdrvck_<corner>.lib, `make liberty`): every shipped cell at every corner, its area the LEF
+SIZE, OpenSTA reads every file and sees our cells, pins and arcs; the committed files equal what the writer makes of
+them (`python -m asdrvck.liberty --write-only`); a path through our cells and the kit's sg13g2_IOPadOut4mA
+(tests/cases/sta_pad.tcl); one arc per timed cell, re-simulated from scratch at typ (fresh build, fresh Magic
+extraction, fresh ngspice run), lands within 10 % of its table entry; a copy of the .lib with that delay halved fails
+the same check."""
+import os
 import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -14,26 +18,85 @@ ROOT = Path(__file__).resolve().parent.parent
 LIBS = {cn: ROOT / "lib" / f"asdrvck_{cn}.lib" for cn in liberty.CORNERS}
 TOL = 0.10          # issue 7 section 4: within 10 % of the table entry
 POINT = (3, 3)      # middle slew, middle load of the 7 x 7 table
+CELLS = liberty.lef_cells()
+
+
+def _sta(script: str, cwd: Path, timeout=120):
+    (cwd / "s.tcl").write_text(script)
+    r = subprocess.run(["sta", "-no_init", "-exit", str(cwd / "s.tcl")], cwd=ROOT, capture_output=True, text=True,
+                       timeout=timeout)
+    return r, r.stdout + r.stderr
+
+
+def test_lef_cells_are_the_shipped_cells():
+    from conftest import SIGNOFF_CELLS
+    assert CELLS == sorted(SIGNOFF_CELLS)
+    assert set(liberty.SPECS) <= set(CELLS)
+
+
+@pytest.mark.parametrize("corner", list(liberty.CORNERS))
+def test_every_cell_at_every_corner(corner):
+    text = LIBS[corner].read_text()
+    assert sorted(liberty.lib_cells(text)) == CELLS
+    for cell in liberty.SPECS:
+        assert liberty.has_timing(text, cell), f"{cell} has no timing at {corner}"
+    for cell in CELLS:
+        if cell not in liberty.SPECS:
+            assert not liberty.has_timing(text, cell), cell
+
+
+@pytest.mark.parametrize("corner", list(liberty.CORNERS))
+def test_area_and_pins_are_the_lef(corner):
+    text = LIBS[corner].read_text()
+    for cell in CELLS:
+        a, b = liberty._block(text, f"cell ({cell})")
+        blk = text[a:b]
+        area = float(re.search(r"^    area : ([\d.e+]+);", blk, re.M).group(1))
+        w, h = liberty.lef_info(cell)["size"]
+        assert area == pytest.approx(w * h, rel=1e-5), (cell, area, w, h)
+        pins = set(re.findall(r"^    (?:pg_)?pin \((\w+)\)", blk, re.M))
+        assert pins == set(liberty.lef_info(cell)["pins"]), cell
+
+
+@pytest.mark.parametrize("corner", list(liberty.CORNERS))
+def test_committed_lib_is_what_the_writer_makes(corner):
+    """The committed file = assemble() of itself: LEF areas/pins and the writer's format are current."""
+    p = LIBS[corner]
+    text = liberty.assemble(corner, {}, [p], liberty.kit_indices(), log=lambda m: None)
+    assert text == p.read_text(), f"{p.name} is stale: python -m asdrvck.liberty --write-only"
+
+
+def test_level_shifter_attributes():
+    text = LIBS["typ_1p2V_3p3V_25C"].read_text()
+    for cell, typ, main, inp, out in (("ls_up", "LH", "VDD", "VDD", "VDDIO"), ("ls_dn", "HL", "VDD", "VDDIO", "VDD"),
+                                      ("lshift", "LH", "VDD", "VDD", "VDDIO")):
+        a, b = liberty._block(text, f"cell ({cell})")
+        blk = text[a:b]
+        assert "is_level_shifter : true;" in blk and f"level_shifter_type : {typ};" in blk, cell
+        m0, m1 = liberty._block(blk, f"pg_pin ({main})")
+        assert "std_cell_main_rail : true;" in blk[m0:m1], cell
+        assert blk.count("std_cell_main_rail") == 1, cell
+        vr = {"VDD": "1.08, 1.32", "VDDIO": "3, 3.6"}
+        assert f"input_voltage_range ({vr[inp]});" in blk and f"output_voltage_range ({vr[out]});" in blk, cell
+        assert f"input_signal_level : {inp};" in blk and "level_shifter_data_pin : true;" in blk, cell
+    for cell in ("lvds_tx", "bias", "vm_driver"):
+        a, b = liberty._block(text, f"cell ({cell})")
+        assert "is_level_shifter" not in text[a:b]
 
 
 @pytest.mark.parametrize("corner", list(liberty.CORNERS))
 def test_opensta_reads_every_lib(corner, tmp_path):
     lib = LIBS[corner]
-    if corner != "typ_1p2V_3p3V_25C" and not lib.is_file():
-        pytest.skip(f"{lib.name} not characterised yet (make liberty)")
-    assert lib.is_file(), f"{lib} missing (make liberty)"
     name = f"asdrvck_{corner}"
-    script = [f"read_liberty {lib}"] + [f"report_lib_cell {name}/{c}" for c in liberty.SPECS]
+    script = [f"read_liberty {lib}"] + [f"report_lib_cell {name}/{c}" for c in CELLS]
     script += [f"puts \"NCELLS [llength [get_lib_cells {name}/*]]\"", "exit"]
-    (tmp_path / "s.tcl").write_text("\n".join(script) + "\n")
-    r = subprocess.run(["sta", "-no_init", "-exit", "s.tcl"], cwd=tmp_path, capture_output=True, text=True,
-                       timeout=120)
-    out = r.stdout + r.stderr
+    r, out = _sta("\n".join(script) + "\n", tmp_path)
     assert r.returncode == 0, out
     assert not re.search(r"\b(Error|Warning)\b", out), out
-    assert f"NCELLS {len(liberty.SPECS)}" in out, out
-    for cell, spec in liberty.SPECS.items():
+    assert f"NCELLS {len(CELLS)}" in out, out
+    for cell in CELLS:
         assert f"Cell {cell}" in out
+    for cell, spec in liberty.SPECS.items():
         for pin, o in spec["outputs"].items():
             assert f"{pin} output function={o['function']}" in out, (cell, pin, out)
             for rel, _ in o["arcs"]:
@@ -42,8 +105,6 @@ def test_opensta_reads_every_lib(corner, tmp_path):
 
 def test_lib_headers_match_kit_corners():
     for cn, c in liberty.CORNERS.items():
-        if not LIBS[cn].is_file():
-            continue            # a missing corner is reported by the skip of test_opensta_reads_every_lib
         text = LIBS[cn].read_text()
         assert f"voltage_map (VDD, {c['vdd']});" in text and f"voltage_map (VDDIO, {c['vio']});" in text
         assert f"nom_temperature : {c['temp']};" in text
@@ -51,7 +112,36 @@ def test_lib_headers_match_kit_corners():
         vm = lambda net: float(re.search(rf"voltage_map \({net}, ([\d.]+)\);", kit).group(1))
         assert vm("vdd") == c["vdd"] and vm("iovdd") == c["vio"]
         assert float(re.search(r"nom_temperature : ([-\d.]+);", kit).group(1)) == c["temp"]
-    assert "is_level_shifter : true;" in LIBS["typ_1p2V_3p3V_25C"].read_text()
+
+
+def _path(out: str, start: str) -> dict:
+    """{pin: (arrival, incremental delay)} of the report_checks path that starts at port `start`."""
+    blk = out[out.index(f"Startpoint: {start} "):]
+    blk = blk[:blk.index("data arrival time")]
+    rows = {}
+    for m in re.finditer(r"^[\s\d.-]*?(-?[\d.]+)\s+(-?[\d.]+)\s+[v^]\s+(\S+) \(", blk, re.M):
+        rows[m.group(3)] = (float(m.group(2)), float(m.group(1)))
+    return rows
+
+
+@pytest.mark.parametrize("corner", list(liberty.CORNERS))
+def test_sta_path_through_kit_pad(corner):
+    """tests/cases/sta_pad.tcl: lvds_rx -> kit IOPadOut4mA, and ls_up -> ls_dn -> kit IOPadOut4mA, reported."""
+    env = dict(os.environ, ASDRVCK_CORNER=corner)
+    r = subprocess.run(["sta", "-no_init", "-exit", "tests/cases/sta_pad.tcl"], cwd=ROOT, capture_output=True,
+                       text=True, timeout=120, env=env)
+    out = r.stdout + r.stderr
+    assert r.returncode == 0 and not re.search(r"\b(Error|Warning)\b", out), out
+    rx = _path(out, "INP")
+    assert {"u_rx/OUT", "u_pad_rx/pad", "PAD_RX"} <= set(rx), out
+    assert rx["u_rx/OUT"][1] > 0 and rx["u_pad_rx/pad"][1] > 0 and rx["PAD_RX"][0] > rx["u_rx/OUT"][0], out
+    ls = _path(out, "D")
+    assert {"u_up/X", "u_dn/X", "u_pad_ls/pad", "PAD_LS"} <= set(ls), out
+    assert all(ls[p][1] > 0 for p in ("u_up/X", "u_dn/X", "u_pad_ls/pad")), out
+    # our arc in the report is our table: lvds_rx INP -> OUT at the path's slew/load lies inside the table's range
+    _, _, rows = liberty.read_table(LIBS[corner].read_text(), "lvds_rx", "OUT", "INP", "cell_fall")
+    flat = [v for row in rows for v in row]
+    assert min(flat) * 0.9 <= rx["u_rx/OUT"][1] <= max(flat) * 1.1
 
 
 @pytest.fixture(scope="module")
