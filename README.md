@@ -37,7 +37,7 @@ Planted faults on the shipped cells (one script each in `tests/cases/fault_*.py`
 on them: `reports/faults.md` (`python tests/cases/fault_report.py`).
 
 `density`: the DC current of a net (`--current NET=mA`, `NET=mA@OTHER` for the devices between NET and OTHER
-only) from its LEF pin to the source/drain fingers of its NMOS and of its PMOS, as a max-flow over the net's metal
+only, or `NET=i(VSRC)` from an ngspice operating point given with `--op RAW`) from its LEF pin to the source/drain fingers of its NMOS and of its PMOS, as a max-flow over the net's metal
 tiles, vias and contacts against the process spec's electromigration limits (section 2.15, read from the kit PDF
 into `asdrvck/data/jmax.csv` by `make density-table`, checked against the tech LEF's DCCURRENTDENSITY); marks the
 narrowest cross-section or fewest cuts that cannot carry it. `make density`, findings in `reports/density.md`.
