@@ -1,7 +1,9 @@
 # Current-density deck (`asdrvck density`) — findings
 
-Measured 2026-12-16 on this machine (KLayout Python 0.30.12, networkx max-flow), cells as built from main at
-commit 47b9cba+ (`build/*.gds`), kit `$PDK_ROOT/ihp-sg13g2`. Times are wall-clock of one CLI run.
+Measured 2026-12-16 on this machine (KLayout Python 0.30.12, networkx max-flow), kit `$PDK_ROOT/ihp-sg13g2`.
+Cells as built from main (`build/*.gds`, before the pad-ring merge a779f3f) and rebuilt after it
+(`asdrvck build cells/{vm_slice,hyb_isrc,rterm_rppd,rterm_rsil}.py -o build/density/cells`): the same figures.
+Times are wall-clock of one CLI run.
 
 ## The limit table
 
