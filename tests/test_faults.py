@@ -14,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).parent / "cases"))
 
 from asdrvck.cli import main  # noqa: E402
 from asdrvck.markers import markers  # noqa: E402
+from helpers import geom_boxes, geom_polys  # noqa: E402
 
 FAULTS = sorted(p.stem for p in (Path(__file__).parent / "cases").glob("fault_*.py")
                 if p.stem not in ("fault_common", "fault_report"))
@@ -21,26 +22,6 @@ FAULTS = sorted(p.stem for p in (Path(__file__).parent / "cases").glob("fault_*.
 
 def _mod(name):
     return importlib.import_module(name)
-
-
-def _geom_boxes(geoms):
-    out = []
-    for g in geoms:
-        if g.is_box():
-            out.append(g.box())
-        elif g.is_polygon():
-            out.append(g.polygon().bbox())
-    return out
-
-
-def _polys(geoms):
-    out = []
-    for g in geoms:
-        if g.is_box():
-            out.append(kdb.DPolygon(g.box()))
-        elif g.is_polygon():
-            out.append(g.polygon())
-    return out
 
 
 def run_deck(mod, path, out):
@@ -76,9 +57,9 @@ def test_fault_is_caught_at_its_place(name, built_cells, tmp_path, capsys):
     hits = [(t, g) for c, t, g in ms if c == exp["category"]]
     assert hits, f"no {exp['category']} marker; got {sorted({c for c, _, _ in ms})}"
     x, y = exp["at"]
-    at = [(t, g) for t, g in hits if any(p.inside(kdb.DPoint(x, y)) for p in _polys(g))]
+    at = [(t, g) for t, g in hits if any(p.inside(kdb.DPoint(x, y)) for p in geom_polys(g))]
     assert at, f"no {exp['category']} marker covers ({x}, {y}): " + "; ".join(
-        f"{t[:80]} {[str(b) for b in _geom_boxes(g)][:4]}" for t, g in hits)
+        f"{t[:80]} {[str(b) for b in geom_boxes(g)][:4]}" for t, g in hits)
     text = " ".join(t for t, _ in at)
     for w in exp["words"]:
         assert w in text, (w, text)

@@ -15,18 +15,9 @@ import sym_diffpair  # noqa: E402
 from asdrvck import check_symmetry  # noqa: E402
 from asdrvck.cli import main  # noqa: E402
 from asdrvck.markers import InputError, counts, markers  # noqa: E402
+from helpers import geom_boxes  # noqa: E402
 
 CATS = ("unmatched_device", "device_mismatch", "wiring_asymmetry", "net_pairing")
-
-
-def _boxes(geoms):
-    out = []
-    for g in geoms:
-        if g.is_box():
-            out.append(g.box())
-        elif g.is_polygon():
-            out.append(g.polygon().bbox())
-    return out
 
 
 def _close(box, x1, y1, x2, y2, tol=1e-3):
@@ -57,7 +48,7 @@ def test_finger_removed_from_p_half(cases):
     c = counts(db)
     assert c["device_mismatch"] == 1
     assert c["unmatched_device"] == 0
-    found = {k: [(t, _boxes(g)) for cat, t, g in markers(db) if cat == k] for k in CATS}
+    found = {k: [(t, geom_boxes(g)) for cat, t, g in markers(db) if cat == k] for k in CATS}
     text, boxes = found["device_mismatch"][0]
     assert "nf 3 vs 4" in text and "W 6 vs 8" in text
     # P half (3 fingers) at x 1.0 .. 1.0 + 3*0.7 + 0.5, N half (4 fingers) mirrored at -4.3 .. -1.0
@@ -75,7 +66,7 @@ def test_unmatched_device(cases):
     db = check_symmetry(cases["extra"])
     c = counts(db)
     assert c["unmatched_device"] == 1 and c["device_mismatch"] == 0
-    (text, boxes), = [(t, _boxes(g)) for cat, t, g in markers(db) if cat == "unmatched_device"]
+    (text, boxes), = [(t, geom_boxes(g)) for cat, t, g in markers(db) if cat == "unmatched_device"]
     assert "sg13_lv_nmos" in text and "right" in text
     assert _close(boxes[0], 2.0, 5.0, 3.13, 6.0), boxes
 
@@ -84,7 +75,7 @@ def test_axis_x(cases):
     assert all(counts(check_symmetry(cases["ok90"], axis="x")).get(k, 0) == 0 for k in CATS)
     db = check_symmetry(cases["bad90"], axis="x")
     assert counts(db)["device_mismatch"] == 1
-    boxes = [b for cat, _t, g in markers(db) if cat == "device_mismatch" for b in _boxes(g)]
+    boxes = [b for cat, _t, g in markers(db) if cat == "device_mismatch" for b in geom_boxes(g)]
     # rotated by 90°: (x, y) -> (-y, x)
     assert any(_close(b, -2.0, 1.0, 0.0, sym_diffpair.half_right(3)) for b in boxes), boxes
 

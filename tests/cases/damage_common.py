@@ -52,6 +52,28 @@ def write(ly, path):
     return path
 
 
+def open_cell(clean, cell):
+    """(layout, top cell) of the clean built cell's GDS."""
+    ly = read(clean["gds"])
+    return ly, ly.cell(cell)
+
+
+def own_boxes(ly, top, name):
+    """The cell's own (top-cell) boxes on layer `name`, lowest first, then leftmost: the order in which the
+    damage rules try their sites."""
+    return sorted((sh.box for sh in top.shapes(li(ly, name)).each() if sh.is_box()), key=lambda b: (b.bottom, b.left))
+
+
+def cli_main(mod):
+    """`python tests/cases/damage_X.py CELL [BUILD_DIR [OUT_DIR]]`: the site of the built cell and its damaged copy."""
+    cell = sys.argv[1]
+    b = Path(sys.argv[2] if len(sys.argv) > 2 else "build")
+    clean = {e: b / f"{cell}.{e}" for e in ("gds", "lef")}
+    s = mod.site(clean, cell)
+    print(s["what"] if s else "no site",
+          mod.derive(clean, cell, sys.argv[3] if len(sys.argv) > 3 else b / "damage", s) if s else "")
+
+
 class _Index:
     """Which merged polygon of a layer contains a point."""
 

@@ -37,8 +37,7 @@ def _cut_region(ly, top, layer, gap):
 
 
 def site(clean, cell):
-    ly = dc.read(clean["gds"])
-    top = ly.cell(cell)
+    ly, top = dc.open_cell(clean, cell)
     g0 = dc.Graph(ly, top)
     width = dc.boundary(ly, top).width() * dc.DBU
     cands = []
@@ -47,10 +46,7 @@ def site(clean, cell):
         sub = kdb.Region()
         for inst in top.each_inst():
             sub += kdb.Region(ly.cell(inst.cell_index).begin_shapes_rec(i)).transformed(inst.cplx_trans)
-        for sh in top.shapes(i).each():
-            if not sh.is_box():
-                continue
-            b = sh.box
+        for b in dc.own_boxes(ly, top, layer):
             if max(b.width(), b.height()) * dc.DBU < MIN_LEN:
                 continue
             gap = _gap(b)
@@ -92,8 +88,7 @@ def site(clean, cell):
 
 
 def derive(clean, cell, out, s):
-    ly = dc.read(clean["gds"])
-    top = ly.cell(cell)
+    ly, top = dc.open_cell(clean, cell)
     i = dc.li(ly, s["layer"])
     mine = kdb.Region(top.shapes(i))
     top.shapes(i).clear()
@@ -102,8 +97,4 @@ def derive(clean, cell, out, s):
 
 
 if __name__ == "__main__":
-    cell = sys.argv[1]
-    b = Path(sys.argv[2] if len(sys.argv) > 2 else "build")
-    clean = {e: b / f"{cell}.{e}" for e in ("gds", "lef")}
-    s = site(clean, cell)
-    print(s["what"] if s else "no site", derive(clean, cell, sys.argv[3] if len(sys.argv) > 3 else b / "damage", s) if s else "")
+    dc.cli_main(sys.modules[__name__])

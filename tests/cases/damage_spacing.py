@@ -26,15 +26,12 @@ LOOK = 3.0        # um
 
 
 def site(clean, cell):
-    ly = dc.read(clean["gds"])
-    top = ly.cell(cell)
+    ly, top = dc.open_cell(clean, cell)
     bnd = dc.boundary(ly, top)
     look, left_gap, min_gap = (int(round(v / dc.DBU)) for v in (LOOK, LEFT_GAP, MIN_GAP))
     for layer in ("Metal1", "Metal2"):
         full = dc.region(ly, top, layer)
-        boxes = sorted((sh.box for sh in top.shapes(dc.li(ly, layer)).each() if sh.is_box()),
-                       key=lambda b: (b.bottom, b.left))
-        for b in boxes:
+        for b in dc.own_boxes(ly, top, layer):
             if b.height() < 2 * left_gap:
                 continue
             own = full.interacting(kdb.Region(b))
@@ -60,15 +57,10 @@ def site(clean, cell):
 
 
 def derive(clean, cell, out, s):
-    ly = dc.read(clean["gds"])
-    top = ly.cell(cell)
+    ly, top = dc.open_cell(clean, cell)
     top.shapes(dc.li(ly, s["layer"])).insert(s["ext"])
     return dc.write(ly, Path(out) / f"{cell}_{NAME}.gds")
 
 
 if __name__ == "__main__":
-    cell = sys.argv[1]
-    b = Path(sys.argv[2] if len(sys.argv) > 2 else "build")
-    clean = {e: b / f"{cell}.{e}" for e in ("gds", "lef")}
-    s = site(clean, cell)
-    print(s["what"] if s else "no site", derive(clean, cell, sys.argv[3] if len(sys.argv) > 3 else b / "damage", s) if s else "")
+    dc.cli_main(sys.modules[__name__])
