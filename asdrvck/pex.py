@@ -5,6 +5,7 @@ For benches (other engineers: use this)
     from asdrvck.pex import extract
     net = extract("rterm_rppd", tool="magic", build_dir="build")   # -> build/pex/rterm_rppd/rterm_rppd.magic_rc.spice
     net = extract("rterm_rppd", tool="kpex", build_dir="build")    # -> build/pex/rterm_rppd/rterm_rppd.kpex_c.spice
+    net = extract("vm_ea", mode="c", build_dir="build")            # -> build/pex/vm_ea/vm_ea.magic_c.spice
 
 Each file defines `.subckt <cell> <pins>` with **the same name and the same port order as the schematic netlist
 build/<cell>.spice**, which is the pin order of the cell's LEF (lef/<cell>.lef, `PIN` statements in file order).
@@ -25,6 +26,10 @@ What each tool does
   ext2spice lvs; ext2spice cthresh 0; ext2spice extresist on` -> R and C (coupling and to substrate). The toolchain
   note (shared/notes/toolchain.md) says Magic 8.3.629 double-counts same-layer sidewall coupling: reports/pex.md
   shows the C ratio against kpex per net.
+- magic, mode="c": the lighter netlist for long transients and AC loops: the same capacitance and coupling, no
+  resistor network (no extresist, hierarchical, not flattened: `extract do resistance/capacitance/coupling; extract
+  all; ext2spice lvs; ext2spice cthresh 0`). Magic's rppd body is then a node with capacitance only (floating at
+  DC): a bench gives it a DC path (e.g. `.option rshunt`). Used by asdrvck.vectors (`--no-rnet`) and sim/vm_loop.py.
 - kpex: `kpex extract --pdk ihp_sg13g2 --2.5D --mode CC` -> C only. `--mode RC` does not finish on our cells
   (reports/pex.md) and, on a bare rppd, adds ~8.6 ohm of lateral head resistance the kit model already holds
   (reports/pex.md, "Resistor heads").
@@ -48,6 +53,7 @@ SUPPLIES = {"VDDIO", "VSSIO", "VDD", "VSS", "SUB!", "0", "GND", "VSUBS"}
 SUBSTRATE = "VSSIO"
 SUBSTRATE_PORTS = {"sub!", "vsubs", "sub", "substrate"}
 SUFFIX = {"magic": "magic_rc", "kpex": "kpex_c"}
+MODES = ("rc", "c")             # Magic: R network + C (default), or C only (mode="c", suffix magic_c)
 DEFAULT_KPEX = Path(__file__).resolve().parent.parent / ".venv-pex" / "bin" / "kpex"
 _SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "a": 1e-18}
 
@@ -162,7 +168,11 @@ def write_wrapped(raw_text: str, cell: str, pins: list[str], suffix: str, out: P
     return {"tool_ports": ports, "extra_ports": extra, "internal_ports": internal, "missing_pins": missing}
 
 
-def _magic_script(gds: Path, cell: str, raw: str) -> str:
+def _magic_script(gds: Path, cell: str, raw: str, mode: str = "rc") -> str:
+    if mode == "c":
+        return (f"gds read {gds.resolve()}\nload {cell}\nselect top cell\n"
+                "extract do resistance\nextract do capacitance\nextract do coupling\nextract all\n"
+                f"ext2spice lvs\next2spice cthresh 0\next2spice -o {raw}\nquit -noprompt\n")
     return (f"gds read {gds.resolve()}\nload {cell}\nselect top cell\nflatten {cell}_flat\nload {cell}_flat\n"
             "extract do resistance\nextract do capacitance\nextract do coupling\nextract all\n"
             "ext2sim labels on\next2sim\nextresist tolerance 10\nextresist all\n"
@@ -180,13 +190,17 @@ def _run(cmd, cwd, timeout, env=None) -> tuple[int | str, str]:
 
 
 def extract(cell: str, tool: str = "magic", build_dir="build", out_dir=None, timeout: float = 900,
-            kpex=None, kpex_mode: str = "CC") -> Path:
+            kpex=None, kpex_mode: str = "CC", mode: str = "rc") -> Path:
     """Extract build_dir/<cell>.gds with `tool` ('magic': R+C, 'kpex': klayout-pex 2.5D C) and return the
     netlist path build_dir/pex/<cell>/<cell>.{magic_rc,kpex_c}.spice (subckt <cell>, LEF pin order).
+    mode="c" (Magic only): capacitance and coupling without the resistor network, <cell>.magic_c.spice.
     Writes <cell>.<suffix>.json beside it (seconds, tool ports, log path)."""
     from . import tech
     if tool not in SUFFIX:
         raise PexError(f"unknown tool {tool!r} (magic or kpex)")
+    if mode not in MODES or (mode == "c" and tool != "magic"):
+        raise PexError(f"mode {mode!r}: 'rc', or 'c' with tool magic")
+    suffix = "magic_c" if mode == "c" else SUFFIX[tool]
     b = Path(build_dir)
     gds, cdl = b / f"{cell}.gds", b / f"{cell}.cdl"
     for f in (gds,) + ((cdl,) if tool == "kpex" else ()):
@@ -195,18 +209,19 @@ def extract(cell: str, tool: str = "magic", build_dir="build", out_dir=None, tim
     pins = lef_pins(b, cell)
     out_dir = Path(out_dir) if out_dir else b / "pex" / cell
     out_dir.mkdir(parents=True, exist_ok=True)
-    work = out_dir / tool
+    work = out_dir / (tool if mode == "rc" else f"{tool}_{mode}")
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir()
-    out = out_dir / f"{cell}.{SUFFIX[tool]}.spice"
+    out = out_dir / f"{cell}.{suffix}.spice"
     out.unlink(missing_ok=True)
     t0 = time.time()
     if tool == "magic":
         raw = work / f"{cell}.raw.spice"
-        (work / "extract.tcl").write_text(_magic_script(gds, cell, raw.name))
+        (work / "extract.tcl").write_text(_magic_script(gds, cell, raw.name, mode))
         rc, log = _run(["magic", "-dnull", "-noconsole", "-rcfile", str(tech.kit_path(tech.MAGICRC)),
                         "extract.tcl"], work, timeout)
-        header = "Magic R+C extraction (extresist, cthresh 0)"
+        header = ("Magic C extraction (capacitance and coupling, no R network, cthresh 0)" if mode == "c" else
+                  "Magic R+C extraction (extresist, cthresh 0)")
     else:
         exe = Path(kpex) if kpex else DEFAULT_KPEX
         if not (exe.exists() or shutil.which(str(exe))):
@@ -223,9 +238,9 @@ def extract(cell: str, tool: str = "magic", build_dir="build", out_dir=None, tim
     if not raw.exists():
         why = f"killed after {timeout:.0f} s" if rc == "timeout" else f"exit {rc}"
         raise PexError(f"{cell}: {tool} extraction wrote no netlist ({why}; log {work / 'run.log'})")
-    info = write_wrapped(raw.read_text(), cell, pins, SUFFIX[tool], out, header)
-    info.update({"cell": cell, "tool": tool, "seconds": secs, "exit": rc, "netlist": str(out)})
-    (out_dir / f"{cell}.{SUFFIX[tool]}.json").write_text(json.dumps(info, indent=1))
+    info = write_wrapped(raw.read_text(), cell, pins, suffix, out, header)
+    info.update({"cell": cell, "tool": tool, "mode": mode, "seconds": secs, "exit": rc, "netlist": str(out)})
+    (out_dir / f"{cell}.{suffix}.json").write_text(json.dumps(info, indent=1))
     return out
 
 

@@ -8,11 +8,10 @@ with the Verilog expectation (an expected x or z is not checked; a vector with a
 
     python -m asdrvck.vectors lshift lvds_tx --corner mos_tt mos_ss [--gds-dir build] [--keep DIR]
 
-Extraction (Magic, in a scratch folder, from the built GDS):
-    gds read; load CELL; extract do resistance; extract do capacitance; extract all;
-    ext2sim labels on; ext2sim; extresist tolerance 10; extresist all; ext2spice extresist on; ext2spice cthresh 0
-i.e. every coupling/area capacitance Magic finds and each net as a resistor network (`--no-rnet`: capacitances
-only; Magic's lumped node resistance alone does not reach the SPICE netlist). Magic 8.3.629 double-counts
+Extraction: asdrvck.pex.extract (Magic R + C: extract do resistance/capacitance/coupling, extresist all,
+ext2spice extresist on, cthresh 0, on the flattened cell) from the built GDS, i.e. every coupling/area capacitance
+Magic finds and each net as a resistor network (`--no-rnet`: pex mode "c", capacitances and coupling only;
+Magic's lumped node resistance alone does not reach the SPICE netlist). Magic 8.3.629 double-counts
 same-layer sidewall coupling (shared/notes/toolchain.md): the capacitances are pessimistic.
 
 Levels (per corner: supplies from the kit's sg13g2_io Liberty corners, typ 1.2 V / 3.3 V, slow 1.08 V / 3.0 V):
@@ -32,6 +31,7 @@ Levels (per corner: supplies from the kit's sg13g2_io Liberty corners, typ 1.2 V
 from __future__ import annotations
 
 import argparse
+import json
 import os
 import re
 import shutil
@@ -105,40 +105,39 @@ def read_table(tb: Path) -> Table:
 # ------------------------------------------------------------------------------------------------ extraction
 
 def extract(gds: Path, cell: str, work: Path, timeout=600, network: bool = True) -> Path:
-    """Magic RC extraction of `cell` from `gds` in the scratch folder `work` (made empty first). With `network`
-    (default) Magic's extresist turns every net into an R network (tolerance 10); without it the netlist has the
-    capacitances only (Magic's lumped node resistance does not reach the SPICE netlist)."""
+    """Magic extraction of `cell` from `gds` (its LEF beside it) into the folder `work`, by asdrvck.pex.extract:
+    with `network` (default) R + C (every net an extresist R network, coupling and area C, flattened); without it
+    C only (pex mode "c": capacitance and coupling, no R network; Magic's lumped node resistance does not reach the
+    SPICE netlist). Returns the wrapped netlist (`.subckt CELL`, LEF pin order)."""
+    from .pex import PexError
+    from .pex import extract as pex_extract
     gds = Path(gds).resolve()
     if not gds.is_file():
         raise VectorError(f"{gds}: no such GDS")
-    shutil.rmtree(work, ignore_errors=True)
-    work.mkdir(parents=True)
-    out = work / f"{cell}_rc.spice"
-    (work / "x.tcl").write_text(
-        f"gds read {gds}\nload {cell}\nselect top cell\n"
-        "extract do resistance\nextract do capacitance\nextract all\n"
-        + ("ext2sim labels on\next2sim\nextresist tolerance 10\nextresist all\next2spice extresist on\n"
-           if network else "")
-        + f"ext2spice cthresh 0\next2spice -o {out.name}\nquit -noprompt\n")
-    rc = pdk_root() / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
-    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "x.tcl"], cwd=work,
-                       capture_output=True, text=True, timeout=timeout)
-    if not out.is_file() or not re.search(r"^X\S*\s", out.read_text(), re.M):
-        raise VectorError(f"magic extraction of {cell} gave no devices (exit {p.returncode}): "
-                          f"{(p.stdout + p.stderr)[-400:]}")
+    try:
+        out = pex_extract(cell, tool="magic", mode="rc" if network else "c", build_dir=gds.parent,
+                          out_dir=Path(work), timeout=timeout)
+    except PexError as e:
+        raise VectorError(f"magic extraction of {cell}: {e}") from None
+    if not re.search(r"^X\S*\s.*\bsg13_", out.read_text(), re.M):
+        raise VectorError(f"magic extraction of {cell} gave no devices ({out})")
     return out
 
 
-def wrap(netlist: Path, cell: str, ports: list) -> str:
-    """The flat extracted netlist as `.subckt CELL <ports>` (top-level node names = pin names)."""
-    body = [re.sub(r"\s+\*\*FLOATING\s*$", "", l) for l in netlist.read_text().splitlines()
-            if not l.lower().startswith((".end", ".subckt", ".ends"))]      # Magic marks substrate caps
-    found = set()
-    for l in body:
-        if l and l[0] in "XxCcRr":
-            found.update(l.split()[1:5])
-    missing = [p for p in ports if p not in found]
-    return "\n".join([f".subckt {cell}_rc {' '.join(ports)}"] + body + [".ends"]) + "\n", missing
+def wrap(netlist: Path, cell: str, ports: list) -> tuple:
+    """The extracted netlist (asdrvck.pex: `.subckt CELL <LEF pins>`) plus `.subckt CELL_rc <ports>` calling it in
+    the bench's port order; and the bench ports the layout leaves unconnected."""
+    text = Path(netlist).read_text()
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
+    if not m:
+        raise VectorError(f"{netlist}: no .subckt {cell}")
+    pins = m.group(1).split()
+    if sorted(pins) != sorted(ports):
+        raise VectorError(f"{netlist}: pins {pins} are not the bench's ports {ports}")
+    info = Path(netlist).with_suffix(".json")
+    missing = json.loads(info.read_text()).get("missing_pins", []) if info.exists() else []
+    sub = text + f"\n.subckt {cell}_rc {' '.join(ports)}\nXW {' '.join(pins)} {cell}\n.ends\n"
+    return sub, missing
 
 
 # ------------------------------------------------------------------------------------------------ benches

@@ -41,35 +41,15 @@ def netlists(kind: str, build_dir: Path) -> dict:
     raise ValueError(f"unknown netlist kind {kind!r}")
 
 
-MAGIC_C = """gds read {gds}
-load {cell}
-select top cell
-extract do resistance
-extract do capacitance
-extract do coupling
-extract all
-ext2spice lvs
-ext2spice cthresh 0
-ext2spice -o {out}
-quit -noprompt
-"""
-
-
 def magic_c(cell: str, build_dir: Path) -> Path:
-    """Magic extraction with capacitance to substrate and coupling (cthresh 0), hierarchical, no resistor network:
-    the lighter netlist (a few hundred C per cell) that the transients can afford; asdrvck.pex's R+C netlist
-    (extresist: ~18 000 R per driver) did not finish the 12-driver AC bench in 14 min on this machine."""
-    gds = (build_dir / f"{cell}.gds").resolve()
-    out = (build_dir / "vm_loop" / "magic_c" / f"{cell}.magic_c.spice").resolve()
-    out.parent.mkdir(parents=True, exist_ok=True)
-    rc = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
-    with tempfile.TemporaryDirectory(prefix="vm_loop-magic-") as d:   # empty folder: no stale .mag files
-        (Path(d) / "ext.tcl").write_text(MAGIC_C.format(gds=gds, cell=cell, out=out))
-        r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "ext.tcl"], cwd=d,
-                           capture_output=True, text=True, timeout=600)
-    if r.returncode != 0 or not out.exists():
-        raise RuntimeError(f"Magic extraction of {cell} failed:\n{r.stdout[-2000:]}{r.stderr[-2000:]}")
-    return out
+    """Magic extraction with capacitance to substrate and coupling (cthresh 0), hierarchical, no resistor network
+    (asdrvck.pex.extract mode "c"): the lighter netlist (a few hundred C per cell) that the transients can afford;
+    asdrvck.pex's R+C netlist (extresist: ~18 000 R per driver) did not finish the 12-driver AC bench in 14 min on
+    this machine."""
+    sys.path.insert(0, str(SIM.parent))
+    from asdrvck.pex import extract
+    return Path(extract(cell, tool="magic", mode="c", build_dir=str(build_dir),
+                        out_dir=str(build_dir / "vm_loop" / "magic_c" / cell))).resolve()
 
 
 # element names of each part of the decks, to split a deck into parts that run in parallel

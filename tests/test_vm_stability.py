@@ -66,7 +66,8 @@ def test_uncompensated_slice_fails(extracted, tmp_path):
     """The extracted vm_slice without its four cap_cmim instances: the loop bench must see PM < 45 deg."""
     b, nets = extracted
     text = nets["vm_slice"].read_text()
-    bare, n = re.subn(r"^X\S+ .* vm_slice_C[NP][12]\s*$", "", text, flags=re.M)
+    # (asdrvck.pex names the subcells <cell>__magic_c__<subcell>)
+    bare, n = re.subn(r"^X\S+ .*[ _]vm_slice_C[NP][12]\s*$", "", text, flags=re.M)
     assert n == 4, "expected the four Miller MIM instances in the extracted slice"
     p = tmp_path / "vm_slice.magic_c.spice"
     p.write_text(bare)
