@@ -158,3 +158,37 @@ density: setup build/vm_slice.gds build/hyb_isrc.gds build/rterm_rppd.gds build/
 	-for c in 4 16 30; do $(VENV)/bin/asdrvck density $(IOGDS) --cell sg13g2_IOPadOut$${c}mA --lef $(IOLEF) \
 	  --current pad=$$c --current iovdd=$$c@pad --current iovss=$$c@pad \
 	  -o build/density/IOPadOut$${c}mA.density.lyrdb | tee build/density/IOPadOut$${c}mA.txt; done
+
+# `make chip` (issue 8 section 3): the pad-ring chip of chip/ through OpenROAD-flow-scripts as installed
+# (ORFS_FLOW, ihp-sg13g2 platform used in place), our GDS/LEF/Liberty read in place; results under
+# build/chip (ORFS work tree build/chip/orfs, merged GDS .../6_final.gds), then kit DRC (--no_density) and
+# kit LVS of the merged GDS, OpenSTA, PNGs, reports/chip.md (asdrvck/flow/chip.py). The run time goes to
+# build/chip/run_time.txt. chip-flow / chip-signoff run the halves.
+ORFS_FLOW ?= /opt/orfs/flow
+CHIP_PLATFORM := $(ORFS_FLOW)/platforms/ihp-sg13g2
+CHIP_CORNERS := typ_1p2V_3p3V_25C slow_1p08V_3p0V_125C
+CHIP_RES := build/chip/orfs/results/ihp-sg13g2/asdrvck_chip/base
+.PHONY: chip chip-flow chip-signoff
+chip: cells schematics
+	@start=$$(date +%s); $(MAKE) --no-print-directory chip-flow && $(MAKE) --no-print-directory chip-signoff; rc=$$?; \
+	  echo "make chip: $$(( $$(date +%s) - start )) s wall, $$(nproc) cores, $$(date -u +%F), exit $$rc" | tee build/chip/run_time.txt; exit $$rc
+
+chip-flow: cells
+	@mkdir -p build/chip
+	for c in $(CHIP_CORNERS); do $(PY) -m asdrvck.flow.chip derive-lib lib/asdrvck_$$c.lib build/chip/asdrvck_$$c.lib || exit 1; done
+	$(PY) -m asdrvck.flow.chip stub-lib build/chip/asdrvck_chip_stubs.lib --verilog chip/*.v \
+	  --lef lef/*.lef $(CHIP_PLATFORM)/lef/sg13g2_io.lef \
+	  --lib build/chip/asdrvck_typ_1p2V_3p3V_25C.lib $(CHIP_PLATFORM)/lib/sg13g2_io_typ_1p2V_3p3V_25C.lib
+	@start=$$(date +%s); \
+	env -u PDK $(MAKE) -C $(ORFS_FLOW) DESIGN_CONFIG=$(CURDIR)/chip/config.mk WORK_HOME=$(CURDIR)/build/chip/orfs \
+	  CHIP_LEF_DIR=$(CURDIR)/lef CHIP_GDS_DIR=$(CURDIR)/build CHIP_BUILD=$(CURDIR)/build/chip > build/chip/orfs.log 2>&1; rc=$$?; \
+	  echo "ORFS: $$(( $$(date +%s) - start )) s wall, exit $$rc (log build/chip/orfs.log)" | tee build/chip/orfs_time.txt; \
+	  [ $$rc -eq 0 ] || { tail -30 build/chip/orfs.log; exit $$rc; }
+
+chip-signoff: setup
+	$(PY) -m asdrvck.flow.chip sta --lib $(CHIP_PLATFORM)/lib/sg13g2_stdcell_typ_1p20V_25C.lib \
+	  $(CHIP_PLATFORM)/lib/sg13g2_io_typ_1p2V_3p3V_25C.lib build/chip/asdrvck_typ_1p2V_3p3V_25C.lib build/chip/asdrvck_chip_stubs.lib
+	$(PY) -m asdrvck.flow.chip png --cells $(CELLS) --chip-gds $(CHIP_RES)/6_final.gds
+	-$(PY) -m asdrvck.flow.chip drc $(CHIP_RES)/6_final.gds --mp 3
+	-$(PY) -m asdrvck.flow.chip lvs --work build/chip/orfs --out build/chip
+	$(PY) -m asdrvck.flow.chip report --out build/chip --report reports/chip.md

@@ -1,0 +1,86 @@
+// asdrvck_chip: a pad-ring test chip that uses every asdrvck cell (issue 8, section 3).
+// Kit sg13g2_io pads and our ring cells form the pad ring (chip/footprint.tcl places them); the core is
+// prbs_core (kit standard cells) plus the row level shifters ls_up/ls_dn placed in the core rows.
+// Supplies are not in this netlist: the ORFS/OpenROAD global connections (chip/footprint.tcl) tie
+// vdd/VDD, vss/VSS, iovdd/VDDIO, iovss/VSSIO; the one exception is the 3.3 V supply of the core-row
+// ls_up cells, which has its own analog pad (vddls_pad) and is routed as a signal net (chip/footprint.tcl):
+// the kit pads bring iovdd to no core-side pin.
+module asdrvck_chip (
+    inout clk_pad, rst_n_pad, err_pad,
+    inout iref_pad, vddls_pad, rxp_pad, rxn_pad, vc_pad, vso_pad,
+    inout vmp_pad, vmn_pad, hyp_pad, hyn_pad, lcup_pad, lcun_pad, lcdp_pad, lcdn_pad,
+    inout txp_pad, txn_pad
+);
+    wire clk, rst_n, err, rx, lb;
+    wire d_tx, d_c, d_vm, d_hy, d_is;
+    wire tx_p, tx_n, vm_p, vm_n, hy_p, hy_n, is_p, is_n, c_p, c_n, c_nb;
+    wire vbp, vbn, vbn_tx, vbnea, vcm, gn, gp;
+    wire c_up, c_un, c_dp, c_dn;
+
+    // ---- kit pads: digital
+    (* keep *) sg13g2_IOPadIn      u_clk   (.pad(clk_pad),   .p2c(clk));
+    (* keep *) sg13g2_IOPadIn      u_rst   (.pad(rst_n_pad), .p2c(rst_n));
+    (* keep *) sg13g2_IOPadOut4mA  u_err   (.pad(err_pad),   .c2p(err));
+    // ---- kit pads: analog (pad net straight to the core side); lvds_tx and lvds_rx are pad cells themselves
+    (* keep *) sg13g2_IOPadAnalog  u_iref  (.pad(iref_pad));
+    (* keep *) sg13g2_IOPadAnalog  u_vddls (.pad(vddls_pad));
+    (* keep *) sg13g2_IOPadAnalog  u_vc    (.pad(vc_pad));
+    (* keep *) sg13g2_IOPadAnalog  u_vso   (.pad(vso_pad));
+    (* keep *) sg13g2_IOPadAnalog  u_vmp   (.pad(vmp_pad));
+    (* keep *) sg13g2_IOPadAnalog  u_vmn   (.pad(vmn_pad));
+    (* keep *) sg13g2_IOPadAnalog  u_hyp   (.pad(hyp_pad));
+    (* keep *) sg13g2_IOPadAnalog  u_hyn   (.pad(hyn_pad));
+    (* keep *) sg13g2_IOPadAnalog  u_lcup  (.pad(lcup_pad));
+    (* keep *) sg13g2_IOPadAnalog  u_lcun  (.pad(lcun_pad));
+    (* keep *) sg13g2_IOPadAnalog  u_lcdp  (.pad(lcdp_pad));
+    (* keep *) sg13g2_IOPadAnalog  u_lcdn  (.pad(lcdn_pad));
+    // ---- kit pads: supplies
+    (* keep *) sg13g2_IOPadVdd     u_vdd0 ();
+    (* keep *) sg13g2_IOPadVdd     u_vdd1 ();
+    (* keep *) sg13g2_IOPadVss     u_vss0 ();
+    (* keep *) sg13g2_IOPadVss     u_vss1 ();
+    (* keep *) sg13g2_IOPadIOVdd   u_iovdd0 ();
+    (* keep *) sg13g2_IOPadIOVdd   u_iovdd1 ();
+    (* keep *) sg13g2_IOPadIOVss   u_iovss0 ();
+    (* keep *) sg13g2_IOPadIOVss   u_iovss1 ();
+
+    // ---- digital core
+    prbs_core u_core (.clk(clk), .rst_n(rst_n), .rx(rx), .lb(lb), .d_tx(d_tx), .d_c(d_c),
+                      .d_vm(d_vm), .d_hy(d_hy), .d_is(d_is), .err(err));
+    wire d_txb = ~d_tx, d_vmb = ~d_vm, d_hyb = ~d_hy, d_isb = ~d_is;
+
+    // ---- 1.2 V -> 3.3 V in the core rows; their VDDIO (a pg_pin in the Liberty, so not a Verilog port) is
+    // connected to the net of vddls_pad by chip/footprint.tcl
+    (* keep *) ls_up u_lsu_txp (.A(d_tx),  .X(tx_p));
+    (* keep *) ls_up u_lsu_txn (.A(d_txb), .X(tx_n));
+    (* keep *) ls_up u_lsu_vmp (.A(d_vm),  .X(vm_p));
+    (* keep *) ls_up u_lsu_vmn (.A(d_vmb), .X(vm_n));
+    (* keep *) ls_up u_lsu_hyp (.A(d_hy),  .X(hy_p));
+    (* keep *) ls_up u_lsu_hyn (.A(d_hyb), .X(hy_n));
+    (* keep *) ls_up u_lsu_isp (.A(d_is),  .X(is_p));
+    (* keep *) ls_up u_lsu_isn (.A(d_isb), .X(is_n));
+    // 3.3 V -> 1.2 V: lshift's OUTB back into the core
+    (* keep *) ls_dn u_lsd (.A(c_nb), .X(lb));
+
+    // ---- our ring cells
+    (* keep *) lshift     u_lshift (.IN(d_c), .OUT(c_p), .OUTB(c_n));
+    assign c_nb = c_n;
+    (* keep *) lvds_tx    u_lvds_tx (.DP(tx_p), .DN(tx_n), .OUTP(txp_pad), .OUTN(txn_pad), .VBP(vbp), .VBN(vbn_tx));
+    (* keep *) lvds_cmfb  u_cmfb   (.OUTP(txp_pad), .OUTN(txn_pad), .VBP(vbp), .VBN(vbn_tx));
+    (* keep *) bias       u_bias   (.IREF(iref_pad), .VBP(vbp), .VBN(vbn));
+    (* keep *) bias_aux   u_biasx  (.VBP(vbp), .VBNEA(vbnea), .VCM(vcm));
+    (* keep *) lvds_c     u_lvds_c (.DP(c_p), .DN(c_n), .OUTUP(c_up), .OUTUN(c_un), .OUTDP(c_dp), .OUTDN(c_dn),
+                                    .VBP(vbp), .VBN(vbn), .VCM(vcm));
+    (* keep *) rterm_rppd u_rt_ppd (.DP(c_up), .DN(c_un), .PADP(lcup_pad), .PADN(lcun_pad));
+    (* keep *) rterm_rsil u_rt_sil (.DP(c_dp), .DN(c_dn), .PADP(lcdp_pad), .PADN(lcdn_pad));
+    (* keep *) lvds_rx    u_lvds_rx (.INP(rxp_pad), .INN(rxn_pad), .OUT(rx), .VBP(vbp));
+    (* keep *) vm_driver  u_vm     (.INP(vm_p), .INN(vm_n), .PADP(vmp_pad), .PADN(vmn_pad),
+                                    .VBP_A(vbp), .VBP_B(vbp), .VBN_A(vbnea), .VBN_B(vbnea));
+    (* keep *) hybrid_tx  u_hybrid (.A(hy_p), .AB(hy_n), .PADP(hyp_pad), .PADN(hyn_pad),
+                                    .VBP_A(vbp), .VBP_B(vbp), .VBN_A(vbnea), .VBN_B(vbnea), .VBNI(vbn));
+    (* keep *) hyb_isrc   u_isrc   (.A(is_p), .AB(is_n), .X(hyp_pad), .Y(hyn_pad), .VBN(vbn));
+    // the voltage-mode output slice with its two error amplifiers, loop closed through the pad net
+    (* keep *) vm_ea      u_ea_n   (.VA(vso_pad), .VC(vc_pad), .GN(gn), .VBP(vbp));
+    (* keep *) vm_ea_p    u_ea_p   (.VA(vso_pad), .VC(vc_pad), .GP(gp), .VBN(vbnea));
+    (* keep *) vm_slice   u_slice  (.OUT(vso_pad), .GP(gp), .GN(gn));
+endmodule
