@@ -24,15 +24,27 @@ def _env():
     return env
 
 
+DRC_THREADS = 1     # KLayout threads per kit DRC deck (see run_drc)
+
+
 def run_drc(gds: Path, cell: str, run_dir: Path, timeout=1800) -> dict:
     """Kit DRC with every rule but density (density is a chip-level, fill-dependent rule)."""
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
     t0 = time.time()
+    # One KLayout thread per deck (run_drc.py passes --density_thr to every deck as `threads`): KLayout 0.30.8 in
+    # deep mode with 8 threads gave, on one byte-identical rterm_rppd GDS, 2 false LU.d1 markers in 1 of 12 runs
+    # of the sg13g2_maximal deck and a SIGSEGV in a worker thread in another; with 1 thread 0 markers every run
+    # (reports/faults.md, "Kit DRC flake").
     r = subprocess.run([sys.executable, str(tech.kit_path(tech.RUN_DRC)), f"--path={gds}", f"--topcell={cell}",
-                        f"--run_dir={run_dir}", "--no_density"],
+                        f"--run_dir={run_dir}", "--no_density", f"--density_thr={DRC_THREADS}"],
                        capture_output=True, text=True, env=_env(), timeout=timeout)
-    (run_dir / "run_drc.log").write_text(r.stdout + r.stderr)
+    log = r.stdout + r.stderr
+    (run_dir / "run_drc.log").write_text(log)
+    # run_drc.py logs a deck that crashed and goes on with the others' results: never count that as clean
+    crash = re.search(r"generated an exception|Signal number|Traceback|Segmentation fault", log)
+    if crash:
+        raise RuntimeError(f"kit DRC of {cell} did not complete ({crash.group(0)!r}; see {run_dir}/run_drc.log)")
     rules = {}
     import klayout.rdb as rdb
     dbs = sorted(run_dir.glob("*.lyrdb"))
@@ -44,6 +56,8 @@ def run_drc(gds: Path, cell: str, run_dir: Path, timeout=1800) -> dict:
         for cat in db.each_category():
             if cat.num_items():
                 rules[cat.name()] = rules.get(cat.name(), 0) + cat.num_items()
+    if r.returncode != 0 and not rules:
+        raise RuntimeError(f"kit DRC of {cell} exited {r.returncode} with no marker (see {run_dir}/run_drc.log)")
     return {"markers": sum(rules.values()), "rules": rules, "seconds": time.time() - t0, "exit": r.returncode}
 
 
