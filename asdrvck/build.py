@@ -28,6 +28,10 @@ METALS = METAL_STACK[0::2]
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 RES_MODELS = ("rppd", "rsil")
 CAP_MODELS = ("cap_cmim",)
+# the kit's fixed-layout ESD diodes (KLayout pycell `esd`, libs.tech/klayout/python/sg13g2_pycell_lib/ihp/esd_code.py);
+# terminals in the kit symbols' order (libs.tech/xschem/sg13g2_pr/diodev*_*kv.sym: vdd pad vss)
+ESD_MODELS = ("diodevdd_2kv", "diodevss_2kv", "diodevdd_4kv", "diodevss_4kv")
+ESD_PYCELL = "libs.tech/klayout/python/sg13g2_pycell_lib/ihp/esd_code.py"
 
 
 class BuildError(RuntimeError):
@@ -82,6 +86,54 @@ def generate_device(model: str, params: dict) -> Path:
             last = (r.stderr.strip() or r.stdout.strip() or "no output").splitlines()[-1]
             raise BuildError(f"Magic failed to generate {model} {args}: {last}")
         shutil.move(str(tmp_gds), out)
+    return out
+
+
+_ESD_SCRIPT = """
+import os, sys
+K = os.environ["ASDRVCK_KIT_KLAYOUT"]
+sys.path[:0] = [K + "/python", K + "/python/pycell4klayout-api/source/python"]
+import pya
+import sg13g2_pycell_lib
+ly = pya.Layout()
+pc = ly.create_cell("esd", "SG13_dev", {"model": os.environ["ASDRVCK_ESD_MODEL"]})
+if pc is None:
+    raise SystemExit("the kit pycell library has no esd cell")
+out = pya.Layout()
+out.dbu = ly.dbu
+c = out.create_cell(os.environ["ASDRVCK_ESD_MODEL"])
+c.copy_tree(pc)
+out.write(os.environ["ASDRVCK_ESD_OUT"])
+"""
+
+
+def generate_esd(model: str) -> Path:
+    """GDS of one of the kit's fixed-layout ESD diodes from its KLayout pycell (`esd`, library SG13_dev), run in a
+    batch KLayout; cached like the Magic devices. (The kit's Magic scripts for these devices write no Recog.esd
+    layer, which the kit LVS needs to extract them, and diodevss_2kv fails in Magic: measured here.)"""
+    if model not in ESD_MODELS:
+        raise BuildError(f"unknown ESD device '{model}' (kit ESD models: {', '.join(ESD_MODELS)})")
+    src = tech.kit_path(ESD_PYCELL)
+    key = hashlib.sha1(f"{model} {src.stat().st_mtime}".encode()).hexdigest()[:16]
+    cache = _magic_cache_dir()
+    out = cache / f"{model}_{key}.gds"
+    if out.exists():
+        return out
+    cache.mkdir(parents=True, exist_ok=True)
+    if shutil.which("klayout") is None:
+        raise BuildError("klayout not found on PATH (needed for the kit's ESD pycell)")
+    with tempfile.TemporaryDirectory(prefix="asdrvck-esd-") as scratch:
+        script = Path(scratch) / "esd.py"
+        script.write_text(_ESD_SCRIPT)
+        tmp = Path(scratch) / "esd.gds"
+        env = dict(os.environ, ASDRVCK_KIT_KLAYOUT=str(src.parents[3]), ASDRVCK_ESD_MODEL=model,
+                   ASDRVCK_ESD_OUT=str(tmp))
+        r = subprocess.run(["klayout", "-b", "-r", str(script)], cwd=scratch, env=env, capture_output=True,
+                           text=True, timeout=300)
+        if r.returncode != 0 or not tmp.exists():
+            last = (r.stderr.strip() or r.stdout.strip() or "no output").splitlines()[-1]
+            raise BuildError(f"KLayout failed to generate {model}: {last}")
+        shutil.move(str(tmp), out)
     return out
 
 
@@ -282,6 +334,127 @@ class Cell:
         if net not in self.ports:
             self.ports.append(net)
         return box
+
+    # ESD beside a pad pin: the kit pads' own protection (sg13g2_io.cdl: IOPadOut4mA/16mA/30mA and IOPadIn carry
+    # sg13g2_DCPDiode, pad -> iovdd, = 2 x dpantenna w=1.26u l=27.78u, and sg13g2_DCNDiode, iovss -> pad, = 2 x
+    # dantenna w=1.26u l=27.78u). The kit's diodevdd_4kv / diodevss_4kv are exactly that: two p+ (n+) emitter
+    # fingers of 1.26 x 27.78 um each (measured on the pycell's Activ), so one of each per pad net.
+    ESD_PAIR = ("diodevss_4kv", "diodevdd_4kv")
+    ESD_GAP = 3.0                  # between the two devices' Recog.esd boxes; the PAD tabs overlap across it
+
+    def _label_esd(self, devcell, model):
+        """Port texts on the kit ESD cell's own pin shapes (its pycell writes them on the TEXT layer only), in the
+        kit symbol's pin order vdd pad vss: Magic makes ports from texts on .pin shapes, so the netgen flow can
+        keep the device as a black box of that name (the kit's Magic tech has no ESD extraction rule)."""
+        tabs = sorted((pp.bbox() for pp in kdb.Region(devcell.shapes(self.li("Metal2.pin"))).merged().each()),
+                      key=lambda b: b.left)
+        ring = kdb.Region(devcell.shapes(self.li("Metal1.pin"))).bbox()
+        # diodevdd: PAD comb left, VDD comb right, VSS the p+ ring; diodevss: PAD left, VSS right, VDD the n+ ring
+        sup_tab, ring_net = ("VDD", "VSS") if "vdd" in model else ("VSS", "VDD")
+        where = {"VDD": None, "PAD": ("Metal2", tabs[0]), "VSS": None}
+        where[sup_tab] = ("Metal2", tabs[1])
+        where[ring_net] = ("Metal1", ring)
+        for name in ("VDD", "PAD", "VSS"):
+            layer, b = where[name]
+            devcell.shapes(self.li(f"{layer}.text")).insert(kdb.Text(name, b.center().x, b.center().y))
+
+    def esd(self, net: str, slot: int, x: float = 7.0, y: float = 4.5, mirror: bool = False, vdd: str = None,
+            vss: str = None):
+        """ESD on pad net `net` in pad-pitch slot `slot`: a diodevss_4kv (pad -> VSSIO) and a diodevdd_4kv
+        (pad -> VDDIO) from the kit's pycell, side by side from slot-local x (left edge of the first device's
+        Recog.esd box) and y (bottom), their PAD tabs joined between them and run down on Metal2 into the pad pin
+        (y 0..3; draw it with pad_pin()). Supplies: the diodevss's VSS comb and the diodevdd's p+ guard ring up to
+        the VSSIO Metal4 bands, the diodevdd's VDD comb and the diodevss's n+ guard ring (its NWell) on Metal2
+        columns up to the lowest VDDIO Metal4 band. mirror=True mirrors the whole group about the slot's centre
+        line (the right-hand slot of a mirror-symmetric cell). Returns the two Devices. Needs Metal1/Metal2 free
+        in the slot over x .. x + 2 x 14.32 + ESD_GAP (+2.3 um tabs each side), y .. VDDIO band + 4.5 um."""
+        vdd = vdd or self.t.VDD33
+        vss = vss or next(n for n, u in self.t.SUPPLY_USE.items() if u == "GROUND" and n.endswith("IO"))
+        W, x0 = self.t.WIDTH, slot * self.t.WIDTH
+        if not 0 <= x0 < self.width:
+            raise BuildError(f"{self.name}: ESD of {net}: slot {slot} is outside the cell")
+
+        def T(x1, y1, x2, y2):
+            """slot-local box -> cell box (mirrored about the slot centre when mirror)"""
+            if mirror:
+                x1, x2 = W - x2, W - x1
+            return x0 + x1, y1, x0 + x2, y2
+
+        devs, geo = [], {}
+        for i, model in enumerate(self.ESD_PAIR):
+            devcell = self.layout.cell(model)
+            if devcell is None:
+                devcell = self._import_device(generate_esd(model), model)
+                self._label_esd(devcell, model)
+            rec = kdb.Region(devcell.begin_shapes_rec(self.li("Recog.esd"))).bbox().to_dtype(DBU)
+            tabs = sorted((pp.bbox().to_dtype(DBU) for pp in
+                           kdb.Region(devcell.begin_shapes_rec(self.li("Metal2.pin"))).merged().each()),
+                          key=lambda b: b.left)
+            ring_w = kdb.Region(devcell.begin_shapes_rec(self.li("Metal1.pin"))).bbox().to_dtype(DBU).height()
+            if len(tabs) != 2 or ring_w <= 0:
+                raise BuildError(f"{self.name}: unexpected kit ESD layout {model} ({len(tabs)} Metal2 pins)")
+            w, h = rec.width(), rec.height()
+            # the first device mirrored about its own axis (PAD tab on its right), the second as drawn (PAD left)
+            flip = (i == 0) != mirror
+            left = x + i * (w + self.ESD_GAP)
+            tx1, _, tx2, _ = T(left, y, left + w, y + h)
+            trans = (kdb.DTrans(kdb.DTrans.M90, _grid(tx2 + rec.left), _grid(y - rec.bottom)) if flip
+                     else kdb.DTrans(kdb.DTrans.R0, _grid(tx1 - rec.left), _grid(y - rec.bottom)))
+            self.top.insert(kdb.DCellInstArray(devcell.cell_index(), trans))
+            term = {"VDD": vdd, "PAD": net, "VSS": vss}
+            dev = Device(f"ESD_{net}_{'N' if 'vss' in model else 'P'}", model, term, {"m": 1})
+            dev.box = rec.transformed(trans)
+            # slot-local geometry (before the slot mirror): pad tab, supply tab, outer ring's top segment
+            def local(b):
+                b = b.moved(-rec.left, -rec.bottom)
+                if i == 0:
+                    b = kdb.DBox(w - b.right, b.bottom, w - b.left, b.top)
+                return b.moved(left, y)
+            pad_tab, sup_tab = (tabs[0], tabs[1])
+            geo[model] = (local(pad_tab), local(sup_tab), kdb.DBox(left, y + h - ring_w, left + w, y + h))
+            self.devices.append(dev)
+            devs.append(dev)
+        (pn, sn, rn), (pp, sp, rp) = geo[self.ESD_PAIR[0]], geo[self.ESD_PAIR[1]]
+        # PAD: one Metal2 column between the devices over both PAD tabs, down into the pad pin
+        xm = x + w + self.ESD_GAP / 2
+        top = min(pn.top, pp.top)
+        self.rect("Metal2", *T(xm - 1.2, 0.0, xm + 1.2, top))
+        # VSSIO: the diodevss's VSS comb straight up into every VSSIO Metal4 band it crosses
+        for (b1, b2) in self.t.RAILS[vss]["Metal4"]:
+            y1, y2 = max(sn.bottom, b1) + 0.3, min(sn.top, b2) - 0.3
+            if y2 - y1 > 1.0:
+                self.via_stack("Metal2", "Metal4", *T(sn.left, y1, sn.right, y2))
+        # VSSIO: the diodevdd's p+ guard ring (top segment) up into the VSSIO band over it
+        if not any(b1 <= rp.bottom and rp.top <= b2 for (b1, b2) in self.t.RAILS[vss]["Metal4"]):
+            raise BuildError(f"{self.name}: ESD of {net}: the diodevdd ring top {rp.bottom:g}..{rp.top:g} is not "
+                             f"under a {vss} Metal4 band (move it with y=)")
+        self.via_stack("Metal1", "Metal4", *T(rp.left + 1.0, rp.bottom, sp.left - 1.5, rp.top))
+        # VDDIO: the diodevdd's VDD comb and the diodevss's n+ ring, on Metal2 columns up to the VDDIO band
+        vb = min(b for (b, _) in self.t.RAILS[vdd]["Metal4"] if b > rp.top)
+        ya, yb = vb + 0.5, vb + 4.5
+        cx1, cx2 = sp.left, sp.right - 0.6           # Mn.f to a Metal3 rail just beside the slot's side
+        self.rect("Metal2", *T(cx1, sp.top - 1.0, cx2, yb))
+        self.via_stack("Metal2", "Metal4", *T(cx1, ya, cx2, yb))
+        rx1, rx2 = rn.left + 4.0, rn.left + 10.0
+        self.via_stack("Metal1", "Metal2", *T(rx1, rn.bottom, rx2, rn.top))
+        self.rect("Metal2", *T(rx1, rn.bottom, rx2, yb))
+        self.via_stack("Metal2", "Metal4", *T(rx1, ya, rx2, yb))
+        return devs
+
+    def export_pins(self, ins, tracks: bool = True):
+        """Re-export an instance's non-supply pins as this cell's pins (a pad cell around a placed core). The metal
+        is the instance's; with tracks=True a Metal1/Metal2 pin box is the widest box inside it whose centre sits
+        on a pin track (an instance at an off-grid x keeps the pins deck passing)."""
+        for net, layer, box, direction, use in ins.cell.pins:
+            if use in ("POWER", "GROUND"):
+                continue
+            b = box.transformed(ins.trans)
+            x1, x2 = b.left, b.right
+            if tracks and layer in self.t.TRACKS and self.t.TRACKS[layer].direction == "VERTICAL":
+                xc = self.t.TRACKS[layer].nearest((x1 + x2) / 2)
+                half = min(xc - x1, x2 - xc)
+                x1, x2 = xc - half, xc + half
+            self.pin(ins.nets.get(net, net), layer, x1, b.bottom, x2, b.top, direction=direction, use=use)
 
     def bias(self, net: str, slot: int, drops=()):
         """Bias strap `net` on the template's TopMetal2 slot (never crossing the cell edge), with a pin, and a via
@@ -634,6 +807,10 @@ def _netlist_one(cell: Cell, style: str) -> str:
             w, l = ("W", "L") if cdl else ("w", "l")
             lines.append(f"{x}M{d.name} {n['D']} {n['G']} {n['S']} {n['B']} {d.model} {w}={_um(p['W'])} "
                          f"{l}={_um(p['L'])} ng={p['ng']} m=1")
+        elif d.model in ESD_MODELS:
+            # kit symbol order vdd pad vss (libs.tech/xschem/sg13g2_pr/diodev*.sym: lvs_format "D@name @pinlist
+            # @model m=@m", format "@spiceprefix@name ..." with spiceprefix X)
+            lines.append(f"{'' if cdl else 'X'}D{d.name} {n['VDD']} {n['PAD']} {n['VSS']} {d.model} m=1")
         elif d.model in CAP_MODELS:
             lines.append(f"{x}C{d.name} {n['P']} {n['N']} {d.model} w={_um(p['w'])} l={_um(p['l'])} m=1")
         else:

@@ -37,6 +37,7 @@ MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 RES_MODELS = ("rppd", "rsil", "rhigh")
 TAP_MODELS = ("ptap1", "ntap1")
 CAP_MODELS = ("cap_cmim",)
+ESD_MODELS = ("diodevdd_2kv", "diodevss_2kv", "diodevdd_4kv", "diodevss_4kv")   # kit fixed-layout ESD diodes
 XSCHEMRC = "libs.tech/xschem/xschemrc"
 XSCHEM_DIR = Path("xschem")
 PROJECT_XSCHEM = Path(__file__).resolve().parent.parent / "xschem"
@@ -135,6 +136,13 @@ def _element(circ: Circuit, line: str, taps: list):
             raise SchematicError(f"{tok[0]}: m != 1 on a capacitor; draw the parallel capacitors as instances")
         circ.devices.append(Dev(name if name[:1].upper() == "C" else "C" + name, model, nodes,
                                 si(params["w"]), si(params["l"])))
+    elif model in ESD_MODELS:
+        # kit symbols sg13g2_pr/diodev*_*kv.sym: pins vdd pad vss, lvs_format "D@name @pinlist @model m=@m"
+        if len(nodes) != 3:
+            raise SchematicError(f"{tok[0]}: an ESD diode has pins vdd pad vss, got {nodes}")
+        if int(si(params.get("m", "1"))) != 1:
+            raise SchematicError(f"{tok[0]}: m != 1 on an ESD diode; draw each device as an instance")
+        circ.devices.append(Dev(name if name[:1].upper() == "D" else "D" + name, model, nodes))
     elif model in TAP_MODELS:
         if len(nodes) != 2:
             raise SchematicError(f"{tok[0]}: a tap has 2 pins, got {nodes}")
@@ -234,6 +242,8 @@ def _write_one(circ: Circuit, style: str) -> list:
             lines.append(f"{x}{d.name} {' '.join(d.nets)} {d.model} {w}={_um(d.W)} {l}={_um(d.L)} ng={d.ng} m=1")
         elif d.model in CAP_MODELS:
             lines.append(f"{x}{d.name} {' '.join(d.nets)} {d.model} w={_um(d.W)} l={_um(d.L)} m=1")
+        elif d.model in ESD_MODELS:
+            lines.append(f"{x}{d.name} {' '.join(d.nets)} {d.model} m=1")
         else:
             lines.append(f"{x}{d.name} {' '.join(d.nets)} {d.model} w={_um(d.W)} l={_um(d.L)} m=1"
                          + ("" if cdl else " b=0"))

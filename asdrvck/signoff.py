@@ -85,8 +85,14 @@ def run_netgen(gds: Path, spice: Path, cell: str, run_dir: Path, timeout=1800) -
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
     t0 = time.time()
+    # the kit's fixed-layout ESD diodes (asdrvck.build ESD_MODELS, placed by Cell.esd as cells named by the model):
+    # the kit's Magic tech has no extraction rule for them, so Magic keeps each as a black-box device of that name
+    # with the kit symbol's pin order (vdd pad vss); the kit KLayout LVS extracts and compares them in full
+    from .build import ESD_MODELS
+    esd = "".join(f"if {{[cellname list exists {m}] != 0}} {{load {m}\nbox 0 0 0 0\nproperty device primitive\n"
+                  f"port VDD index 1\nport PAD index 2\nport VSS index 3}}\n" for m in ESD_MODELS)
     (run_dir / "extract.tcl").write_text(
-        f"gds read {gds.resolve()}\nload {cell}\nselect top cell\nextract all\next2spice lvs\n"
+        f"gds read {gds.resolve()}\n{esd}load {cell}\nselect top cell\nextract all\next2spice lvs\n"
         f"ext2spice -o {cell}.ext.spice\nquit -noprompt\n")
     r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(tech.kit_path(tech.MAGICRC)),
                         "extract.tcl"], cwd=run_dir, capture_output=True, text=True, timeout=timeout)

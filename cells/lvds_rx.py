@@ -48,6 +48,17 @@ x 60. Middle VSSIO band (y 34.5-60): M3 under M1, M4 under M2, M5 at x 60, N7 at
 P8 (x 70); VSS band: N9, N8 (substrate ties to VSSIO through Metal2 wires down to the VSSIO band at y 126-134:
 the p-substrate is one net, as in lshift). VBP on its own bias slot 2 (y 122.5), dropped at x 40 (MT) and x 60
 (M6). The mirror load (M3 diode, M4 not) and the gain stage make the cell as a whole asymmetric: no SYMMETRY.
+
+Pad cell (issue 8 s1): INP and INN each come from a bond pad, so the cell is two 80 um slots wide (160 x 180 um,
+LEF CLASS PAD INPUT as the kit's IOPadIn, SITE sg13g2_ioSite), the receiver above (_core, 80 um; the coordinates
+above are its own) centred on the slot edge, one kit-position pad pin per slot (INP slot 0, INN slot 1, x 5-75 /
+85-155, y 0-3, Metal2...TopMetal2) with the kit's ESD beside it (Cell.esd: diodevss_4kv + diodevdd_4kv, the kit
+pads' own protection). Each input runs from its pad pin up a Metal2 column just inside the core's outer edge
+(x 43.5 / 116.5), across on Metal4 in the gap between the VSSIO (126-134) and VDD/VSS (140-) Metal4 bands to the
+gate wire, which still ends in a pin at the core edge too (a probe point; the pad pin is the input).
+Where each pin comes from: INP/INN from the pads (y 0); OUT at the core edge (y 180, Metal2 track); VBP, the tail
+and M6 bias, from `bias` (cells/bias.py) on TopMetal2 bias slot 2 (y 121.5-123.5, x 56-104 in this cell), reachable
+from above (TopMetal2 is the top layer); VDD/VSS/VDDIO/VSSIO on the kit rail bands.
 """
 from asdrvck import tech
 
@@ -109,7 +120,34 @@ def xspan(dev):
             max(s.right for k in dev.strips for s in dev.strips[k]))
 
 
+PAD_NETS = {"INP": "INPUT", "INN": "INPUT"}
+CORE_PORTS = ("INP", "INN", "OUT", "VBP")
+COL_IN = 3.5        # input columns this far inside the core's outer edges (clear of the ESD and the core's devices)
+COL_W = 1.0
+
+
 def define(c):
+    W = c.t.WIDTH
+    c.slots(2)
+    c.rails()
+    core = c.place(_core, W / 2, name="CORE", cellname="lvds_rx_core", nets={p: p for p in CORE_PORTS})
+    c.export_pins(core)
+    # the route height: the middle of the Metal4 gap above the top VSSIO band (free of rails on Metal3-TopMetal1)
+    top_vssio = max(y2 for (_, y2) in c.t.RAILS["VSSIO"]["Metal4"])
+    above = min(y1 for bands in c.t.RAILS.values() for (y1, _) in bands.get("Metal4", ()) if y1 > top_vssio)
+    yr = (top_vssio + above) / 2
+    for slot, net, xg in ((0, "INP", XC - X_PAIR), (1, "INN", XC + X_PAIR)):
+        xcol = W / 2 + (COL_IN if slot == 0 else W - COL_IN)
+        xgate = W / 2 + xg
+        c.rect("Metal2", xcol - COL_W / 2, 0.0, xcol + COL_W / 2, yr + 1.0)
+        for x in (xcol, xgate):
+            c.via_stack("Metal2", "Metal4", x - 1.0, yr - 1.0, x + 1.0, yr + 1.0)
+        c.rect("Metal4", min(xcol, xgate), yr - 0.5, max(xcol, xgate), yr + 0.5)
+        c.pad_pin(net, slot)
+        c.esd(net, slot, mirror=slot == 1)
+
+
+def _core(c):
     W, H = c.t.WIDTH, c.t.HEIGHT
     c.rails()
     ya = sum(c.rail_band("VDDIO", "Metal4", 0)) / 2          # 78.75: tail, pair, P7

@@ -72,6 +72,13 @@ def _tie(c, dev, side, y1, y2):
 # P and N halves are mirror images about the vertical centre line: `asdrvck sym --axis y` checks it
 SYMMETRY = "y"
 
+# ESD: beside each pad pin the kit's diodevss_4kv (pad -> VSSIO) and diodevdd_4kv (pad -> VDDIO) (Cell.esd), the
+# kit pads' own protection (sg13g2_io.cdl: sg13g2_DCNDiode / sg13g2_DCPDiode = 2 x dantenna / dpantenna w=1.26u
+# l=27.78u each), in x 5-42 / 118-155, y 4.5-71 (free of the driver core).
+# Where each pin comes from: OUTP/OUTN to the pads (y 0) and at the core edge (y 180, probe/termination side);
+# DP/DN from the core at y 180 (Metal2 tracks, via a level shifter such as ls_up); VBP and VBN from `bias`
+# (cells/bias.py) or VBN from `lvds_cmfb`, on TopMetal2 bias slots 3 (y 136-138, x 42-118) and 1 (y 62-64, x 56-104),
+# reachable from above (TopMetal2 is the top layer; no supply metal over them).
 # A pad-ring IO cell (cells/template.py, LEF CLASS PAD OUTPUT as the kit's IOPadOut*): OUTP and OUTN each need a
 # bond pad, so the cell is two 80 um slots wide with one kit-position pad pin per slot (OUTP in slot 0, OUTN in
 # slot 1). The driver itself (_core, 80 um) sits centred on the slot edge, so the cell stays mirror-symmetric;
@@ -101,6 +108,7 @@ def define(c):
         x = W / 2 + (TRUNK_X if slot == 0 else W - TRUNK_X)
         c.rect("Metal2", x - TRUNK_W / 2, 0.0, x + TRUNK_W / 2, core.cell.trunk_bottom + 1.0)
         c.pad_pin(net, slot)
+        c.esd(net, slot, mirror=slot == 1)        # kit diodevss_4kv + diodevdd_4kv beside the pad pin
 
 
 def _core(c):

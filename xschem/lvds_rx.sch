@@ -94,3 +94,21 @@ C {lab_pin.sym} 1000 -170 0 0 {name=l64 lab=VDD}
 C {sg13g2_pr/ptap1.sym} 950 -50 0 0 {name=R3 model=ptap1 spiceprefix=X w=0.78e-6 l=0.78e-6}
 C {lab_pin.sym} 950 -80 0 0 {name=l65 lab=VSSIO}
 C {lab_pin.sym} 950 -20 0 0 {name=l66 lab=VSSIO}
+T {ESD, one pair per pad net beside its pad pin (cells/lvds_rx.py, asdrvck/build.py Cell.esd): kit diodevss_4kv (pad -> VSSIO) and diodevdd_4kv (pad -> VDDIO),
+each two emitter fingers of 1.26 x 27.78 um = the kit pads' own sg13g2_DCNDiode / sg13g2_DCPDiode (sg13g2_io.cdl: 2 x dantenna / dpantenna w=1.26u l=27.78u).} -400 250 0 0 0.3 0.3 {}
+C {sg13g2_pr/diodevss_4kv.sym} 0 400 0 0 {name=DESD_INP_N model=diodevss_4kv m=1 spiceprefix=X}
+C {lab_pin.sym} -30 400 0 0 {name=l80 lab=VDDIO}
+C {lab_pin.sym} 0 370 0 0 {name=l81 lab=INP}
+C {lab_pin.sym} 0 430 0 0 {name=l82 lab=VSSIO}
+C {sg13g2_pr/diodevdd_4kv.sym} 150 400 0 0 {name=DESD_INP_P model=diodevdd_4kv m=1 spiceprefix=X}
+C {lab_pin.sym} 150 370 0 0 {name=l83 lab=VDDIO}
+C {lab_pin.sym} 150 430 0 0 {name=l84 lab=INP}
+C {lab_pin.sym} 120 400 0 0 {name=l85 lab=VSSIO}
+C {sg13g2_pr/diodevss_4kv.sym} 300 400 0 0 {name=DESD_INN_N model=diodevss_4kv m=1 spiceprefix=X}
+C {lab_pin.sym} 270 400 0 0 {name=l86 lab=VDDIO}
+C {lab_pin.sym} 300 370 0 0 {name=l87 lab=INN}
+C {lab_pin.sym} 300 430 0 0 {name=l88 lab=VSSIO}
+C {sg13g2_pr/diodevdd_4kv.sym} 450 400 0 0 {name=DESD_INN_P model=diodevdd_4kv m=1 spiceprefix=X}
+C {lab_pin.sym} 450 370 0 0 {name=l89 lab=VDDIO}
+C {lab_pin.sym} 450 430 0 0 {name=l90 lab=INN}
+C {lab_pin.sym} 420 400 0 0 {name=l91 lab=VSSIO}

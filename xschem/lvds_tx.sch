@@ -52,3 +52,21 @@ C {lab_pin.sym} 170 20 0 0 {name=l21 lab=BOT}
 C {lab_pin.sym} 130 50 0 0 {name=l22 lab=VBN}
 C {lab_pin.sym} 170 80 0 0 {name=l23 lab=VSSIO}
 C {lab_pin.sym} 170 50 0 0 {name=l24 lab=VSSIO}
+T {ESD, one pair per pad net beside its pad pin (cells/lvds_tx.py, asdrvck/build.py Cell.esd): kit diodevss_4kv (pad -> VSSIO) and diodevdd_4kv (pad -> VDDIO),
+each two emitter fingers of 1.26 x 27.78 um = the kit pads' own sg13g2_DCNDiode / sg13g2_DCPDiode (sg13g2_io.cdl: 2 x dantenna / dpantenna w=1.26u l=27.78u).} -400 200 0 0 0.3 0.3 {}
+C {sg13g2_pr/diodevss_4kv.sym} 0 350 0 0 {name=DESD_OUTP_N model=diodevss_4kv m=1 spiceprefix=X}
+C {lab_pin.sym} -30 350 0 0 {name=l40 lab=VDDIO}
+C {lab_pin.sym} 0 320 0 0 {name=l41 lab=OUTP}
+C {lab_pin.sym} 0 380 0 0 {name=l42 lab=VSSIO}
+C {sg13g2_pr/diodevdd_4kv.sym} 150 350 0 0 {name=DESD_OUTP_P model=diodevdd_4kv m=1 spiceprefix=X}
+C {lab_pin.sym} 150 320 0 0 {name=l43 lab=VDDIO}
+C {lab_pin.sym} 150 380 0 0 {name=l44 lab=OUTP}
+C {lab_pin.sym} 120 350 0 0 {name=l45 lab=VSSIO}
+C {sg13g2_pr/diodevss_4kv.sym} 300 350 0 0 {name=DESD_OUTN_N model=diodevss_4kv m=1 spiceprefix=X}
+C {lab_pin.sym} 270 350 0 0 {name=l46 lab=VDDIO}
+C {lab_pin.sym} 300 320 0 0 {name=l47 lab=OUTN}
+C {lab_pin.sym} 300 380 0 0 {name=l48 lab=VSSIO}
+C {sg13g2_pr/diodevdd_4kv.sym} 450 350 0 0 {name=DESD_OUTN_P model=diodevdd_4kv m=1 spiceprefix=X}
+C {lab_pin.sym} 450 320 0 0 {name=l49 lab=VDDIO}
+C {lab_pin.sym} 450 380 0 0 {name=l50 lab=OUTN}
+C {lab_pin.sym} 420 350 0 0 {name=l51 lab=VSSIO}

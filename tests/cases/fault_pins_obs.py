@@ -1,6 +1,6 @@
 """Planted fault: the DP pin of lvds_tx pulled 2 µm inside the cell, under OBS (pins).
 
-The LEF the build writes has DP at the core edge (Metal2, x 59.50-60.50, y 178-180). Here the pin box is written
+The LEF the build writes has DP at the core edge (Metal2, x 99.50-100.18 since lvds_tx is two pad slots wide, y 178-180). Here the pin box is written
 2 µm lower (y 176-178, on the gate column), and the column's top end it vacated is an obstruction on Metal2 and
 Metal3 (the metal is still drawn there, only no longer as pin): a router can reach DP neither along its Metal2
 track (OBS above, the column's OBS below) nor through a via up to Metal3.
@@ -19,7 +19,7 @@ CELL, DECK = "lvds_tx", "pins"
 TITLE = "LEF pin DP pulled 2 µm inside the cell under an OBS on Metal2 and Metal3 (not reachable)"
 PIN = "DP"
 DROP = 2.0
-EXPECT = {"category": "unreachable", "at": (60.0, 177.0), "words": ["pin DP unreachable"]}
+EXPECT = {"category": "unreachable", "at": (99.84, 177.0), "words": ["pin DP unreachable"]}
 
 
 def derive(clean, out):

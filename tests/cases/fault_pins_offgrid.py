@@ -1,8 +1,8 @@
 """Planted fault: the DN pin of lvds_tx moved half a Metal2 track off the grid (pins).
 
-The LEF the build writes for lvds_tx has DN at x 19.66-20.66 (centre 20.16 = 42 x 0.48, on the tech LEF's
-Metal2 track grid). Here its RECT is moved by half the Metal2 pitch (0.24 µm) to x 19.90-20.90, as when a pin
-box is drawn on the gate column's centre instead of the track.
+The LEF the build writes for lvds_tx (two pad slots, the driver core at x 40) has DN at x 59.66-60.34 (centre
+60.00 = 125 x 0.48, on the tech LEF's Metal2 track grid). Here its RECT is moved by half the Metal2 pitch
+(0.24 µm) to x 59.90-60.58, as when a pin box is drawn on the gate column's centre instead of the track.
 """
 from __future__ import annotations
 
@@ -18,7 +18,7 @@ TITLE = "LEF pin DN moved half a Metal2 track (0.24 µm) off the grid"
 PIN = "DN"
 SHIFT = 0.24                                 # half the tech LEF Metal2 PITCH 0.48
 # a 1 µm pin holds two whole tracks, so the deck files it as off_track_wide (a finding all the same)
-EXPECT = {"category": "off_track_wide", "at": (20.4, 179.0), "words": ["pin DN", "0.240 um off"]}
+EXPECT = {"category": "off_track_wide", "at": (60.24, 179.0), "words": ["pin DN", "0.240 um off"]}
 
 
 def pin_block(text, pin):

@@ -16,7 +16,7 @@ import fault_common as fc  # noqa: E402
 
 CELL, DECK = "lvds_tx", "skew"
 TITLE = "three of the four Via1 cuts on MNP's upper gate bar removed (DN path 1 cut where the DP path has 4)"
-SUB = "lvds_tx_NP"
+SUB = "lvds_tx_core_NP"          # inside the driver core lvds_tx_core (placed once in lvds_tx)
 BAR_Y = (5.125, 5.315)          # the upper gate bar's Via1 row in the subcell
 KEEP = 1
 EXPECT = {"category": "via_mismatch", "at": None, "words": ["Via1", "DN:gate@DN"]}
@@ -25,7 +25,9 @@ EXPECT = {"category": "via_mismatch", "at": None, "words": ["Via1", "DN:gate@DN"
 def derive(clean, out):
     ly = fc.read(clean["gds"])
     top = ly.cell(CELL)
-    insts = [i for i in top.each_inst() if i.cell.name == SUB]
+    core = [i for i in top.each_inst() if i.cell.name == "lvds_tx_core"]
+    assert len(core) == 1, f"lvds_tx_core must be placed once in {CELL}"
+    insts = [i for i in ly.cell("lvds_tx_core").each_inst() if i.cell.name == SUB]
     assert len(insts) == 1, f"{SUB} must be placed once in {CELL}"
     sub = ly.cell(SUB)
     row = sorted((s for s in sub.shapes(fc.li(ly, "Via1")).each()
@@ -35,7 +37,7 @@ def derive(clean, out):
     kept = row[-KEEP:]
     for s in row[:-KEEP]:
         s.delete()
-    c = insts[0].dcplx_trans * kept[0].dbbox().center()
+    c = core[0].dcplx_trans * insts[0].dcplx_trans * kept[0].dbbox().center()
     EXPECT["at"] = (round(c.x, 3), round(c.y, 3))
     return fc.write(ly, Path(out) / f"{CELL}_skew_vias.gds")
 

@@ -1,7 +1,7 @@
 """Planted fault: one finger of the P-half PMOS switch of lvds_tx removed (sym).
 
 lvds_tx places the OUTP half (MPP, MNP) left of the centre line and the OUTN half as its mirror image. Here the
-outermost finger of MPP (device subcell lvds_tx_PP, placed only once) loses its GatPoly stripe and the active
+outermost finger of MPP (device subcell lvds_tx_core_PP, placed only once) loses its GatPoly stripe and the active
 area under it is cut back to the stripe's inner edge: MPP has 7 fingers, its mirror partner MPN still 8.
 """
 from __future__ import annotations
@@ -16,18 +16,19 @@ import fault_common as fc  # noqa: E402
 
 CELL, DECK = "lvds_tx", "sym"
 TITLE = "one finger removed from the P-half PMOS switch MPP only (nf 8 -> 7)"
-SUB = "lvds_tx_PP"
+SUB = "lvds_tx_core_PP"         # inside the driver core lvds_tx_core (placed once in lvds_tx at x 40)
 FINGER = kdb.DBox(-2.93, -10.37, -2.53, 10.37)      # outermost GatPoly stripe, subcell coordinates
 ACTIV = kdb.DBox(-3.27, -10.0, 3.27, 10.0)
 # the marker sits on the faulty device: MPP's placement centre (the subcell origin) in lvds_tx coordinates
-EXPECT = {"category": "device_mismatch", "at": (20.0, 78.75), "words": ["nf=7", "W=140"]}
+EXPECT = {"category": "device_mismatch", "at": (60.0, 78.75), "words": ["nf=7", "W=140"]}
 
 
 def _placement(ly):
     top = ly.cell(CELL)
-    insts = [i for i in top.each_inst() if i.cell.name == SUB]
-    assert len(insts) == 1, f"{SUB} must be placed once in {CELL}"
-    return insts[0].dcplx_trans
+    core = [i for i in top.each_inst() if i.cell.name == "lvds_tx_core"]
+    insts = [i for i in ly.cell("lvds_tx_core").each_inst() if i.cell.name == SUB]
+    assert len(core) == 1 and len(insts) == 1, f"{SUB} must be placed once in {CELL}"
+    return core[0].dcplx_trans * insts[0].dcplx_trans
 
 
 def derive(clean, out):

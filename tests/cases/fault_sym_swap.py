@@ -1,6 +1,7 @@
 """Planted fault: true/complement swapped on one side of lvds_tx (sym).
 
-In lvds_tx each half's PMOS and NMOS switch share one gate column (Metal2, x = 20 for DN, x = 60 for DP). Here
+In lvds_tx each half's PMOS and NMOS switch share one gate column (Metal2, x = 20 for DN, x = 60 for DP in the driver
+core lvds_tx_core, which lvds_tx places at x 40). Here
 the left NMOS switch MNP is cut off its DN column (a 1 µm gap between the NMOS and the PMOS row) and wired to
 the DP column by a Metal3 bar with two Via2 cuts at each end: MNP is now driven by DP, the complement, while
 MPP above it still gets DN. Electrically a crowbar: MPP and MNP now switch together.
@@ -21,13 +22,13 @@ COL_L = kdb.DBox(19.5, 52.325, 20.5, 68.675)     # DN column between the NMOS an
 COL_R = kdb.DBox(59.5, 52.325, 60.5, 68.675)     # DP column, its mirror image
 GAP = (60.0, 61.0)                               # y range cut out of the DN column
 BRIDGE_Y = 58.0                                  # Metal3 bar DN-side NMOS gate -> DP column (free track)
-# the marker covers the gate fingers of MNP (left NMOS row, centred at (20, 47.25)), now on DP
-EXPECT = {"category": "net_pairing", "at": (20.4, 47.25), "words": ["DP/DN", "sg13_hv_nmos G"]}
+# the marker covers the gate fingers of MNP (left NMOS row, centred at (60, 47.25) in the cell), now on DP
+EXPECT = {"category": "net_pairing", "at": (60.4, 47.25), "words": ["DP/DN", "sg13_hv_nmos G"]}
 
 
 def derive(clean, out):
     ly = fc.read(clean["gds"])
-    top = ly.cell(CELL)
+    top = ly.cell("lvds_tx_core")                   # the driver core, placed once at x 40
     fc.find_top_shape(ly, top, "Metal2", COL_L).delete()
     fc.find_top_shape(ly, top, "Metal2", COL_R)          # the DP column must be where the bridge lands
     fc.box(ly, top, "Metal2", kdb.DBox(COL_L.left, COL_L.bottom, COL_L.right, GAP[0]))
