@@ -8,20 +8,21 @@
 module asdrvck_chip (
     inout clk_pad, rst_n_pad, err_pad,
     inout iref_pad, vddls_pad, rxp_pad, rxn_pad, vc_pad, vso_pad,
-    inout vmp_pad, vmn_pad, hyp_pad, hyn_pad, lcup_pad, lcun_pad, lcdp_pad, lcdn_pad,
+    inout vmp_pad, vmn_pad, hyp_pad, hyn_pad, rt1p_pad, rt1n_pad, rt2p_pad, rt2n_pad,
+    inout lcup_pad, lcun_pad, lcdp_pad, lcdn_pad,
     inout txp_pad, txn_pad
 );
     wire clk, rst_n, err, rx, lb;
     wire d_tx, d_c, d_vm, d_hy, d_is;
     wire tx_p, tx_n, vm_p, vm_n, hy_p, hy_n, is_p, is_n, c_p, c_n, c_nb;
     wire vbp, vbn, vbn_tx, vbnea, vcm, gn, gp;
-    wire c_up, c_un, c_dp, c_dn;
 
     // ---- kit pads: digital
     (* keep *) sg13g2_IOPadIn      u_clk   (.pad(clk_pad),   .p2c(clk));
     (* keep *) sg13g2_IOPadIn      u_rst   (.pad(rst_n_pad), .p2c(rst_n));
     (* keep *) sg13g2_IOPadOut4mA  u_err   (.pad(err_pad),   .c2p(err));
-    // ---- kit pads: analog (pad net straight to the core side); lvds_tx and lvds_rx are pad cells themselves
+    // ---- kit pads: analog (pad net straight to the core side); lvds_tx, lvds_rx and lvds_c
+    // drive/receive through pad pins of their own
     (* keep *) sg13g2_IOPadAnalog  u_iref  (.pad(iref_pad));
     (* keep *) sg13g2_IOPadAnalog  u_vddls (.pad(vddls_pad));
     (* keep *) sg13g2_IOPadAnalog  u_vc    (.pad(vc_pad));
@@ -30,10 +31,10 @@ module asdrvck_chip (
     (* keep *) sg13g2_IOPadAnalog  u_vmn   (.pad(vmn_pad));
     (* keep *) sg13g2_IOPadAnalog  u_hyp   (.pad(hyp_pad));
     (* keep *) sg13g2_IOPadAnalog  u_hyn   (.pad(hyn_pad));
-    (* keep *) sg13g2_IOPadAnalog  u_lcup  (.pad(lcup_pad));
-    (* keep *) sg13g2_IOPadAnalog  u_lcun  (.pad(lcun_pad));
-    (* keep *) sg13g2_IOPadAnalog  u_lcdp  (.pad(lcdp_pad));
-    (* keep *) sg13g2_IOPadAnalog  u_lcdn  (.pad(lcdn_pad));
+    (* keep *) sg13g2_IOPadAnalog  u_rt1p  (.pad(rt1p_pad));
+    (* keep *) sg13g2_IOPadAnalog  u_rt1n  (.pad(rt1n_pad));
+    (* keep *) sg13g2_IOPadAnalog  u_rt2p  (.pad(rt2p_pad));
+    (* keep *) sg13g2_IOPadAnalog  u_rt2n  (.pad(rt2n_pad));
     // ---- kit pads: supplies
     (* keep *) sg13g2_IOPadVdd     u_vdd0 ();
     (* keep *) sg13g2_IOPadVdd     u_vdd1 ();
@@ -69,10 +70,11 @@ module asdrvck_chip (
     (* keep *) lvds_cmfb  u_cmfb   (.OUTP(txp_pad), .OUTN(txn_pad), .VBP(vbp), .VBN(vbn_tx));
     (* keep *) bias       u_bias   (.IREF(iref_pad), .VBP(vbp), .VBN(vbn));
     (* keep *) bias_aux   u_biasx  (.VBP(vbp), .VBNEA(vbnea), .VCM(vcm));
-    (* keep *) lvds_c     u_lvds_c (.DP(c_p), .DN(c_n), .OUTUP(c_up), .OUTUN(c_un), .OUTDP(c_dp), .OUTDN(c_dn),
-                                    .VBP(vbp), .VBN(vbn), .VCM(vcm));
-    (* keep *) rterm_rppd u_rt_ppd (.DP(c_up), .DN(c_un), .PADP(lcup_pad), .PADN(lcun_pad));
-    (* keep *) rterm_rsil u_rt_sil (.DP(c_dp), .DN(c_dn), .PADP(lcdp_pad), .PADN(lcdn_pad));
+    (* keep *) lvds_c     u_lvds_c (.DP(c_p), .DN(c_n), .OUTUP(lcup_pad), .OUTUN(lcun_pad), .OUTDP(lcdp_pad),
+                                    .OUTDN(lcdn_pad), .VBP(vbp), .VBN(vbn), .VCM(vcm));
+    // the two terminations as probes: 45 ohm from the vm_driver / hybrid_tx pad nets to analog pads
+    (* keep *) rterm_rppd u_rt_ppd (.PADP(vmp_pad), .PADN(vmn_pad), .DP(rt1p_pad), .DN(rt1n_pad));
+    (* keep *) rterm_rsil u_rt_sil (.PADP(hyp_pad), .PADN(hyn_pad), .DP(rt2p_pad), .DN(rt2n_pad));
     (* keep *) lvds_rx    u_lvds_rx (.INP(rxp_pad), .INN(rxn_pad), .OUT(rx), .VBP(vbp));
     (* keep *) vm_driver  u_vm     (.INP(vm_p), .INN(vm_n), .PADP(vmp_pad), .PADN(vmn_pad),
                                     .VBP_A(vbp), .VBP_B(vbp), .VBN_A(vbnea), .VBN_B(vbnea));

@@ -23,14 +23,17 @@ export ADDITIONAL_GDS      += $(CHIP_CELLS:%=$(CHIP_GDS_DIR)/%.gds)
 export ADDITIONAL_TYP_LIBS += $(CHIP_BUILD)/asdrvck_typ_1p2V_3p3V_25C.lib $(CHIP_BUILD)/asdrvck_chip_stubs.lib
 export ADDITIONAL_SLOW_LIBS += $(CHIP_BUILD)/asdrvck_slow_1p08V_3p0V_125C.lib $(CHIP_BUILD)/asdrvck_chip_stubs.lib
 
-# die 2300 x 1500 um: pad ring (bond pad 70 + seal ring offset 70 + IO cell 180 = 320 um); the standard-cell
+# die 2600 x 1500 um: pad ring (bond pad 70 + seal ring offset 70 + IO cell 180 = 320 um); the standard-cell
 # core is a 760 x 200 um band in the middle (a larger, nearly empty core made global placement diverge;
 # initialize_floorplan wants the widest CLASS BLOCK master, hybrid_tx 720 um, to fit in the core)
-export DIE_AREA  = 0 0 2300 1500
-export CORE_AREA = 770 650 1530 850
+export DIE_AREA  = 0 0 2600 1500
+export CORE_AREA = 920 650 1680 850
 export PLACE_DENSITY = 0.60
 
 # the ring cells' bias straps are TopMetal2 pins (y 136-138 in the cell): route up to TopMetal2
 export MAX_ROUTING_LAYER = TopMetal2
 export SKIP_LAST_GASP = 1
 export GPL_TIMING_DRIVEN = 0
+# timing-driven rip-up in global routing (CalculatePartialSlack) crashed OpenROAD 26Q2 here (signal 11 in
+# est::MakeWireParasitics::layerRC); the run routes without it
+export GLOBAL_ROUTE_ARGS = -congestion_iterations 30 -congestion_report_iter_step 5 -verbose -critical_nets_percentage 0

@@ -25,8 +25,12 @@ add_global_connection -net {IOVSS} -pin_pattern {^VSSIO$} -ground
 # iovdd to no core-side pin, so the core-row shifters get their 3.3 V through a pad of their own)
 set vddls [[ord::get_db_block] findNet vddls_pad]
 if { $vddls == "NULL" } { error "footprint: no net vddls_pad" }
+# The detailed router connects a signal net only to signal pins: in this run's database (not in lef/) ls_up's
+# VDDIO terminal is typed SIGNAL.
+set ls_up [[ord::get_db] findMaster ls_up]
+[$ls_up findMTerm VDDIO] setSigType SIGNAL
 foreach inst [[ord::get_db_block] getInsts] {
-  if { [[$inst getMaster] getName] == "ls_up" } { [$inst findITerm VDDIO] connect $vddls }
+  if { [$inst getMaster] == $ls_up } { [$inst findITerm VDDIO] connect $vddls }
 }
 
 make_fake_io_site -name IOLibSite -width 1 -height $::env(IO_LENGTH)
@@ -39,9 +43,9 @@ set dbu [$block getDefUnits]
 
 # rows: instance names in order (south/north: left to right; east/west: bottom to top)
 set rows [dict create \
-  IO_SOUTH {u_hybrid u_lvds_tx u_vm} \
+  IO_SOUTH {u_hybrid u_lvds_tx u_lvds_c u_vm} \
   IO_NORTH {u_iref u_bias u_biasx u_vc u_ea_n u_slice u_ea_p u_vso u_lvds_rx u_isrc u_lshift
-            u_lvds_c u_rt_ppd u_lcup u_lcun u_rt_sil u_lcdp u_lcdn u_cmfb} \
+            u_rt_ppd u_rt1p u_rt1n u_rt_sil u_rt2p u_rt2n u_cmfb} \
   IO_EAST  {u_vdd0 u_vss0 u_vmp u_vmn u_hyp u_hyn u_vddls u_iovdd0} \
   IO_WEST  {u_iovss0 u_vdd1 u_clk u_rst u_err u_vss1 u_iovdd1 u_iovss1}]
 
@@ -104,6 +108,46 @@ dict for {row names} $rows {
   }
 }
 
+# Pins of our ring cells a router cannot reach. Reachable: a shape touching the core edge (y = cell height),
+# or a TopMetal2 shape above the highest TopMetal2 rail (iovss 127.5-132.5 um in the kit pads and ours,
+# /work/shared/notes/sg13g2_io.md), i.e. y >= 133 um, which a TopMetal2 wire reaches from the core side.
+# Pad pins (y = 0) are reached by their bond pad. Any other pin is enclosed by the rails (Metal3...TopMetal2)
+# and by the kit pads' OBS: it is disconnected here and listed in reports/.../chip_pins.txt; so is a
+# pad-only pin whose net also has core-side terminals.
+set TM2_FREE_Y [expr { round(133.0 * $dbu) }]
+proc pin_class { mterm height ymin_tm2 } {
+  set core 0; set pad 0
+  foreach mp [$mterm getMPins] {
+    foreach box [$mp getGeometry] {
+      set l [[$box getTechLayer] getName]
+      if { [$box yMax] >= $height } { set core 1 }
+      if { $l == "TopMetal2" && [$box yMin] >= $ymin_tm2 } { set core 1 }
+      if { [$box yMin] == 0 } { set pad 1 }
+    }
+  }
+  if { $core } { return core }
+  if { $pad } { return pad }
+  return enclosed
+}
+set pinlog [open $::env(REPORTS_DIR)/chip_pins.txt w]
+puts $pinlog "# pins of our ring cells disconnected (chip/footprint.tcl): instance pin class net"
+foreach inst [$block getInsts] {
+  set m [$inst getMaster]
+  if { [string match sg13g2_* [$m getName]] || [$m getType] == "CORE" } { continue }
+  foreach it [$inst getITerms] {
+    set net [$it getNet]
+    set mt [$it getMTerm]
+    if { $net == "NULL" || [$mt getSigType] == "POWER" || [$mt getSigType] == "GROUND" } { continue }
+    set cls [pin_class $mt [$m getHeight] $TM2_FREE_Y]
+    set others [expr { [llength [$net getITerms]] - 1 }]
+    if { $cls == "enclosed" || ($cls == "pad" && $others > 0) } {
+      puts $pinlog "[$inst getName] [$mt getName] $cls [$net getName]"
+      $it disconnect
+    }
+  }
+}
+close $pinlog
+
 place_corners sg13g2_Corner
 set iofill [regexp -all -inline {\S+} $::env(IO_FILLER_CELLS)]
 foreach row {IO_NORTH IO_EAST IO_SOUTH IO_WEST} {
@@ -163,6 +207,19 @@ foreach inst $our_pads {
 
 remove_io_rows
 
+# no routing between the IO rows and the die edge (bond pads, seal-ring space) below TopMetal2: the global
+# router otherwise reached a pad cell's pad pin (y = 0) from outside for a net that also has core pins
+set die [$block getDieArea]
+set io [expr { round($IO_OFFSET * $dbu) }]
+foreach lname {Metal1 Metal2 Metal3 Metal4 Metal5 TopMetal1} {
+  set layer [[[ord::get_db] getTech] findLayer $lname]
+  foreach r [list [list 0 0 [$die xMax] $io] [list 0 [expr {[$die yMax] - $io}] [$die xMax] [$die yMax]] \
+                  [list 0 0 $io [$die yMax]] [list [expr {[$die xMax] - $io}] 0 [$die xMax] [$die yMax]]] {
+    odb::dbObstruction_create $block $layer {*}$r
+  }
+}
+
 # connecting pg pins made vddls_pad a POWER net; it is routed by the signal router
 $vddls setSigType SIGNAL
+foreach bt [$vddls getBTerms] { $bt setSigType SIGNAL }
 

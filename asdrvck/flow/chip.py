@@ -370,6 +370,112 @@ def cmd_lvs(a) -> int:
     return 0 if info["match"] else 1
 
 
+# ---------------------------------------------------------------------------------------------------------
+# reports/chip.md
+
+def stage_times(work: Path) -> list[tuple[str, str]]:
+    logs = Path(work) / "logs" / "ihp-sg13g2" / "asdrvck_chip" / "base"
+    out = []
+    for f in sorted(logs.glob("*.log")):
+        m = re.search(r"Elapsed time: (\S+)\[h:\]min:sec", f.read_text(errors="replace"))
+        if m:
+            out.append((f.stem, m.group(1)))
+    return out
+
+
+def sta_summary(text: str) -> dict:
+    d = {}
+    for key in ("wns", "tns"):
+        m = re.search(rf"^{key}\s+(?:max\s+)?(-?[\d.]+)", text, re.M)
+        if m:
+            d[key] = float(m.group(1))
+    m = re.findall(r"^worst slack (max|min)\s+(-?[\d.]+)", text, re.M)
+    for k, v in m:
+        d[f"worst_slack_{k}"] = float(v)
+    return d
+
+
+def cmd_report(a) -> int:
+    out = Path(a.out)
+    work = out / "orfs"
+    res, rep = results_dir(work), Path(work) / "reports" / "ihp-sg13g2" / "asdrvck_chip" / "base"
+    L = ["# asdrvck_chip — the OpenROAD chip with every cell (issue 8 section 3)", "",
+         "Written by `python -m asdrvck.flow.chip report` at the end of `make chip`; every number below is read",
+         "from the results of that run under build/chip (commands in each section).", ""]
+    rt = out / "run_time.txt"
+    L += ["## Run", ""]
+    L.append(f"- `make chip` on this machine: {rt.read_text().strip() if rt.exists() else 'not measured (no build/chip/run_time.txt)'}")
+    ot = out / "orfs_time.txt"
+    if ot.exists():
+        L.append(f"- of which the ORFS flow: {ot.read_text().strip()}")
+    st = stage_times(work)
+    if st:
+        L += ["- ORFS stages (elapsed, from build/chip/orfs/logs): " + ", ".join(f"{n} {t}" for n, t in st)]
+    L.append("")
+    # design content
+    if (res / "6_final.def").exists():
+        comps = def_components(res / "6_final.def")
+        from collections import Counter
+        cnt = Counter(comps.values())
+        ours = [c.stem for c in sorted(Path(a.lef_dir).glob("*.lef"))]
+        L += ["## What is in the routed DEF (build/chip/orfs/results/.../6_final.def)", "",
+              "| cell of ours | instances |", "|---|---|"]
+        L += [f"| {c} | {cnt.get(c, 0)} |" for c in ours]
+        kitpads = {k: v for k, v in cnt.items() if k.startswith("sg13g2_IOPad") or k == "sg13g2_Corner"}
+        fill = sum(v for k, v in cnt.items() if k.startswith("sg13g2_Filler"))
+        std = sum(v for k, v in cnt.items() if k.startswith("sg13g2_") and k not in kitpads
+                  and not k.startswith("sg13g2_Filler"))
+        L += ["", f"Kit pads: {', '.join(f'{k} ×{v}' for k, v in sorted(kitpads.items()))}; kit IO fillers {fill}; "
+              f"kit standard cells (incl. fill/decap/tap) {std}; bond pads {cnt.get('bondpad_70x70', 0)}.", ""]
+    drt = rep / "5_route_drc.rpt"
+    if drt.exists():
+        L += [f"Detailed routing: {drt.read_text().count('violation type')} violations left "
+              f"(build/chip/orfs/reports/.../5_route_drc.rpt).", ""]
+    # STA
+    sta = out / "sta.txt"
+    L += ["## Timing (OpenSTA, `python -m asdrvck.flow.chip sta`)", ""]
+    if sta.exists():
+        t = sta.read_text()
+        sm = sta_summary(t)
+        L.append(f"- {', '.join(f'{k} {v:.3f} ns' for k, v in sm.items()) or 'no summary found'}")
+        m = re.search(r"(Startpoint:.*?slack \([A-Z]+\))", t, re.S)
+        if m:
+            L += ["", "Worst setup path:", "", "```", m.group(1).strip(), "```"]
+    else:
+        L.append("- not run")
+    L.append("")
+    # DRC
+    L += ["## Kit DRC on the merged GDS (`python -m asdrvck.flow.chip drc`, run_drc.py --no_density)", ""]
+    for name, what in (("drc.json", "all rules but density"), ("drc_density.json", "density only")):
+        f = out / name
+        if f.exists():
+            r = json.loads(f.read_text())
+            rules = ", ".join(f"{k} {v}" for k, v in sorted(r["rules"].items(), key=lambda kv: -kv[1]))
+            L.append(f"- {what}: {'finished' if r['finished'] else 'DID NOT FINISH'}, {r['markers']} markers in "
+                     f"{r['seconds']} s{': ' + rules if rules else ''}")
+        elif name == "drc.json":
+            L.append(f"- {what}: not run")
+    L.append("")
+    L += ["## Kit LVS (`python -m asdrvck.flow.chip lvs`)", ""]
+    f = out / "lvs.json"
+    if f.exists():
+        r = json.loads(f.read_text())
+        if r.get("finished"):
+            L.append(f"- {'**match**' if r['match'] else '**no match**'} in {r['seconds']} s (extraction "
+                     f"{r.get('extract_seconds')} s); black boxes: layout {len(r['blackboxed_layout'])} "
+                     f"circuits, reference {len(r['blackboxed_ref'])}: {', '.join(r['blackboxed_ref'])}")
+        else:
+            L.append(f"- did not finish (extraction stopped after {r.get('extract_seconds')} s)")
+    else:
+        L.append("- not run")
+    L.append("")
+    if a.notes and Path(a.notes).exists():
+        L += [Path(a.notes).read_text().strip(), ""]
+    Path(a.report).write_text("\n".join(L) + "\n")
+    print(f"report: {a.report}")
+    return 0
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m asdrvck.flow.chip", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -403,8 +509,13 @@ def main(argv=None) -> int:
     s.add_argument("--out", default="build/chip")
     s.add_argument("--build", default="build")
     s.add_argument("--platform", default="/opt/orfs/flow/platforms/ihp-sg13g2")
+    s = sub.add_parser("report")
+    s.add_argument("--out", default="build/chip")
+    s.add_argument("--report", default="reports/chip.md")
+    s.add_argument("--lef-dir", default="lef")
+    s.add_argument("--notes", default="chip/NOTES.md", help="hand-written notes appended to the report")
     a = ap.parse_args(argv)
-    return {"lvs": cmd_lvs, "stub-lib": cmd_stub_lib, "derive-lib": cmd_derive_lib, "drc": cmd_drc, "png": cmd_png, "sta": cmd_sta}[a.cmd](a)
+    return {"report": cmd_report, "lvs": cmd_lvs, "stub-lib": cmd_stub_lib, "derive-lib": cmd_derive_lib, "drc": cmd_drc, "png": cmd_png, "sta": cmd_sta}[a.cmd](a)
 
 
 if __name__ == "__main__":

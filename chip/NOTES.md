@@ -1,0 +1,33 @@
+## How the chip is built (chip/, asdrvck/flow/chip.py)
+
+- Design: `chip/prbs_core.v` (PRBS7 x^7+x^6+1, 4:1 serializer, receive checker with a sticky `err`) is the only
+  synthesised logic (kit `sg13g2_stdcell`); `chip/asdrvck_chip.v` instances the pads, our cells and the core.
+  Data path: core → 8 × `ls_up` (core rows, 1.2 → 3.3 V) → `lvds_tx` DP/DN, `vm_driver` INP/INN, `hybrid_tx` A/AB,
+  `hyb_isrc` A/AB; core → `lshift` (pad pitch) → `lvds_c` DP/DN; `lshift` OUTB → `ls_dn` → core (loop-back);
+  `lvds_rx` (its own pad pins) → core. Bias: `bias` (IREF from a kit analog pad) → VBP/VBN of every cell that
+  takes them; `bias_aux` → VBNEA, VCM; `lvds_cmfb` senses lvds_tx OUTP/OUTN and drives its VBN. `lvds_c`'s two
+  ports go out through `rterm_rppd` and `rterm_rsil`; `vm_slice` with `vm_ea`/`vm_ea_p` closes its loop through
+  the pad net `vso_pad`.
+- Pad ring (`chip/footprint.tcl`, after the platform's pad.tcl): die 2300 × 1500 µm, IO rows at 140 µm (bond pad
+  70 + seal-ring offset 70). Our cells sit IN the IO rows like the kit pads: CLASS PAD masters (today lvds_tx,
+  lvds_rx) through `place_pad`; CLASS BLOCK masters placed with odb in the south/north rows in the orientation
+  `place_pad` gives a pad of that row (they have no R90 symmetry, so not on east/west). Their rails abut the kit
+  pads' and fillers' (`place_io_fill`, `connect_by_abutment`). Kit pads get bond pads by `place_bondpad`; our
+  CLASS PAD cells get one `bondpad_70x70` per TopMetal2 pad pin at y = 0, 5 µm in as the kit's.
+- Pad-facing nets of CLASS BLOCK cells (vm_driver, hybrid_tx, hyb_isrc, rterm_*, vm_slice) leave at the core
+  edge, so they are routed through the core area to kit `sg13g2_IOPadAnalog` pads (pad pin on the core side).
+- 3.3 V for the core-row `ls_up`: neither the kit pads nor ours bring iovdd to a core-side pin, so `ls_up`'s
+  VDDIO is the net of its own analog pad `vddls_pad`, routed as a signal net (tied to IOVDD off chip).
+- Liberty: the run reads `lib/` through `build/chip/asdrvck_<corner>.lib`, a generated copy in which the 24
+  analog (bias) pins are `inout` instead of `input` (every bias strap is INPUT in the LEF and Liberty, also on
+  the cells that drive it, and ORFS synthesis ties an undriven net to `sg13g2_tielo`); the kit's
+  `sg13g2_IOPadAnalog` has no Liberty in the platform, so it gets a generated pins-only stub
+  (`build/chip/asdrvck_chip_stubs.lib`). Our analog cells and ls_up/ls_dn carry no timing arcs in lib/ at the
+  time of the run: they are timing black boxes in STA.
+- `eliminate_dead_logic` (ORFS floorplan) removed the two ls_up cells that drive lvds_tx: `chip/constraint.sdc`
+  marks every instance dont_touch in OpenROAD, `chip/footprint.tcl` lifts it before the global connections.
+- LVS black boxes (narrow, stated): the kit IO cells (`sg13g2_IOPad*`, `sg13g2_Corner`, `sg13g2_Filler*`) and
+  the bond pads keep their pins and lose their content on BOTH sides (layout netlist from the kit deck's
+  extraction, reference from OpenROAD `write_cdl` + CDL of the masters); everything else — the kit
+  standard cells, every cell of ours (against `build/<cell>.sch.cdl`), the top-level nets — is compared by
+  the kit deck (`run_lvs.py --layout_netlist`) with its own options.
