@@ -118,6 +118,12 @@ clean:
 kit-xor: cells
 	$(PY) -m asdrvck.kitxor
 
+# planted fault 4, second half: ngspice on the Magic R+C extracted clean and skew-detour hybrid_tx (output-current
+# glitch; tests/cases/fault_skew_detour.py, reports/faults.md); ~15 min on a busy machine, so not in make test
+.PHONY: fault-glitch
+fault-glitch: build/hybrid_tx.gds
+	$(PY) tests/cases/fault_skew_detour.py --glitch build build/faults/glitch
+
 # Liberty of the logic cells (lshift, lvds_tx, lvds_rx) at the kit's sg13g2_io corners: ngspice on the
 # Magic-extracted RC netlists -> lib/asdrvck_<corner>.lib (asdrvck/liberty.py)
 .PHONY: liberty

@@ -190,10 +190,15 @@ def _run(cmd, cwd, timeout, env=None) -> tuple[int | str, str]:
 
 
 def extract(cell: str, tool: str = "magic", build_dir="build", out_dir=None, timeout: float = 900,
-            kpex=None, kpex_mode: str = "CC", mode: str = "rc") -> Path:
+            kpex=None, kpex_mode: str = "CC", mode: str = "rc", top_labels_only: bool = False) -> Path:
     """Extract build_dir/<cell>.gds with `tool` ('magic': R+C, 'kpex': klayout-pex 2.5D C) and return the
     netlist path build_dir/pex/<cell>/<cell>.{magic_rc,kpex_c}.spice (subckt <cell>, LEF pin order).
     mode="c" (Magic only): capacitance and coupling without the resistor network, <cell>.magic_c.spice.
+    top_labels_only (Magic): Magic reads a copy of the GDS without the subcells' texts. In the flattened cell
+    Magic's extresist ties every labelled point of a net (the subcells' pin labels too) to the net's one port
+    node, which shorts the wiring between a lane pin and its subcells' pins (measured on hybrid_tx: net A's
+    switch gates 8 ohm from pin A with the subcell labels, 167 ohm without, where a 0.2 um meander is drawn in
+    between; tests/cases/fault_skew_detour.py). Node names inside subcells are then Magic's generated ones.
     Writes <cell>.<suffix>.json beside it (seconds, tool ports, log path)."""
     from . import tech
     if tool not in SUFFIX:
@@ -214,6 +219,8 @@ def extract(cell: str, tool: str = "magic", build_dir="build", out_dir=None, tim
     work.mkdir()
     out = out_dir / f"{cell}.{suffix}.spice"
     out.unlink(missing_ok=True)
+    if top_labels_only and tool == "magic":
+        gds = _strip_sublabels(gds, cell, work / f"{cell}.toplabels.gds")
     t0 = time.time()
     if tool == "magic":
         raw = work / f"{cell}.raw.spice"
@@ -241,6 +248,24 @@ def extract(cell: str, tool: str = "magic", build_dir="build", out_dir=None, tim
     info = write_wrapped(raw.read_text(), cell, pins, suffix, out, header)
     info.update({"cell": cell, "tool": tool, "mode": mode, "seconds": secs, "exit": rc, "netlist": str(out)})
     (out_dir / f"{cell}.{suffix}.json").write_text(json.dumps(info, indent=1))
+    return out
+
+
+def _strip_sublabels(gds: Path, cell: str, out: Path) -> Path:
+    """A copy of the GDS in which only the top cell `cell` keeps its texts."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cell)
+    if top is None:
+        raise PexError(f"{gds}: no cell {cell}")
+    for c in ly.each_cell():
+        if c.cell_index() != top.cell_index():
+            for li in ly.layer_indexes():
+                shapes = c.shapes(li)
+                for t in list(shapes.each(kdb.Shapes.STexts)):
+                    shapes.erase(t)
+    ly.write(str(out))
     return out
 
 
