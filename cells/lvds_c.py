@@ -1,110 +1,128 @@
-"""lvds_c: current-reuse LVDS driver "C" (two output ports U and D, one supply current), 3.3 V thick-oxide devices.
+"""lvds_c: two-port current-reuse LVDS driver "C" with its own two common-mode loops, 3.3 V thick-oxide devices,
+a pad-ring IO cell four 80 um slots wide (one bond pad per output).
 
 Paper: shared/seeds/001_48548f6eac7af9a7.txt (Tanoi and Endoh, "A 3-mW/Gbps 1.8-V current-reuse LVDS driver with
 30 % power reduction using vertical MOSFETs"), Fig. 1(c), driver "C" = the proposed topology with planar MOSFETs.
+Only the paper's text is available (not the figure); what follows is our reading of it, stated as such.
 
-Reading of Fig. 1(c) (only the paper's text is available, not the figure; this is our reading of it):
-- "Since the U-port current is reused in D-port, the power consumption is reduced to approximately half": the U-port
-  switch cell (an H-bridge) and the D-port switch cell are stacked between VDDIO and VSSIO, so the one loop current
-  flows first through the U-port load and then through the D-port load. The U-port load (100 ohm, R_L of
-  section 3) sits across OUTUP/OUTUN in the upper half of the stack, the D-port load across OUTDP/OUTDN in the
-  lower half; the node between the two switch cells is MID.
-- "cascaded current mirror with shared MOSFET ... M4, M5 are shared with the current mirror and the switch cell
-  (SW cell), the V_DD is reduced equal to V_s": the output branch of the NMOS current mirror (MSK, gate VBN) has no
-  cascode device of its own; its cascode devices are the D-port switch cell's NMOS pair (our MNDP/MNDN = the paper's
-  M4/M5), which sit right on the mirror's output node BOT. One device drop (V_s) less in the stack than a mirror +
-  cascode + switch (the paper's Fig. 2(a) vs 2(b)). Electrically (and for LVS) the branch is the sink MSK with the
-  two D-port NMOS switches on its drain.
-- "we use the NMOS source follower in the down-side loop for stable operation": an NMOS follower MSF from VDDIO onto
-  MID (gate VCM, a bias input). It fixes MID, i.e. the split of VDDIO between the two ports, and supplies the
-  difference between the mirror's sink current (slightly larger) and the upper current source MCS's current: the
-  two current sources in series would otherwise leave MID undetermined (and an NMOS follower can only source, hence
-  I_sink > I_source by design).
-- The top of the stack is a PMOS current source MCS (gate VBP, a bias input) as in driver A (cells/lvds_tx.py), so
-  the U-port current does not depend on the switch resistances; the U-port common mode is then set by MID.
+What the paper fixes (section 2, section 3, Table I footnote):
+- two output ports U and D, "the U-port current is reused in D-port": one loop current flows from VDDIO through the
+  U-port switch cell and its 100 ohm load, then through the D-port switch cell and its load, to VSSIO;
+- the port common modes are referenced to V_RU = 3 V_DD / 4 and V_RD = V_DD / 4 (Table I footnote);
+- a feedback error V_cmd.err per port (Fig. 6(b)): each port has a common-mode loop; "we use the NMOS source follower
+  in the down-side loop for stable operation";
+- mirror ratio 40 and I_M = 2.5 mA for a 200 mV V_OD target into R_L = 100 ohm (section 3).
 
-    MCS   PMOS  TOP   <- VDDIO   gate VBP   U-port current source (I_U)
-    MPUP  PMOS  OUTUP <- TOP     gate DN    } U-port switch cell: DP high -> MPUP, MNUN on,
-    MPUN  PMOS  OUTUN <- TOP     gate DP    }   TOP -> OUTUP -> R_L(U) -> OUTUN -> MID
-    MNUP  NMOS  OUTUP -> MID     gate DN    }
-    MNUN  NMOS  OUTUN -> MID     gate DP    }
-    MSF   NMOS  VDDIO -> MID     gate VCM   source follower in the down-side loop, bulk VSSIO
-    MPDP  PMOS  OUTDP <- MID     gate DN    } D-port switch cell: DP high -> MPDP, MNDN on,
-    MPDN  PMOS  OUTDN <- MID     gate DP    }   MID -> OUTDP -> R_L(D) -> OUTDN -> BOT
-    MNDP  NMOS  OUTDP -> BOT     gate DN    } shared: switch and cascode of the mirror (paper's M4/M5)
-    MNDN  NMOS  OUTDN -> BOT     gate DP    }
-    MSK   NMOS  BOT   -> VSSIO   gate VBN   current-mirror output (I_M), its diode input outside the cell
-Both ports carry the same data (DP/DN, 0 / 3.3 V, cells/lshift.py); OUTUP and OUTDP are the true outputs.
+Our reading and why (hv devices at VDDIO 3.3 V; all numbers measured on the schematic with sim/lvds_c_dc.spice):
+- With U at 3/4 VDDIO (2.48 V) and D at 1/4 VDDIO (0.83 V), an NMOS switch between the U outputs and the stack's
+  middle would have its source near 2.3 V and only ~1 V of gate drive from 3.3 V: it does not conduct (the previous
+  lvds_c, U-bridge NMOS 240 um, could only hold the ports 0.5 V apart, U 1.90 V / D 1.42 V). So the U-port switch
+  cell is four PMOS (gate low = on: the low-side pair takes the opposite data) and the D-port switch cell four NMOS
+  (gate high = on). The paper's U-port low side at 1.8 V (V_RU 1.35 V) has the same constraint.
+- Between the ports sits the up-side loop's element: a PMOS source follower MPF, source MIDU (bottom of the U cell),
+  drain MIDD (top of the D cell), gate VCMU; MIDU = VCMU + |V_GS|, so VCMU sets the U common mode. The down-side
+  loop drives the NMOS source follower MSF (VDDIO -> MIDD, gate VCMD) as the paper says: MIDD = VCMD - V_GS sets the
+  D common mode, and MSF supplies the difference between the sink MSK (I_M, 6 % above the source) and the source
+  MCS (I_U): an NMOS follower can only source, hence I_sink > I_source by design. Loop current path:
+    VDDIO -> MCS -> TOP -> U cell -> MIDU -> MPF -> MIDD (+ MSF) -> D cell -> BOT -> MSK -> VSSIO
+- Each loop: a sense pair (2 x rppd 11.6 k, the lvds_cmfb value) gives the port's common mode CSU / CSD; a ladder of
+  four equal rppd R1..R4 from VDDIO gives VRU = 3/4 and VRD = 1/4 VDDIO (the paper's references as fractions of the
+  supply); a one-stage symmetrical OTA (pair, two diode loads, mirrors to a push-pull output, rail-to-rail output)
+  compares them. The U OTA has an NMOS pair (inputs ~2.5 V) and must output ~0.6 V (MPF's gate); the D OTA a PMOS
+  pair (inputs ~0.8 V) and must output ~1.9 V (MSF's gate): a five-transistor OTA cannot reach either output level,
+  the symmetrical one can. MOS capacitors MCU / MCD (2 x 10 / 5 um) on VCMU / VCMD make the dominant poles: without
+  them the D loop rang for ~40 ns after power-up at 1 Gb/s (concept bench), with them it settles in ~20 ns.
+- Bias: one input, VBP, from the bias cell (cells/bias.py: IREF 100 uA into MPD 6.86 / 0.50). MCS = 182.4 / 0.50
+  = 26.6 x MPD gives I_U ~2.5 mA (the paper's I_M); VBN is made here: MB (= MPD, 100 uA) into MNB, a 1 : 27.6
+  replica of MSK (5.8 vs 160 um, L 0.8), so the sink runs ~6 % above the source (MSF carries the rest). The paper's
+  mirror ratio 40 is the U-OTA tail's ratio here only in spirit: its tail MUT is a 4 / 0.8 copy of MNB (~70 uA).
 
-Numbers from the paper (section 3): V_DD = 1.8 V, R_L = 100 ohm, V_OD target 200 mV, mirror ratio 40 with
-I_M = 40 I_B = 2.5 mA, reference common modes V_RU = 3 V_DD / 4 and V_RD = V_DD / 4 (Table I footnote). Here:
-VDDIO = 3.3 V (the kit's thick-oxide devices), I_M = 2.5 mA as in the paper (|V_OD| = 250 mV into 100 ohm, above
-the paper's 200 mV target), the mirror input I_B = I_M / 40 lives in the bias generator outside the cell. We do not
-use 3.5 mA (LVDS standard, lvds_tx): with the kit's weak hv PMOS the stack of source + 2 switch cells + sink did not
-keep both sources saturated at 3.5 mA in the ss corner (first schematic trial, MNU 80 um, MPD 320 um, VDDIO 3.3 V:
-VOD_U 0.27-0.34 V, BOT down to 0.39 V).
+Devices (W total / L, fingers; PMOS bulk VDDIO, NMOS bulk VSSIO):
+    MCS  P 182.4/0.50 x12  TOP <- VDDIO, gate VBP               U-port current source (I_U)
+    MPUP P 160/0.40 x8     OUTUP <- TOP, gate DN  } U cell high side (DP high: MPUP, MLUN on;
+    MPUN P 160/0.40 x8     OUTUN <- TOP, gate DP  }   TOP -> OUTUP -> R_L(U) -> OUTUN -> MIDU)
+    MLUP P 160/0.40 x8     MIDU <- OUTUP, gate DP } U cell low side (PMOS: source at the output)
+    MLUN P 160/0.40 x8     MIDU <- OUTUN, gate DN }
+    MPF  P 160/0.40 x8     MIDD <- MIDU, gate VCMU   up-side loop follower
+    MSF  N 40/0.45 x4      VDDIO -> MIDD, gate VCMD  down-side loop NMOS source follower (paper)
+    MHDP N 160/0.45 x8     MIDD -> OUTDP, gate DP } D cell high side (DP high: MHDP, MNDN on;
+    MHDN N 160/0.45 x8     MIDD -> OUTDN, gate DN }   MIDD -> OUTDP -> R_L(D) -> OUTDN -> BOT)
+    MNDP N 160/0.45 x8     OUTDP -> BOT, gate DN  } D cell low side = the mirror's cascode (the paper's shared
+    MNDN N 160/0.45 x8     OUTDN -> BOT, gate DP  }   M4/M5: no cascode device of its own under the switches)
+    MSK  N 160/0.80 x8     BOT -> VSSIO, gate VBN    sink I_M
+    MB   P 6.86/0.50 x2, MNB N 5.8/0.80 x2: VBN. U OTA: MUT N 4/0.8 tail (VBN), MU1/MU2 N 10/0.5 (CSU / VRU),
+    MUPA/MUPB P 4/0.5 diodes, MUPC/MUPD P 4/0.5 copies, MUNC/MUND N 4/0.8 (UC diode, VCMU out). D OTA: MDT P
+    3.44/0.5 tail (VBP, 50 uA), MD1/MD2 P 10/0.5 (CSD / VRD), MDNA/MDNB N 4/0.8 diodes, MDNC/MDND N 4/0.8
+    copies, MDPC/MDPD P 4/0.5 (DC diode, VCMD out). MCU, MCD N 20/5 x2 (gate VCMU / VCMD, rest VSSIO).
+    RSU1/RSU2 OUTUP/OUTUN -> CSU, RSD1/RSD2 OUTDP/OUTDN -> CSD, R1 VDDIO-VRU, R2 VRM-VRU, R3 VRM-VRD,
+    R4 VSSIO-VRD: rppd 0.6 / 27 (11.6 k at res_typ).
+Sizing (switches 160 um: drop ~0.1 V each at 2.5 mA; MCS: |V_DS| >= 0.5 V left at VDDIO 3.0 V under V_RU + V_OD / 2)
+and the measured result are in reports/lvds_c.md.
 
-Sizing (ngspice, hv models; sim/lvds_c_dc.spice on build/lvds_c.spice, bias as described there; the stack is
-VDDIO -> MCS -> MPU -> R_L(U) -> MNU -> MID -> MPD -> R_L(D) -> MND -> MSK -> VSSIO, so every drop counts):
-- MCS 240/0.50 (12 x 20 um), the lvds_tx source: |Vgs| ~1.2 V at 2.5 mA; TOP <= 2.33 V leaves |Vds| >= 0.84 V
-  (ss, VDDIO 3.0 V: TOP 2.16 V).
-- MPUP/MPUN 160/0.40 (8 x 20 um): gate drive TOP ~2.2 V, drop ~0.15 V.
-- MNUP/MNUN 240/0.45 (12 x 20 um): the tight spot of the U port. Their source sits at MID ~1.7 V, so body effect
-  raises Vth and the gate overdrive from 3.3 V is small; at 80 um the drop was 0.62 V in ss at VDDIO 3.0 V and it
-  pushed MCS out of saturation (VOD_U 0.21-0.23 V); 240 um restores it (VOD_U 0.245 V).
-- MSF 40/0.45 (4 x 10 um): carries only I_sink - I_U (tens of uA to ~0.2 mA); MID ~ VCM - 0.95 V (Vth with body
-  effect at a 1.7 V source: the effect the paper avoids with vertical MOSFETs).
-- MPDP/MPDN 320/0.40 (16 x 20 um): a PMOS with its source at MID ~1.7 V, |Vgs| only ~1.7 V; this width keeps its
-  drop ~0.3 V so BOT stays >= 0.95 V (ss, VDDIO 3.0 V).
-- MNDP/MNDN 80/0.45 (8 x 10 um): the shared devices, gate 3.3 V over BOT ~1 V, drop ~0.1 V.
-- MSK 160/0.80 (8 x 20 um): Vdsat ~0.35 V at 2.5 mA, L above minimum for output resistance.
-Measured on the built netlist (tt/ss/ff/sf/fs x VDDIO 3.0/3.3/3.6 V, VCM from the bench's common-mode loop):
-|VOD_U| 245-252 mV, |VOD_D| 248-257 mV, TOP <= 2.33 V, BOT >= 0.95 V, driver supply current 2.48-2.57 mA; two lvds_tx
-(3.5 mA, |VOD| 350 mV) draw 6.96-7.06 mA (C/2A = 0.36); two lvds_tx biased at the same 2.5 mA (same VOD) draw
-~5.0-5.1 mA (C/2A = 0.50): the paper's "approximately half". 1 Gb/s into 100 ohm + 1 pF per output (tt, 3.3 V):
-+-247 / +-251 mV, -150 -> +150 mV in 60-90 ps. Common modes (tt, 3.3 V): U 1.90 V, D 1.42 V, i.e. the paper's
-V_RU = 3 V_DD / 4 and V_RD = V_DD / 4 (2.48 / 0.83 V here) are NOT reached: the ports are only ~0.5 V apart because
-the whole span is MNU + MPD drops + VOD; a wider split needs a drop element between the ports (not built).
-
-Layout (four rows, each under a Metal4 supply band of the template, the stack order top to bottom):
-  y 106 (VDDIO band 1): MPUP | MCS | MPUN        TOP bar lower half, MCS source up through Via3
-  y  79 (VDDIO band 0): MPDP | MSF | MPDN        MID bar lower half, MSF drain up through Via3 into VDDIO
-  y  47 (VSSIO band 1): MNUP |     | MNUN        MID bar upper half (6 um), two Metal3 plates up to the y 79 bar
-  y  20 (VSSIO band 0): MNDP | MSK | MNDN        BOT bar lower half, MSK source up through Via3
-The P-port half (gate DN, OUTUP, OUTDP) on the left, its mirror image on the right; MCS/MSF/MSK on the centre line.
-Outputs leave on Metal2 trunks at the cell sides (OUTD outer, OUTU inner) up to the core edge; gates DN/DP are one
-Metal2 column per side joining the four switches' gate bars (the devices' conn_gates poly joins each device's top
-and bottom gate bars), up to the core edge. Bias: VBN slot 0 (y 3.5), VCM slot 1 (y 63), VBP slot 3 (y 137), each
-its own TopMetal2 strap dropped on the centre line. MSF's guard ring (VSSIO) goes down on Metal2 to Metal4 of the
-VSSIO band at y 60 beside the MID plates. No in-cell Metal3 at x < template.SUPPLY_COLUMN_KEEPOUT or its mirror.
+Layout (4 slots = 320 x 180 um; pad pins OUTUP, OUTUN, OUTDP, OUTDN in slots 0..3 at the kit position):
+- U block centred on x 80 (slot edge 0|1): row y 106 (VDDIO band 1) MPUP | MCS | MPUN (switches at 80 -+ 24), row
+  y 79 (VDDIO band 0) MLUP | MPF | MLUN (at 80 -+ 14). TOP and MIDU Metal3 bars as in lvds_tx. Trunks OUTUP at
+  x 44, OUTUN at x 116 (Metal2, 2 um) from the pad pins up to the sense resistors.
+- D block centred on x 240 (slot edge 2|3): row y 47 (VSSIO band 1) MHDP | . | MHDN (240 -+ 14), row y 20 (VSSIO
+  band 0) MNDP | MSK | MNDN (240 -+ 24); MSF alone at (240, 79) under VDDIO (drain Via3 up, source plate down to the
+  MIDD bar, guard ring on Metal2 down to the VSSIO band). Trunks OUTDP x 204, OUTDN x 276.
+- MIDD crosses from MPF to MSF on a Metal4 line in the 60-66 um gap between the VSSIO and VDDIO bands.
+- Gates: each switch row has one Metal2 column per side (row 1 / 4 at -+24, row 2 / 3 at -+14, a column of the
+  inner row passes the outer row's device); they meet on two Metal4 lines, DN y 120-121 and DP y 123-124 (gap
+  119-126); DN and DP pins at the core edge at x 56 and 104.
+- OTAs and the VBN mirror: columns k0..k10 at x 125 + 7.2 k between the blocks (PMOS row y 79, NMOS row y 47),
+  each column a PMOS over an NMOS joined by a Metal3 drain line; VCMU and VCMD leave on Metal4 (y 61-61.8) to MPF
+  and MSF; MCU under the U block (100, 47), MCD at (168.2, 20); VBN to MSK on Metal4 y 33.15-33.85.
+- Resistors stand above the VSSIO band at y 126-134 (rings tied down into it): RSU1 x 48, RSU2 x 120, ladder
+  x 136-154.5, RSD1 x 208, RSD2 x 272; CSU / CSD / VRD on Metal3, down to the OTAs on Metal2 columns.
+- VBP: bias slot 3 (TopMetal2, y 137, slot 0) drops at x 75 onto MCS and runs on Metal4 (y 136-138) to the middle.
+- ESD: not drawn (another engineer adds it). Free room next to the pad pins: y 3-7 over all four slots (nothing but
+  the trunks), and x 6-36 / 284-314 below y 60 (slots 0 and 3 outside the blocks).
 """
+import klayout.db as kdb
 
-from asdrvck import tech  # noqa: F401
+from asdrvck import tech
 
 # ---- paper (section 3) and this design
-I_M = 2.5e-3            # A, the paper's I_M (= 40 I_B)
+I_M = 2.5e-3            # A, the paper's I_M (= 40 I_B): here the U-port current I_U (MCS on bias's VBP)
 R_L = 100.0             # ohm, the paper's load per port
-MIRROR_RATIO = 40       # the paper's I_M / I_B
+MIRROR_RATIO = 40       # the paper's I_M / I_B (its mirror); here MCS / MPD = 26.6 at 100 uA (bias.py's IREF)
 
-MCS = dict(model="sg13_hv_pmos", w=20.0, l=0.50, nf=12)     # 240 um
-MPU = dict(model="sg13_hv_pmos", w=20.0, l=0.40, nf=8)      # 160 um
-MNU = dict(model="sg13_hv_nmos", w=20.0, l=0.45, nf=12)     # 240 um
-MSF = dict(model="sg13_hv_nmos", w=10.0, l=0.45, nf=4)      # 40 um
-MPD = dict(model="sg13_hv_pmos", w=20.0, l=0.40, nf=16)     # 320 um
-MND = dict(model="sg13_hv_nmos", w=10.0, l=0.45, nf=8)      # 80 um
+MCS = dict(model="sg13_hv_pmos", w=15.2, l=0.50, nf=12)     # 182.4 um
+MPU = dict(model="sg13_hv_pmos", w=20.0, l=0.40, nf=8)      # 160 um, U high side
+MLU = dict(model="sg13_hv_pmos", w=20.0, l=0.40, nf=8)      # 160 um, U low side
+MPF = dict(model="sg13_hv_pmos", w=20.0, l=0.40, nf=8)      # 160 um, up-side follower
+MSF = dict(model="sg13_hv_nmos", w=10.0, l=0.45, nf=4)      # 40 um, down-side follower
+MHD = dict(model="sg13_hv_nmos", w=20.0, l=0.45, nf=8)      # 160 um, D high side
+MND = dict(model="sg13_hv_nmos", w=20.0, l=0.45, nf=8)      # 160 um, D low side
 MSK = dict(model="sg13_hv_nmos", w=20.0, l=0.80, nf=8)      # 160 um
+MB = dict(model="sg13_hv_pmos", w=3.43, l=0.50, nf=2)       # 6.86 um = bias MPD
+MNB = dict(model="sg13_hv_nmos", w=2.9, l=0.80, nf=2)       # 5.8 um
+PAIR = dict(w=5.0, l=0.50, nf=2)                            # OTA pairs 10 / 0.5
+PLOAD = dict(model="sg13_hv_pmos", w=4.0, l=1.0, nf=2)      # 8 / 1.0
+NLOAD = dict(model="sg13_hv_nmos", w=4.0, l=1.6, nf=2)      # 8 / 1.6
+MDT = dict(model="sg13_hv_pmos", w=3.44, l=1.0, nf=2)      # 6.88 / 1.0
+MCAP = dict(model="sg13_hv_nmos", w=10.0, l=5.0, nf=2)      # 20 / 5
+RES = dict(model="rppd", w=0.6, l=27.0)                     # 11.6 k
 
-SW_DX = 20.0                 # switch columns at W/2 -+ SW_DX (gate wires run on these x)
-TRUNK_W = 2.0                # 2.5 mA at 2 mA/um (tech LEF DCCURRENTDENSITY) -> 1.25 um needed
-TRUNK_D, TRUNK_U = 7.0, 10.5  # trunk centres, left side (right side mirrored)
-GATE_W = 1.0
+XU, XD = 80.0, 240.0          # block centres (slot edges 0|1 and 2|3)
+SW_O, SW_I = 24.0, 14.0       # switch columns: outer rows (1, 4), inner rows (2, 3)
+TRUNK_DX, TRUNK_W = 36.0, 2.0  # output trunks at block centre -+ 36; 2.5 mA at 2 mA/um -> 1.25 um needed
+GATE_W = 0.5
 TIE = 2.5
-PLATE_DX, PLATE_W = 5.0, 4.0  # MID plates centred at W/2 -+ PLATE_DX
-MID3_H = 6.0                  # row-3 MID bar height: clear of the MSF ring wires' Metal3 landing at y 56-59.5
-SFTIE_X = 30.0                # MSF guard-ring wire centre x (left; right mirrored)
-VBN_SLOT, VCM_SLOT, VBP_SLOT = 0, 1, 3
-
-SYMMETRY = "y"
+K0, KP = 125.0, 7.2           # OTA columns (7.2: ThickGateOx of neighbours TGO.e)
+Y_DN, Y_DP = (120.0, 121.0), (123.0, 124.0)     # Metal4 gate lines
+Y_CM = (61.0, 61.8)           # Metal4 VCMU / VCMD lines
+Y_MIDD = (63.5, 65.3)         # Metal4 MIDD line
+Y_VBN = (33.15, 33.85)        # Metal4 VBN line
+Y_RES = 158.0
+X_RSU, X_RSD = (48.0, 120.0), (208.0, 272.0)
+X_LAD = (154.5, 148.0, 142.0, 136.0)            # R1, R2, R3, R4
+X_R1COL = 127.5                                  # R1's VDDIO column (Metal3) down into VDDIO band 1
+VBP_SLOT = 3
+X_VBP_DROP = 75.0
+PAD_NETS = {"OUTUP": "OUTPUT", "OUTUN": "OUTPUT", "OUTDP": "OUTPUT", "OUTDN": "OUTPUT"}
+VEC = tech.rule("Vn_c1")
 
 
 def _ylim(devs, term):
@@ -123,122 +141,378 @@ def _tie(c, dev, side, y1, y2, top="Metal4"):
     return c.via_stack("Metal1", top, x, y1, x + TIE, y2)
 
 
+def _tie_y(c, dev, where):
+    """guard ring to the band over it, through a stack above ('top') or below ('bottom') the ring"""
+    r = dev.ring
+    x1, x2 = r.center().x - 1.0, r.center().x + 1.0
+    xc = r.center().x
+    # a narrow Metal1 tongue (0.28 um: not "wide" for M1.e) overlaps the ring by 0.05 um, just outside the gate
+    # contact pad inside it; the wide stack stays 0.3 um off the ring (and its Metal2 clear of the gate bar)
+    if where == "top":
+        c.rect("Metal1", xc - 0.14, r.top - 0.05, xc + 0.14, r.top + 0.4)
+        return c.via_stack("Metal1", "Metal4", x1, r.top + 0.3, x2, r.top + 2.8)
+    c.rect("Metal1", xc - 0.14, r.bottom - 0.4, xc + 0.14, r.bottom + 0.05)
+    return c.via_stack("Metal1", "Metal4", x1, r.bottom - 2.8, x2, r.bottom - 0.3)
+
+
+def _pad(c, st, y1, y2, vias=("Via2",), w=None):
+    """Metal3 pad over part of a strip with via columns (Via2: strip to Metal3; Via3: up into the Metal4 band)"""
+    x = st.center().x
+    w = w or max(st.width(), 0.3)
+    y1, y2 = max(y1, st.bottom), min(y2, st.top)
+    box = c.rect("Metal3", x - w / 2, y1, x + w / 2, y2)
+    for cut in vias:
+        c.via_column(cut, x, y1 + VEC, y2 - VEC)
+    return box
+
+
+def _m2(c, x1, y1, x2, y2, w=GATE_W):
+    """Metal2 wire: an L from (x1, y1) vertically to y2, then horizontally to x2"""
+    c.rect("Metal2", x1 - w / 2, min(y1, y2) - w / 2, x1 + w / 2, max(y1, y2) + w / 2)
+    if x2 != x1:
+        c.rect("Metal2", min(x1, x2) - w / 2, y2 - w / 2, max(x1, x2) + w / 2, y2 + w / 2)
+
+
+def _gate_jog(c, x, gate, y_from):
+    """Metal2 column at x from y_from to the gate bar's level, then onto the bar"""
+    yg = gate.center().y
+    c.rect("Metal2", x - GATE_W / 2, min(y_from, yg), x + GATE_W / 2, max(y_from, yg))
+    c.rect("Metal2", min(x - GATE_W / 2, gate.left), gate.bottom, max(x + GATE_W / 2, gate.right), gate.top)
+
+
+def _stack24(c, x, y1, y2, w=1.2):
+    """Metal2 -> Metal4 stack centred on x over y1..y2"""
+    return c.via_stack("Metal2", "Metal4", x - w / 2, y1, x + w / 2, y2)
+
+
+def _res_tie(c, r, y1, y2):
+    x = r.ring.center().x
+    c.rect("Metal1", x - TIE / 2, y1, x + TIE / 2, r.ring.bottom + 0.15)
+    c.via_stack("Metal1", "Metal4", x - TIE / 2, y1, x + TIE / 2, y2)
+
+
 def define(c):
-    W = c.t.WIDTH
-    xc = W / 2
+    W0 = c.t.WIDTH
+    c.slots(4)
     c.rails()
     y1 = sum(c.rail_band("VDDIO", "Metal4", 1)) / 2     # 106.25
     y2 = sum(c.rail_band("VDDIO", "Metal4", 0)) / 2     # 78.75
     y3 = sum(c.rail_band("VSSIO", "Metal4", 1)) / 2     # 47.25
     y4 = sum(c.rail_band("VSSIO", "Metal4", 0)) / 2     # 19.75
-    vss_top = c.rail_band("VSSIO", "Metal4", 1)[1]      # 60
+    vss1_top = c.rail_band("VSSIO", "Metal4", 1)[1]     # 60
+    vdd1_top = c.rail_band("VDDIO", "Metal4", 1)[1]     # 119
+    vss2 = c.rail_band("VSSIO", "Metal4", 2)            # (126, 134)
 
-    mcs = c.mos("CS", at=(xc, y1), d="TOP", g="VBP", s="VDDIO", b="VDDIO", **MCS)
-    msf = c.mos("SF", at=(xc, y2), d="VDDIO", g="VCM", s="MID", b="VSSIO", **MSF)
-    msk = c.mos("SK", at=(xc, y4), d="BOT", g="VBN", s="VSSIO", b="VSSIO", **MSK)
-    half = {}
-    for side, sign, gate, ou, od in (("P", -1, "DN", "OUTUP", "OUTDP"), ("N", +1, "DP", "OUTUN", "OUTDN")):
-        x = xc + sign * SW_DX
-        half[side] = dict(
-            sign=sign, gate=gate, ou=ou, od=od, x=x,
-            pu=c.mos(f"PU{side}", at=(x, y1), d=ou, g=gate, s="TOP", b="VDDIO", **MPU),
-            pd=c.mos(f"PD{side}", at=(x, y2), d=od, g=gate, s="MID", b="VDDIO", **MPD),
-            nu=c.mos(f"NU{side}", at=(x, y3), d=ou, g=gate, s="MID", b="VSSIO", **MNU),
-            nd=c.mos(f"ND{side}", at=(x, y4), d=od, g=gate, s="BOT", b="VSSIO", **MND))
-    hp, hn = half["P"], half["N"]
-    ko = c.t.SUPPLY_COLUMN_KEEPOUT
+    # ================= U block (x 80)
+    mcs = c.mos("CS", at=(XU, y1), d="TOP", g="VBP", s="VDDIO", b="VDDIO", **MCS)
+    mpf = c.mos("PF", at=(XU, y2), d="MIDD", g="VCMU", s="MIDU", b="VDDIO", **MPF)
+    U = {}
+    for side, sign, ou, g1, g2 in (("P", -1, "OUTUP", "DN", "DP"), ("N", +1, "OUTUN", "DP", "DN")):
+        U[side] = dict(
+            sign=sign, out=ou, g1=g1, g2=g2, trunk=XU + sign * TRUNK_DX,
+            pu=c.mos(f"PU{side}", at=(XU + sign * SW_O, y1), d=ou, g=g1, s="TOP", b="VDDIO", **MPU),
+            lu=c.mos(f"LU{side}", at=(XU + sign * SW_I, y2), d="MIDU", g=g2, s=ou, b="VDDIO", **MLU))
 
-    def out_bar(h, dev, y_lo, y_hi, trunk_x):
-        """drain strap of a switch out to its trunk on the cell side (Metal3)"""
-        t1, t2 = trunk_x - TRUNK_W / 2, trunk_x + TRUNK_W / 2
+    def out_bar(h, dev, term, ylo, yhi):
+        """a switch's output strips out to its trunk on the block side (Metal3)"""
+        t = h["trunk"]
         dx1, dx2 = _xspan(dev)
-        bx1, bx2 = (max(t1, ko), dx2) if h["sign"] < 0 else (dx1, min(t2, W - ko))
-        return c.strap(dev, "D", y_lo, y_hi, x1=bx1, x2=bx2)
+        x1, x2 = (t - TRUNK_W / 2, dx2) if h["sign"] < 0 else (dx1, t + TRUNK_W / 2)
+        return c.strap(dev, term, ylo, yhi, x1=x1, x2=x2)
 
-    def tx(h, x):
-        return x if h["sign"] < 0 else W - x
-
-    # ---- row 1: TOP bar (lower half) across MPUP-MCS-MPUN; MCS source (upper half) into VDDIO; U drains out
-    lo, hi = _ylim([mcs, hp["pu"], hn["pu"]], "S")
-    x1, x2 = _xspan(hp["pu"])[0], _xspan(hn["pu"])[1]
+    bars = {n: [] for n in ("OUTUP", "OUTUN", "OUTDP", "OUTDN")}
+    # row 1: TOP lower half across MPUP-MCS-MPUN, MCS source upper half into VDDIO, U drains upper half out
+    lo, hi = _ylim([mcs, U["P"]["pu"], U["N"]["pu"]], "S")
+    x1, x2 = _xspan(U["P"]["pu"])[0], _xspan(U["N"]["pu"])[1]
     c.strap(mcs, "D", lo, y1 - 0.5, x1=x1, x2=x2)
-    for h in (hp, hn):
+    for h in U.values():
         c.strap(h["pu"], "S", lo, y1 - 0.5, x1=x1, x2=x2)
+        bars[h["out"]].append(out_bar(h, h["pu"], "D", y1 + 0.5, hi))
+        _tie(c, h["pu"], -h["sign"], y1 + 2.0, y1 + 5.0)
     c.cuts("Via3", c.strap(mcs, "S", y1 + 0.5, hi))
     for side in (-1, +1):
         _tie(c, mcs, side, y1 + 2.0, y1 + 5.0)
-    bars_u = {}
-    for h in (hp, hn):
-        bars_u[h["ou"]] = [out_bar(h, h["pu"], y1 + 0.5, hi, tx(h, TRUNK_U))]
-        _tie(c, h["pu"], -h["sign"], y1 + 2.0, y1 + 5.0)
-
-    # ---- row 2: MID bar (lower half) across MPDP-MSF-MPDN; MSF drain (upper half) into VDDIO; D drains out
-    lo, hi = _ylim([msf, hp["pd"], hn["pd"]], "S")
-    x1, x2 = _xspan(hp["pd"])[0], _xspan(hn["pd"])[1]
-    mid2 = c.strap(msf, "S", lo, y2 - 0.5, x1=x1, x2=x2)
-    for h in (hp, hn):
-        c.strap(h["pd"], "S", lo, y2 - 0.5, x1=x1, x2=x2)
-    c.cuts("Via3", c.strap(msf, "D", y2 + 0.5, hi))
-    bars_d = {}
-    for h in (hp, hn):
-        bars_d[h["od"]] = [out_bar(h, h["pd"], y2 + 0.5, hi, tx(h, TRUNK_D))]
-        _tie(c, h["pd"], -h["sign"], y2 + 1.5, y2 + 4.5)
-    # MSF guard ring (VSSIO): Metal1-Metal2 beside the ring, Metal2 down to the VSSIO Metal4 band at y 60
+    # row 2: MIDU upper half across MLUP-MPF-MLUN; MLU outputs lower half out; MPF drain (MIDD) lower half + plate
+    lo, hi = _ylim([mpf, U["P"]["lu"], U["N"]["lu"]], "S")
+    x1, x2 = _xspan(U["P"]["lu"])[0], _xspan(U["N"]["lu"])[1]
+    c.strap(mpf, "S", y2 + 0.5, hi, x1=x1, x2=x2)
+    for h in U.values():
+        c.strap(h["lu"], "D", y2 + 0.5, hi, x1=x1, x2=x2)
+        bars[h["out"]].append(out_bar(h, h["lu"], "S", lo, y2 - 0.5))
+        _tie(c, h["lu"], -h["sign"], lo + 0.5, lo + 3.5)
+    pf_bar = c.strap(mpf, "D", lo, y2 - 0.5)
     for side in (-1, +1):
-        t = _tie(c, msf, side, msf.ring.bottom + 0.2, msf.ring.bottom + 2.7, top="Metal2")
-        wx = xc + side * (xc - SFTIE_X)
-        far = wx - 1.25 if side < 0 else wx + 1.25
-        c.rect("Metal2", far, t.bottom, t.right if side < 0 else t.left, t.top)
-        c.rect("Metal2", wx - 1.25, vss_top - 4.0, wx + 1.25, t.top)
-        c.via_stack("Metal2", "Metal4", wx - 1.25, vss_top - 4.0, wx + 1.25, vss_top - 0.5)
+        _tie(c, mpf, side, lo + 0.5, lo + 3.5)
+    plate_u = c.rect("Metal3", XU - 2.0, Y_MIDD[0], XU + 2.0, pf_bar.top)
+    c.cuts("Via3", plate_u & kdb.DBox(XU - 2.0, Y_MIDD[0], XU + 2.0, Y_MIDD[1]))
 
-    # ---- row 3: MID bar (upper half) across MNUP-MNUN, plates up to the row-2 MID bar; U drains out (lower half)
-    lo, hi = _ylim([hp["nu"], hn["nu"]], "S")
-    x1, x2 = _xspan(hp["nu"])[0], _xspan(hn["nu"])[1]
+    # ================= D block (x 240)
+    msk = c.mos("SK", at=(XD, y4), d="BOT", g="VBN", s="VSSIO", b="VSSIO", **MSK)
+    msf = c.mos("SF", at=(XD, y2), d="VDDIO", g="VCMD", s="MIDD", b="VSSIO", **MSF)
+    D = {}
+    for side, sign, od, g3, g4 in (("P", -1, "OUTDP", "DP", "DN"), ("N", +1, "OUTDN", "DN", "DP")):
+        D[side] = dict(
+            sign=sign, out=od, g1=g4, g2=g3, trunk=XD + sign * TRUNK_DX,
+            hd=c.mos(f"HD{side}", at=(XD + sign * SW_I, y3), d=od, g=g3, s="MIDD", b="VSSIO", **MHD),
+            nd=c.mos(f"ND{side}", at=(XD + sign * SW_O, y4), d=od, g=g4, s="BOT", b="VSSIO", **MND))
+    # row 3: MIDD upper half across MHDP-MHDN (6 um: clear of MSF's ring wire landing at y 56-59.5); outputs lower
+    lo, hi = _ylim([D["P"]["hd"], D["N"]["hd"]], "S")
+    x1, x2 = _xspan(D["P"]["hd"])[0], _xspan(D["N"]["hd"])[1]
     mid3 = None
-    for h in (hp, hn):
-        mid3 = c.strap(h["nu"], "S", y3 + 0.5, min(hi, y3 + MID3_H), x1=x1, x2=x2)
-        bars_u[h["ou"]].append(out_bar(h, h["nu"], lo, y3 - 0.5, tx(h, TRUNK_U)))
-        _tie(c, h["nu"], -h["sign"], lo + 0.5, lo + 3.5)
-    for side in (-1, +1):
-        px = xc + side * PLATE_DX
-        c.rect("Metal3", px - PLATE_W / 2, mid3.bottom, px + PLATE_W / 2, mid2.top)
-
-    # ---- row 4: BOT bar (lower half) across MNDP-MSK-MNDN; MSK source (upper half) into VSSIO; D drains out
-    lo, hi = _ylim([msk, hp["nd"], hn["nd"]], "S")
-    x1, x2 = _xspan(hp["nd"])[0], _xspan(hn["nd"])[1]
+    for h in D.values():
+        mid3 = c.strap(h["hd"], "S", y3 + 0.5, min(hi, y3 + 6.0), x1=x1, x2=x2)
+        bars[h["out"]].append(out_bar(h, h["hd"], "D", lo, y3 - 0.5))
+        _tie(c, h["hd"], -h["sign"], lo + 0.5, lo + 3.5)
+    # row 4: BOT lower half across MNDP-MSK-MNDN, MSK source upper half into VSSIO, outputs upper half out
+    lo, hi = _ylim([msk, D["P"]["nd"], D["N"]["nd"]], "S")
+    x1, x2 = _xspan(D["P"]["nd"])[0], _xspan(D["N"]["nd"])[1]
     c.strap(msk, "D", lo, y4 - 0.5, x1=x1, x2=x2)
-    for h in (hp, hn):
+    for h in D.values():
         c.strap(h["nd"], "S", lo, y4 - 0.5, x1=x1, x2=x2)
+        bars[h["out"]].append(out_bar(h, h["nd"], "D", y4 + 0.5, hi))
+        _tie(c, h["nd"], -h["sign"], y4 + 1.0, y4 + 4.0)
     c.cuts("Via3", c.strap(msk, "S", y4 + 0.5, hi))
     for side in (-1, +1):
         _tie(c, msk, side, y4 + 2.0, y4 + 5.0)
-    for h in (hp, hn):
-        bars_d[h["od"]].append(out_bar(h, h["nd"], y4 + 0.5, hi, tx(h, TRUNK_D)))
-        _tie(c, h["nd"], -h["sign"], y4 + 1.0, y4 + 4.0)
+    # MSF: drain upper half into VDDIO; source lower half, plate down to the row-3 MIDD bar; MIDD line lands on it
+    lo, hi = _ylim([msf], "S")
+    c.cuts("Via3", c.strap(msf, "D", y2 + 0.5, hi))
+    sf_bar = c.strap(msf, "S", lo, y2 - 0.5)
+    plate_d = c.rect("Metal3", XD - 1.5, mid3.bottom, XD + 1.5, sf_bar.top)
+    c.cuts("Via3", plate_d & kdb.DBox(XD - 1.5, Y_MIDD[0], XD + 1.5, Y_MIDD[1]))
+    c.rect("Metal4", XU - 2.0, Y_MIDD[0], XD + 1.5, Y_MIDD[1])
+    # MSF guard ring (VSSIO): Metal1-Metal2 left of the ring, Metal2 down to the VSSIO band at y 56-59.5
+    t = _tie(c, msf, -1, msf.ring.bottom + 0.2, msf.ring.bottom + 2.7, top="Metal2")
+    wx = XD - 8.0
+    c.rect("Metal2", wx - 1.25, t.bottom, t.right, t.top)
+    c.rect("Metal2", wx - 1.25, vss1_top - 4.0, wx + 1.25, t.top)
+    c.via_stack("Metal2", "Metal4", wx - 1.25, vss1_top - 4.0, wx + 1.25, vss1_top - 0.5)
 
-    # ---- output trunks (Metal2) from the lowest bar up to the core-edge pin
-    for h in (hp, hn):
-        for net, bars, x in ((h["ou"], bars_u[h["ou"]], tx(h, TRUNK_U)), (h["od"], bars_d[h["od"]], tx(h, TRUNK_D))):
-            pin = c.edge_pin(net, x, TRUNK_W, symmetric=True)
-            trunk = c.rect("Metal2", x - TRUNK_W / 2, min(b.bottom for b in bars), x + TRUNK_W / 2, pin.bottom)
-            for b in bars:
-                c.cuts("Via2", trunk & b)
+    # ================= output trunks: pad pin (y 0) up to the sense resistor's top head
+    rsu = [c.res(f"SU{i + 1}", at=(x, Y_RES), p=n, n="CSU", b="VSSIO", **RES)
+           for i, (x, n) in enumerate(zip(X_RSU, ("OUTUP", "OUTUN")))]
+    rsd = [c.res(f"SD{i + 1}", at=(x, Y_RES), p=n, n="CSD", b="VSSIO", **RES)
+           for i, (x, n) in enumerate(zip(X_RSD, ("OUTDP", "OUTDN")))]
+    heads = {"OUTUP": rsu[0], "OUTUN": rsu[1], "OUTDP": rsd[0], "OUTDN": rsd[1]}
+    for slot, (net, h) in enumerate((("OUTUP", U["P"]), ("OUTUN", U["N"]), ("OUTDP", D["P"]), ("OUTDN", D["N"]))):
+        x = h["trunk"]
+        hp = heads[net].strips["P"][0]
+        trunk = c.rect("Metal2", x - TRUNK_W / 2, 0.0, x + TRUNK_W / 2, hp.top)
+        for b in bars[net]:
+            c.cuts("Via2", trunk & b)
+        c.rect("Metal2", min(x, hp.left), hp.bottom, max(x, hp.right), hp.top)   # onto the resistor's head
+        c.pad_pin(net, slot)
+    for r in rsu + rsd:
+        _res_tie(c, r, vss2[0] + 1.0, vss2[1] - 1.0)
 
-    # ---- gates: one Metal2 column per side, between the rows, joining the switches' gate bars
-    for h in (hp, hn):
-        g1, g2 = h["x"] - GATE_W / 2, h["x"] + GATE_W / 2
-        c.rect("Metal2", g1, h["nd"].gates[0].bottom, g2, h["nu"].gates[1].top)
-        c.rect("Metal2", g1, h["nu"].gates[0].bottom, g2, h["pd"].gates[1].top)
-        c.rect("Metal2", g1, h["pd"].gates[0].bottom, g2, h["pu"].gates[1].top)
-        gpin = c.edge_pin(h["gate"], h["x"], GATE_W, symmetric=True, direction="INPUT")
-        c.rect("Metal2", g1, h["pu"].gates[0].bottom, g2, gpin.bottom)
+    # ================= gates: columns per row and side, Metal4 lines DN / DP, pins
+    stack = {"DN": [], "DP": []}
+    for h, outer, inner in ((U["P"], "pu", "lu"), (U["N"], "pu", "lu"), (D["P"], "nd", "hd"), (D["N"], "nd", "hd")):
+        for dev, net in ((h[outer], h["g1"]), (h[inner], h["g2"])):
+            x = dev.gates[0].center().x
+            yl = Y_DN if net == "DN" else Y_DP
+            g = dev.gates[0]
+            c.rect("Metal2", x - GATE_W / 2, g.bottom, x + GATE_W / 2, yl[1])
+            _stack24(c, x, yl[0], yl[1])
+            stack[net].append(x)
+    for net, yl in (("DN", Y_DN), ("DP", Y_DP)):
+        c.rect("Metal4", min(stack[net]) - 0.6, yl[0], max(stack[net]) + 0.6, yl[1])
+    for net, h in (("DN", U["P"]), ("DP", U["N"])):
+        x = h["pu"].gates[0].center().x
+        pin = c.edge_pin(net, x, 1.0, direction="INPUT")
+        c.rect("Metal2", min(pin.left, x - GATE_W / 2), Y_DN[0], max(pin.right, x + GATE_W / 2), pin.bottom)
 
-    # ---- bias: own TopMetal2 slots, dropped on the centre line
-    g1, g2 = xc - GATE_W / 2, xc + GATE_W / 2
-    sb = c.bias("VBN", VBN_SLOT, drops=[xc])
-    c.rect("Metal2", g1, sb.bottom, g2, msk.gates[1].top)
-    sb = c.bias("VCM", VCM_SLOT, drops=[xc])
-    c.rect("Metal2", g1, sb.bottom, g2, msf.gates[1].top)
-    sb = c.bias("VBP", VBP_SLOT, drops=[xc])
-    c.rect("Metal2", g1, mcs.gates[0].bottom, g2, sb.top)
+    # ================= OTAs and VBN: columns k0..k10 (PMOS row y2, NMOS row y3)
+    kx = [K0 + KP * k for k in range(11)]
+    ps = dict(b="VDDIO", outer="S")
+    ns = dict(b="VSSIO", outer="S")
+    P, N = {}, {}
+    P[0] = c.mos("UPA", at=(kx[0], y2), d="UA", g="UA", s="VDDIO", **ps, **PLOAD)
+    P[1] = c.mos("UPC", at=(kx[1], y2), d="UC", g="UA", s="VDDIO", **ps, **PLOAD)
+    P[2] = c.mos("UPD", at=(kx[2], y2), d="VCMU", g="UB", s="VDDIO", **ps, **PLOAD)
+    P[3] = c.mos("UPB", at=(kx[3], y2), d="UB", g="UB", s="VDDIO", **ps, **PLOAD)
+    P[5] = c.mos("B", at=(kx[5], y2), d="VBN", g="VBP", s="VDDIO", **ps, **MB)
+    P[6] = c.mos("DT", at=(kx[6], y2), d="DT", g="VBP", s="VDDIO", b="VDDIO", outer="D", **MDT)
+    P[7] = c.mos("D1", at=(kx[7], y2), d="DA", g="CSD", s="DT", model="sg13_hv_pmos", **ps, **PAIR)
+    P[8] = c.mos("D2", at=(kx[8], y2), d="DB", g="VRD", s="DT", model="sg13_hv_pmos", **ps, **PAIR)
+    P[9] = c.mos("DPC", at=(kx[9], y2), d="DC", g="DC", s="VDDIO", **ps, **PLOAD)
+    P[10] = c.mos("DPD", at=(kx[10], y2), d="VCMD", g="DC", s="VDDIO", **ps, **PLOAD)
+    N[0] = c.mos("U1", at=(kx[0], y3), d="UA", g="CSU", s="UT", model="sg13_hv_nmos", **ns, **PAIR)
+    N[1] = c.mos("UNC", at=(kx[1], y3), d="UC", g="UC", s="VSSIO", **ns, **NLOAD)
+    N[2] = c.mos("UND", at=(kx[2], y3), d="VCMU", g="UC", s="VSSIO", **ns, **NLOAD)
+    N[3] = c.mos("U2", at=(kx[3], y3), d="UB", g="VRU", s="UT", model="sg13_hv_nmos", **ns, **PAIR)
+    N[4] = c.mos("UT", at=(kx[4], y3), d="UT", g="VBN", s="VSSIO", b="VSSIO", outer="D", **MNB)
+    N[5] = c.mos("NB", at=(kx[5], y3), d="VBN", g="VBN", s="VSSIO", **ns, **MNB)
+    N[7] = c.mos("DNA", at=(kx[7], y3), d="DA", g="DA", s="VSSIO", **ns, **NLOAD)
+    N[8] = c.mos("DNB", at=(kx[8], y3), d="DB", g="DB", s="VSSIO", **ns, **NLOAD)
+    N[9] = c.mos("DNC", at=(kx[9], y3), d="DC", g="DA", s="VSSIO", **ns, **NLOAD)
+    N[10] = c.mos("DND", at=(kx[10], y3), d="VCMD", g="DB", s="VSSIO", **ns, **NLOAD)
+
+    # drain lines NMOS middle strip (upper half) -> PMOS middle strip (lower half)
+    dline = {}
+    for k in (0, 1, 2, 3, 5, 7, 8, 9, 10):
+        sn, sp = N[k].strips["D"][0], P[k].strips["D"][0]
+        ya = y3 + 0.5
+        yb = y2 - 0.5
+        c.via_column("Via2", sn.center().x, ya + VEC, sn.top - VEC)
+        c.via_column("Via2", sp.center().x, sp.bottom + VEC, yb - VEC)
+        x = sn.center().x
+        dline[k] = c.rect("Metal3", x - 0.15, ya, x + 0.15, yb)
+    # sources: PMOS VDDIO outer strips, upper half; NMOS VSSIO outer strips, upper half (lower halves keep bars)
+    for k in (0, 1, 2, 3, 5, 9, 10):
+        for st in P[k].strips["S"]:
+            _pad(c, st, y2 + 0.5, st.top, ("Via2", "Via3"))
+    for k in (1, 2, 5, 7, 8, 9, 10):
+        for st in N[k].strips["S"]:
+            _pad(c, st, y3 + 0.5, st.top, ("Via2", "Via3"))
+    _pad(c, P[6].strips["S"][0], P[6].strips["S"][0].bottom, y2 - 0.5, ("Via2", "Via3"))    # MDT source (middle)
+    _pad(c, N[4].strips["S"][0], y3 + 0.5, N[4].strips["S"][0].top, ("Via2", "Via3"))       # MUT source (middle)
+    # UT bar: lower half across MU1 (S), MUT (D outer), MU2 (S)
+    lo = max(s.bottom for k in (0, 3, 4) for s in N[k].strips["S" if k != 4 else "D"])
+    ux1, ux2 = _xspan(N[0])[0], _xspan(N[4])[1]
+    c.strap(N[0], "S", lo, y3 - 0.5, x1=ux1, x2=ux2)
+    c.strap(N[3], "S", lo, y3 - 0.5, x1=ux1, x2=ux2)
+    c.strap(N[4], "D", lo, y3 - 0.5, x1=ux1, x2=ux2)
+    # DT bar: upper half across MDT (D outer), MD1 (S), MD2 (S)
+    hi = min(s.top for k in (6, 7, 8) for s in P[k].strips["S" if k != 6 else "D"])
+    dx1, dx2 = _xspan(P[6])[0], _xspan(P[8])[1]
+    c.strap(P[6], "D", y2 + 0.5, hi, x1=dx1, x2=dx2)
+    c.strap(P[7], "S", y2 + 0.5, hi, x1=dx1, x2=dx2)
+    c.strap(P[8], "S", y2 + 0.5, hi, x1=dx1, x2=dx2)
+    # guard rings: PMOS above the ring, NMOS below
+    for dev in P.values():
+        _tie_y(c, dev, "top")
+    for dev in N.values():
+        _tie_y(c, dev, "bottom")
+
+    def diode(dev, bar=0):
+        s, g = dev.strips["D"][0], dev.gates[bar]
+        if bar == 0:
+            c.rect("Metal2", s.center().x - 0.1, s.top - 0.2, s.center().x + 0.1, g.bottom + 0.1)
+        else:
+            c.rect("Metal2", s.center().x - 0.1, g.top - 0.1, s.center().x + 0.1, s.bottom + 0.2)
+
+    def join(a, b, bar=0):
+        ga, gb = a.gates[bar], b.gates[bar]
+        c.rect("Metal2", ga.left, max(ga.bottom, gb.bottom), gb.right, min(ga.top, gb.top))
+
+    for dev in (P[0], P[3], P[9], N[1], N[5], N[7]):
+        diode(dev)
+    diode(N[8], bar=1)
+    join(P[0], P[1])
+    join(P[2], P[3])
+    join(P[9], P[10])
+    join(N[1], N[2])
+    # DA: MDNA - MDNC over the top (crossing MDNB), DB: MDNB - MDND under the bottom (crossing MDNC)
+    # (DB runs below the ring ties: stubs at the gate bars' left ends, clear of the tie stacks on the centre)
+    for a, b, bar in ((N[7], N[9], 0), (N[8], N[10], 1)):
+        ga, gb = a.gates[bar], b.gates[bar]
+        yy = ga.center().y + 1.0 if bar == 0 else a.ring.bottom - 3.5
+        xs_ = [g.center().x if bar == 0 else g.left + 0.25 for g in (ga, gb)]
+        for g, x in zip((ga, gb), xs_):
+            c.rect("Metal2", x - GATE_W / 2, min(g.center().y, yy), x + GATE_W / 2, max(g.center().y, yy))
+        c.rect("Metal2", xs_[0] - GATE_W / 2, yy - GATE_W / 2, xs_[1] + GATE_W / 2, yy + GATE_W / 2)
+    # VBN: MUT and MNB top gate bars from a column in the gap k4|k5, down to the VBN Metal4 line, on to MSK
+    xg = (kx[4] + kx[5]) / 2
+    for dev in (N[4], N[5]):
+        _gate_jog(c, xg, dev.gates[0], Y_VBN[0])
+    _stack24(c, xg, Y_VBN[0], Y_VBN[1], w=1.0)
+    xs = XD + 4.0
+    c.rect("Metal4", xg - 0.5, Y_VBN[0], xs + 0.5, Y_VBN[1])
+    _stack24(c, xs, Y_VBN[0], Y_VBN[1], w=1.0)
+    c.rect("Metal2", xs - GATE_W / 2, msk.gates[0].bottom, xs + GATE_W / 2, Y_VBN[1])
+
+    # VCMU: k2's drain line onto the Metal4 line, to MPF's bottom gate bar and MCU; VCMD: k10 -> MSF, MCD
+    mcu = c.mos("CU", at=(100.0, y3), d="VSSIO", g="VCMU", s="VSSIO", b="VSSIO", **MCAP)
+    mcd = c.mos("CD", at=(kx[6], y4), d="VSSIO", g="VCMD", s="VSSIO", b="VSSIO", **MCAP)
+    for cap in (mcu, mcd):
+        c.supply_strips(cap, "S")
+        c.supply_strips(cap, "D")
+        _tie_y(c, cap, "bottom")
+    for k in (2, 10):
+        dl = dline[k]
+        pad = c.rect("Metal3", dl.left - 0.2, Y_CM[0], dl.right + 0.2, Y_CM[1])
+        c.cuts("Via3", pad)
+    xpf = XU + 2.5
+    c.rect("Metal4", xpf - 0.6, Y_CM[0], dline[2].right + 0.2, Y_CM[1])
+    _stack24(c, xpf, Y_CM[0], Y_CM[1])
+    c.rect("Metal2", xpf - GATE_W / 2, Y_CM[0], xpf + GATE_W / 2, mpf.gates[1].top)
+    _stack24(c, 100.0, Y_CM[0], Y_CM[1])
+    c.rect("Metal2", 100.0 - GATE_W / 2, mcu.gates[0].bottom, 100.0 + GATE_W / 2, Y_CM[1])
+    xsf = XD + 4.0
+    c.rect("Metal4", kx[6] - 0.6, Y_CM[0], xsf + 0.6, Y_CM[1])
+    _stack24(c, xsf, Y_CM[0], Y_CM[1])
+    gb = msf.gates[1]
+    c.rect("Metal2", xsf - GATE_W / 2, Y_CM[0], xsf + GATE_W / 2, gb.top)
+    c.rect("Metal2", gb.left, gb.bottom, xsf + GATE_W / 2, gb.top)
+    _stack24(c, kx[6], Y_CM[0], Y_CM[1])
+    c.rect("Metal2", kx[6] - GATE_W / 2, mcd.gates[0].bottom, kx[6] + GATE_W / 2, Y_CM[1])
+
+    # ================= ladder and sense: heads, CSU / CSD / VRU / VRD / VBP wires
+    lad = [c.res(f"R{i + 1}", at=(x, Y_RES), p=p, n=n, b="VSSIO", **RES)
+           for i, (x, p, n) in enumerate(zip(X_LAD, ("VDDIO", "VRM", "VRM", "VSSIO"), ("VRU", "VRU", "VRD", "VRD")))]
+    for r in lad:
+        _res_tie(c, r, vss2[0] + 1.0, vss2[1] - 1.0)
+    r1, r2, r3, r4 = lad
+
+    def hjoin(a, b, term):
+        ha, hb = a.strips[term][0], b.strips[term][0]
+        return c.rect("Metal2", min(ha.left, hb.left), ha.bottom, max(ha.right, hb.right), ha.top)
+
+    vru = hjoin(r2, r1, "N")
+    hjoin(r3, r2, "P")
+    vrd = hjoin(r4, r3, "N")
+    # R4's top head (VSSIO) onto its own guard ring; R1's top head (VDDIO): Metal3 run left, column down into
+    # VDDIO band 1
+    hp = r4.strips["P"][0]
+    c.rect("Metal1", hp.left, hp.bottom, hp.right, r4.ring.top)
+    hp = r1.strips["P"][0]
+    run = c.rect("Metal3", X_R1COL - 0.5, hp.bottom, hp.right, hp.top)
+    c.cuts("Via2", run & hp)
+    col = c.rect("Metal3", X_R1COL - 0.5, vdd1_top - 2.5, X_R1COL + 0.5, hp.top)
+    c.cuts("Via3", kdb.DBox(col.left, vdd1_top - 2.5, col.right, vdd1_top - 0.5))
+
+    def m3_run(x1, x2, head_box, y=None):
+        yy = head_box.center().y if y is None else y
+        run = c.rect("Metal3", min(x1, x2) - 0.35, yy - 0.35, max(x1, x2) + 0.35, yy + 0.35)
+        return run
+
+    # CSU: RSU bottom heads joined on Metal3, down at x 121.5 to MU1's top gate bar
+    hs = [r.strips["N"][0] for r in rsu]
+    ycs = hs[0].center().y
+    xcsu = K0 - 2.6
+    run = m3_run(hs[0].center().x, xcsu, hs[0])
+    for h in hs:
+        c.cuts("Via2", run & h)
+    c.cuts("Via2", run & c.rect("Metal2", xcsu - 0.35, ycs - 0.35, xcsu + 0.35, ycs + 0.35))
+    _gate_jog(c, xcsu, N[0].gates[0], ycs)
+    # CSD: RSD bottom heads on Metal3, down at the gap k6|k7 to MD1's top gate bar
+    hs = [r.strips["N"][0] for r in rsd]
+    xcsd = (kx[6] + kx[7]) / 2
+    run = m3_run(xcsd, hs[1].center().x, hs[0])
+    for h in hs:
+        c.cuts("Via2", run & h)
+    c.cuts("Via2", run & c.rect("Metal2", xcsd - 0.35, ycs - 0.35, xcsd + 0.35, ycs + 0.35))
+    _gate_jog(c, xcsd, P[7].gates[0], ycs)
+    # VRU: from the R1/R2 bottom join straight down the gap k3|k4 to MU2's top gate bar
+    xvru = (kx[3] + kx[4]) / 2
+    c.rect("Metal2", min(vru.left, xvru - GATE_W / 2), vru.bottom, max(vru.right, xvru + GATE_W / 2), vru.top)
+    _gate_jog(c, xvru, N[3].gates[0], vru.center().y)
+    # VRD: R3/R4 bottom join -> Metal3 run at y 139.8 -> gap k8|k9 down to MD2's top gate bar
+    xvrd = (kx[8] + kx[9]) / 2
+    yv = 139.8
+    xa = vrd.center().x
+    c.rect("Metal2", xa - GATE_W / 2, yv - 0.35, xa + GATE_W / 2, vrd.top)
+    run = m3_run(xa, xvrd, None, y=yv)
+    for x in (xa, xvrd):
+        c.cuts("Via2", run & c.rect("Metal2", x - 0.35, yv - 0.35, x + 0.35, yv + 0.35))
+    _gate_jog(c, xvrd, P[8].gates[0], yv)
+
+    # VBP: bias slot 3 (slot 0 of the cell) dropped at x 75 onto MCS; Metal4 run to the gap k5|k6 (MB, MDT)
+    sb = c.bias("VBP", VBP_SLOT, drops=[X_VBP_DROP])
+    c.rect("Metal2", X_VBP_DROP - GATE_W / 2, mcs.gates[0].bottom, X_VBP_DROP + GATE_W / 2, sb.bottom + 0.5)
+    xb = (kx[5] + kx[6]) / 2
+    c.rect("Metal4", X_VBP_DROP, sb.bottom, xb + 0.6, sb.top)
+    _stack24(c, xb, sb.bottom, sb.top)
+    for dev in (P[5], P[6]):
+        _gate_jog(c, xb, dev.gates[0], sb.bottom)

@@ -77,14 +77,15 @@ endmodule
 
 // ---------------------------------------------------------------------------------------------------
 // lvds_c: current-reuse LVDS driver, two ports U and D carrying the same data (cells/lvds_c.py):
-// DP high -> OUTUP, OUTDP high; OUTUN, OUTDN low. VBN, VBP, VCM: analog bias inputs.
+// DP high -> OUTUP, OUTDP high; OUTUN, OUTDN low (four pad pins). VBP: analog bias input (its common-mode loops
+// and VBN are inside the cell).
 `timescale 1ns/10ps
 `celldefine
 module lvds_c (
 `ifdef USE_POWER_PINS
 	VDDIO, VSSIO, VDD, VSS,
 `endif
-	OUTUP, OUTDP, OUTUN, OUTDN, DN, DP, VBN, VCM, VBP);
+	OUTUP, OUTUN, OUTDP, OUTDN, DN, DP, VBP);
 `ifdef USE_POWER_PINS
 	inout VDDIO;
 	inout VSSIO;
@@ -94,14 +95,12 @@ module lvds_c (
 `else
 	wire pwr = 1'b1;
 `endif
-	inout OUTUP;
-	inout OUTDP;
-	inout OUTUN;
-	inout OUTDN;
+	output OUTUP;
+	output OUTUN;
+	output OUTDP;
+	output OUTDN;
 	input DN;
 	input DP;
-	input VBN;
-	input VCM;
 	input VBP;
 
 	// Function

@@ -4,16 +4,15 @@
 module tb_lvds_c;
 	reg DP, DN;
 	wire OUTUP, OUTUN, OUTDP, OUTDN;
-	wire VBN = 1'b0, VBP = 1'b0, VCM = 1'b0;     // analog bias: no logic value
+	wire VBP = 1'b0;                              // analog bias: no logic value
 	integer n = 0, errors = 0;
 `ifdef USE_POWER_PINS
 	reg vddio = 1'b1, vssio = 1'b0, vdd = 1'b1, vss = 1'b0;   // supplies (inout ports want wires)
 	wire VDDIO = vddio, VSSIO = vssio, VDD = vdd, VSS = vss;
-	lvds_c dut (.VDDIO(VDDIO), .VSSIO(VSSIO), .VDD(VDD), .VSS(VSS), .OUTUP(OUTUP), .OUTDP(OUTDP),
-		.OUTUN(OUTUN), .OUTDN(OUTDN), .DN(DN), .DP(DP), .VBN(VBN), .VCM(VCM), .VBP(VBP));
+	lvds_c dut (.VDDIO(VDDIO), .VSSIO(VSSIO), .VDD(VDD), .VSS(VSS), .OUTUP(OUTUP), .OUTUN(OUTUN),
+		.OUTDP(OUTDP), .OUTDN(OUTDN), .DN(DN), .DP(DP), .VBP(VBP));
 `else
-	lvds_c dut (.OUTUP(OUTUP), .OUTDP(OUTDP), .OUTUN(OUTUN), .OUTDN(OUTDN), .DN(DN), .DP(DP),
-		.VBN(VBN), .VCM(VCM), .VBP(VBP));
+	lvds_c dut (.OUTUP(OUTUP), .OUTUN(OUTUN), .OUTDP(OUTDP), .OUTDN(OUTDN), .DN(DN), .DP(DP), .VBP(VBP));
 `endif
 `define VEC(p, m, up, un, dp, dn) begin DP = p; DN = m; #10; n = n + 1; \
 	if (OUTUP !== up || OUTUN !== un || OUTDP !== dp || OUTDN !== dn) begin errors = errors + 1; \
