@@ -198,3 +198,10 @@ chip-signoff: setup
 	-$(PY) -m asdrvck.flow.chip drc $(CHIP_RES)/6_final.gds --mp 3
 	-$(PY) -m asdrvck.flow.chip lvs --work build/chip/orfs --out build/chip
 	$(PY) -m asdrvck.flow.chip report --out build/chip --report reports/chip.md
+
+# Monte Carlo of P/N skew, |V_OD| / V_OS mismatch and vm_driver's quiescent current (issue 10 s3): the kit's
+# _mismatch sections and, in separate runs, its _stat (global) sections, fixed seed, <= 3 ngspice processes;
+# Magic R+C netlists in build/mc/pex, results build/mc/results -> reports/mc.md, docs/mc_*.png
+.PHONY: mc
+mc: setup build/vm_driver.gds build/hybrid_tx.gds build/lvds_tx.gds build/lvds_c.gds build/hyb_isrc.gds build/vm_ea.gds build/vm_ea_p.gds build/vm_slice.gds
+	$(PY) -m asdrvck.mc --half

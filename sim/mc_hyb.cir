@@ -1,0 +1,54 @@
+* mc_hyb: Monte Carlo of the hybrid_tx lane (paper 000 Fig. 6), run by asdrvck/mc.py (setup.inc: the kit's
+* statistical .lib sections, the Magic R+C netlist, vmbias / isrcbias as sim/proof_hyb_dc.spice, .csparam).
+* Data A / AB complementary 0 / VDDIO (ideal, 50 ps edges); pads into 2 x 50 ohm to VCM = VDDIO / 2.
+* Per sample: operating points with A high (H) and low (L): PADP / PADN levels (V_OD, V_OS per state);
+* transient, A rising at 0.3 ns and falling at 2.0 ns: skew = t(PADP crosses the middle of its two DC levels) -
+* t(PADN crosses the middle of its levels), rising (skr) and falling (skf) edge of A.
+.include setup.inc
+.options klu method=gear
+VDD VDDIO 0 {vio}
+VDL VDD 0 1.2
+VCM VCM 0 {vio/2}
+XB VBP VBN VDDIO vmbias
+XBI VBNI VDDIO isrcbias ion=1
+VA A 0 DC 0 PWL(0 0 0.3n 0 0.35n {vio} 2n {vio} 2.05n 0)
+VAB AB 0 DC {vio} PWL(0 {vio} 0.3n {vio} 0.35n 0 2n 0 2.05n {vio})
+X1 VDDIO 0 VDD 0 A AB PP PN VBP VBN VBP VBN VBNI hybrid_tx
+RLP PP VCM 50
+RLN PN VCM 50
+.control
+setseed $&seed
+let k = 0
+while k < nsamp
+  mc_source
+  alter VA dc=$&vio
+  alter VAB dc=0
+  op
+  let x = v(pp)
+  set vph = "$&x"
+  let x = v(pn)
+  set vnh = "$&x"
+  alter VA dc=0
+  alter VAB dc=$&vio
+  op
+  let x = v(pp)
+  set vpl = "$&x"
+  let x = v(pn)
+  set vnl = "$&x"
+  let x = ($vph + $vpl)/2
+  set thp = "$&x"
+  let x = ($vnh + $vnl)/2
+  set thn = "$&x"
+  tran 5p 3.2n 0 20p
+  meas tran tp1 when v(pp)=$thp cross=1
+  meas tran tn1 when v(pn)=$thn cross=1
+  meas tran tp2 when v(pp)=$thp cross=2
+  meas tran tn2 when v(pn)=$thn cross=2
+  let skr = tp1 - tn1
+  let skf = tp2 - tn2
+  echo "MC $&k vph=$vph vnh=$vnh vpl=$vpl vnl=$vnl skr=$&skr skf=$&skf"
+  destroy all
+  let k = k + 1
+end
+.endc
+.end

@@ -1,0 +1,54 @@
+* mc_isrc: Monte Carlo of hyb_isrc, the switched current-source slice of the hybrid_tx lane (paper 000 Fig. 6,
+* eq. 9), run by asdrvck/mc.py: the slice-level stand-in for the lane's P/N skew (the lane's transient costs about
+* 90 s per sample on its Magic R+C netlist, reports/mc.md). setup.inc: the kit's statistical .lib sections, the Magic
+* R+C netlist of hyb_isrc, isrcbias (I_A / 20 into a one-finger replica of tail + switch, mm_ok=0) and .csparam.
+* X and Y each see the line node of the lane: 25 ohm to VCM = VDDIO / 2 (the voltage-mode half's 5 + 45 ohm source
+* in parallel with the 50 ohm load, as in hybrid_tx). A / AB complementary 0 / VDDIO, ideal, 50 ps edges.
+* Per sample: operating points with A high (H) / low (L): X and Y levels; transient, A rising at 0.3 ns and falling at
+* 1.5 ns: skew = t(X crosses the middle of its levels) - t(Y crosses the middle of its levels), skr / skf.
+.include setup.inc
+.options klu method=gear
+VDD VDDIO 0 {vio}
+VCM VCM 0 {vio/2}
+XBI VBNI VDDIO isrcbias ion=1
+VA A 0 DC 0 PWL(0 0 0.3n 0 0.35n {vio} 1.5n {vio} 1.55n 0)
+VAB AB 0 DC {vio} PWL(0 {vio} 0.3n {vio} 0.35n 0 1.5n 0 1.55n {vio})
+X1 VDDIO 0 VDDIO 0 X AB Y A VBNI hyb_isrc
+RX X VCM 25
+RY Y VCM 25
+.control
+setseed $&seed
+let k = 0
+while k < nsamp
+  mc_source
+  alter VA dc=$&vio
+  alter VAB dc=0
+  op
+  let x = v(x)
+  set vph = "$&x"
+  let x = v(y)
+  set vnh = "$&x"
+  alter VA dc=0
+  alter VAB dc=$&vio
+  op
+  let x = v(x)
+  set vpl = "$&x"
+  let x = v(y)
+  set vnl = "$&x"
+  let x = ($vph + $vpl)/2
+  set thp = "$&x"
+  let x = ($vnh + $vnl)/2
+  set thn = "$&x"
+  tran 5p 2.5n 0 5p
+  meas tran tp1 when v(x)=$thp cross=1
+  meas tran tn1 when v(y)=$thn cross=1
+  meas tran tp2 when v(x)=$thp cross=2
+  meas tran tn2 when v(y)=$thn cross=2
+  let skr = tp1 - tn1
+  let skf = tp2 - tn2
+  echo "MC $&k vph=$vph vnh=$vnh vpl=$vpl vnl=$vnl skr=$&skr skf=$&skf"
+  destroy all
+  let k = k + 1
+end
+.endc
+.end
