@@ -17,7 +17,8 @@ cells' xschem schematics, `make schematics`, see `xschem/README.md`),
 `make io-report` (every deck on the kit's sg13g2_io), `make bench`.
 `make pex`: every cell extracted twice, Magic R+C and klayout-pex 2.5D C (its own venv `.venv-pex`, Python 3.12) →
 build/pex/<cell>/<cell>.magic_rc.spice / .kpex_c.spice (drop-in for build/<cell>.spice: same subckt, LEF pin order),
-reports/pex.md; in Python `asdrvck.pex.extract(cell, tool='magic'|'kpex', build_dir='build')`.
+reports/pex.md; in Python `asdrvck.pex.extract(cell, tool='magic'|'kpex', build_dir='build')` (Magic options:
+`mode='c'` capacitance only, `top_labels_only=True` without the subcells' labels, see reports/faults.md).
 `make liberty`: NLDM Liberty of lshift, lvds_tx, lvds_rx at the kit's sg13g2_io corners, ngspice on the Magic RC
 netlists → lib/asdrvck_<corner>.lib and reports/liberty.md (about 25 min per corner on 8 busy cores).
 Every shipped cell is in every corner's file (area and pins from lef/ when written; timing tables for lshift,
@@ -25,6 +26,7 @@ lvds_tx, lvds_rx, ls_up, ls_dn, lvds_c; the analog cells and lanes with pins and
 `make liberty-views` rewrites them from lef/ without simulating (e.g. after a cell's size changes),
 `make sta-pad` runs OpenSTA on our cells into the kit's IOPadOut4mA (tests/cases/sta_pad.tcl).
 `make kit-xor`: XOR of every cell and subcell against every kit io/stdcell cell, 8 orientations → reports/kit_xor.md.
+`make fault-glitch`: planted fault 4 in ngspice, the extracted clean and skew-detour hybrid_tx → reports/faults.md.
 `make chip`: a pad-ring chip that uses every cell (`chip/`: PRBS core of kit standard cells, `ls_up`/`ls_dn` in the
 core rows, our ring cells between kit pads), run by OpenROAD-flow-scripts as installed (`ORFS_FLOW`, default
 /opt/orfs/flow, ihp-sg13g2 platform in place) → build/chip (merged GDS `build/chip/orfs/results/…/6_final.gds`),
