@@ -9,10 +9,11 @@ names, supplies and temperatures (libs.ref/sg13g2_io/lib/sg13g2_io_<corner>.lib:
 nom_temperature), with the kit's model corners (mos_tt/res_typ, mos_ss/res_wcs, mos_ff/res_bcs).
 Every cell with a lef/<cell>.lef is in every file: area = the LEF SIZE, pg_pins = the LEF's POWER/GROUND pins,
 pins = the LEF's signal pins (direction from the LEF for the untimed ones), read when the file is written.
-Timed cells (SPECS: lshift, lvds_tx, lvds_rx, ls_up, ls_dn, lvds_c) carry NLDM tables; the others (bias,
+Timed cells (SPECS: lshift, lvds_tx, lvds_rx, ls_up, ls_dn) carry NLDM tables; the others (bias, lvds_c,
 terminations, amplifiers, slices, the lanes vm_driver and hybrid_tx) carry pins and supplies only. A run of some
 cells replaces those cells; every other timed cell is read back from the existing file (results_from_lib: the .lib
 is the store of a corner's runs) or from the same-named file in a --merge folder.
+Pad cells (LEF CLASS PAD): pad_cell, and is_pad on the cell file's PAD_NETS pins.
 Level shifters (lshift, ls_up LH; ls_dn HL): is_level_shifter, level_shifter_type, std_cell_main_rail on VDD,
 input_signal_level, input/output_voltage_range = the span of the supply over the three corners.
 
@@ -37,9 +38,7 @@ dumps the node voltages and source currents; Python measures
 Test conditions outside the cells: lvds_tx: 100 ohm between OUTP and OUTN (TIA/EIA-644 standard load), VBP from
 3.5 mA into a diode-connected replica of MCS, VBN from a low-passed common-mode loop holding 1.2 V (as
 sim/lvds_tx_dc.spice), DP and DN driven complementary 0/VDDIO; lvds_rx: VBP from 300 uA into a replica of MT (as
-sim/lvds_rx_tran.spice), INP/INN complementary +-100 mV around 1.2 V; lvds_c: 100 ohm across each port, bias as
-asdrvck/vectors.py (VBP 2.5 mA into a replica of MCS, VBN 1.06 x 2.5 mA / 40 into a 1:40 replica of MSK, VCM from a
-loop holding the ports' mean common mode at VDDIO / 2), DP and DN complementary 0/VDDIO; ls_up: A 0/VDD; ls_dn: A
+sim/lvds_rx_tran.spice), INP/INN complementary +-100 mV around 1.2 V; ls_up: A 0/VDD; ls_dn: A
 0/VDDIO (its only supply is VDD). Replicas sit on their own supply source.
 """
 from __future__ import annotations
@@ -101,17 +100,6 @@ def kit_indices() -> dict:
 # level: level-shifter data (type LH/HL, the supply the input swings to, the output's), or None.
 # Every other LEF pin of a cell is written without timing (analog bias, passive nodes), related to the cell's 3.3 V
 # supply pair if it has one (ANALOG_RELATED overrides).
-_LVDS_C_EXTRA = """V_VDDR VDDR 0 {vio}
-IBP VBP 0 2.5m
-XRP VBP VBP VDDR VDDR sg13_hv_pmos w=240u l=0.5u ng=12
-IBN VDDR VBN {ibn:.6g}
-XRN VBN VBN 0 0 sg13_hv_nmos w=4u l=0.8u ng=1
-BCM VCMX 0 V=2.8 - 10*((V(OUTUP)+V(OUTUN)+V(OUTDP)+V(OUTDN))/4 - {half_vio:.6g})
-RCM VCMX VCM 1k
-CCM VCM 0 1n
-RLU OUTUP OUTUN 100
-RLD OUTDP OUTDN 100
-"""
 SPECS = {
     "lshift": dict(
         template="core", ref="IN",
@@ -162,23 +150,8 @@ XREF VBP VBP VDDIO_B VDDIO_B sg13_hv_pmos w=40u l=1u ng=4
         outputs={"X": dict(power="VDD", ground="VSS", swing="full", function="A",
                            arcs=[("A", "positive_unate")])},
         extra="", level=dict(type="HL", main="VDD", inp="VDDIO", out="VDD"), states=("A", "!A")),
-    # lvds_c (cells/lvds_c.py): both ports carry DP/DN; bench as asdrvck/vectors.py and sim/lvds_c_dc.spice
-    # (VBP from I_M = 2.5 mA into a diode replica of MCS, VBN from 1.06 I_M / 40 into a 1:40 replica of MSK, VCM from
-    # a behavioural loop holding the mean port common mode at VDDIO / 2; 100 ohm across each port)
-    "lvds_c": dict(
-        template="pad", ref="DP",
-        drive={"DP": (lambda c: 0.0, lambda c: c["vio"], +1), "DN": (lambda c: 0.0, lambda c: c["vio"], -1)},
-        inputs={"DP": ("VDDIO", "VSSIO"), "DN": ("VDDIO", "VSSIO")},
-        outputs={"OUTUP": dict(power="VDDIO", ground="VSSIO", swing="own", function="DP",
-                               arcs=[("DP", "positive_unate")]),
-                 "OUTDP": dict(power="VDDIO", ground="VSSIO", swing="own", function="DP",
-                               arcs=[("DP", "positive_unate")]),
-                 "OUTUN": dict(power="VDDIO", ground="VSSIO", swing="own", function="DN",
-                               arcs=[("DN", "positive_unate")]),
-                 "OUTDN": dict(power="VDDIO", ground="VSSIO", swing="own", function="DN",
-                               arcs=[("DN", "positive_unate")])},
-        extra=lambda c: _LVDS_C_EXTRA.format(vio=c["vio"], ibn=1.06 * 2.5e-3 / 40, half_vio=c["vio"] / 2),
-        level=None, states=("DP&!DN", "!DP&DN")),
+    # lvds_c is not timed: the cell was redrawn (commit 8b11b2d: both common-mode loops and VBN inside, 4 pad slots)
+    # while its tables were being made with the old cell's external-bias bench; it is written with pins only.
 }
 # the kit's sg13g2_LevelUp, simulated from its CDL (ports renamed to ours) for reports/liberty.md only
 REF_SPECS = {
@@ -227,6 +200,18 @@ def lef_info(cell: str) -> dict:
         u = re.search(r"USE\s+(\w+)", pm.group(2))
         pins[pm.group(1)] = ((d.group(1) if d else "INOUT").upper(), (u.group(1) if u else "SIGNAL").upper())
     return {"size": (float(s.group(1)), float(s.group(2))), "pins": pins}
+
+
+def pad_pins(cell: str) -> list[str]:
+    """Pad-facing pins of a LEF CLASS PAD cell: the cell file's PAD_NETS (cells/<cell>.py, read as text)."""
+    if not re.search(r"^\s*CLASS\s+PAD\b", lef_path(cell).read_text(), re.M):
+        return []
+    src = ROOT / "cells" / f"{cell}.py"
+    m = re.search(r"^PAD_NETS\s*=\s*(\{[^}]*\})", src.read_text(), re.M) if src.is_file() else None
+    if not m:
+        raise LibertyError(f"{cell}: LEF CLASS PAD but no PAD_NETS in {src}")
+    import ast
+    return list(ast.literal_eval(m.group(1)))
 
 
 def lef_area(cell: str) -> float:
@@ -538,8 +523,8 @@ def _untimed_pins(cell: str, skip=()) -> list[str]:
             continue
         pw, gd = _related(cell, pin)
         L += [f"    pin ({pin}) {{", f"      /* {use.lower()} pin: not timed */",
-              f"      direction : {d.lower()};", f"      related_power_pin : {pw};", f"      related_ground_pin : {gd};",
-              "    }"]
+              f"      direction : {d.lower()};"] + (["      is_pad : true;"] if pin in pad_pins(cell) else []) + \
+             [f"      related_power_pin : {pw};", f"      related_ground_pin : {gd};", "    }"]
     return L
 
 
@@ -554,6 +539,9 @@ VKEY = {"VDD": "vdd", "VDDIO": "vio"}
 def cell_text(cell: str, corner_name: str, res: dict | None, idx: dict, area: float) -> list[str]:
     """The cell group. `res` None: the cell is written with its pins and pg_pins only (no timing: an analog cell)."""
     L = [f"  cell ({cell}) {{", f"    area : {area:.10g};", "    dont_use : true;"]
+    pads = pad_pins(cell)
+    if pads:
+        L += ["    pad_cell : true;"]
     if res is None:
         L += ["    /* logic cell not characterised at this corner: pins and supplies only */" if cell in SPECS else
               "    /* analog / passive cell (no logic function): pins and supplies only */"]
@@ -580,7 +568,8 @@ def cell_text(cell: str, corner_name: str, res: dict | None, idx: dict, area: fl
               "    }"]
     for pin, (pw, gd) in spec["inputs"].items():
         cr, cf = any_pt["cap"][pin]
-        L += [f"    pin ({pin}) {{", "      direction : input;", f"      related_power_pin : {pw};",
+        L += [f"    pin ({pin}) {{", "      direction : input;"] + (["      is_pad : true;"] if pin in pads else []) + \
+             [f"      related_power_pin : {pw};",
               f"      related_ground_pin : {gd};", f"      capacitance : {(cr + cf) / 2:.6g};",
               f"      rise_capacitance : {cr:.6g};", f"      fall_capacitance : {cf:.6g};"]
         if lv:
@@ -591,7 +580,8 @@ def cell_text(cell: str, corner_name: str, res: dict | None, idx: dict, area: fl
     first = next(iter(spec["outputs"]))
     pts = lambda f: (lambda i, j: f(res[(i, j)]))
     for pin, o in spec["outputs"].items():
-        L += [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{o["function"]}";',
+        L += [f"    pin ({pin}) {{", "      direction : output;"] + (["      is_pad : true;"] if pin in pads else []) + \
+             [f'      function : "{o["function"]}";',
               f"      related_power_pin : {o['power']};", f"      related_ground_pin : {o['ground']};",
               f"      max_capacitance : {loads[-1]:g};"]
         if lv:
@@ -745,7 +735,7 @@ def has_timing(lib_text: str, cell: str) -> bool:
 
 CHECK_ARC = {"lshift": ("OUT", "IN", "cell_rise"), "lvds_tx": ("OUTP", "DN", "cell_rise"),
              "lvds_rx": ("OUT", "INP", "cell_fall"), "ls_up": ("X", "A", "cell_rise"),
-             "ls_dn": ("X", "A", "cell_fall"), "lvds_c": ("OUTUP", "DP", "cell_fall")}
+             "ls_dn": ("X", "A", "cell_fall")}
 
 
 def check_arc(lib_path: Path, cell: str, simulated: dict, i: int, j: int, tol=0.10) -> tuple[float, float, float]:
@@ -835,10 +825,7 @@ def views_section(lib_dir: Path) -> str:
         else:
             row += "- |" + " - |" * len(CORNERS)
         L.append(row)
-    L += ["", "lvds_c's OUTUP rises slightly before DP crosses 50 % at the fast end of the table (its PMOS switch "
-          "turns on as DN starts to fall; the 50 % point is of the port's own ~0.35 V swing): the small or negative "
-          "entries are measured, not clipped.", "",
-          "## OpenSTA through the kit's pad", "",
+    L += ["", "## OpenSTA through the kit's pad", "",
           "Our `lvds_rx` (1.2 V output) drives the kit's `sg13g2_IOPadOut4mA` core input `c2p`; a core signal goes "
           "through our `ls_up` and `ls_dn` into a second kit pad. Netlist `tests/cases/sta_pad.v`, script "
           "`tests/cases/sta_pad.tcl` (reads `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/lib/sg13g2_io_<corner>.lib` "

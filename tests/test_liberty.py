@@ -84,6 +84,21 @@ def test_level_shifter_attributes():
         assert "is_level_shifter" not in text[a:b]
 
 
+def test_pad_cells_marked():
+    """LEF CLASS PAD cells are pad_cell, their cell files' PAD_NETS pins is_pad; no other cell or pin is."""
+    text = LIBS["typ_1p2V_3p3V_25C"].read_text()
+    npads = 0
+    for cell in CELLS:
+        a, b = liberty._block(text, f"cell ({cell})")
+        blk = text[a:b]
+        is_pad_cell = bool(re.search(r"^\s*CLASS\s+PAD\b", liberty.lef_path(cell).read_text(), re.M))
+        assert ("pad_cell : true;" in blk) == is_pad_cell, cell
+        marked = set(re.findall(r"pin \((\w+)\) \{\n(?:.*\n){0,2}?\s*is_pad : true;", blk))
+        assert marked == set(liberty.pad_pins(cell)), (cell, marked)
+        npads += bool(marked)
+    assert npads >= 2      # lvds_tx and lvds_rx at least (the pad ring)
+
+
 @pytest.mark.parametrize("corner", list(liberty.CORNERS))
 def test_opensta_reads_every_lib(corner, tmp_path):
     lib = LIBS[corner]
