@@ -266,9 +266,20 @@ def skew_budget(bench: str) -> float:
     return BUDGET_FRAC * UI[bench]
 
 
+def levels(s: dict) -> dict:
+    """Node levels in V: a deck prints a level as <name> (mV, floor) and <name>_u (the rest, uV), since ngspice
+    echoes 6 digits; runs before that change printed <name> in V (10 uV resolution)."""
+    out = {k: v for k, v in s.items() if not k.endswith("_u")}
+    for k in out:
+        if f"{k}_u" in s:
+            out[k] = s[k] * 1e-3 + s[f"{k}_u"] * 1e-6
+    return out
+
+
 def measures(bench: str, s: dict) -> dict:
     """Derived measures of one sample (V, A, s). H / L: the two data states."""
     out = {}
+    s = levels(s)
     def pair(prefix, ph, nh, pl, nl):
         vod_h, vod_l = ph - nh, pl - nl
         out[f"{prefix}vod"] = (abs(vod_h) + abs(vod_l)) / 2

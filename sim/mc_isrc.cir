@@ -24,20 +24,32 @@ while k < nsamp
   alter VA dc=$&vio
   alter VAB dc=0
   op
-  let x = v(x)
-  set vph = "$&x"
-  let x = v(y)
-  set vnh = "$&x"
+  let mcv = v(x)*1e3
+  let mcf = floor(mcv)
+  let mcr = (mcv - mcf)*1e3
+  set vph = "$&mcf"
+  set vph_u = "$&mcr"
+  let mcv = v(y)*1e3
+  let mcf = floor(mcv)
+  let mcr = (mcv - mcf)*1e3
+  set vnh = "$&mcf"
+  set vnh_u = "$&mcr"
   alter VA dc=0
   alter VAB dc=$&vio
   op
-  let x = v(x)
-  set vpl = "$&x"
-  let x = v(y)
-  set vnl = "$&x"
-  let x = ($vph + $vpl)/2
+  let mcv = v(x)*1e3
+  let mcf = floor(mcv)
+  let mcr = (mcv - mcf)*1e3
+  set vpl = "$&mcf"
+  set vpl_u = "$&mcr"
+  let mcv = v(y)*1e3
+  let mcf = floor(mcv)
+  let mcr = (mcv - mcf)*1e3
+  set vnl = "$&mcf"
+  set vnl_u = "$&mcr"
+  let x = ($vph + $vph_u/1e3 + $vpl + $vpl_u/1e3)/2e3
   set thp = "$&x"
-  let x = ($vnh + $vnl)/2
+  let x = ($vnh + $vnh_u/1e3 + $vnl + $vnl_u/1e3)/2e3
   set thn = "$&x"
   tran 5p 2.5n 0 5p
   meas tran tp1 when v(x)=$thp cross=1
@@ -46,7 +58,7 @@ while k < nsamp
   meas tran tn2 when v(y)=$thn cross=2
   let skr = tp1 - tn1
   let skf = tp2 - tn2
-  echo "MC $&k vph=$vph vnh=$vnh vpl=$vpl vnl=$vnl skr=$&skr skf=$&skf"
+  echo "MC $&k vph=$vph vph_u=$vph_u vnh=$vnh vnh_u=$vnh_u vpl=$vpl vpl_u=$vpl_u vnl=$vnl vnl_u=$vnl_u skr=$&skr skf=$&skf"
   destroy all
   let k = k + 1
 end

@@ -36,31 +36,55 @@ while k < nsamp
   mc_source
   alter VPR dc=1
   op
-  let x = v(outup)
-  set uph = "$&x"
-  let x = v(outun)
-  set unh = "$&x"
-  let x = v(outdp)
-  set dph = "$&x"
-  let x = v(outdn)
-  set dnh = "$&x"
+  let mcv = v(outup)*1e3
+  let mcf = floor(mcv)
+  let mcr = (mcv - mcf)*1e3
+  set uph = "$&mcf"
+  set uph_u = "$&mcr"
+  let mcv = v(outun)*1e3
+  let mcf = floor(mcv)
+  let mcr = (mcv - mcf)*1e3
+  set unh = "$&mcf"
+  set unh_u = "$&mcr"
+  let mcv = v(outdp)*1e3
+  let mcf = floor(mcv)
+  let mcr = (mcv - mcf)*1e3
+  set dph = "$&mcf"
+  set dph_u = "$&mcr"
+  let mcv = v(outdn)*1e3
+  let mcf = floor(mcv)
+  let mcr = (mcv - mcf)*1e3
+  set dnh = "$&mcf"
+  set dnh_u = "$&mcr"
   alter VPR dc=-1
   op
-  let x = v(outup)
-  set upl = "$&x"
-  let x = v(outun)
-  set unl = "$&x"
-  let x = v(outdp)
-  set dpl = "$&x"
-  let x = v(outdn)
-  set dnl = "$&x"
-  let x = ($uph + $upl)/2
+  let mcv = v(outup)*1e3
+  let mcf = floor(mcv)
+  let mcr = (mcv - mcf)*1e3
+  set upl = "$&mcf"
+  set upl_u = "$&mcr"
+  let mcv = v(outun)*1e3
+  let mcf = floor(mcv)
+  let mcr = (mcv - mcf)*1e3
+  set unl = "$&mcf"
+  set unl_u = "$&mcr"
+  let mcv = v(outdp)*1e3
+  let mcf = floor(mcv)
+  let mcr = (mcv - mcf)*1e3
+  set dpl = "$&mcf"
+  set dpl_u = "$&mcr"
+  let mcv = v(outdn)*1e3
+  let mcf = floor(mcv)
+  let mcr = (mcv - mcf)*1e3
+  set dnl = "$&mcf"
+  set dnl_u = "$&mcr"
+  let x = ($uph + $uph_u/1e3 + $upl + $upl_u/1e3)/2e3
   set thup = "$&x"
-  let x = ($unh + $unl)/2
+  let x = ($unh + $unh_u/1e3 + $unl + $unl_u/1e3)/2e3
   set thun = "$&x"
-  let x = ($dph + $dpl)/2
+  let x = ($dph + $dph_u/1e3 + $dpl + $dpl_u/1e3)/2e3
   set thdp = "$&x"
-  let x = ($dnh + $dnl)/2
+  let x = ($dnh + $dnh_u/1e3 + $dnl + $dnl_u/1e3)/2e3
   set thdn = "$&x"
   tran 5p 2.2n 0 10p
   meas tran tup1 when v(outup)=$thup cross=1
@@ -75,7 +99,7 @@ while k < nsamp
   let skuf = tup2 - tun2
   let skdr = tdp1 - tdn1
   let skdf = tdp2 - tdn2
-  echo "MC $&k uph=$uph unh=$unh upl=$upl unl=$unl dph=$dph dnh=$dnh dpl=$dpl dnl=$dnl skur=$&skur skuf=$&skuf skdr=$&skdr skdf=$&skdf"
+  echo "MC $&k uph=$uph uph_u=$uph_u unh=$unh unh_u=$unh_u upl=$upl upl_u=$upl_u unl=$unl unl_u=$unl_u dph=$dph dph_u=$dph_u dnh=$dnh dnh_u=$dnh_u dpl=$dpl dpl_u=$dpl_u dnl=$dnl dnl_u=$dnl_u skur=$&skur skuf=$&skuf skdr=$&skdr skdf=$&skdf"
   destroy all
   let k = k + 1
 end

@@ -5,6 +5,7 @@
 * replica of the current source, VBN from a behavioural common-mode loop to 1.2 V; bench devices mm_ok=0 (only the
 * cell's devices draw mismatch). Data DP / DN complementary through 50 ohm (a pre-driver's output resistance),
 * V(PR) = -1 / +1. Load: 100 ohm across OUTP-OUTN, 1 pF from each output to ground.
+* Levels are printed as mV (floor) plus the rest in uV (name_u): ngspice echoes 6 digits.
 * Per sample (mc_source redraws every instance; setseed fixes the sequence):
 *   two operating points, PR = +1 (H) and -1 (L): V_OD and V_OS in each state
 *   transient: DP rises at 0.2 ns and falls at 1.2 ns (50 ps edges); each output's threshold is the middle of its
@@ -34,19 +35,31 @@ while k < nsamp
   mc_source
   alter VPR dc=1
   op
-  let x = v(outp)
-  set vph = "$&x"
-  let x = v(outn)
-  set vnh = "$&x"
+  let mcv = v(outp)*1e3
+  let mcf = floor(mcv)
+  let mcr = (mcv - mcf)*1e3
+  set vph = "$&mcf"
+  set vph_u = "$&mcr"
+  let mcv = v(outn)*1e3
+  let mcf = floor(mcv)
+  let mcr = (mcv - mcf)*1e3
+  set vnh = "$&mcf"
+  set vnh_u = "$&mcr"
   alter VPR dc=-1
   op
-  let x = v(outp)
-  set vpl = "$&x"
-  let x = v(outn)
-  set vnl = "$&x"
-  let x = ($vph + $vpl)/2
+  let mcv = v(outp)*1e3
+  let mcf = floor(mcv)
+  let mcr = (mcv - mcf)*1e3
+  set vpl = "$&mcf"
+  set vpl_u = "$&mcr"
+  let mcv = v(outn)*1e3
+  let mcf = floor(mcv)
+  let mcr = (mcv - mcf)*1e3
+  set vnl = "$&mcf"
+  set vnl_u = "$&mcr"
+  let x = ($vph + $vph_u/1e3 + $vpl + $vpl_u/1e3)/2e3
   set thp = "$&x"
-  let x = ($vnh + $vnl)/2
+  let x = ($vnh + $vnh_u/1e3 + $vnl + $vnl_u/1e3)/2e3
   set thn = "$&x"
   tran 5p 2.2n 0 10p
   meas tran tp1 when v(outp)=$thp cross=1
@@ -55,7 +68,7 @@ while k < nsamp
   meas tran tn2 when v(outn)=$thn cross=2
   let skr = tp1 - tn1
   let skf = tp2 - tn2
-  echo "MC $&k vph=$vph vnh=$vnh vpl=$vpl vnl=$vnl skr=$&skr skf=$&skf"
+  echo "MC $&k vph=$vph vph_u=$vph_u vnh=$vnh vnh_u=$vnh_u vpl=$vpl vpl_u=$vpl_u vnl=$vnl vnl_u=$vnl_u skr=$&skr skf=$&skf"
   destroy all
   let k = k + 1
 end

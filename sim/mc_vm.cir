@@ -33,16 +33,28 @@ while k < nsamp
   mc_source
   alter VI dc=1
   op
-  let x = v(pp)
-  set vph = "$&x"
-  let x = v(pn)
-  set vnh = "$&x"
+  let mcv = v(pp)*1e3
+  let mcf = floor(mcv)
+  let mcr = (mcv - mcf)*1e3
+  set vph = "$&mcf"
+  set vph_u = "$&mcr"
+  let mcv = v(pn)*1e3
+  let mcf = floor(mcv)
+  let mcr = (mcv - mcf)*1e3
+  set vnh = "$&mcf"
+  set vnh_u = "$&mcr"
   alter VI dc=-1
   op
-  let x = v(pp)
-  set vpl = "$&x"
-  let x = v(pn)
-  set vnl = "$&x"
+  let mcv = v(pp)*1e3
+  let mcf = floor(mcv)
+  let mcr = (mcv - mcf)*1e3
+  set vpl = "$&mcf"
+  set vpl_u = "$&mcr"
+  let mcv = v(pn)*1e3
+  let mcf = floor(mcv)
+  let mcr = (mcv - mcf)*1e3
+  set vnl = "$&mcf"
+  set vnl_u = "$&mcr"
   alter VI dc=0
   op
   let iout = abs((v(pp) - v(vcm))/50) + abs((v(pn) - v(vcm))/50)
@@ -54,7 +66,7 @@ while k < nsamp
   set sk62 = "$&x"
   let x = mag(r) - 1
   set gr1 = "$&x"
-  echo "MC $&k vph=$vph vnh=$vnh vpl=$vpl vnl=$vnl iq=$iq sk62=$sk62 gr1=$gr1"
+  echo "MC $&k vph=$vph vph_u=$vph_u vnh=$vnh vnh_u=$vnh_u vpl=$vpl vpl_u=$vpl_u vnl=$vnl vnl_u=$vnl_u iq=$iq sk62=$sk62 gr1=$gr1"
   destroy all
   let k = k + 1
 end
