@@ -315,8 +315,9 @@ class Cell:
             raise BuildError(f"{self.name}: pad pin {net} in slot {slot} is outside the cell ({self.width:g} um)")
         layers = self.t.PAD_PIN_LAYERS
         box = self.via_stack(layers[0], layers[-1], x0 + x1, y1, x0 + x2, y2)
-        use = self.pad_nets.get(net)
+        use = self.pad_nets.get(net) or ("INOUT" if self.lane_slot else None)
         if use is None:
+            # (a slot placed in a lane may carry a pad pin of its own; the lane declares PAD_NETS and draws it too)
             raise BuildError(f"{self.name}: pad pin {net}: not in the cell file's PAD_NETS")
         for layer in layers:
             bx1, bx2 = x0 + x1, x0 + x2

@@ -1,6 +1,10 @@
 """Shared layout of the two series-termination cells (rppd and rsil): P half on the left, N half its mirror image.
 
-Pins on the core edge (top), Metal2 tracks: DP/DN from the driver, PADP/PADN to the pads. The resistor length
+Pins on the core edge (top), Metal2 tracks: DP/DN from the driver, PADP/PADN to the pads; the PADP/PADN trunks
+also run down to the pad edge (y 0). Not pad cells (no CLASS PAD, no pad pin, no ESD of their own): a termination
+has two pad nets in one 80 um slot and sits in a lane between the driver and the pads, so in vm_driver the pad pins
+and the kit ESD of PADP/PADN are in the two pad slots beside it (pad_slot below: one bond pad each, bridged to the
+trunks along the pad edge). Stand-alone they are lane slots, built to be placed. The resistor length
 follows from the kit's own model values (sheet resistance in cornerRES.lib res_typ, end resistance rzspec and
 width correction in resistors_mod.lib), so that the drawn resistor plus the cell's own wiring is R_OHM at the typical
 corner: the device is drawn to R_OHM - ROUTE_OHM, where ROUTE_OHM is the Metal1/Via1/Metal2 resistance from the pin
@@ -58,7 +62,8 @@ def termination(c, model, r_ohm, w_um, route_ohm=0.0, y_centre=46.0):
         leg_y1 = r.box.bottom - 1.0 - TRUNK_W
         c.rect("Metal2", bot_bar.left, leg_y1, bot_bar.right, leg_y2)
         c.rect("Metal2", min(pin2.left, bot_bar.left), leg_y1, max(pin2.right, bot_bar.right), leg_y1 + TRUNK_W)
-        c.rect("Metal2", pin2.left, leg_y1, pin2.right, pin2.top)
+        # the trunk runs on down to the pad edge (y 0): in a lane the pad slot beside it (pad_slot) bridges to it
+        c.rect("Metal2", pin2.left, 0.0, pin2.right, pin2.top)
         # substrate tie to VSSIO on Metal4: through the generator's guard ring where it draws one (rppd), else a
         # substrate tap of our own beside the resistor (rsil: the generator's ring trips EXTB.c)
         y1, y2 = c.rail_band("VSSIO", "Metal4", 1)
@@ -70,3 +75,20 @@ def termination(c, model, r_ohm, w_um, route_ohm=0.0, y_centre=46.0):
             x1 = r.box.right + 1.0 if sign < 0 else r.box.left - 3.0
             c.tap("p", x1, ty - 1.5, x1 + 2.0, ty + 1.5)
             c.via_stack("Metal1", "Metal4", x1, ty - 1.5, x1 + 2.0, ty + 1.5)
+
+
+BRIDGE_H = 13.0     # Metal2 bridge pad slot -> termination trunk along the pad edge: 2 mA/um x 13 um = 26 mA
+BRIDGE_X = 66.0     # ... from this x of the pad slot (clear of the ESD, which ends at x 41) to its edge
+
+
+def pad_slot(c):
+    """One bond-pad slot of a lane (cellname e.g. vm_pad, placed by the lane with Cell.place): the kit-position pad
+    pin of net PAD (the lane maps it to PADP / PADN), the kit ESD beside it (Cell.esd: diodevss_4kv + diodevdd_4kv,
+    the kit pads' own protection), and Metal2 from the pad pin to the slot's right edge in y 0..BRIDGE_H, where the
+    lane bridges it to the termination's trunk in the next slot (place it mirrored for a termination on its left).
+    Where its pins come from: PAD from the bond pad (y 0); supplies on the rails; no bias, no core-side pin."""
+    W = c.t.WIDTH
+    c.rails()
+    c.pad_pin("PAD", 0)
+    c.esd("PAD", 0)
+    c.rect("Metal2", BRIDGE_X, 0.0, W, BRIDGE_H)

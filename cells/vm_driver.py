@@ -4,13 +4,20 @@ Paper: shared/seeds/000_6409ff71bce2458b.txt (Park, Lee, Jeong), section III, Fi
 NMOS-side loop (error amplifier A_N, output NMOS M_N, feedback resistor R) and a PMOS-side loop (A_P, M_P, R) hold
 the input node V_A at V_C = VDD/2, so V_O = V_C - I_in R; a 45 ohm series termination follows the ~5 ohm driver.
 
-Eight pad-pitch slots (80 um each, cells/template.py), every one a subcell INSTANCE of its own cell file
+Ten pad-pitch slots (80 um each, cells/template.py, 800 um), every one a subcell INSTANCE of its own cell file
 (`Cell.place`, asdrvck/build.py), P half on the left, N half its mirror image on the right:
 
-    slot 0 vm_ea_p  A_P  (P half)        slot 4 rterm_rppd  45 ohm terminations DP->PADP, DN->PADN
-    slot 1 vm_ea    A_N  (P half)        slot 5 vm_slice    M_P/M_N (N half, mirrored)
-    slot 2 vm_slice M_P/M_N (P half)     slot 6 vm_ea       A_N  (N half, mirrored)
-    slot 3 vm_fb    R x 2 + V_C divider  slot 7 vm_ea_p     A_P  (N half, mirrored)
+    slot 0 vm_ea_p  A_P  (P half)        slot 5 rterm_rppd  45 ohm terminations DP->PADP, DN->PADN
+    slot 1 vm_ea    A_N  (P half)        slot 6 vm_pad      bond pad + ESD of PADN (mirrored)
+    slot 2 vm_slice M_P/M_N (P half)     slot 7 vm_slice    M_P/M_N (N half, mirrored)
+    slot 3 vm_fb    R x 2 + V_C divider  slot 8 vm_ea       A_N  (N half, mirrored)
+    slot 4 vm_pad   bond pad + ESD of PADP                  slot 9 vm_ea_p     A_P  (N half, mirrored)
+
+A pad-ring IO cell (LEF CLASS PAD OUTPUT, SITE sg13g2_ioSite; issue 8 s1): PADP and PADN each need a bond pad, in
+the two vm_pad slots on either side of the termination (cells/_rterm.py pad_slot: the kit-position pad pin x 5-75,
+y 0-3, Metal2...TopMetal2, and the kit ESD diodevss_4kv + diodevdd_4kv beside it), bridged to the termination's
+PADP/PADN trunks on Metal2 along the pad edge (y 0-13: 26 mA at 2 mA/um). The other slots' bottoms carry their own
+wiring (vm_slice, vm_ea stacks at y 1.5-6.5, reports/ring.md), hence slots of their own for the pads.
 
 vm_fb is drawn by this file (define_fb below) and placed as a subcell like the others: the two feedback resistors
 R (1 kohm, rppd w 2 um; R = 1 kohm is the value the vm_ea docstring's transimpedance bench uses: 400 uA input
@@ -32,9 +39,11 @@ the lane would break TM2.bR; the bias network that drives them is not part of th
 rails abut into straps along the whole lane (Cell.abutted_rails).
 """
 from _lane import bias_pins, pin_on, place_halves
-from _rterm import resistor_length
+from _rterm import BRIDGE_H, pad_slot, resistor_length
 
-SLOTS = 8
+SLOTS = 10
+PAD_NETS = {"PADP": "OUTPUT", "PADN": "OUTPUT"}
+PAD_SLOTS = {"PADP": 4, "PADN": 6}
 R_FB_OHM, R_FB_W = 1000.0, 2.0          # feedback R of Fig. 4 (value: vm_ea docstring bench)
 R_VC_OHM, R_VC_W = 10000.0, 1.0         # V_C divider halves
 TRACK_W = 1.0                           # thin Metal3 track
@@ -196,12 +205,16 @@ def lane(c, with_isrc=False):
     """Place the eight slots (and, for hybrid_tx, hyb_isrc in a ninth) and wire them; returns the instances."""
     W = c.t.WIDTH
     c.slots(SLOTS + (1 if with_isrc else 0))
-    I = place_halves(c, (("A", 0, False), ("B", 5, True)))
+    I = place_halves(c, (("A", 0, False), ("B", 7, True)))
     I["fb"] = c.place(define_fb, 3 * W, name="FB", cellname="vm_fb",
                       nets={"VA_A": "INP", "OUT_A": "OUT_A", "VC": "VC", "OUT_B": "OUT_B", "VA_B": "INN"})
-    I["rt"] = c.place("rterm_rppd", 4 * W, name="RT",
+    I["rt"] = c.place("rterm_rppd", 5 * W, name="RT",
                       nets={"DP": "OUT_A", "DN": "OUT_B", "PADP": "PADP", "PADN": "PADN"})
+    for net, slot in PAD_SLOTS.items():
+        I[f"pad_{net}"] = c.place(pad_slot, slot * W, mirror=slot > 5, name=f"PAD_{net}", cellname="vm_pad",
+                                  nets={"PAD": net})
     c.abutted_rails()
+    pad_bridges(c, I["rt"], PAD_SLOTS)
 
     fb, rt = I["fb"], I["rt"]
     nets = [
@@ -225,8 +238,22 @@ def lane(c, with_isrc=False):
     pin_on(c, "INN", I["eap_B"], "VA", "INPUT")
     pin_on(c, "PADP", rt, "PADP", "OUTPUT")
     pin_on(c, "PADN", rt, "PADN", "OUTPUT")
+    for net, slot in PAD_SLOTS.items():
+        c.pad_pin(net, slot)
     bias_pins(c, I)
     return I, tracks
+
+
+def pad_bridges(c, rt, pad_slots):
+    """Metal2 along the pad edge (y 0..BRIDGE_H) from each vm_pad slot's bridge end (its edge) across the slot
+    edge onto the termination's PADP/PADN trunk, which runs down to y 0 (cells/_rterm.py)."""
+    W = c.t.WIDTH
+    for net, slot in pad_slots.items():
+        x1, x2 = riser_x(rt, net)
+        if slot * W < x1:                      # the pad slot is left of the trunk
+            c.rect("Metal2", slot * W + W - 1.0, 0.0, x1 + 1.0, BRIDGE_H)
+        else:
+            c.rect("Metal2", x2 - 1.0, 0.0, slot * W + 1.0, BRIDGE_H)
 
 
 def define(c):

@@ -245,6 +245,7 @@ MACRO rterm_rppd
     LAYER Metal2 ;
       RECT 31.640 45.750 34.140 48.750 ;
       RECT 45.860 45.750 48.360 48.750 ;
+      RECT 1.260 0.000 10.740 33.450 ;
       RECT 1.260 33.450 30.930 42.450 ;
       RECT 13.070 42.450 30.930 44.565 ;
       RECT 1.260 42.450 10.740 178.000 ;
@@ -257,6 +258,7 @@ MACRO rterm_rppd
       RECT 53.260 47.805 62.740 178.000 ;
       RECT 53.260 178.000 53.580 180.000 ;
       RECT 62.580 178.000 62.740 180.000 ;
+      RECT 69.260 0.000 78.740 33.450 ;
       RECT 49.070 33.450 78.740 42.450 ;
       RECT 49.070 42.450 66.930 44.565 ;
       RECT 69.260 42.450 78.740 178.000 ;

@@ -235,6 +235,7 @@ MACRO rterm_rsil
     LAYER Metal2 ;
       RECT 32.180 45.750 34.180 48.750 ;
       RECT 45.820 45.750 47.820 48.750 ;
+      RECT 1.260 0.000 10.740 26.320 ;
       RECT 1.260 26.320 30.930 35.320 ;
       RECT 13.070 35.320 30.930 36.795 ;
       RECT 1.260 35.320 10.740 178.000 ;
@@ -247,6 +248,7 @@ MACRO rterm_rsil
       RECT 53.260 147.495 62.740 178.000 ;
       RECT 53.260 178.000 53.580 180.000 ;
       RECT 62.580 178.000 62.740 180.000 ;
+      RECT 69.260 0.000 78.740 26.320 ;
       RECT 49.070 26.320 78.740 35.320 ;
       RECT 49.070 35.320 66.930 36.795 ;
       RECT 69.260 35.320 78.740 178.000 ;

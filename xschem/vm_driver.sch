@@ -8,7 +8,7 @@ T {vm_driver: one differential lane of the transimpedance voltage-mode line driv
 T {Paper 000 (Park, Lee, Jeong) section III, Fig. 4: per half an NMOS-side loop (A_N = vm_ea, M_N) and a PMOS-side loop} -400 -375 0 0 0.3 0.3 {}
 T {(A_P = vm_ea_p, M_P; M_P/M_N = vm_slice) hold the input node V_A (INP / INN) at V_C = VDDIO/2, so V_O = V_C - I_in R.} -400 -350 0 0 0.3 0.3 {}
 T {vm_fb: feedback R = 1 kohm per half (value from the vm_ea docstring bench) and the V_C divider.} -400 -325 0 0 0.3 0.3 {}
-T {rterm_rppd: 45 ohm series termination OUT -> PAD after the ~5 ohm driver (paper section III).} -400 -300 0 0 0.3 0.3 {}
+T {rterm_rppd: 45 ohm series termination OUT -> PAD after the ~5 ohm driver (paper section III). vm_pad: the bond pads of PADP and PADN with the kit ESD (issue 8).} -400 -300 0 0 0.3 0.3 {}
 T {Bias VBP_x / VBN_x: lane pins, driven outside this cell.} -400 -275 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -100 0 0 {name=p1 lab=VDDIO}
 C {iopin.sym} -400 -70 0 0 {name=p2 lab=VSSIO}
@@ -93,3 +93,15 @@ C {lab_pin.sym} 300 710 0 0 {name=l60 lab=INN}
 C {lab_pin.sym} 500 610 2 0 {name=l61 lab=OUT_A}
 C {lab_pin.sym} 500 630 2 0 {name=l62 lab=OUT_B}
 C {lab_pin.sym} 500 650 2 0 {name=l63 lab=VC}
+C {vm_pad.sym} 800 600 0 0 {name=XPAD_PADP}
+C {lab_pin.sym} 700 610 0 0 {name=l70 lab=VDDIO}
+C {lab_pin.sym} 700 630 0 0 {name=l71 lab=VSSIO}
+C {lab_pin.sym} 700 650 0 0 {name=l72 lab=VDD}
+C {lab_pin.sym} 700 670 0 0 {name=l73 lab=VSS}
+C {lab_pin.sym} 900 610 2 0 {name=l74 lab=PADP}
+C {vm_pad.sym} 800 800 0 0 {name=XPAD_PADN}
+C {lab_pin.sym} 700 810 0 0 {name=l75 lab=VDDIO}
+C {lab_pin.sym} 700 830 0 0 {name=l76 lab=VSSIO}
+C {lab_pin.sym} 700 850 0 0 {name=l77 lab=VDD}
+C {lab_pin.sym} 700 870 0 0 {name=l78 lab=VSS}
+C {lab_pin.sym} 900 810 2 0 {name=l79 lab=PADN}
