@@ -27,6 +27,13 @@ Routing: as vm_driver (Metal3 in y 150.5..176, which every slot leaves free), pl
 free in every slot) for the 1 um signal tracks, so the two wide Metal3 rows fit: OUT (8 um, 16.5 mA) and
 Y -> PADN (12.6 um: I_A = 25 mA at 2 mA/um, hyb_isrc docstring). X meets PADP across the slot edge 4|5 on a
 Metal2 bridge as tall as the trunks are wide. The lane keeps the template height.
+
+Not yet a pad cell (issue 8 s1; vm_driver is): PADP/PADN would need a bond-pad slot each with the kit ESD beside the
+termination, as vm_driver's vm_pad slots (cells/_rterm.py pad_slot, bridged along the pad edge to the termination's
+trunks, which already run down to y 0 here). PADN's could go right of rterm_rppd as in vm_driver, but PADP is also
+hyb_isrc's X, which meets the termination's PADP trunk across the slot edge 4|5 (the bridge above), so a pad slot
+cannot sit between them, and the bottom of hyb_isrc's slot is taken (its bias slot 0 drop at y 2.5, measured on the
+built GDS: reports/ring.md); moving hyb_isrc or vm_fb_in changes the skew-matched A fan-out.
 """
 import vm_driver as V
 from _lane import bias_pins, pin_on, place_halves

@@ -62,6 +62,9 @@ stacks beside them (M3 right, M4 left, M5 right). X (x 14) and GN
 (x 66) are Metal2 risers between the nmos buses and the pmos drain bars (extended outward, mirror images); GN
 continues up to its core-edge pin. VBP on its own bias slot 2 (y 122.5), dropped on the centre line onto MT's gate.
 The load (M3 diode vs M4 + M5) is asymmetric by construction: no SYMMETRY for the cell.
+
+Not a pad cell: a slot used only inside the lanes (vm_driver, hybrid_tx), with no pad-facing net of its own
+(no CLASS PAD, no pad pin, no ESD); the lane's pad nets get their bond pads and ESD at the lane level.
 """
 from asdrvck import tech
 

@@ -59,6 +59,9 @@ into their buses (x 25 / 55, mirror images); GP goes up in Metal2 at x 64.5 (bet
 pin. VA / VC leave the pair's top gate bars outward in Metal2 and run up at x 6 / 74, outside the load row, to
 symmetric edge pins. VBN on its own bias slot 1 (y 63), dropped on the centre line onto MT's top gate bar.
 The load (M3 diode vs M4 + M5) is asymmetric by construction: no SYMMETRY for the cell.
+
+Not a pad cell: a slot used only inside the lanes (vm_driver, hybrid_tx), with no pad-facing net of its own
+(no CLASS PAD, no pad pin, no ESD); the lane's pad nets get their bond pads and ESD at the lane level.
 """
 from asdrvck import tech
 
