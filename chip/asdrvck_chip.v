@@ -7,11 +7,12 @@
 // the kit pads bring iovdd to no core-side pin.
 module asdrvck_chip (
     inout clk_pad, rst_n_pad, err_pad,
-    inout iref_pad, vddls_pad, rxp_pad, rxn_pad, vc_pad, vso_pad,
-    inout vmp_pad, vmn_pad, hyp_pad, hyn_pad, rt1p_pad, rt1n_pad, rt2p_pad, rt2n_pad,
-    inout lcup_pad, lcun_pad, lcdp_pad, lcdn_pad,
-    inout txp_pad, txn_pad
+    inout iref_pad, vddls_pad, vc_pad, vso_pad,
+    inout vmp_pad, vmn_pad, hyp_pad, hyn_pad, rt1p_pad, rt1n_pad, rt2p_pad, rt2n_pad
 );
+    // the pad nets of our pad cells (lvds_tx, lvds_rx, lvds_c) are not module ports: their bond pads sit on
+    // the cells' own pad pins, and a port would send the global router from the die edge to those pins
+    wire txp_pad, txn_pad, lcup_pad, lcun_pad, lcdp_pad, lcdn_pad;
     wire clk, rst_n, err, rx, lb;
     wire d_tx, d_c, d_vm, d_hy, d_is;
     wire tx_p, tx_n, vm_p, vm_n, hy_p, hy_n, is_p, is_n, c_p, c_n, c_nb;
@@ -75,7 +76,8 @@ module asdrvck_chip (
     // the two terminations as probes: 45 ohm from the vm_driver / hybrid_tx pad nets to analog pads
     (* keep *) rterm_rppd u_rt_ppd (.PADP(vmp_pad), .PADN(vmn_pad), .DP(rt1p_pad), .DN(rt1n_pad));
     (* keep *) rterm_rsil u_rt_sil (.PADP(hyp_pad), .PADN(hyn_pad), .DP(rt2p_pad), .DN(rt2n_pad));
-    (* keep *) lvds_rx    u_lvds_rx (.INP(rxp_pad), .INN(rxn_pad), .OUT(rx), .VBP(vbp));
+    // INP/INN: its own pad pins only (a wire with no driver would be tied low by synthesis)
+    (* keep *) lvds_rx    u_lvds_rx (.INP(), .INN(), .OUT(rx), .VBP(vbp));
     (* keep *) vm_driver  u_vm     (.INP(vm_p), .INN(vm_n), .PADP(vmp_pad), .PADN(vmn_pad),
                                     .VBP_A(vbp), .VBP_B(vbp), .VBN_A(vbnea), .VBN_B(vbnea));
     (* keep *) hybrid_tx  u_hybrid (.A(hy_p), .AB(hy_n), .PADP(hyp_pad), .PADN(hyn_pad),

@@ -23,11 +23,11 @@ export ADDITIONAL_GDS      += $(CHIP_CELLS:%=$(CHIP_GDS_DIR)/%.gds)
 export ADDITIONAL_TYP_LIBS += $(CHIP_BUILD)/asdrvck_typ_1p2V_3p3V_25C.lib $(CHIP_BUILD)/asdrvck_chip_stubs.lib
 export ADDITIONAL_SLOW_LIBS += $(CHIP_BUILD)/asdrvck_slow_1p08V_3p0V_125C.lib $(CHIP_BUILD)/asdrvck_chip_stubs.lib
 
-# die 2600 x 1500 um: pad ring (bond pad 70 + seal ring offset 70 + IO cell 180 = 320 um); the standard-cell
+# die 2800 x 1500 um: pad ring (bond pad 70 + seal ring offset 70 + IO cell 180 = 320 um); the standard-cell
 # core is a 760 x 200 um band in the middle (a larger, nearly empty core made global placement diverge;
 # initialize_floorplan wants the widest CLASS BLOCK master, hybrid_tx 720 um, to fit in the core)
-export DIE_AREA  = 0 0 2600 1500
-export CORE_AREA = 920 650 1680 850
+export DIE_AREA  = 0 0 2800 1500
+export CORE_AREA = 1020 650 1780 850
 export PLACE_DENSITY = 0.60
 
 # the ring cells' bias straps are TopMetal2 pins (y 136-138 in the cell): route up to TopMetal2

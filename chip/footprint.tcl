@@ -199,6 +199,17 @@ foreach inst $our_pads {
         $bp setOrient [$inst getOrient]
         $bp setLocation [expr { min([lindex $p1 0], [lindex $p2 0]) }] [expr { min([lindex $p1 1], [lindex $p2 1]) }]
         $bp setPlacementStatus FIRM
+        # the chip terminal of that net on the bond pad, as place_bondpad makes it for the kit pads
+        set net [[$inst findITerm [$mt getName]] getNet]
+        if { $net != "NULL" } {
+          foreach bt [$net getBTerms] {
+            if { [llength [$bt getBPins]] } { continue }
+            set pin [odb::dbBPin_create $bt]
+            set bb [$bp getBBox]
+            odb::dbBox_create $pin [[[ord::get_db] getTech] findLayer TopMetal2] [$bb xMin] [$bb yMin] [$bb xMax] [$bb yMax]
+            $pin setPlacementStatus FIRM
+          }
+        }
         set done 1
       }
     }
