@@ -222,6 +222,56 @@ def dc_report(b: Path, corners=CORNERS, points=(1.8, 2.0, 2.2, 2.4, 2.6, 3.0, 3.
     return "\n".join(out) + "\n\n" + "\n".join(summ) + "\n"
 
 
+def op_deck(b: Path, corner: str, vio: float, netlists: dict) -> str:
+    """lvds_c alone with its bias cell at one VDDIO, DP high: prints OP <vod_u> <vod_d> <cm_u> <cm_d> <i_total>"""
+    nl = "\n".join(f".include {Path(p).resolve()}" for p in netlists.values())
+
+    def x(name, cell, conn):
+        sub = next(ln for ln in Path(netlists[cell]).read_text().splitlines()
+                   if ln.lower().startswith(".subckt") and ln.split()[1].lower() == cell)
+        return f"X{name} " + " ".join(conn[p] for p in sub.split()[2:]) + f" {cell}"
+    return f"""* written by sim/lvds_c_bench.py (op)
+.lib cornerMOShv.lib {corner}
+.lib cornerRES.lib res_typ
+{nl}
+.options klu rshunt=1e10
+VDD VDDIO 0 {vio:g}
+VMC VDDIO VDDC 0
+VDP DP 0 {vio:g}
+VDN DN 0 0
+VD12 VD12 0 1.2
+IRC VDDIO IRC 100u
+{x("B", "bias", dict(VDDIO="VDDIO", VSSIO="0", VDD="VD12", VSS="0", IREF="IRC", VBP="VBP", VBN="NCB"))}
+{x("C", "lvds_c", dict(VDDIO="VDDC", VSSIO="0", VDD="VD12", VSS="0", OUTUP="OUTUP", OUTUN="OUTUN", OUTDP="OUTDP",
+                       OUTDN="OUTDN", DP="DP", DN="DN", VBP="VBP"))}
+RLU OUTUP OUTUN {R_L:g}
+RLD OUTDP OUTDN {R_L:g}
+.nodeset v(OUTUP)=2.6 v(OUTUN)=2.4 v(OUTDP)=0.9 v(OUTDN)=0.7
+.control
+op
+let vu = v(outup) - v(outun)
+let vd = v(outdp) - v(outdn)
+let cu = (v(outup) + v(outun)) / 2
+let cd = (v(outdp) + v(outdn)) / 2
+let ic = i(vmc)
+echo "OP $&vu $&vd $&cu $&cd $&ic"
+.endc
+.end
+"""
+
+
+def op(b: Path, corner: str, vio: float, netlists: dict) -> dict:
+    """one operating point of C (see op_deck): |V_OD| per port, V_cmd.err per port, I_total, eta_R"""
+    rc, log, _ = run_deck(op_deck(b, corner, vio, netlists), timeout=600)
+    line = next((ln for ln in log.splitlines() if ln.startswith("OP ")), None)
+    if line is None:
+        raise RuntimeError(log[-3000:])
+    vu, vd, cu, cd, ic = (float(t) for t in line.split()[1:6])
+    ic = abs(ic)
+    return dict(vod_u=abs(vu), vod_d=abs(vd), cm_u=cu, cm_d=cd, err_u=abs(cu - 0.75 * vio) / (0.75 * vio),
+                err_d=abs(cd - 0.25 * vio) / (0.25 * vio), i_total=ic, eta=(abs(vu) + abs(vd)) / 2 / R_L / ic)
+
+
 # ---------------------------------------------------------------- eyes
 def prbs7(n=127):
     s, out = 0x7F, []

@@ -15,8 +15,8 @@ VDP DP 0 3.3
 VDN DN 0 0
 IREF VDDIO IREF 100u
 XB VDDIO 0 VDDIO 0 IREF VBP VBNX bias
-* ports: VDDIO VSSIO VDD VSS OUTUP OUTDP OUTUN OUTDN DN DP VBP
-XC VDDIO 0 VDDIO 0 OUTUP OUTDP OUTUN OUTDN DN DP VBP lvds_c
+* ports: VDDIO VSSIO VDD VSS OUTUP OUTUN OUTDP OUTDN DN DP VBP
+XC VDDIO 0 VDDIO 0 OUTUP OUTUN OUTDP OUTDN DN DP VBP lvds_c
 RLU OUTUP OUTUN 100
 RLD OUTDP OUTDN 100
 .control

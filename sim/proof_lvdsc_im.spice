@@ -11,8 +11,8 @@ VDP DP 0 {vio}
 VDN DN 0 0
 IBP VBP 0 100u
 XRP VBP VBP VDDIO VDDIO sg13_hv_pmos w=6.86u l=0.5u ng=2
-* ports: VDDIO VSSIO VDD VSS OUTUP OUTDP OUTUN OUTDN DN DP VBP
-XC VDDIO 0 VDDIO 0 OUTUP OUTDP OUTUN OUTDN DN DP VBP lvds_c
+* ports: VDDIO VSSIO VDD VSS OUTUP OUTUN OUTDP OUTDN DN DP VBP
+XC VDDIO 0 VDDIO 0 OUTUP OUTUN OUTDP OUTDN DN DP VBP lvds_c
 RLU OUTUP OUTUN 100
 RLD OUTDP OUTDN 100
 .control

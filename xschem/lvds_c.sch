@@ -18,8 +18,8 @@ C {iopin.sym} -400 -270 0 0 {name=p2 lab=VSSIO}
 C {iopin.sym} -400 -240 0 0 {name=p3 lab=VDD}
 C {iopin.sym} -400 -210 0 0 {name=p4 lab=VSS}
 C {iopin.sym} -400 -180 0 0 {name=p5 lab=OUTUP}
-C {iopin.sym} -400 -150 0 0 {name=p6 lab=OUTDP}
-C {iopin.sym} -400 -120 0 0 {name=p7 lab=OUTUN}
+C {iopin.sym} -400 -150 0 0 {name=p6 lab=OUTUN}
+C {iopin.sym} -400 -120 0 0 {name=p7 lab=OUTDP}
 C {iopin.sym} -400 -90 0 0 {name=p8 lab=OUTDN}
 C {ipin.sym} -400 -60 0 0 {name=p9 lab=DN}
 C {ipin.sym} -400 -30 0 0 {name=p10 lab=DP}

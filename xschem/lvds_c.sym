@@ -26,11 +26,11 @@ L 7 -100 90 -80 90 {}
 B 5 -102.5 87.5 -97.5 92.5 {name=OUTUP dir=inout}
 T {OUTUP} -75 84 0 0 0.2 0.2 {}
 L 7 -100 110 -80 110 {}
-B 5 -102.5 107.5 -97.5 112.5 {name=OUTDP dir=inout}
-T {OUTDP} -75 104 0 0 0.2 0.2 {}
+B 5 -102.5 107.5 -97.5 112.5 {name=OUTUN dir=inout}
+T {OUTUN} -75 104 0 0 0.2 0.2 {}
 L 7 -100 130 -80 130 {}
-B 5 -102.5 127.5 -97.5 132.5 {name=OUTUN dir=inout}
-T {OUTUN} -75 124 0 0 0.2 0.2 {}
+B 5 -102.5 127.5 -97.5 132.5 {name=OUTDP dir=inout}
+T {OUTDP} -75 124 0 0 0.2 0.2 {}
 L 7 -100 150 -80 150 {}
 B 5 -102.5 147.5 -97.5 152.5 {name=OUTDN dir=inout}
 T {OUTDN} -75 144 0 0 0.2 0.2 {}
