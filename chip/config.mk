@@ -37,3 +37,6 @@ export GPL_TIMING_DRIVEN = 0
 # timing-driven rip-up in global routing (CalculatePartialSlack) crashed OpenROAD 26Q2 here (signal 11 in
 # est::MakeWireParasitics::layerRC); the run routes without it
 export GLOBAL_ROUTE_ARGS = -congestion_iterations 30 -congestion_report_iter_step 5 -verbose -critical_nets_percentage 0
+# the double-height ls_up cells are placed by chip/ls_place.tcl (detailed placement put them on rows of the
+# wrong rail parity)
+export POST_MACRO_PLACE_TCL = $(CHIP_DIR)/ls_place.tcl
