@@ -210,8 +210,12 @@ def cmd_sta(a) -> int:
     tcl += ["report_checks -path_delay max -digits 3", "report_checks -path_delay min -digits 3",
             "report_wns", "report_tns", "report_worst_slack -max", "report_worst_slack -min",
             "report_check_types -max_slew -max_capacitance -violators", "report_clock_properties",
-            "report_unconstrained_paths"]  # noqa
-    tcl = [t for t in tcl if t != "report_unconstrained_paths"]
+            ]
+    # paths through our cells' Liberty arcs: they end at pins of cells without timing checks (or at pads
+    # with no external constraint), so they are reported unconstrained, one per cell output
+    for pin in a.through:
+        tcl.append(f"puts \"=== through {pin}\"")
+        tcl.append(f"report_checks -unconstrained -through [get_pins {{{pin}}}] -fields {{slew cap fanout}} -digits 3")
     script = Path(a.out) / "sta.tcl"
     script.write_text("\n".join(tcl) + "\nexit\n")
     t0 = time.time()
@@ -504,6 +508,8 @@ def main(argv=None) -> int:
     s.add_argument("--work", default="build/chip/orfs")
     s.add_argument("--out", default="build/chip")
     s.add_argument("--lib", nargs="+", required=True)
+    s.add_argument("--through", nargs="*", default=["u_lsu_txp/X", "u_lvds_tx/OUTP", "u_lshift/OUT", "u_lsd/X",
+                                                    "u_lvds_rx/OUT"])
     s = sub.add_parser("lvs")
     s.add_argument("--work", default="build/chip/orfs")
     s.add_argument("--out", default="build/chip")
