@@ -69,9 +69,21 @@ def design() -> dict:
         beta_n=_width(sl.NMOS) / _width(ea.M5), beta_p=_width(sl.PMOS) / _width(eap.M5),
         ib_n=docstring_ib(ea), ib_p=docstring_ib(eap),
         mt_n=ea.MT, mt_p=eap.MT, r_vc=2 * vd.R_VC_OHM, r_fb=vd.R_FB_OHM,
-        i_a=hi.I_A, v_o1=hi.V_O1, v_o2=hi.V_O2, z_o=hi.Z_O, isrc_mt=hi.MT, isrc_sw=hi.MSW,
+        i_a=hi.I_A, i_a_paper=hi.I_A_PAPER, v_o2_ours=hi.V_O2_OURS, a_vm=hi.A_VM, v_sat=hi.V_SAT,
+        v_o1=hi.V_O1, v_o2=hi.V_O2, z_o=hi.Z_O, isrc_mt=hi.MT, isrc_sw=hi.MSW,
         r_in=hx.R_IN_OHM, i_m=lc.I_M, lc_mirror=lc.MIRROR_RATIO, lc_mcs=lc.MCS, lc_msk=lc.MSK,
     )
+    # lvds_os: V_BG of the ratio-metric chip reference, IREF = V_BG / R_REF = 100 uA at res_typ (cells/bias.py:
+    # IREF 100 uA) with R_REF of lvds_cmfb's RR geometry, R from the kit model values (cells/_rterm.py)
+    cm = cell_module("lvds_cmfb")
+    rt = cell_module("_rterm")
+    res = cm.RES
+    rsh = rt.tech.model_param("cornerRES.lib", "res_typ", f"rsh_{res['model']}")
+    rz = rt.tech.subckt_param("resistors_mod.lib", res["model"], "rzspec") * 1e6
+    r_ref = rsh * res["l"] / (res["w"] + rt._weff_delta(res["model"])) + 2 * rz / res["w"]
+    d["lvds_r_ref"] = r_ref
+    d["lvds_vbg"] = 100e-6 * r_ref
+    d["rx_itail"] = cell_module("lvds_rx").I_TAIL       # lvds_rx tail (and M6) current, set by its VBP
     # eq. 7 (paper 000): I_q = alpha beta I_B / 2, per amplifier (vm_ea drives M_N, vm_ea_p drives M_P)
     d["iq_eq7_n"] = d["alpha_n"] * d["beta_n"] * d["ib_n"] / 2
     d["iq_eq7_p"] = d["alpha_p"] * d["beta_p"] * d["ib_p"] / 2
@@ -114,6 +126,12 @@ BENCHES = {
     "lvdsc_im": dict(deck="proof_lvdsc_im.spice", cell="lvds_c", axes=("mos", "temp")),
     "lshift": dict(deck="proof_lshift.spice", cell="lshift", axes=("mos", "vio", "temp"), kit_levelup=True),
     "lvds_rx": dict(deck="proof_lvds_rx.spice", cell="lvds_rx", axes=("mos", "vio", "temp")),
+    # lvds_tx + bias + lvds_cmfb, ratio-metric IREF (issue 6 d): every cell on the same netlist kind, through
+    # name-mapped wrappers (named.inc), so the deck does not depend on the cells' LEF pin order
+    "lvds_os": dict(deck="proof_lvds_os.spice", cell="lvds_tx", axes=("mos", "res", "vio", "temp"),
+                    named={"lvds_tx": "VDDIO VSSIO VDD VSS OUTP DN OUTN DP VBN VBP",
+                           "bias": "VDDIO VSSIO VDD VSS IREF VBP VBN",
+                           "lvds_cmfb": "VDDIO VSSIO VDD VSS VBN VBP OUTP OUTN"}),
     "eye_vm": dict(deck="proof_eye_vm.spice", cell="vm_driver", axes=(), eye=True),
     "eye_hyb": dict(deck="proof_eye_hyb.spice", cell="hybrid_tx", axes=(), eye=True),
     "eye_lvds": dict(deck="proof_eye_lvds.spice", cell="lvds_tx", axes=(), eye=True),
@@ -124,6 +142,27 @@ def netlist(build: Path, cell: str, variant: str) -> Path:
     return {"sch": build / f"{cell}.spice",
             "magic": build / "pex" / cell / f"{cell}.magic_rc.spice",
             "kpex": build / "pex" / cell / f"{cell}.kpex_c.spice"}[variant]
+
+
+def named_inc(build: Path, variant: str, run: Path, named: dict, own: str) -> str:
+    """Wrappers <cell>_n with the port names a deck uses, mapped by name onto the cell's own subcircuit ports (the
+    netlist's `.subckt <cell>` line: LEF pin order, which a pad-ring change may reorder or extend); a port the deck
+    does not name becomes an internal node. The netlists of the cells other than the bench's own are included here."""
+    L = []
+    for cell, ports in named.items():
+        net = netlist(build, cell, variant)
+        if cell != own:
+            L.append(f".include {os.path.relpath(net, run)}")
+        m = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", net.read_text(), re.M | re.I)
+        if not m:
+            raise ValueError(f"no .subckt {cell} in {net}")
+        want = {p.upper(): p for p in ports.split()}
+        conn = [want.get(p.upper(), f"nc_{p}") for p in m.group(1).split()]
+        missing = set(want) - {p.upper() for p in m.group(1).split()}
+        if missing:
+            raise ValueError(f"{net}: no port(s) {sorted(missing)}")
+        L += [f".subckt {cell}_n {ports}", f"X1 {' '.join(conn)} {cell}", f".ends {cell}_n"]
+    return "\n".join(L) + "\n"
 
 
 def _dev(name, model, d, nodes, frac=1.0):
@@ -138,11 +177,12 @@ def setup_text(bench: str, variant: str, corner: dict, net: Path, run: Path, D: 
     L = [f"* written by asdrvck.proof: bench {bench}, netlist {variant}, corner {corner_name(corner)}",
          f".lib cornerMOShv.lib mos_{corner['mos']}", f".lib cornerMOSlv.lib mos_{corner['mos']}",
          f".lib cornerRES.lib res_{corner['res']}", ".lib cornerCAP.lib cap_typ",
+         ".include sg13g2_esd.lib",           # the kit ESD diodes on the pad cells' pad nets (Cell.esd)
          f".temp {corner['temp']}",
          f".param vio={corner['vio']} vd={VD_NOM} ibn={D['ib_p']:.6g} ibp={D['ib_n']:.6g} rvc={D['r_vc']:g}"
-         f" ia={D['i_a']:.6g} im={D['i_m']:.6g}",
+         f" ia={D['i_a']:.6g} im={D['i_m']:.6g} lvds_vbg={D['lvds_vbg']:.6g} rx_itail={D['rx_itail']:.6g}",
          f".csparam vio={corner['vio']} vd={VD_NOM} ibn={D['ib_p']:.6g} ibp={D['ib_n']:.6g} rvc={D['r_vc']:g}"
-         f" ia={D['i_a']:.6g} im={D['i_m']:.6g}",
+         f" ia={D['i_a']:.6g} im={D['i_m']:.6g} lvds_vbg={D['lvds_vbg']:.6g} rx_itail={D['rx_itail']:.6g}",
          f".include {rel}"]
     # vm_ea's tail MT (pmos, gate VBP) and vm_ea_p's tail MT (nmos, gate VBN): I_B into a diode replica of each
     L += [".subckt vmbias VBP VBN VDDIO",
@@ -197,9 +237,13 @@ def prbs7(n=127, seed=0x7F) -> list[int]:
     return out
 
 
-# UI per lane: vm_driver closed at 2 ns (500 Mb/s, schematic, tt: height -0.89 V), so 8 ns (125 Mb/s, the
-# paper's rate for its voltage-mode eye); hybrid_tx 8 ns; lvds_tx 1 ns (1 Gb/s). Faster rates were not searched.
-EYE = dict(eye_vm=dict(ui=8e-9), eye_hyb=dict(ui=8e-9), eye_lvds=dict(ui=1e-9))
+# UI per lane. vm_driver: with the first Miller compensation (2 x 2.16 pF, cells/vm_slice.py) the eye was closed at
+# 125 Mb/s (schematic, tt: height -0.20 V): the output slews at ~0.05 V/ns, the error amplifiers' ~0.2 mA into
+# C_C (a large-signal limit; the small-signal crossover is ~200 MHz). With C_C = 1.44 pF (issue 6 a) the schematic
+# eye is 0.35 V / 0.37 UI at 125 Mb/s and 0.77 V / 0.64 UI at 100 Mb/s, so the stated rate is 100 Mb/s (10 ns;
+# the paper's Fig. 8 eye is 125 MHz, 5-level, at its 1.8 Vpp: context). hybrid_tx: the same slices, 10 ns (the
+# paper's hybrid waveform, Fig. 9, is 20 MHz). lvds_tx: 1 Gb/s. Faster rates were not searched.
+EYE = dict(eye_vm=dict(ui=10e-9), eye_hyb=dict(ui=10e-9), eye_lvds=dict(ui=1e-9))
 EYE_LEAD = 8      # bits before the PRBS period (settling), not folded into the eye
 
 
@@ -234,6 +278,12 @@ def run_one(job) -> dict:
     (run / "rterm_ref.spice").write_text(rterm_ref(build) if (build / "vm_driver.spice").exists() else "")
     if B.get("kit_levelup"):
         (run / "kit_levelup.spice").write_text(kit_levelup())
+    if B.get("named"):
+        missing = [c for c in B["named"] if not netlist(build, c, variant).exists()]
+        if missing:
+            res["error"] = f"no netlist of {missing}"
+            return res
+        (run / "named.inc").write_text(named_inc(build, variant, run, B["named"], B["cell"]))
     if B.get("eye"):
         text, bits = prbs_inc(EYE[bench]["ui"], EYE[bench]["ui"] / 10)
         (run / "prbs.inc").write_text(text)
@@ -456,9 +506,29 @@ MEASURES = [
          reason="the lane must match the 50 ohm line within 5 % (the Termination section's band)"),
     # 4. hybrid current
     dict(id="4", name="I_A at the lane's V(PADN), A high (A)", bench="isrc_dc", value=_ia_at,
-         pred=lambda c: (c.D["v_o2"] - c.D["v_o1"] / 2) / c.D["z_o"], band=lambda p, c: (0.9 * p, 1.1 * p),
-         unit="mA", reason="eq. 9 with V_O1 = V_O2 = 2.5 V, Z_O = 50 ohm (cells/hyb_isrc.py; VDDIO 3.3 V is the "
-                           "paper's supply, so eq. 9 redone is the same 25 mA); +-10 % = 4.5..5.5 Vpp"),
+         pred=lambda c: c.D["i_a"], band=lambda p, c: (0.9 * p, 1.1 * p),
+         unit="mA", reason="eq. 9 redone for our supply and load (cells/hyb_isrc.py: a one-sided sink into Z_O / 2, "
+                           "the low pad held above the sink's headroom V_SAT at VDDIO 3.3 V); +-10 %: the paper's "
+                           "own 4.5..5.5 Vpp tolerance on V_O2 (the standard's 5 Vpp +-10 %)"),
+    # 6. lvds_tx with bias + lvds_cmfb, ratio-metric IREF (sim/proof_lvds_os.spice)
+    dict(id="6", name="lvds_tx V_OS, DP high (V)", bench="lvds_os", value=lambda c: c.get("lvds_os", "vos_h"),
+         pred=lambda c: 1.25, band=lambda p, c: (1.125, 1.375), unit="V",
+         reason="TIA/EIA-644 offset voltage window 1.125-1.375 V (the issue's LVDS limits)"),
+    dict(id="6", name="lvds_tx V_OS, DP low (V)", bench="lvds_os", value=lambda c: c.get("lvds_os", "vos_l"),
+         pred=lambda c: 1.25, band=lambda p, c: (1.125, 1.375), unit="V", reason="as above"),
+    dict(id="6", name="lvds_tx |V_OD|, smaller of DP high / low (V)", bench="lvds_os",
+         value=lambda c: min(abs(c.get("lvds_os", "vod_h")), abs(c.get("lvds_os", "vod_l"))),
+         pred=lambda c: 0.35, band=lambda p, c: (0.247, 0.454), unit="mV",
+         reason="TIA/EIA-644 |V_OD| 247-454 mV into 100 ohm"),
+    dict(id="6", name="lvds_tx |V_OD|, larger of DP high / low (V)", bench="lvds_os",
+         value=lambda c: max(abs(c.get("lvds_os", "vod_h")), abs(c.get("lvds_os", "vod_l"))),
+         pred=lambda c: 0.35, band=lambda p, c: (0.247, 0.454), unit="mV", reason="as above"),
+    dict(id="6", name="lvds_tx dV_OD = ||V_OD high| - |V_OD low|| (V)", bench="lvds_os",
+         value=lambda c: abs(abs(c.get("lvds_os", "vod_h")) - abs(c.get("lvds_os", "vod_l"))),
+         pred=lambda c: 0.0, band=lambda p, c: (0.0, 0.05), unit="mV", reason="TIA/EIA-644: |dV_OD| <= 50 mV"),
+    dict(id="6", name="lvds_tx dV_OS = |V_OS high - V_OS low| (V)", bench="lvds_os",
+         value=lambda c: abs(c.get("lvds_os", "vos_h") - c.get("lvds_os", "vos_l")),
+         pred=lambda c: 0.0, band=lambda p, c: (0.0, 0.05), unit="mV", reason="TIA/EIA-644: |dV_OS| <= 50 mV"),
     # 6b. lvds_c output current
     dict(id="6b", name="lvds_c max |I_out - I_M| / I_M, VDDIO 2.97..3.6 V", bench="lvdsc_im", value=_lvdsc_dev,
          pred=lambda c: 0.0, band=lambda p, c: (0.0, 0.10), unit="%",
@@ -628,11 +698,14 @@ def notes(rows) -> list[str]:
         f"{VIO_NOM / 2 + VIO_NOM / 2 * D['r_fb'] / D['r_in']:.2f} V high level, the paper's 2.5 V), and its "
         "current source works against a 2 x 50 ohm to V_C load at a sink node far below the paper's (centre tap "
         "at the supply), so it cannot reach 4.9 Vpp here.",
-        f"- Eq. 9 (4) for our supply: V_O1 = {D['v_o1']:.1f} V, V_O2 = {D['v_o2']:.1f} V, Z_O = {D['z_o']:.0f} ohm "
-        f"(cells/hyb_isrc.py) -> I_A = {1e3 * (D['v_o2'] - D['v_o1'] / 2) / D['z_o']:.1f} mA; VDDIO is the paper's "
-        f"3.3 V, so the redone value is the paper's 25 mA. With the V_O1 the voltage-mode lane reaches here "
-        f"(V_O1 = V_C + swing / 2 = {v_o1:.2f} V from the DC swing above) eq. 9 asks {1e3 * ia_needed:.1f} mA; hyb_isrc "
-        f"sinks {1e3 * ia:.1f} mA at the V(PADN) the lane sits at (its tail and switch leave saturation there).",
+        f"- Eq. 9 (4) redone for our supply and load (cells/hyb_isrc.py): paper V_O1 = V_O2 = 2.5 V, Z_O = 50 ohm "
+        f"-> {1e3 * D['i_a_paper']:.0f} mA (what the cell is sized for). Ours: the sink pulls only the low pad, "
+        f"which sees Z_O / 2, and must stay above V_SAT = {D['v_sat']:.2f} V; with the voltage-mode part at "
+        f"a = {D['a_vm']:.2f} V per side (V_O1 = 2.5 V, hybrid_tx R_in) and V_C = VDDIO / 2: I_A = "
+        f"{1e3 * D['i_a']:.1f} mA, V_O2 = {D['v_o2_ours']:.3f} V differential amplitude ({2 * D['v_o2_ours']:.2f} Vpp). "
+        f"Measured: hyb_isrc sinks {1e3 * ia:.1f} mA at the V(PADN) the lane sits at. At 25 mA (before the redo) the "
+        "low pad sat at 0.68 V and the sink gave 21.7 mA (out of saturation): the paper's hybrid gain needs its "
+        "centre tap at the supply; with the issue's mid-supply load the current source adds little.",
         "- Bands: written in MEASURES with the benches, before the corner sweep; the R_out-vs-eq. 8 band "
         "(1.0..2.0 x) and the lshift energy band (2 x kit) were fixed after a first nominal schematic run had "
         "shown the numbers, the others from the reasons given only.",

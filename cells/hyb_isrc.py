@@ -53,15 +53,37 @@ stacks beside the rings.
 
 from asdrvck import tech  # noqa: F401  (kit rules, if needed)
 
-# eq. (9) of the paper, with the paper's values
+# eq. (9) of the paper, with the paper's values: the current the cell is SIZED for (metal widths, cuts, tail)
 V_O2 = 2.5          # V, line output for the 5 Vpp differential standard
 V_O1 = 2.5          # V, voltage-mode driver output
 Z_O = 50.0          # ohm
-I_A = (V_O2 - V_O1 / 2) / Z_O          # A  (= 25 mA)
+I_A_PAPER = (V_O2 - V_O1 / 2) / Z_O    # A  (= 25 mA)
+
+# eq. (9) redone for our supply and load (issue 6 s3 item 4), the current the lane RUNS at (its VBN reference):
+# the issue's load is 2 x 50 ohm to a centre tap at V_C = VDDIO / 2 (not the paper's transformer), and this cell only
+# SINKS I_A out of the low pad (A high: out of Y = PADN), which sees the line's 50 ohm in parallel with the source
+# termination 45 ohm + R_out ~5 ohm: Z_O / 2. The voltage-mode part drives each pad by +-a/2 with a = V_O1 - V_C =
+# 0.85 V (cells/hybrid_tx.py R_IN_OHM: V_O1 = 2.5 V, the paper's value, at VDDIO 3.3 V). The low pad then sits at
+#     V_Y = V_C - a/2 - I_A Z_O / 2,
+# and the sink (tail + switch) keeps its current only while V_Y >= V_SAT = 0.99 V (the -5 % point measured at 25 mA,
+# the worst corner, see the sizing notes below; conservative at a lower current). With V_O1d = 2a (the drivers'
+# differential amplitude) and V_O2 the differential amplitude on the line, eq. 9 for a one-sided sink into Z_O / 2 is
+#     I_A = (V_O2 - V_O1d / 2) / (Z_O / 2),
+# and the supply limit V_Y = V_SAT gives V_O2 = a + I_A Z_O / 2 with
+# I_A = (V_C - a/2 - V_SAT) / (Z_O / 2) = 9.4 mA, V_O2 = 1.085 V (2.17 Vpp). Measured before this redo (asdrvck.proof,
+# tt): at 25 mA asked the lane's low pad sat at 0.68 V and the sink gave 21.7 mA (out of saturation). So at our
+# supply, with a mid-supply centre tap, the sink adds only 0.235 V to the 0.85 V of the voltage-mode part: the
+# paper's hybrid gain (its centre tap at the supply lets the sink node stay high) is not available in this load.
+VDDIO_NOM = 3.3
+V_C = VDDIO_NOM / 2
+A_VM = V_O1 - V_C                      # 0.85 V per side at the drivers (hybrid_tx R_in)
+V_SAT = 0.99                           # V, sink headroom (-5 % point at 25 mA, worst corner; docstring)
+I_A = (V_C - A_VM / 2 - V_SAT) / (Z_O / 2)      # A  (= 9.4 mA)
+V_O2_OURS = A_VM + I_A * Z_O / 2                # V, differential amplitude on the line (1.085 V)
 
 J_M1, J_MX = 1.0, 2.0                  # mA/um, tech LEF DCCURRENTDENSITY: Metal1, Metal2-Metal5
 J_VIA = 0.4                            # mA per cut, Via1-Via4
-W_MIN = I_A * 1e3 / J_MX               # um of Metal2-5 for I_A
+W_MIN = I_A_PAPER * 1e3 / J_MX         # um of Metal2-5 for 25 mA (sized for the paper's I_A)
 
 MT = dict(model="sg13_hv_nmos", w=20.0, l=0.70, nf=20)      # 400 um tail
 MSW = dict(model="sg13_hv_nmos", w=12.0, l=0.45, nf=20)     # 240 um switches
@@ -135,4 +157,4 @@ def define(c):
 
 
 if __name__ == "__main__":
-    print(f"I_A = {I_A * 1e3:g} mA; Metal2-5 width for I_A: {W_MIN:g} um")
+    print(f"I_A = {I_A * 1e3:g} mA (eq. 9 redone), sized for {I_A_PAPER * 1e3:g} mA; Metal2-5 width: {W_MIN:g} um")

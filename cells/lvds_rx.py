@@ -26,6 +26,12 @@ that fails the domains deck by construction, and an lv gate behind a pass device
 Sizing rationale (ngspice, sim/lvds_rx_tran.spice on build/lvds_rx.spice; VBP from a 300 uA diode-connected
 replica of MT, i.e. the bias generator outside the cell; VID +-100 mV at VCM 1.2 V, 20 fF on OUT):
 - tail 300 uA: a trade of delay against VDDIO current; 200 uA gave 1.4 / 2.4 ns, 300 uA ~0.6 / 1.0 ns.
+  After extraction (issue 6 c) 300 uA gave 1.04 / 1.72 ns on the Magic R+C netlist (tt, asdrvck.proof lvds_rx),
+  against the 1.25 ns band (half a UI at 400 Mb/s): the slow edge is Y rising on M6's current into Y's ~29 fF
+  (wiring, extracted), then the small N7 and the hv P8 on 1.2 V. Raising I_TAIL (MT and M6 share VBP) with the
+  devices unchanged, Magic R+C tt: 400 uA 0.95 / 1.50, 500 uA 0.89 / 1.36, 600 uA 0.85 / 1.27, 700 uA 0.82 /
+  1.19 ns (N7 2 um + P8 8 um with 500 uA gave 0.93 / 1.18, a layout change). Chosen: I_TAIL = 700 uA, bias
+  only (VDDIO ~1.4 mA more than at 300 uA, plus the reference). The schematic figures below are at 300 uA.
 - MT and M6 40/1.0: same unit, so M6 carries the tail current; L = 1.0 for output resistance (tail CMRR), at
   |Vgs| ~1.35 V they stay saturated with TAIL ~2.4 V at VCM 1.2 V.
 - M1/M2 40/0.4: wide and minimum-length for gm at 150 uA each, matching by area (40 um2 x 0.4); at VCM 1.2 V the
@@ -62,6 +68,7 @@ from above (TopMetal2 is the top layer); VDD/VSS/VDDIO/VSSIO on the kit rail ban
 """
 from asdrvck import tech
 
+I_TAIL = 700e-6                                            # tail and M6 current (VBP: I_TAIL into a MT replica)
 MT = dict(model="sg13_hv_pmos", w=10.0, l=1.0, nf=4)       # 40 / 1.0 tail
 MP = dict(model="sg13_hv_pmos", w=10.0, l=0.4, nf=4)       # 40 / 0.4 input pair
 ML = dict(model="sg13_hv_nmos", w=2.0, l=0.45, nf=2)       # 4 / 0.45 mirror load

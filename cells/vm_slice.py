@@ -31,7 +31,8 @@ from asdrvck import tech
 
 PMOS = dict(model="sg13_hv_pmos", w=20.0, l=0.40, nf=15)      # 300 um total
 NMOS = dict(model="sg13_hv_nmos", w=18.75, l=0.45, nf=8)      # 150 um total
-CMIM = dict(model="cap_cmim", w=30.0, l=24.0)                  # two per gate: 2 x 1.08 pF
+CMIM = dict(model="cap_cmim", w=20.0, l=24.0)                  # two per gate: 2 x 0.72 pF (issue 6 a)
+CMIM_PER_GATE = 2
 RZ = dict(model="rppd", w=1.0, l=2.0)                          # nulling resistor, ~590 ohm
 HOLE_X = (6.0, 74.0)                                           # Metal5 / TopMetal1 strap opening
 CAP_X = (23.9, 56.1)                                           # centres of the two MIMs of a gate
@@ -64,6 +65,7 @@ def miller(c, tag, gate, yc, ystack, out_x):
     """Two MIMs centred at y = yc (OUT on the Metal5 plate, Z on TopMetal1), the Metal5 plate down to an OUT stack
     at out_x, the TopMetal1 plate down to a Z stack at x 12-16; both stacks span ystack and end on Metal2.
     Returns the Z stack box."""
+    assert len(CAP_X) == CMIM_PER_GATE
     caps = [c.cap(f"C{tag}{i + 1}", at=(x, yc), p=f"Z{tag}", n="OUT", **CMIM) for i, x in enumerate(CAP_X)]
     m5 = [d.strips["N"][0] for d in caps]
     c.rect("Metal5", m5[0].left, m5[0].bottom, m5[1].right, m5[0].top)          # one OUT plate

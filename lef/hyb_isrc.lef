@@ -323,6 +323,16 @@ MACRO hyb_isrc
       RECT 46.810 51.250 46.970 53.760 ;
       RECT 64.430 40.740 64.590 53.760 ;
       RECT 46.810 53.760 64.590 53.920 ;
+      RECT 0.000 6.000 1.620 61.000 ;
+      RECT 78.380 6.000 80.000 61.000 ;
+      RECT 0.000 65.000 1.620 140.170 ;
+      RECT 78.380 65.000 80.000 140.170 ;
+      RECT 0.000 148.420 1.620 148.580 ;
+      RECT 78.380 148.420 80.000 148.580 ;
+      RECT 0.000 156.920 1.620 157.080 ;
+      RECT 78.380 156.920 80.000 157.080 ;
+      RECT 0.000 166.920 1.620 167.080 ;
+      RECT 78.380 166.920 80.000 167.080 ;
     LAYER Metal2 ;
       RECT 38.500 2.500 41.500 4.500 ;
       RECT 39.500 4.500 40.500 9.385 ;

@@ -358,23 +358,23 @@ MACRO vm_slice
     LAYER Metal5 ;
       RECT 12.000 1.500 16.000 5.000 ;
       RECT 56.000 1.500 64.000 7.150 ;
-      RECT 8.300 7.150 71.700 32.350 ;
+      RECT 13.300 7.150 66.700 32.350 ;
       RECT 12.000 61.640 16.000 64.360 ;
       RECT 56.000 61.640 64.000 66.150 ;
-      RECT 8.300 66.150 71.700 91.350 ;
+      RECT 13.300 66.150 66.700 91.350 ;
     LAYER TopMetal1 ;
       RECT 12.000 1.500 16.000 7.950 ;
-      RECT 9.100 7.950 38.700 17.750 ;
-      RECT 41.300 7.950 70.900 17.750 ;
-      RECT 9.100 17.750 70.900 21.750 ;
-      RECT 9.100 21.750 38.700 31.550 ;
-      RECT 41.300 21.750 70.900 31.550 ;
+      RECT 14.100 7.950 33.700 17.750 ;
+      RECT 46.300 7.950 65.900 17.750 ;
+      RECT 14.100 17.750 65.900 21.750 ;
+      RECT 14.100 21.750 33.700 31.550 ;
+      RECT 46.300 21.750 65.900 31.550 ;
       RECT 12.000 61.640 16.000 66.950 ;
-      RECT 9.100 66.950 38.700 76.750 ;
-      RECT 41.300 66.950 70.900 76.750 ;
-      RECT 9.100 76.750 70.900 80.750 ;
-      RECT 9.100 80.750 38.700 90.550 ;
-      RECT 41.300 80.750 70.900 90.550 ;
+      RECT 14.100 66.950 33.700 76.750 ;
+      RECT 46.300 66.950 65.900 76.750 ;
+      RECT 14.100 76.750 65.900 80.750 ;
+      RECT 14.100 80.750 33.700 90.550 ;
+      RECT 46.300 80.750 65.900 90.550 ;
   END
 END vm_slice
 

@@ -1,5 +1,5 @@
-* proof_lvds_rx: lvds_rx delay, input common-mode range and offset. VBP: 300 uA into a 40 / 1.0 replica of the tail
-* (cells/lvds_rx.py docstring: tail 300 uA; as sim/lvds_rx_tran.spice). VDD 1.2 V, 20 fF on OUT.
+* proof_lvds_rx: lvds_rx delay, input common-mode range and offset. VBP: the tail current I_TAIL (param rx_itail, read
+* by the harness from cells/lvds_rx.py) into a 40 / 1.0 replica of the tail. VDD 1.2 V, 20 fF on OUT.
 * Measures: tpd_r / tpd_f (INP crossing -> OUT 50 %, +-50 mV around VCM 1.2 V, 100 ps edges);
 *   offset (DC: V_ID at which OUT crosses VDD / 2, VCM 1.2 V);
 *   icm_lo / icm_hi: the lowest / highest VCM (0.05 V steps, 0.05..VDDIO) at which V_ID = +-50 mV gives OUT
@@ -9,7 +9,7 @@
 .param vcm=1.2 vid=0.1
 VIO VDDIO 0 {vio}
 VD VDD 0 {vd}
-IREF VBP 0 300u
+IREF VBP 0 {rx_itail}
 XREF VBP VBP VDDIO VDDIO sg13_hv_pmos w=40u l=1u ng=4
 VP INP 0 PULSE({vcm-vid/2} {vcm+vid/2} 1n 100p 100p 1.9n 4n)
 VN INN 0 PULSE({vcm+vid/2} {vcm-vid/2} 1n 100p 100p 1.9n 4n)

@@ -21,7 +21,7 @@ from pathlib import Path
 
 SIM = Path(__file__).resolve().parent
 CELLS = ("vm_ea", "vm_ea_p", "vm_slice")
-DECKS = {"stb": SIM / "vm_loop_stb.spice", "tran": SIM / "vm_loop_tran.spice"}
+DECKS = {"stb": SIM / "vm_loop_stb.spice", "tran": SIM / "vm_loop_tran.spice", "power": SIM / "vm_power.spice"}
 
 
 def netlists(kind: str, build_dir: Path) -> dict:
@@ -30,6 +30,8 @@ def netlists(kind: str, build_dir: Path) -> dict:
         return {c: (build_dir / f"{c}.spice").resolve() for c in CELLS}
     if kind == "magic_c":
         return {c: magic_c(c, build_dir) for c in CELLS}
+    if kind == "magic_rc":
+        return {c: magic_rc(c, build_dir) for c in CELLS}
     if kind == "magic":
         sys.path.insert(0, str(SIM.parent))
         from asdrvck.pex import extract
@@ -50,6 +52,84 @@ def magic_c(cell: str, build_dir: Path) -> Path:
     from asdrvck.pex import extract
     return Path(extract(cell, tool="magic", mode="c", build_dir=str(build_dir),
                         out_dir=str(build_dir / "vm_loop" / "magic_c" / cell))).resolve()
+
+
+R_SHORT = 1.0      # ohm: magic_rc shorts the extracted resistors below this (see reduce_rc)
+_SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "a": 1e-18}
+
+
+def _value(tok: str) -> float:
+    m = re.fullmatch(r"([-+\d.eE]+)(meg|[fpnumkga])?", tok.lower())
+    return float(m[1]) * _SI.get(m[2] or "", 1.0)
+
+
+def reduce_rc(text: str, r_short: float = R_SHORT) -> tuple[str, dict]:
+    """The Magic R+C netlist (asdrvck.pex, extresist) with every resistor below r_short ohm shorted: the nodes it
+    joins become one (union-find per subcircuit; two ports are never merged), capacitors and devices move to the
+    merged node, capacitors that end on one node are dropped. Nothing else changes: every resistor >= r_short, every
+    capacitor between distinct nodes and every device stay. Returns the text and counts (R before / after)."""
+    lines, out, i = text.splitlines(), [], 0
+    n_r = n_r2 = 0
+    while i < len(lines):
+        ln = lines[i]
+        if not ln.lower().startswith(".subckt"):
+            out.append(ln)
+            i += 1
+            continue
+        j = i
+        while not lines[j].lower().startswith(".ends"):
+            j += 1
+        ports, parent = set(ln.split()[2:]), {}
+
+        def find(a):
+            while parent.get(a, a) != a:
+                a = parent[a]
+            return a
+        body = [b.split() for b in lines[i + 1:j]]
+        for t in body:
+            if t and t[0][0] in "Rr":
+                n_r += 1
+                if _value(t[3]) < r_short:
+                    a, b = find(t[1]), find(t[2])
+                    if a != b and not (a in ports and b in ports):
+                        if a in ports:
+                            parent[b] = a
+                        else:
+                            parent[a] = b
+        out.append(ln)
+        for t in body:
+            if not t or t[0][0] not in "RrCcXx":
+                out.append(" ".join(t))
+                continue
+            if t[0][0] in "RrCc":
+                a, b = find(t[1]), find(t[2])
+                if a == b:
+                    continue
+                n_r2 += t[0][0] in "Rr"
+                out.append(" ".join([t[0], a, b] + t[3:]))
+                continue
+            k = len(t)
+            while k > 1 and "=" in t[k - 1]:
+                k -= 1
+            out.append(" ".join([t[0]] + [find(x) for x in t[1:k - 1]] + t[k - 1:]))
+        out.append(lines[j])
+        i = j + 1
+    return "\n".join(out) + "\n", {"r_before": n_r, "r_after": n_r2}
+
+
+def magic_rc(cell: str, build_dir: Path) -> Path:
+    """Magic R+C (asdrvck.pex.extract, extresist) reduced by reduce_rc: the full network (~18 000 R per driver) did
+    not finish the 12-driver AC bench in 14 min on this machine; with resistors below R_SHORT = 1 ohm shorted
+    (against the loop's 1 kohm R, the 45 ohm termination and the ~5 ohm R_out) it keeps ~45 % of them."""
+    sys.path.insert(0, str(SIM.parent))
+    from asdrvck.pex import extract
+    full = Path(extract(cell, tool="magic", build_dir=str(build_dir),
+                        out_dir=str(build_dir / "vm_loop" / "magic_rc" / cell))).resolve()
+    text, n = reduce_rc(full.read_text())
+    out = full.with_name(f"{cell}.magic_rc_r{R_SHORT:g}.spice")
+    out.write_text(f"* {full.name} with resistors < {R_SHORT:g} ohm shorted (sim/vm_loop.py reduce_rc): "
+                   f"{n['r_before']} -> {n['r_after']} resistors\n" + text)
+    return out
 
 
 # element names of each part of the decks, to split a deck into parts that run in parallel
@@ -82,7 +162,8 @@ def run_deck(deck: str, corner: str, nets: dict, part: str | None = None) -> str
     text = text.replace(".lib cornerMOShv.lib mos_tt", f".lib cornerMOShv.lib mos_{corner}")
     for c, p in nets.items():
         text = text.replace(f".include ../build/{c}.spice", f".include {p}")
-    if any("magic_c" in str(p) for p in nets.values()):
+    if any("magic_c" in str(p) or "magic_rc" in str(p) for p in nets.values()):
+        # (magic_rc: Magic also leaves a floating capacitor-only fragment here and there, e.g. in vm_slice)
         # Magic's rppd body is a node of its own with capacitance only (floating at DC): 1 Tohm to ground on
         # every node gives the operating point a path without touching the loop (1 Tohm against kohm nodes)
         text = text.replace(".control", ".option rshunt=1e12\n.control", 1)

@@ -21,8 +21,9 @@ from conftest import ROOT
 pytestmark = pytest.mark.skipif(shutil.which("magic") is None or shutil.which("ngspice") is None,
                                 reason="magic and ngspice are needed")
 
-CELLS = ("vm_driver", "hybrid_tx", "hyb_isrc", "lvds_c", "lshift", "lvds_rx", "rterm_rppd")
-BENCHES = ("vm_dc", "vm_gm", "rterm", "hyb_dc", "isrc_dc", "lvdsc_im", "lshift", "lvds_rx")
+CELLS = ("vm_driver", "hybrid_tx", "hyb_isrc", "lvds_c", "lshift", "lvds_rx", "rterm_rppd", "lvds_tx", "bias",
+         "lvds_cmfb")
+BENCHES = ("vm_dc", "vm_gm", "rterm", "hyb_dc", "isrc_dc", "lvdsc_im", "lshift", "lvds_rx", "lvds_os")
 
 
 @pytest.fixture(scope="module")
@@ -93,7 +94,7 @@ def _cell(rows, name, variant="magic"):
 def test_benches_ran(results):
     good = results[0]
     names = {r["m"]["bench"] for r in good}
-    assert {"vm_dc", "hyb_dc", "isrc_dc", "lvdsc_im", "lshift", "lvds_rx"} <= names
+    assert {"vm_dc", "hyb_dc", "isrc_dc", "lvdsc_im", "lshift", "lvds_rx", "lvds_os"} <= names
 
 
 @pytest.mark.parametrize("name", [
@@ -103,6 +104,14 @@ def test_benches_ran(results):
     "R_out (ohm) = Z_pad - R_term",
     "R_out + R_term at the pad (ohm)",
     "lvds_c max |I_out - I_M| / I_M, VDDIO 2.97..3.6 V",
+    "I_A at the lane's V(PADN), A high (A)",
+    "lvds_tx V_OS, DP high (V)",
+    "lvds_tx V_OS, DP low (V)",
+    "lvds_tx |V_OD|, smaller of DP high / low (V)",
+    "lvds_tx |V_OD|, larger of DP high / low (V)",
+    "lvds_tx dV_OD = ||V_OD high| - |V_OD low|| (V)",
+    "lvds_tx dV_OS = |V_OS high - V_OS low| (V)",
+    "lvds_rx delay, worse edge (s)",
     "lvds_rx input offset (V)",
     "lvds_rx common-mode range low end (V)",
     "lvds_rx common-mode range high end (V)",
@@ -113,12 +122,10 @@ def test_magic_tt_in_band(results, name):
 
 
 @pytest.mark.parametrize("name", [
-    "I_A at the lane's V(PADN), A high (A)",
     "lshift delay 50 fF, worse edge (s) / kit LevelUp",
     "lshift delay 10 fF, worse edge (s) / kit LevelUp",
     "lshift energy per transition 50 fF (J) / kit LevelUp",
     "lshift energy per transition 10 fF (J) / kit LevelUp",
-    "lvds_rx delay, worse edge (s)",
 ])
 def test_magic_tt_known_out_of_band(results, name):
     """Measures out of band at tt on the Magic netlist (reports/proof.md, measured 2026-12-16): they must stay

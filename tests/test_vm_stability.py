@@ -1,5 +1,5 @@
-"""Voltage-mode driver loop stability (issue 11) on the Magic-extracted netlists (capacitance + coupling) of
-vm_ea + vm_ea_p + vm_slice, tt: sim/vm_loop_stb.spice (Middlebrook double injection) and sim/vm_loop_tran.spice
+"""Voltage-mode driver loop stability (issue 11) on the Magic R+C extracted netlists (asdrvck.pex.extract, extresist;
+resistors below 1 ohm shorted by sim/vm_loop.py reduce_rc so the benches finish) of vm_ea + vm_ea_p + vm_slice, tt: sim/vm_loop_stb.spice (Middlebrook double injection) and sim/vm_loop_tran.spice
 (lanes with no load, open, 100 ohm floating, 100 ohm centre-tapped), run by sim/vm_loop.py.
 
 Bands (written before the first run, issue 11 acceptance):
@@ -22,6 +22,8 @@ from conftest import CELLS, ROOT
 
 sys.path.insert(0, str(ROOT / "sim"))
 import vm_loop  # noqa: E402
+sys.path.insert(0, str(CELLS))
+import vm_slice  # noqa: E402
 
 PM_MIN_DEG = 45.0
 OVERSHOOT_MAX_PCT = 10.0
@@ -33,12 +35,12 @@ def extracted(tmp_path_factory):
     b = tmp_path_factory.mktemp("vm_loop")
     for c in vm_loop.CELLS:
         build(CELLS / f"{c}.py", b)
-    return b, vm_loop.netlists("magic_c", b)
+    return b, vm_loop.netlists("magic_rc", b)
 
 
 @pytest.fixture(scope="module")
 def tt(extracted):
-    return vm_loop.measure("tt", "magic_c", extracted[0], extracted[1])
+    return vm_loop.measure("tt", "magic_rc", extracted[0], extracted[1])
 
 
 def test_every_loop_and_load_measured(tt):
@@ -63,13 +65,12 @@ def test_no_oscillation(tt, load):
 
 
 def test_uncompensated_slice_fails(extracted, tmp_path):
-    """The extracted vm_slice without its four cap_cmim instances: the loop bench must see PM < 45 deg."""
+    """The extracted vm_slice without its Miller cap_cmim instances: the loop bench must see PM < 45 deg."""
     b, nets = extracted
     text = nets["vm_slice"].read_text()
-    # (asdrvck.pex names the subcells <cell>__magic_c__<subcell>)
-    bare, n = re.subn(r"^X\S+ .*[ _]vm_slice_C[NP][12]\s*$", "", text, flags=re.M)
-    assert n == 4, "expected the four Miller MIM instances in the extracted slice"
-    p = tmp_path / "vm_slice.magic_c.spice"
+    bare, n = re.subn(r"^X\S+ .* cap_cmim .*$", "", text, flags=re.M)
+    assert n == 2 * vm_slice.CMIM_PER_GATE, "expected the Miller MIM instances in the extracted slice"
+    p = tmp_path / "vm_slice.magic_rc_bare.spice"
     p.write_text(bare)
-    res = vm_loop.parse(vm_loop.run_deck("stb", "tt", dict(nets, vm_slice=p)))
+    res = vm_loop.parse(vm_loop.run_deck("stb", "tt", dict(nets, vm_slice=p), "w"))     # the whole loop
     assert min(res["pm"].values()) < PM_MIN_DEG
