@@ -140,3 +140,78 @@ def test_magic_failure_is_a_clear_error(tmp_path):
     from asdrvck.build import BuildError, generate_device
     with pytest.raises(BuildError, match="Magic failed"):
         generate_device("sg13_no_such_device", {"w": 1})
+
+
+# ---- ESD (issue 8 s1): the kit's ESD diodes on every pad net, sized as the kit pads' own protection
+
+def _kit_pad_diodes():
+    """{subckt: (model, n, w um, l um)} of the kit pads' protection diodes (sg13g2_io.cdl: sg13g2_DCNDiode,
+    sg13g2_DCPDiode, used by IOPadOut*/IOPadIn)."""
+    from conftest import pdk
+    text = (pdk() / "libs.ref/sg13g2_io/cdl/sg13g2_io.cdl").read_text()
+    out = {}
+    for sub in ("sg13g2_DCNDiode", "sg13g2_DCPDiode"):
+        body = re.search(rf"^\.SUBCKT {sub} .*?^\.ENDS", text, re.M | re.S).group(0)
+        ds = re.findall(r"^D\S+ \S+ \S+ (\S+) m=1 w=([\d.]+)u l=([\d.]+)u", body, re.M)
+        assert ds and len({d for d in ds}) == 1, ds
+        out[sub] = (ds[0][0], len(ds), float(ds[0][1]), float(ds[0][2]))
+    return out
+
+
+def _emitters(model):
+    """Emitter fingers (um, w x l, sorted) of a kit ESD device from its pycell: p+ in NWell (diodevdd), n+ in the
+    substrate (diodevss), inside Recog.esd."""
+    import klayout.db as kdb
+    from asdrvck import tech
+    from asdrvck.build import generate_esd
+    ly = kdb.Layout()
+    ly.read(str(generate_esd(model)))
+    c = ly.top_cell()
+    R = {n: kdb.Region(c.begin_shapes_rec(ly.find_layer(*tech.layer(n)))).merged() for n in ("Activ", "NWell", "pSD")}
+    em = (R["Activ"] & R["NWell"] & R["pSD"]) if "vdd" in model else (R["Activ"] - R["NWell"] - R["pSD"])
+    return sorted(tuple(sorted((round(p.bbox().width() * ly.dbu, 3), round(p.bbox().height() * ly.dbu, 3))))
+                  for p in em.each())
+
+
+def test_esd_devices_are_the_kit_pads_protection():
+    kit = _kit_pad_diodes()
+    from asdrvck.build import Cell
+    for model, sub in zip(Cell.ESD_PAIR, ("sg13g2_DCNDiode", "sg13g2_DCPDiode")):
+        _, n, w, l = kit[sub]
+        assert _emitters(model) == [(w, l)] * n, (model, sub, kit[sub])
+
+
+# lvds_c (another engineer's 4-pad cell, issue 8) has its pad pins but no Cell.esd() yet: a strict xfail, so the test
+# turns red the day it gets them and the mark must go
+_ESD_PENDING = {"lvds_c"}
+
+
+@pytest.mark.parametrize("name", [
+    pytest.param(n, marks=pytest.mark.xfail(strict=True, reason="pad pins without Cell.esd() yet"))
+    if n in _ESD_PENDING else n
+    for n in SIGNOFF_CELLS if getattr(load_cell_file(CELLS / f"{n}.py"), "PAD_NETS", None)])
+def test_every_pad_net_has_kit_esd(built_cells, name):
+    """One diodevss (pad -> VSSIO) and one diodevdd (pad -> VDDIO) per pad net, in the cell or in its subcells."""
+    from asdrvck.build import Cell
+    text = built_cells[name]["cdl"].read_text()
+    subs = {m.group(1): m.group(0) for m in re.finditer(r"^\.SUBCKT (\S+) .*?^\.ENDS", text, re.M | re.S)}
+
+    def esd(cell, nets):
+        """[(model, vdd, pad, vss)] of cell with its ports mapped to nets (recursively through X calls)."""
+        body = subs[cell]
+        ports = body.splitlines()[0].split()[2:]
+        m = dict(zip(ports, nets))
+        out = []
+        for line in body.splitlines()[1:]:
+            t = line.split()
+            if t and t[0].startswith("D") and t[4] in Cell.ESD_PAIR:
+                out.append((t[4],) + tuple(m.get(x, f"{cell}.{x}") for x in t[1:4]))
+            elif t and t[0].startswith("X") and t[-1] in subs:
+                out += esd(t[-1], [m.get(x, f"{cell}.{x}") for x in t[1:-1]])
+        return out
+
+    top = subs[name].splitlines()[0].split()[2:]
+    found = esd(name, top)
+    for net in load_cell_file(CELLS / f"{name}.py").PAD_NETS:
+        assert sorted(d[0] for d in found if d[2] == net) == sorted(Cell.ESD_PAIR), (net, found)
+        assert all(d[1] == "VDDIO" and d[3] == "VSSIO" for d in found if d[2] == net), found
