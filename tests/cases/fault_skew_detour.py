@@ -173,6 +173,35 @@ def crossing(t, i, te, window=GLITCH_WINDOW):
     return float(t0 + (mid - i0) * (t1 - t0) / (i1 - i0))
 
 
+def terminal_resistance(netlist: Path, net: str) -> dict:
+    """Effective resistance (ohm) from the port node `net` to every device terminal on the net, over the net's
+    resistor network in a Magic R+C netlist (nodes NET, NET.tN, NET.nN): {device name: ohm}."""
+    import numpy as np
+    on = lambda n: n == net or n.startswith(net + ".")      # noqa: E731
+    lines = Path(netlist).read_text().splitlines()
+    res = [(t[1], t[2], float(t[3])) for t in (ln.split() for ln in lines)
+           if t and t[0][0] in "Rr" and len(t) > 3 and on(t[1]) and on(t[2])]
+    nodes = sorted({a for a, _, _ in res} | {b for _, b, _ in res} | {net})
+    ix = {n: k for k, n in enumerate(nodes)}
+    g = np.zeros((len(nodes), len(nodes)))
+    for a, b, r in res:
+        i, j, y = ix[a], ix[b], 1.0 / max(r, 1e-6)
+        g[i, i] += y
+        g[j, j] += y
+        g[i, j] -= y
+        g[j, i] -= y
+    keep = [k for k in range(len(nodes)) if k != ix[net]]
+    z = np.linalg.inv(g[np.ix_(keep, keep)]) if keep else np.zeros((0, 0))
+    pos = {nodes[k]: q for q, k in enumerate(keep)}
+    out = {}
+    for t in (ln.split() for ln in lines):
+        if t and t[0][0] in "Xx":
+            for n in t[1:5]:
+                if on(n):
+                    out[t[0]] = 0.0 if n == net else float(z[pos[n], pos[n]]) if n in pos else float("inf")
+    return out
+
+
 def glitch(build: Path, out: Path, jobs: int = 2) -> dict:
     """Extract the clean lane from build/ and the faulty copy derived from it (Magic R+C, top labels only), run
     the bench on both, return the metrics."""
@@ -197,6 +226,9 @@ def glitch(build: Path, out: Path, jobs: int = 2) -> dict:
         waves = dict(ex.map(one, dirs))
     res = {v: {"icm": glitch_metrics(t, icm), "cross": [crossing(t, idf, te) for te in EDGES]}
            for v, (t, icm, idf) in waves.items()}
+    for v in dirs:
+        r = terminal_resistance(dirs[v] / "pex" / CELL / f"{CELL}.magic_rc.spice", "A")
+        res[v]["r_A"] = r
     res["difference_icm"] = difference(waves["clean"][:2], waves["faulty"][:2])
     res["difference_idf"] = difference(waves["clean"][::2], waves["faulty"][::2])
     return res
@@ -219,7 +251,10 @@ def glitch_table(res: dict) -> str:
 
 
 if __name__ == "__main__":
-    if sys.argv[1:2] == ["--glitch"]:
+    if sys.argv[1:2] == ["--resistance"]:     # NETLIST NET: port -> device terminals over the net's R network
+        for dev, r in sorted(terminal_resistance(Path(sys.argv[2]), sys.argv[3]).items(), key=lambda kv: kv[1]):
+            print(f"{dev} {r:.2f}")
+    elif sys.argv[1:2] == ["--glitch"]:
         import json
         b = Path(sys.argv[2] if len(sys.argv) > 2 else "build")
         o = Path(sys.argv[3] if len(sys.argv) > 3 else b / "faults" / "glitch")
