@@ -27,6 +27,11 @@ lvds_tx, lvds_rx, ls_up, ls_dn, lvds_c; the analog cells and lanes with pins and
 `make sta-pad` runs OpenSTA on our cells into the kit's IOPadOut4mA (tests/cases/sta_pad.tcl).
 `make kit-xor`: XOR of every cell and subcell against every kit io/stdcell cell, 8 orientations → reports/kit_xor.md.
 `make fault-glitch`: planted fault 4 in ngspice, the extracted clean and skew-detour hybrid_tx → reports/faults.md.
+`make mc`: ngspice Monte Carlo on the Magic R+C netlists with the kit's `_mismatch` sections and, in separate runs,
+its `_stat` (global) sections, fixed seed, at most 3 ngspice processes (`asdrvck/mc.py`, benches `sim/mc_*.cir`):
+P/N skew, |V_OD| and V_OS mismatch of lvds_tx, lvds_c, hyb_isrc (the hybrid lane's switched source) and vm_driver,
+and vm_driver's quiescent current against an injected amplifier offset (paper 000 eq. 5) → reports/mc.md,
+docs/mc_*.png; `tests/test_mc.py` runs 20 samples of lvds_tx against the stated skew budget.
 `make chip`: a pad-ring chip that uses every cell (`chip/`: PRBS core of kit standard cells, `ls_up`/`ls_dn` in the
 core rows, our ring cells between kit pads), run by OpenROAD-flow-scripts as installed (`ORFS_FLOW`, default
 /opt/orfs/flow, ihp-sg13g2 platform in place) → build/chip (merged GDS `build/chip/orfs/results/…/6_final.gds`),
@@ -80,7 +85,7 @@ narrowest cross-section or fewest cuts that cannot carry it. `make density`, fin
 | `vm_ea_p` | PMOS-side error amplifier (complement of `vm_ea`, I_q balanced at 1.29 mA); both amps around `vm_slice`: R_out 4.93 Ω closed loop (paper ~5 Ω) | DRC/LVS clean |
 | `lvds_tx` | conventional LVDS driver (A): hv current source, H-bridge, sink; VBP/VBN on own bias straps | DRC/LVS clean, mirror-symmetric |
 | `hyb_isrc` | hybrid driver's switched current-source slice, I_A = 25 mA from eq. 9 (hv nmos tail + switch pair) | DRC/LVS clean, mirror-symmetric |
-| `lvds_c` | current-reuse LVDS driver (C): U bridge stacked on D bridge, shared sink switches, NMOS source follower on MID (VCM bias); C/2A supply current 0.50 at equal VOD (sim) | DRC/LVS clean, mirror-symmetric |
+| `lvds_c` | two-port current-reuse LVDS driver (paper 001 driver C), pad cell 4 slots (OUTUP/OUTUN/OUTDP/OUTDN pad pins): PMOS U cell over NMOS D cell, both CM loops inside (PMOS follower up-side, NMOS source follower down-side, V_RU = 3/4, V_RD = 1/4 VDDIO), VBP from `bias`; Magic R+C: eta_R 80-82 %, P_Normal 0.57-0.62 x driver A at 3.0-3.6 V (reports/lvds_c.md) | DRC/LVS clean |
 | `lvds_rx` | LVDS receiver: hv PMOS-input comparator (VBP bias slot), hv level-down to VDD, lv output inverter | DRC/LVS clean |
 | `bias` | IREF (100 µA) → VBP/VBN for `lvds_tx` on the same bias slots; its VBN is the open-loop option (V_OS 1.56–1.79 V); with `lvds_cmfb` the common mode is regulated | DRC/LVS clean |
 | `lvds_cmfb` | common-mode feedback beside `lvds_tx`: rppd sense pair on OUTP/OUTN, own 1.25 V reference (IREF copy × rppd), PMOS pair → lvds_tx's VBN; V_OS 1.240–1.286 V, \|V_OD\| 339–357 mV after Magic R+C extraction over MOS corners × VDDIO 3.0–3.6 V (reports/proof.md, tests/test_lvds_bias.py) | DRC/LVS clean |
