@@ -61,7 +61,7 @@ BENCHES = {
     "lvds_tx": dict(deck="mc_lvds_tx.cir", cell="lvds_tx",
                     pins="VDDIO VSSIO VDD VSS OUTP DN OUTN DP VBN VBP"),
     "lvds_c": dict(deck="mc_lvds_c.cir", cell="lvds_c",
-                   pins="VDDIO VSSIO VDD VSS OUTUP OUTDP OUTUN OUTDN DN DP VBN VCM VBP"),
+                   pins="VDDIO VSSIO VDD VSS OUTUP OUTUN OUTDP OUTDN DN DP VBP"),
     "hybrid_tx": dict(deck="mc_hyb.cir", cell="hybrid_tx",
                       pins="VDDIO VSSIO VDD VSS A AB PADP PADN VBP_A VBN_A VBP_B VBN_B VBNI"),
     "hyb_isrc": dict(deck="mc_isrc.cir", cell="hyb_isrc", pins="VDDIO VSSIO VDD VSS X AB Y A VBN"),
@@ -231,12 +231,13 @@ def half_run(variant: str, nsamp: int, build: Path, seed: int = SEED) -> dict:
     return res
 
 
-def half_sweep(build: Path, n: int = HALF_N) -> Path:
+def half_sweep(build: Path, n: int = HALF_N, n_magic: int = HALF_N) -> Path:
     """I_q against V_off (nominal) and the I_q spread (mismatch, n samples) of the half lane, extracted (alpha 0.1)
     and schematic at each alpha of ALPHAS; build/mc/results/vm_half.json."""
     import json
     build = Path(build).resolve()
-    jobs = [(v, k) for v in ["magic"] + [f"a{a:g}" for a in ALPHAS] for k in (0, n)]
+    jobs = [(v, k) for v in ["magic"] + [f"a{a:g}" for a in ALPHAS] for k in (0, n_magic if v == "magic" else n)]
+    jobs.sort(key=lambda j: -(j[1] * (20 if j[0] == "magic" else 1)))      # longest first
     with ThreadPoolExecutor(MAX_PROCS) as ex:
         res = list(ex.map(lambda j: half_run(j[0], j[1], build), jobs))
     out = build / "mc" / "results" / "vm_half.json"
@@ -471,6 +472,8 @@ def main(argv=None) -> int:
     ap.add_argument("--procs", type=int, default=MAX_PROCS)
     ap.add_argument("--build", default="build")
     ap.add_argument("--half", action="store_true", help="also the vm half-lane offset sweep (sim/mc_vm_half.cir)")
+    ap.add_argument("--half-n-magic", type=int, default=HALF_N, help="MC samples of the extracted half lane")
+    ap.add_argument("--half-only", action="store_true", help="only the half-lane runs (no bench runs)")
     ap.add_argument("--report", default="reports/mc.md", help="write the report ('' = no report)")
     ap.add_argument("--no-run", action="store_true", help="only the report, from build/mc/results")
     a = ap.parse_args(argv)
@@ -480,7 +483,7 @@ def main(argv=None) -> int:
         over[k] = int(v)
     build = Path(a.build)
     if not a.no_run:
-        for mode in a.modes:
+        for mode in ([] if a.half_only else a.modes):
             for b in a.benches:
                 n = over.get(f"{b}:{mode}", a.n)
                 if n <= 0:
@@ -492,7 +495,7 @@ def main(argv=None) -> int:
                       f"{r['wall']:.0f} s wall, {r['cpu'] / max(1, len(r['samples'])):.1f} s per sample -> {p}",
                       flush=True)
         if a.half:
-            p = half_sweep(build)
+            p = half_sweep(build, a.n, a.half_n_magic)
             print(f"vm half-lane offset sweep -> {p}", flush=True)
     if a.report:
         write_report(build, Path(a.report), command=" ".join(["python -m asdrvck.mc"] + (argv or sys.argv[1:])))

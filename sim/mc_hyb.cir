@@ -11,8 +11,12 @@ VDL VDD 0 1.2
 VCM VCM 0 {vio/2}
 XB VBP VBN VDDIO vmbias
 XBI VBNI VDDIO isrcbias ion=1
-VA A 0 DC 0 PWL(0 0 0.3n 0 0.35n {vio} 2n {vio} 2.05n 0)
-VAB AB 0 DC {vio} PWL(0 {vio} 0.3n {vio} 0.35n 0 2n 0 2.05n {vio})
+* data state: VAS / VABS (DC, altered for the two operating points) in series with VAP / VABP (PWL, 0 at t = 0:
+* ngspice's transient op, its fallback when Newton fails, takes a PWL source's t = 0 value, not the DC one)
+VAS A1 0 DC 0
+VAP A A1 DC 0 PWL(0 0 0.3n 0 0.35n {vio} 2n {vio} 2.05n 0)
+VABS AB1 0 DC {vio}
+VABP AB AB1 DC 0 PWL(0 0 0.3n 0 0.35n {-vio} 2n {-vio} 2.05n 0)
 X1 VDDIO 0 VDD 0 A AB PP PN VBP VBN VBP VBN VBNI hybrid_tx
 RLP PP VCM 50
 RLN PN VCM 50
@@ -21,8 +25,8 @@ setseed $&seed
 let k = 0
 while k < nsamp
   mc_source
-  alter VA dc=$&vio
-  alter VAB dc=0
+  alter VAS dc=$&vio
+  alter VABS dc=0
   op
   let mcv = v(pp)*1e3
   let mcf = floor(mcv)
@@ -34,8 +38,8 @@ while k < nsamp
   let mcr = (mcv - mcf)*1e3
   set vnh = "$&mcf"
   set vnh_u = "$&mcr"
-  alter VA dc=0
-  alter VAB dc=$&vio
+  alter VAS dc=0
+  alter VABS dc=$&vio
   op
   let mcv = v(pp)*1e3
   let mcf = floor(mcv)

@@ -7,12 +7,17 @@
 * Per sample: operating points with A high (H) / low (L): X and Y levels; transient, A rising at 0.3 ns and falling at
 * 1.5 ns: skew = t(X crosses the middle of its levels) - t(Y crosses the middle of its levels), skr / skf.
 .include setup.inc
-.options klu method=gear
+* no KLU: with KLU the transient of this small netlist stops at t = 0 ("timestep too small", node vbni)
+.options method=gear
 VDD VDDIO 0 {vio}
 VCM VCM 0 {vio/2}
 XBI VBNI VDDIO isrcbias ion=1
-VA A 0 DC 0 PWL(0 0 0.3n 0 0.35n {vio} 1.5n {vio} 1.55n 0)
-VAB AB 0 DC {vio} PWL(0 {vio} 0.3n {vio} 0.35n 0 1.5n 0 1.55n {vio})
+* data state: VAS / VABS (DC, altered for the two operating points) in series with VAP / VABP (PWL, 0 at t = 0:
+* ngspice's transient op, its fallback when Newton fails, takes a PWL source's t = 0 value, not the DC one)
+VAS A1 0 DC 0
+VAP A A1 DC 0 PWL(0 0 0.3n 0 0.35n {vio} 1.5n {vio} 1.55n 0)
+VABS AB1 0 DC {vio}
+VABP AB AB1 DC 0 PWL(0 0 0.3n 0 0.35n {-vio} 1.5n {-vio} 1.55n 0)
 X1 VDDIO 0 VDDIO 0 X AB Y A VBNI hyb_isrc
 RX X VCM 25
 RY Y VCM 25
@@ -21,8 +26,8 @@ setseed $&seed
 let k = 0
 while k < nsamp
   mc_source
-  alter VA dc=$&vio
-  alter VAB dc=0
+  alter VAS dc=$&vio
+  alter VABS dc=0
   op
   let mcv = v(x)*1e3
   let mcf = floor(mcv)
@@ -34,8 +39,8 @@ while k < nsamp
   let mcr = (mcv - mcf)*1e3
   set vnh = "$&mcf"
   set vnh_u = "$&mcr"
-  alter VA dc=0
-  alter VAB dc=$&vio
+  alter VAS dc=0
+  alter VABS dc=$&vio
   op
   let mcv = v(x)*1e3
   let mcf = floor(mcv)

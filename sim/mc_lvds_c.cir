@@ -1,7 +1,7 @@
 * mc_lvds_c: Monte Carlo of lvds_c (current-reuse LVDS driver, paper 001 driver C: U and D ports), run by
 * asdrvck/mc.py (setup.inc: the kit's statistical .lib sections, the Magic R+C netlist, .csparam nsamp / seed).
-* Bias as sim/proof_lvdsc_im.spice: I_M into a replica of the current source MCS (240 / 0.5), I_M / 40 x 1.06 into
-* the sink's 1 : 40 replica (4 / 0.8), VCM from a behavioural loop on the ports' mean; bench devices mm_ok=0.
+* Bias as sim/proof_lvdsc_im.spice: the cell has its own two common-mode loops and makes its VBN; its one bias
+* input VBP from 100 uA (the bias cell's IREF) into a copy of bias's diode MPD (6.86 / 0.50); bench devices mm_ok=0.
 * Data DP / DN complementary through 50 ohm, V(PR) = -1 / +1. Loads: 100 ohm across each port, 1 pF per output.
 * Per sample: operating points at PR = +1 / -1 (each output's two levels: V_OD, V_OS per port and state);
 * transient, DP rising at 0.2 ns and falling at 1.2 ns: skew = t(P output crosses the middle of its levels) -
@@ -9,20 +9,19 @@
 .include setup.inc
 .options klu method=gear
 VDD VDDIO 0 {vio}
-VDR VDDR 0 {vio}
-IBP VBP 0 {im}
-XRP VBP VBP VDDR VDDR sg13_hv_pmos w=240u l=0.5u ng=12 mm_ok=0
-IBN VDDR VBN {1.06*im/40}
-XRN VBN VBN 0 0 sg13_hv_nmos w=4u l=0.8u ng=1 mm_ok=0
-BCM VCMX 0 V=2.8 - 10*((V(OUTUP)+V(OUTUN)+V(OUTDP)+V(OUTDN))/4 - V(VDDIO)/2)
-RCM VCMX VCM 1k
-CCM VCM 0 1n
-VPR PR 0 DC -1 PWL(0 -1 0.2n -1 0.25n 1 1.2n 1 1.25n -1)
+VDL VDD 0 1.2
+IBP VBP 0 100u
+XRP VBP VBP VDDIO VDDIO sg13_hv_pmos w=6.86u l=0.5u ng=2 mm_ok=0
+* data state: VST (DC, altered for the two operating points) in series with VPT (PWL, 0 at t = 0: ngspice's
+* transient op, its fallback when Newton fails, takes a PWL source's t = 0 value, not the altered DC one)
+VST PRS 0 DC -1
+VPT PR PRS DC 0 PWL(0 0 0.2n 0 0.25n 2 1.2n 2 1.25n 0)
 BDP DPX 0 V={vio/2}*(1 + V(PR))
 BDN DNX 0 V={vio/2}*(1 - V(PR))
 RDP DPX DP 50
 RDN DNX DN 50
-XC VDDIO 0 VDDIO 0 OUTUP OUTDP OUTUN OUTDN DN DP VBN VCM VBP lvds_c
+* ports (LEF order): VDDIO VSSIO VDD VSS OUTUP OUTUN OUTDP OUTDN DN DP VBP
+XC VDDIO 0 VDD 0 OUTUP OUTUN OUTDP OUTDN DN DP VBP lvds_c
 RLU OUTUP OUTUN 100
 RLD OUTDP OUTDN 100
 C1 OUTUP 0 1p
@@ -34,7 +33,7 @@ setseed $&seed
 let k = 0
 while k < nsamp
   mc_source
-  alter VPR dc=1
+  alter VST dc=1
   op
   let mcv = v(outup)*1e3
   let mcf = floor(mcv)
@@ -56,7 +55,7 @@ while k < nsamp
   let mcr = (mcv - mcf)*1e3
   set dnh = "$&mcf"
   set dnh_u = "$&mcr"
-  alter VPR dc=-1
+  alter VST dc=-1
   op
   let mcv = v(outup)*1e3
   let mcf = floor(mcv)

@@ -19,7 +19,10 @@ XREF VBP VBP VDDIO VDDIO sg13_hv_pmos w=240u l=0.5u ng=12 mm_ok=0
 BCM VBNX 0 V=1.0 + 20*((V(OUTP)+V(OUTN))/2 - 1.2)
 RCM VBNX VBN 1k
 CCM VBN 0 1n
-VPR PR 0 DC -1 PWL(0 -1 0.2n -1 0.25n 1 1.2n 1 1.25n -1)
+* data state: VST (DC, altered for the two operating points) in series with VPT (PWL, 0 at t = 0: ngspice's
+* transient op, its fallback when Newton fails, takes a PWL source's t = 0 value, not the altered DC one)
+VST PRS 0 DC -1
+VPT PR PRS DC 0 PWL(0 0 0.2n 0 0.25n 2 1.2n 2 1.25n 0)
 BDP DPX 0 V={vio/2}*(1 + V(PR))
 BDN DNX 0 V={vio/2}*(1 - V(PR))
 RDP DPX DP 50
@@ -33,7 +36,7 @@ setseed $&seed
 let k = 0
 while k < nsamp
   mc_source
-  alter VPR dc=1
+  alter VST dc=1
   op
   let mcv = v(outp)*1e3
   let mcf = floor(mcv)
@@ -45,7 +48,7 @@ while k < nsamp
   let mcr = (mcv - mcf)*1e3
   set vnh = "$&mcf"
   set vnh_u = "$&mcr"
-  alter VPR dc=-1
+  alter VST dc=-1
   op
   let mcv = v(outp)*1e3
   let mcf = floor(mcv)
