@@ -324,7 +324,8 @@ def cmd_lvs(a) -> int:
     kit = [Path(a.platform) / "cdl" / "sg13g2_stdcell.cdl", Path(a.platform) / "cdl" / "sg13g2_io.cdl"]
     ours = sorted(Path(a.build).glob("*.sch.cdl"))
     masters = out / "masters.cdl"
-    masters.write_text(merge_cdl([*ours, *kit]))
+    # the bond pad has no CDL in the kit: a pins-only subcircuit (black-boxed below anyway)
+    masters.write_text(merge_cdl([*ours, *kit]) + "* bond pad (no device; black box)\n.SUBCKT bondpad_70x70 pad\n.ENDS\n")
     top_cdl = out / "asdrvck_chip.top.cdl"
     tcl = out / "write_cdl.tcl"
     tcl.write_text(f"read_db {res / '6_final.odb'}\nwrite_cdl -include_fillers -masters {{{masters}}} {top_cdl}\n")

@@ -8,14 +8,36 @@
   takes them; `bias_aux` → VBNEA, VCM; `lvds_cmfb` senses lvds_tx OUTP/OUTN and drives its VBN. `lvds_c`'s two
   ports go out through `rterm_rppd` and `rterm_rsil`; `vm_slice` with `vm_ea`/`vm_ea_p` closes its loop through
   the pad net `vso_pad`.
-- Pad ring (`chip/footprint.tcl`, after the platform's pad.tcl): die 2300 × 1500 µm, IO rows at 140 µm (bond pad
+- Pad ring (`chip/footprint.tcl`, after the platform's pad.tcl): die 2800 × 1500 µm, IO rows at 140 µm (bond pad
   70 + seal-ring offset 70). Our cells sit IN the IO rows like the kit pads: CLASS PAD masters (today lvds_tx,
-  lvds_rx) through `place_pad`; CLASS BLOCK masters placed with odb in the south/north rows in the orientation
+  lvds_rx, lvds_c) through `place_pad`; CLASS BLOCK masters placed with odb in the south/north rows in the orientation
   `place_pad` gives a pad of that row (they have no R90 symmetry, so not on east/west). Their rails abut the kit
   pads' and fillers' (`place_io_fill`, `connect_by_abutment`). Kit pads get bond pads by `place_bondpad`; our
   CLASS PAD cells get one `bondpad_70x70` per TopMetal2 pad pin at y = 0, 5 µm in as the kit's.
 - Pad-facing nets of CLASS BLOCK cells (vm_driver, hybrid_tx, hyb_isrc, rterm_*, vm_slice) leave at the core
   edge, so they are routed through the core area to kit `sg13g2_IOPadAnalog` pads (pad pin on the core side).
+  The pad nets of our CLASS PAD cells are internal nets (no module port): their bond pads sit on the cells'
+  own pad pins, and a port made the global router run from the die edge to those pins. Routing is blocked
+  on Metal1…TopMetal1 between the IO rows and the die edge for the same reason.
+- **Pins no router can reach** (found by this chip; lef/ as of the run): a ring-cell pin is reachable if a
+  shape touches the core edge (y = 180) or is a TopMetal2 shape at y ≥ 133 µm (above the highest TopMetal2
+  rail, iovss 127.5–132.5, sg13g2_io.md); pad pins (y = 0) get their bond pad. The other bias straps —
+  TopMetal2 at y 2.5–4.5, 62–64 and 121.5–123.5 — lie between the supply rails, which run the full cell
+  width on Metal3…TopMetal2, next to kit pads whose OBS cover Metal1…TopMetal1: no path exists. These
+  pins are disconnected in the chip (`chip/footprint.tcl`) and listed in
+  `build/chip/orfs/reports/…/chip_pins.txt` (table below); the bias nets they should carry (VBN of bias,
+  VBNEA/VCM of bias_aux, lvds_cmfb → lvds_tx VBN, the VBP/VBN pins of vm_ea, vm_ea_p, vm_driver, hybrid_tx,
+  hyb_isrc, lvds_rx) are therefore NOT connected on this chip. Fixing it is a LEF/cell change (issue 8 §1:
+  bias pins reachable from the core edge), not done here.
+- `ls_up` is double height (VSS at both edges, VDD in the middle); detailed placement put it on rows of the
+  wrong rail parity (VSS pins on VDD followpins; found by PSM's connectivity check), so `chip/ls_place.tcl`
+  (ORFS POST_MACRO_PLACE_TCL) places the eight ls_up FIRM on an even (R0) row. `ls_dn` (single height) is
+  placed by the placer.
+- Global routing runs without timing-driven rip-up (`-critical_nets_percentage 0`): OpenROAD 26Q2 crashed
+  (signal 11 in est::MakeWireParasitics::layerRC) in that mode on this design.
+- Timing: 50 MHz clock at the clk pad; `set_max_delay` (period − 2 ns) to the driver inputs (lvds_tx,
+  lvds_c, vm_driver, hybrid_tx, hyb_isrc) and from lvds_rx OUT, so that paths through ls_up/lshift/our cells'
+  Liberty arcs are checked; `sta` also prints one unconstrained path through each timed cell of ours.
 - 3.3 V for the core-row `ls_up`: neither the kit pads nor ours bring iovdd to a core-side pin, so `ls_up`'s
   VDDIO is the net of its own analog pad `vddls_pad`, routed as a signal net (tied to IOVDD off chip).
 - Liberty: the run reads `lib/` through `build/chip/asdrvck_<corner>.lib`, a generated copy in which the 24
