@@ -175,9 +175,11 @@ CHIP_PLATFORM := $(ORFS_FLOW)/platforms/ihp-sg13g2
 CHIP_CORNERS := typ_1p2V_3p3V_25C slow_1p08V_3p0V_125C
 CHIP_RES := build/chip/orfs/results/ihp-sg13g2/asdrvck_chip/base
 .PHONY: chip chip-flow chip-signoff
-chip: cells schematics
-	@start=$$(date +%s); $(MAKE) --no-print-directory chip-flow && $(MAKE) --no-print-directory chip-signoff; rc=$$?; \
-	  echo "make chip: $$(( $$(date +%s) - start )) s wall, $$(nproc) cores, $$(date -u +%F), exit $$rc" | tee build/chip/run_time.txt; exit $$rc
+chip: setup
+	@start=$$(date +%s); $(MAKE) --no-print-directory cells schematics && $(MAKE) --no-print-directory chip-flow && \
+	  $(MAKE) --no-print-directory chip-signoff; rc=$$?; mkdir -p build/chip; \
+	  echo "make chip: $$(( $$(date +%s) - start )) s wall (cells, schematics, ORFS, sign-off), $$(getconf _NPROCESSORS_ONLN) cores, $$(date -u +%F), exit $$rc" \
+	  | tee build/chip/run_time.txt; exit $$rc
 
 chip-flow: cells
 	@mkdir -p build/chip

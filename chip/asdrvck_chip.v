@@ -72,7 +72,7 @@ module asdrvck_chip (
     (* keep *) bias       u_bias   (.IREF(iref_pad), .VBP(vbp), .VBN(vbn));
     (* keep *) bias_aux   u_biasx  (.VBP(vbp), .VBNEA(vbnea), .VCM(vcm));
     (* keep *) lvds_c     u_lvds_c (.DP(c_p), .DN(c_n), .OUTUP(lcup_pad), .OUTUN(lcun_pad), .OUTDP(lcdp_pad),
-                                    .OUTDN(lcdn_pad), .VBP(vbp), .VBN(vbn), .VCM(vcm));
+                                    .OUTDN(lcdn_pad), .VBP(vbp));
     // the two terminations as probes: 45 ohm from the vm_driver / hybrid_tx pad nets to analog pads
     (* keep *) rterm_rppd u_rt_ppd (.PADP(vmp_pad), .PADN(vmn_pad), .DP(rt1p_pad), .DN(rt1n_pad));
     (* keep *) rterm_rsil u_rt_sil (.PADP(hyp_pad), .PADN(hyn_pad), .DP(rt2p_pad), .DN(rt2n_pad));
