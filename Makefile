@@ -197,8 +197,10 @@ chip-signoff: setup
 	$(PY) -m asdrvck.flow.chip sta --lib $(CHIP_PLATFORM)/lib/sg13g2_stdcell_typ_1p20V_25C.lib \
 	  $(CHIP_PLATFORM)/lib/sg13g2_io_typ_1p2V_3p3V_25C.lib build/chip/asdrvck_typ_1p2V_3p3V_25C.lib build/chip/asdrvck_chip_stubs.lib
 	$(PY) -m asdrvck.flow.chip png --cells $(CELLS) --chip-gds $(CHIP_RES)/6_final.gds
-	-$(PY) -m asdrvck.flow.chip drc $(CHIP_RES)/6_final.gds --mp 3
-	-$(PY) -m asdrvck.flow.chip lvs --work build/chip/orfs --out build/chip
+	@# kit DRC (3 parts) and kit LVS side by side; their results are read by the report
+	-$(PY) -m asdrvck.flow.chip drc $(CHIP_RES)/6_final.gds --mp 3 > build/chip/drc.log 2>&1 & \
+	  $(PY) -m asdrvck.flow.chip lvs --work build/chip/orfs --out build/chip > build/chip/lvs.log 2>&1; \
+	  wait; cat build/chip/drc.log build/chip/lvs.log
 	$(PY) -m asdrvck.flow.chip report --out build/chip --report reports/chip.md
 
 # Monte Carlo of P/N skew, |V_OD| / V_OS mismatch and vm_driver's quiescent current (issue 10 s3): the kit's
