@@ -432,6 +432,13 @@ def cmd_report(a) -> int:
                   and not k.startswith("sg13g2_Filler"))
         L += ["", f"Kit pads: {', '.join(f'{k} ×{v}' for k, v in sorted(kitpads.items()))}; kit IO fillers {fill}; "
               f"kit standard cells (incl. fill/decap/tap) {std}; bond pads {cnt.get('bondpad_70x70', 0)}.", ""]
+    pins = rep / "chip_pins.txt"
+    if pins.exists():
+        rows = [ln.split() for ln in pins.read_text().splitlines() if ln.strip() and not ln.startswith("#")]
+        L += [f"Pins of our ring cells that no router can reach, disconnected by chip/footprint.tcl ({len(rows)}; "
+              "see the notes below):", "", "| instance | pin | class | net it should carry |", "|---|---|---|---|"]
+        L += [f"| {r[0]} | {r[1]} | {r[2]} | {r[3]} |" for r in rows if len(r) >= 4]
+        L.append("")
     drt = rep / "5_route_drc.rpt"
     if drt.exists():
         L += [f"Detailed routing: {drt.read_text().count('violation type')} violations left "
