@@ -312,6 +312,23 @@ def merge_cdl(paths) -> str:
     return "\n".join(out) + "\n"
 
 
+def lvsdb_circuits(path) -> dict[str, str]:
+    """circuit -> match status of the kit deck's cross-reference (the .lvsdb of the compare run)."""
+    if not path:
+        return {}
+    import klayout.db as kdb
+    lvs = kdb.LayoutVsSchematic()
+    lvs.read(str(path))
+    X = kdb.NetlistCrossReference
+    names = {X.Match: "match", X.MatchWithWarning: "match (warning)", X.Mismatch: "mismatch",
+             X.NoMatch: "no match", X.Skipped: "skipped (a subcircuit does not match)", X.None_: "none"}
+    out = {}
+    for cp in lvs.xref().each_circuit_pair():
+        a, b = cp.first(), cp.second()
+        out[(a or b).name] = names.get(cp.status(), str(cp.status()))
+    return out
+
+
 def cmd_lvs(a) -> int:
     from asdrvck import tech
     res = results_dir(a.work)
@@ -366,6 +383,7 @@ def cmd_lvs(a) -> int:
                        capture_output=True, text=True, env=_env())
     log = r.stdout + r.stderr
     (out / "compare.log").write_text(log)
+    info["circuits"] = lvsdb_circuits(next(iter(cmp_dir.glob("*.lvsdb")), None))
     info.update(finished=True, match="Congratulations! Netlists match" in log,
                 mismatch="Netlists don't match" in log, seconds=round(time.time() - t0, 1),
                 blackboxed_ref=ref_boxed, blackboxed_layout=lay_boxed)
@@ -476,6 +494,11 @@ def cmd_report(a) -> int:
             L.append(f"- {'**match**' if r['match'] else '**no match**'} in {r['seconds']} s (extraction "
                      f"{r.get('extract_seconds')} s); black boxes: layout {len(r['blackboxed_layout'])} "
                      f"circuits, reference {len(r['blackboxed_ref'])}: {', '.join(r['blackboxed_ref'])}")
+            bad = {k: v for k, v in r.get("circuits", {}).items() if not v.startswith("match")}
+            good = sorted(k for k, v in r.get("circuits", {}).items() if v.startswith("match"))
+            if bad:
+                L += ["", "| circuit | kit deck result |", "|---|---|"] + [f"| {k} | {v} |" for k, v in sorted(bad.items())]
+            L += ["", f"Circuits that match ({len(good)}): {', '.join(good)}"]
         else:
             L.append(f"- did not finish (extraction stopped after {r.get('extract_seconds')} s)")
     else:
