@@ -239,10 +239,11 @@ def prbs7(n=127, seed=0x7F) -> list[int]:
 
 # UI per lane. vm_driver: with the first Miller compensation (2 x 2.16 pF, cells/vm_slice.py) the eye was closed at
 # 125 Mb/s (schematic, tt: height -0.20 V): the output slews at ~0.05 V/ns, the error amplifiers' ~0.2 mA into
-# C_C (a large-signal limit; the small-signal crossover is ~200 MHz). With C_C = 1.44 pF (issue 6 a) the schematic
-# eye is 0.35 V / 0.37 UI at 125 Mb/s and 0.77 V / 0.64 UI at 100 Mb/s, so the stated rate is 100 Mb/s (10 ns;
-# the paper's Fig. 8 eye is 125 MHz, 5-level, at its 1.8 Vpp: context). hybrid_tx: the same slices, 10 ns (the
-# paper's hybrid waveform, Fig. 9, is 20 MHz). lvds_tx: 1 Gb/s. Faster rates were not searched.
+# C_C (a large-signal limit; the small-signal crossover is ~200 MHz). With C_C = 1.44 pF (GN) / 1.80 pF (GP), the
+# smallest that keeps the phase margin after extraction (cells/vm_slice.py), the schematic eye at 100 Mb/s is
+# 0.55 V / 0.51 UI, so the stated rate is 100 Mb/s (10 ns; the paper's Fig. 8 eye is 125 MHz, 5-level, at its
+# 1.8 Vpp: context). hybrid_tx: the same slices, 10 ns (the paper's hybrid waveform, Fig. 9, is 20 MHz).
+# lvds_tx: 1 Gb/s. Faster rates were not searched.
 EYE = dict(eye_vm=dict(ui=10e-9), eye_hyb=dict(ui=10e-9), eye_lvds=dict(ui=1e-9))
 EYE_LEAD = 8      # bits before the PRBS period (settling), not folded into the eye
 
@@ -274,6 +275,16 @@ def run_one(job) -> dict:
         res["error"] = f"no netlist {net}"
         return res
     shutil.copy(Path(PDK_ROOT) / PDK / "libs.tech/ngspice/.spiceinit", run / ".spiceinit")
+    if B.get("eye") and variant == "magic":
+        # the eye transients (1.35 us of a whole lane) on the full Magic R+C network did not finish in 30 min on
+        # this machine: resistors below R_SHORT ohm shorted (sim/vm_loop.py reduce_rc; every other R, C, device kept)
+        if str(SIM) not in sys.path:
+            sys.path.insert(0, str(SIM))
+        from vm_loop import R_SHORT, reduce_rc
+        text, n = reduce_rc(net.read_text())
+        net = run / f"{net.stem}_r{R_SHORT:g}.spice"
+        net.write_text(f"* reduced: resistors < {R_SHORT:g} ohm shorted, {n['r_before']} -> {n['r_after']} R\n" + text)
+        res["reduced"] = n
     (run / "setup.inc").write_text(setup_text(bench, variant, corner, net, run, D))
     (run / "rterm_ref.spice").write_text(rterm_ref(build) if (build / "vm_driver.spice").exists() else "")
     if B.get("kit_levelup"):
@@ -659,7 +670,8 @@ def markdown(rows, res, seconds, args) -> str:
     L += ["", *notes(rows)]
     eyes = [r for r in res if "eye_height" in r]
     if eyes:
-        L += ["", "Eyes (PRBS7, lossless 50 ohm line pair 1 ns, 100 ohm far-end termination; PNG in docs/):", ""]
+        L += ["", "Eyes (PRBS7, lossless 50 ohm line pair 1 ns, 100 ohm far-end termination; PNG in docs/; on the "
+              "magic netlist with resistors < 1 ohm shorted, sim/vm_loop.py reduce_rc):", ""]
         for r in sorted(eyes, key=lambda r: (r["bench"], r["variant"])):
             ui = EYE[r["bench"]]["ui"]
             L.append(f"- {r['bench']} {r['variant']}: {1 / ui / 1e6:.0f} Mb/s, height {r['eye_height']:.3f} V, "

@@ -14,12 +14,20 @@ Compensation (issue 11): the driver loop (vm_ea / vm_ea_p -> MN / MP -> OUT -> R
 (phase margin < 0: the output stage alone has a gain gm r_o ~ 35 unloaded). Each output transistor gets a Miller
 capacitor from OUT to its gate with a series nulling resistor (pole splitting; the resistor moves the
 right-half-plane zero gm/C_C into the left half plane, R_Z > 1/gm):
-    CN1, CN2  cap_cmim 30 x 24 um each (2.16 pF + edges, 1.5 fF/um^2 kit value)  OUT (Metal5 plate) -> ZN (TopMetal1)
+    CN1, CN2  cap_cmim 20 x 24 um each (1.44 pF + edges, 1.5 fF/um^2 kit value)  OUT (Metal5 plate) -> ZN (TopMetal1)
     RZN       rppd w 1 l 2 (about 590 ohm: 260 ohm/sq + 2 x 35 ohm um heads, toolchain note)   ZN -> GN
-    CP1, CP2, RZP the same between OUT, ZP and GP.
+    CP1, CP2  cap_cmim 25 x 24 um each (1.80 pF), RZP the same, between OUT, ZP and GP.
 Chosen from sim/vm_loop_stb.spice with ideal C / R swept (tt, schematic): C_C 2.17 pF with R_Z 500 / 750 / 1000 ohm
 gave a minimum phase margin over the loops and loads of 70 / 73 / 52 deg, 1 pF / 600 ohm 40 deg; R_Z ~ 600 ohm sits
-between 500 and 750 with room for the rppd spread. The MIM sits between Metal5 and TopMetal1, where the template
+between 500 and 750 with room for the rppd spread. That first choice (2 x 30 x 24 um = 2.16 pF on both gates) closed
+the lane's eye at 125 Mb/s (issue 6 a; schematic, tt: height -0.20 V): a large-signal limit, not the ~200 MHz
+crossover: the output slewed at ~0.05 V/ns, the error amplifier's available current (~0.2 mA: I_B minus what the
+mirror diode M5 takes at high output current) into C_C. Smaller C_C, schematic eye at 125 / 100 Mb/s and the P-loop
+phase margin with the open load (the worst case) on Magic R+C (sim/vm_loop.py magic_rc, tt): 1.08 pF both 0.83 V /
+0.67 UI at 125 Mb/s but PM(P, open) 43.5 deg already on the schematic; 1.44 pF both 0.35 V / 0.37 UI at 125, 0.77 V /
+0.64 UI at 100 Mb/s, PM(P, open) 40.5 deg extracted; 1.44 N / 2.16 P 0.38 V / 0.40 UI at 100 Mb/s, 56.5 deg; chosen
+1.44 pF on GN and 1.80 pF on GP: 0.55 V / 0.51 UI at 100 Mb/s (schematic), PM(P, open) 49.3 deg extracted (the N
+loop keeps more margin, 57.7 deg at 1.44 pF). The MIM sits between Metal5 and TopMetal1, where the template
 runs the supply straps: the Metal5 and TopMetal1 straps of the two free bands (VSSIO y 7-32.5 under MN, VDDIO
 y 66-91.5 between MN and MP) are opened between x = 6 and 74 for the plates; Metal4 and TopMetal2 still run the full
 width and the strap ends (with their stitch vias) still meet the neighbouring cells. The plates leave through the
@@ -31,7 +39,8 @@ from asdrvck import tech
 
 PMOS = dict(model="sg13_hv_pmos", w=20.0, l=0.40, nf=15)      # 300 um total
 NMOS = dict(model="sg13_hv_nmos", w=18.75, l=0.45, nf=8)      # 150 um total
-CMIM = dict(model="cap_cmim", w=20.0, l=24.0)                  # two per gate: 2 x 0.72 pF (issue 6 a)
+CMIM_N = dict(model="cap_cmim", w=20.0, l=24.0)                # two per gate: 2 x 0.72 pF (issue 6 a)
+CMIM_P = dict(model="cap_cmim", w=25.0, l=24.0)                # two per gate: 2 x 0.90 pF
 CMIM_PER_GATE = 2
 RZ = dict(model="rppd", w=1.0, l=2.0)                          # nulling resistor, ~590 ohm
 HOLE_X = (6.0, 74.0)                                           # Metal5 / TopMetal1 strap opening
@@ -66,7 +75,8 @@ def miller(c, tag, gate, yc, ystack, out_x):
     at out_x, the TopMetal1 plate down to a Z stack at x 12-16; both stacks span ystack and end on Metal2.
     Returns the Z stack box."""
     assert len(CAP_X) == CMIM_PER_GATE
-    caps = [c.cap(f"C{tag}{i + 1}", at=(x, yc), p=f"Z{tag}", n="OUT", **CMIM) for i, x in enumerate(CAP_X)]
+    cmim = CMIM_N if tag == "N" else CMIM_P
+    caps = [c.cap(f"C{tag}{i + 1}", at=(x, yc), p=f"Z{tag}", n="OUT", **cmim) for i, x in enumerate(CAP_X)]
     m5 = [d.strips["N"][0] for d in caps]
     c.rect("Metal5", m5[0].left, m5[0].bottom, m5[1].right, m5[0].top)          # one OUT plate
     tm1 = caps[0].strips["P"][0]

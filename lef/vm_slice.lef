@@ -259,6 +259,8 @@ MACRO vm_slice
       RECT 36.090 48.750 36.250 57.135 ;
       RECT 43.750 37.365 43.910 57.135 ;
       RECT 36.090 57.135 43.910 57.295 ;
+      RECT 0.000 6.000 1.620 61.000 ;
+      RECT 78.380 6.000 80.000 61.000 ;
       RECT 34.150 95.925 45.850 96.135 ;
       RECT 34.020 96.320 34.280 116.180 ;
       RECT 34.800 96.320 35.060 116.180 ;
@@ -291,6 +293,14 @@ MACRO vm_slice
       RECT 12.860 131.500 13.020 131.910 ;
       RECT 14.980 128.090 15.140 131.910 ;
       RECT 12.860 131.910 15.140 132.070 ;
+      RECT 0.000 65.000 1.620 140.170 ;
+      RECT 78.380 65.000 80.000 140.170 ;
+      RECT 0.000 148.420 1.620 148.580 ;
+      RECT 78.380 148.420 80.000 148.580 ;
+      RECT 0.000 156.920 1.620 157.080 ;
+      RECT 78.380 156.920 80.000 157.080 ;
+      RECT 0.000 166.920 1.620 167.080 ;
+      RECT 78.380 166.920 80.000 167.080 ;
     LAYER Metal2 ;
       RECT 12.000 1.500 16.000 5.000 ;
       RECT 13.500 5.000 14.500 18.695 ;
@@ -361,7 +371,7 @@ MACRO vm_slice
       RECT 13.300 7.150 66.700 32.350 ;
       RECT 12.000 61.640 16.000 64.360 ;
       RECT 56.000 61.640 64.000 66.150 ;
-      RECT 13.300 66.150 66.700 91.350 ;
+      RECT 10.800 66.150 69.200 91.350 ;
     LAYER TopMetal1 ;
       RECT 12.000 1.500 16.000 7.950 ;
       RECT 14.100 7.950 33.700 17.750 ;
@@ -370,11 +380,11 @@ MACRO vm_slice
       RECT 14.100 21.750 33.700 31.550 ;
       RECT 46.300 21.750 65.900 31.550 ;
       RECT 12.000 61.640 16.000 66.950 ;
-      RECT 14.100 66.950 33.700 76.750 ;
-      RECT 46.300 66.950 65.900 76.750 ;
-      RECT 14.100 76.750 65.900 80.750 ;
-      RECT 14.100 80.750 33.700 90.550 ;
-      RECT 46.300 80.750 65.900 90.550 ;
+      RECT 11.600 66.950 36.200 76.750 ;
+      RECT 43.800 66.950 68.400 76.750 ;
+      RECT 11.600 76.750 68.400 80.750 ;
+      RECT 11.600 80.750 36.200 90.550 ;
+      RECT 43.800 80.750 68.400 90.550 ;
   END
 END vm_slice
 

@@ -7,7 +7,7 @@ E {}
 T {vm_slice: output devices of the voltage-mode driver and their Miller compensation. Sizes from cells/vm_slice.py:
 - MP 300 / 0.40 and MN 150 / 0.45: the paper's 300 um / 150 um output devices (paper 000, implementation section),
   L at the kit's hv minimum
-- Miller capacitor OUT -> gate per output device, two cap_cmim 20 x 24 um in parallel (1.44 pF, kit 1.5 fF per um2),
+- Miller capacitor OUT -> gate per output device, two cap_cmim in parallel, 20 x 24 um on MN (1.44 pF) and 25 x 24 um on MP (1.80 pF), kit 1.5 fF per um2,
   with a series rppd 1 / 2 um nulling resistor (about 590 ohm, above 1 / g_m of MN and MP so the zero is in the
   left half plane); chosen with sim/vm_loop_stb.spice for phase margin >= 45 deg on both loops, every load (issue 11)
 - the resistors' substrate on VSSIO. VDD, VSS: template pins, unused.} -400 -900 0 0 0.3 0.3 {}
@@ -34,10 +34,10 @@ C {lab_pin.sym} 400 -170 0 0 {name=l10 lab=OUT}
 C {sg13g2_pr/cap_cmim.sym} 600 -200 0 0 {name=CN2 model=cap_cmim w=20e-6 l=24e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -230 0 0 {name=l11 lab=ZN}
 C {lab_pin.sym} 600 -170 0 0 {name=l12 lab=OUT}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CP1 model=cap_cmim w=20e-6 l=24e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CP1 model=cap_cmim w=25e-6 l=24e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l13 lab=ZP}
 C {lab_pin.sym} 0 30 0 0 {name=l14 lab=OUT}
-C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CP2 model=cap_cmim w=20e-6 l=24e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CP2 model=cap_cmim w=25e-6 l=24e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 0 {name=l15 lab=ZP}
 C {lab_pin.sym} 200 30 0 0 {name=l16 lab=OUT}
 C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RZN w=1u l=2u model=rppd body=VSSIO spiceprefix=X b=0 m=1}
