@@ -285,6 +285,29 @@ class Cell:
         # own outer edges, abutted_rails()).
         skip = ("VDD", "VSS") if self.lane_slot else ()
         self.edge_rails(0.0, self.width, [n for n in getattr(self.t, "EDGE_M3", {}) if n not in skip])
+        # the kit pads' guard rings at their heights, at both edges (template EDGE_RINGS); a lane slot leaves them
+        # out (the lane wires across its slot edges on Metal1 too) and the lane draws them at its outer edges
+        if not self.lane_slot:
+            self.edge_rings(0.0, self.width)
+
+    def edge_rings(self, x_left: float, x_right: float):
+        """Strips of the kit pads' tap rings (template EDGE_RINGS) at the edges x_left (as drawn) and x_right
+        (mirrored): Metal1 from the edge, Activ inset EDGE_RING_INSET, NWell (n rings) or pSD (p rings) around it.
+        Abutted to a kit pad or filler, that cell's ring runs on into the strip."""
+        rings = getattr(self.t, "EDGE_RINGS", ())
+        if not rings:
+            return
+        d, a = self.t.EDGE_RING_W, self.t.EDGE_RING_INSET
+        for kind, (ay1, ay2), (my1, my2) in rings:
+            boxes = [("Metal1", 0.0, my1, d, my2), ("Activ", a, ay1, d, ay2)]
+            if kind == "n":
+                boxes.append(("NWell", 0.0, ay1 - a, d + a, ay2 + a))
+            else:
+                e = tech.rule("pSD_c")
+                boxes.append(("pSD", 0.0, ay1 - e, d + e, ay2 + e))
+            for layer, x1, y1, x2, y2 in boxes:
+                self.rect(layer, x_left + x1, y1, x_left + x2, y2)
+                self.rect(layer, x_right - x2, y1, x_right - x1, y2)
 
     def edge_rails(self, x_left: float, x_right: float, nets):
         """The template's Metal3 edge rails of `nets` at the edge x_left (as drawn) and x_right (mirrored), with
@@ -491,6 +514,7 @@ class Cell:
                 self.pins.append((net, layer, p.bbox().to_dtype(DBU), "INOUT", use))
         # the lane's own VDD/VSS Metal3 edge rails at its outer edges (its slots leave them out, rails())
         self.edge_rails(0.0, W, [n for n in getattr(self.t, "EDGE_M3", {}) if n in ("VDD", "VSS")])
+        self.edge_rings(0.0, W)
         for net, bands in self.t.RAILS.items():
             lowest = next(m for m in METALS if m in bands)
             y1, y2 = bands[lowest][0]

@@ -214,3 +214,48 @@ def m2_track_x(x: float) -> float:
 
 def m1_track_y(y: float) -> float:
     return TRACKS["Metal1"].nearest(y)
+
+
+# ---- guard rings at the kit pads' heights (issue 8 s1): the kit pads and fillers carry Activ/Metal1 tap rings
+# that continue by abutment (p+ taps in pSD, n+ taps in NWell reaching NW.e1 = 0.62 um past the pad edge). They are
+# read here from the reference pad's GDS: every Activ and Metal1 shape touching its x = 0 edge, typed n (under
+# NWell) or p (under pSD). Each cell edge gets a strip of each ring (Cell.rails): Metal1 from the edge EDGE_RING_W
+# inwards at the pad's Metal1 heights, Activ at the pad's Activ heights inset NW.e1 from the edge (so a cell on its
+# own keeps the kit's thick-oxide well/implant enclosures inside its boundary), NWell / pSD around it by NW.e1 /
+# pSD.c. Abutted to a kit pad or filler, its ring runs on into the strip on Metal1 (and NWell); between two of our
+# cells the two strips merge.
+EDGE_RING_INSET = tech.rule("NW_e1")
+EDGE_RING_ACTIV = 1.0                                 # Activ strip width
+EDGE_RING_W = EDGE_RING_INSET + EDGE_RING_ACTIV       # Metal1 strip width from the edge
+
+
+def _edge_rings():
+    """[(kind 'n'|'p', (activ y1, y2), (metal1 y1, y2))] of the reference pad's rings at its x = 0 edge."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(tech.kit_path(tech.PAD_GDS)))
+    cell = ly.cell(REFERENCE_PAD)
+
+    def region(name):
+        li = ly.find_layer(*tech.layer(name))
+        return kdb.Region(cell.begin_shapes_rec(li)).merged() if li is not None else kdb.Region()
+
+    # the shapes' parts in a thin strip inside the edge (a ring polygon's own bbox may span the whole pad)
+    edge = kdb.Region(kdb.Box(0, 0, int(round(0.1 / ly.dbu)), int(round(HEIGHT / ly.dbu))))
+    act, m1, nw, psd = (region(n) for n in ("Activ", "Metal1", "NWell", "pSD"))
+    act, m1 = (act & edge).merged(), (m1 & edge).merged()
+    out = []
+    for p in act.each():
+        b = p.bbox()
+        kind = "n" if not nw.interacting(kdb.Region(b)).is_empty() else "p"
+        if kind == "p" and psd.interacting(kdb.Region(b)).is_empty():
+            raise tech.KitError(f"{REFERENCE_PAD}: edge Activ at y {b.bottom * ly.dbu:g} is in neither NWell nor pSD")
+        m = [q.bbox() for q in m1.each() if q.bbox().bottom <= b.top and q.bbox().top >= b.bottom]
+        if len(m) != 1:
+            raise tech.KitError(f"{REFERENCE_PAD}: no single Metal1 ring over the edge Activ at y {b.bottom * ly.dbu:g}")
+        out.append((kind, (round(b.bottom * ly.dbu, 3), round(b.top * ly.dbu, 3)),
+                    (round(m[0].bottom * ly.dbu, 3), round(m[0].top * ly.dbu, 3))))
+    return sorted(out, key=lambda r: r[1])
+
+
+EDGE_RINGS = _edge_rings()

@@ -251,6 +251,8 @@ MACRO bias
       RECT 30.030 44.240 30.190 50.260 ;
       RECT 33.810 48.750 33.970 50.260 ;
       RECT 30.030 50.260 33.970 50.420 ;
+      RECT 0.000 6.000 1.620 61.000 ;
+      RECT 78.380 6.000 80.000 61.000 ;
       RECT 31.120 76.710 32.880 76.920 ;
       RECT 55.120 76.710 56.880 76.920 ;
       RECT 30.990 77.105 31.250 80.395 ;
@@ -273,6 +275,14 @@ MACRO bias
       RECT 54.530 76.525 54.690 80.975 ;
       RECT 57.310 80.250 57.470 80.975 ;
       RECT 54.530 80.975 57.470 81.135 ;
+      RECT 0.000 65.000 1.620 140.170 ;
+      RECT 78.380 65.000 80.000 140.170 ;
+      RECT 0.000 148.420 1.620 148.580 ;
+      RECT 78.380 148.420 80.000 148.580 ;
+      RECT 0.000 156.920 1.620 157.080 ;
+      RECT 78.380 156.920 80.000 157.080 ;
+      RECT 0.000 166.920 1.620 167.080 ;
+      RECT 78.380 166.920 80.000 167.080 ;
     LAYER Metal2 ;
       RECT 18.620 44.385 21.380 44.675 ;
       RECT 30.620 44.385 33.380 44.675 ;

@@ -256,6 +256,8 @@ MACRO bias_aux
       RECT 38.580 48.750 38.740 50.260 ;
       RECT 41.260 44.240 41.420 50.260 ;
       RECT 38.580 50.260 41.420 50.420 ;
+      RECT 0.000 6.000 1.620 61.000 ;
+      RECT 78.380 6.000 80.000 61.000 ;
       RECT 19.120 76.985 20.880 77.195 ;
       RECT 39.120 77.565 40.880 77.775 ;
       RECT 38.990 77.960 39.250 79.540 ;
@@ -278,6 +280,14 @@ MACRO bias_aux
       RECT 18.530 80.250 18.690 80.700 ;
       RECT 21.310 76.800 21.470 80.700 ;
       RECT 18.530 80.700 21.470 80.860 ;
+      RECT 0.000 65.000 1.620 140.170 ;
+      RECT 78.380 65.000 80.000 140.170 ;
+      RECT 0.000 148.420 1.620 148.580 ;
+      RECT 78.380 148.420 80.000 148.580 ;
+      RECT 0.000 156.920 1.620 157.080 ;
+      RECT 78.380 156.920 80.000 157.080 ;
+      RECT 0.000 166.920 1.620 167.080 ;
+      RECT 78.380 166.920 80.000 167.080 ;
     LAYER Metal2 ;
       RECT 69.190 7.500 71.390 10.075 ;
       RECT 67.820 10.075 71.390 10.445 ;

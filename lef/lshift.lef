@@ -218,10 +218,14 @@ MACRO lshift
   END OUTB
   OBS
     LAYER Metal1 ;
-      RECT 28.290 146.825 29.310 147.035 ;
-      RECT 28.160 147.220 28.420 148.580 ;
+      RECT 0.000 65.000 1.620 140.170 ;
+      RECT 78.380 65.000 80.000 140.170 ;
+      RECT 78.380 148.420 80.000 148.580 ;
+      RECT 78.380 156.920 80.000 157.080 ;
+      RECT 78.380 166.920 80.000 167.080 ;
       RECT 28.670 147.220 28.930 148.580 ;
       RECT 29.180 147.220 29.440 148.580 ;
+      RECT 28.290 146.825 29.310 147.035 ;
       RECT 28.290 148.765 29.310 148.975 ;
       RECT 29.900 146.400 32.400 146.480 ;
       RECT 27.700 146.480 32.400 146.640 ;
@@ -229,6 +233,10 @@ MACRO lshift
       RECT 29.740 146.640 32.400 149.160 ;
       RECT 27.700 149.160 32.400 149.320 ;
       RECT 29.900 149.320 32.400 149.400 ;
+      RECT 0.000 156.920 1.620 157.080 ;
+      RECT 0.000 148.420 1.620 148.580 ;
+      RECT 0.000 166.920 1.620 167.080 ;
+      RECT 28.160 147.220 28.420 148.580 ;
       RECT 28.290 169.275 29.310 169.485 ;
       RECT 28.160 169.670 28.420 170.530 ;
       RECT 28.670 169.670 28.930 170.530 ;
@@ -240,17 +248,10 @@ MACRO lshift
       RECT 29.740 169.090 29.900 171.110 ;
       RECT 25.200 171.110 29.900 171.270 ;
       RECT 25.200 171.270 27.700 171.600 ;
-      RECT 10.580 48.760 13.420 48.920 ;
-      RECT 33.440 43.320 33.700 51.180 ;
-      RECT 34.270 43.320 34.530 51.180 ;
-      RECT 35.100 43.320 35.360 51.180 ;
-      RECT 33.570 51.365 35.230 51.575 ;
-      RECT 32.980 42.580 35.820 42.740 ;
-      RECT 32.980 42.740 33.140 45.750 ;
-      RECT 30.480 45.750 33.140 48.750 ;
       RECT 32.980 48.750 33.140 51.760 ;
       RECT 35.660 42.740 35.820 51.760 ;
       RECT 32.980 51.760 35.820 51.920 ;
+      RECT 0.000 6.000 1.620 61.000 ;
       RECT 11.220 76.675 12.780 76.885 ;
       RECT 22.420 77.925 23.980 78.135 ;
       RECT 33.420 78.175 35.380 78.385 ;
@@ -306,18 +307,19 @@ MACRO lshift
       RECT 8.080 45.750 10.740 48.750 ;
       RECT 10.580 48.750 10.740 48.760 ;
       RECT 13.260 45.740 13.420 48.760 ;
-      RECT 69.260 48.750 69.420 48.760 ;
-      RECT 66.580 48.760 69.420 48.920 ;
-      RECT 67.170 45.925 68.830 46.135 ;
-      RECT 55.970 47.865 57.630 48.075 ;
-      RECT 44.770 42.925 46.430 43.135 ;
-      RECT 44.640 43.320 44.900 51.180 ;
-      RECT 45.470 43.320 45.730 51.180 ;
-      RECT 46.300 43.320 46.560 51.180 ;
+      RECT 10.580 48.760 13.420 48.920 ;
+      RECT 33.440 43.320 33.700 51.180 ;
+      RECT 34.270 43.320 34.530 51.180 ;
+      RECT 35.100 43.320 35.360 51.180 ;
+      RECT 33.570 51.365 35.230 51.575 ;
+      RECT 32.980 42.580 35.820 42.740 ;
+      RECT 32.980 42.740 33.140 45.750 ;
+      RECT 30.480 45.750 33.140 48.750 ;
       RECT 55.970 46.425 57.630 46.635 ;
       RECT 44.770 51.365 46.430 51.575 ;
       RECT 55.840 46.820 56.100 47.680 ;
       RECT 58.220 45.750 60.720 46.080 ;
+      RECT 55.380 46.080 60.720 46.240 ;
       RECT 47.170 77.500 49.670 77.830 ;
       RECT 44.030 77.830 49.670 77.990 ;
       RECT 44.030 77.990 44.190 80.010 ;
@@ -330,48 +332,56 @@ MACRO lshift
       RECT 58.010 77.740 60.670 80.260 ;
       RECT 55.430 80.260 60.670 80.420 ;
       RECT 58.170 80.420 60.670 80.500 ;
-      RECT 55.380 46.080 60.720 46.240 ;
       RECT 55.380 46.240 55.540 48.260 ;
       RECT 58.060 46.240 60.720 48.260 ;
+      RECT 55.380 48.260 60.720 48.420 ;
       RECT 67.090 77.070 67.350 80.930 ;
       RECT 67.870 77.070 68.130 80.930 ;
       RECT 68.650 77.070 68.910 80.930 ;
-      RECT 55.380 48.260 60.720 48.420 ;
-      RECT 67.220 81.115 68.780 81.325 ;
       RECT 44.180 42.580 47.020 42.740 ;
+      RECT 67.220 81.115 68.780 81.325 ;
       RECT 46.860 42.740 47.020 45.750 ;
       RECT 46.860 45.750 49.520 48.750 ;
       RECT 44.180 42.740 44.340 51.760 ;
       RECT 46.860 48.750 47.020 51.760 ;
       RECT 44.180 51.760 47.020 51.920 ;
+      RECT 58.220 48.420 60.720 48.750 ;
       RECT 66.630 76.330 69.370 76.490 ;
       RECT 69.210 76.490 69.370 77.500 ;
       RECT 69.210 77.500 71.870 80.500 ;
       RECT 66.630 76.490 66.790 81.510 ;
       RECT 69.210 80.500 69.370 81.510 ;
       RECT 66.630 81.510 69.370 81.670 ;
-      RECT 58.220 48.420 60.720 48.750 ;
-      RECT 67.220 76.675 68.780 76.885 ;
+      RECT 78.380 6.000 80.000 61.000 ;
       RECT 67.040 46.320 67.300 48.180 ;
-      RECT 56.020 77.925 57.580 78.135 ;
+      RECT 67.220 76.675 68.780 76.885 ;
       RECT 67.870 46.320 68.130 48.180 ;
-      RECT 44.620 78.175 46.580 78.385 ;
+      RECT 56.020 77.925 57.580 78.135 ;
       RECT 68.700 46.320 68.960 48.180 ;
+      RECT 44.620 78.175 46.580 78.385 ;
       RECT 56.670 46.820 56.930 47.680 ;
       RECT 67.170 48.365 68.830 48.575 ;
+      RECT 57.500 46.820 57.760 47.680 ;
       RECT 44.490 78.570 44.750 79.430 ;
       RECT 45.470 78.570 45.730 79.430 ;
       RECT 46.450 78.570 46.710 79.430 ;
-      RECT 57.500 46.820 57.760 47.680 ;
       RECT 66.580 45.580 69.420 45.740 ;
       RECT 69.260 45.740 69.420 45.750 ;
+      RECT 69.260 45.750 71.920 48.750 ;
       RECT 55.890 78.320 56.150 79.680 ;
       RECT 56.670 78.320 56.930 79.680 ;
       RECT 57.450 78.320 57.710 79.680 ;
-      RECT 69.260 45.750 71.920 48.750 ;
-      RECT 44.620 79.615 46.580 79.825 ;
       RECT 66.580 45.740 66.740 48.760 ;
+      RECT 44.620 79.615 46.580 79.825 ;
+      RECT 69.260 48.750 69.420 48.760 ;
       RECT 56.020 79.865 57.580 80.075 ;
+      RECT 66.580 48.760 69.420 48.920 ;
+      RECT 67.170 45.925 68.830 46.135 ;
+      RECT 55.970 47.865 57.630 48.075 ;
+      RECT 44.770 42.925 46.430 43.135 ;
+      RECT 44.640 43.320 44.900 51.180 ;
+      RECT 45.470 43.320 45.730 51.180 ;
+      RECT 46.300 43.320 46.560 51.180 ;
     LAYER Metal2 ;
       RECT 39.750 37.750 40.250 37.800 ;
       RECT 39.750 37.800 45.600 38.000 ;

@@ -237,6 +237,8 @@ MACRO lvds_cmfb
       RECT 48.610 46.005 51.270 48.495 ;
       RECT 45.230 48.495 51.270 48.655 ;
       RECT 48.770 48.655 51.270 48.750 ;
+      RECT 0.000 6.000 1.620 61.000 ;
+      RECT 78.380 6.000 80.000 61.000 ;
       RECT 22.240 100.925 25.760 101.135 ;
       RECT 54.240 100.925 57.760 101.135 ;
       RECT 39.120 102.495 40.880 102.705 ;
@@ -285,9 +287,17 @@ MACRO lvds_cmfb
       RECT 53.650 100.740 53.810 111.760 ;
       RECT 58.190 111.250 58.350 111.760 ;
       RECT 53.650 111.760 58.350 111.920 ;
+      RECT 0.000 65.000 1.620 140.170 ;
+      RECT 78.380 65.000 80.000 140.170 ;
       RECT 7.720 144.115 8.280 144.405 ;
       RECT 14.720 144.115 15.280 144.405 ;
       RECT 61.720 144.115 62.280 144.405 ;
+      RECT 0.000 148.420 1.620 148.580 ;
+      RECT 78.380 148.420 80.000 148.580 ;
+      RECT 0.000 156.920 1.620 157.080 ;
+      RECT 78.380 156.920 80.000 157.080 ;
+      RECT 0.000 166.920 1.620 167.080 ;
+      RECT 78.380 166.920 80.000 167.080 ;
       RECT 7.720 171.595 8.280 171.885 ;
       RECT 14.720 171.595 15.280 171.885 ;
       RECT 6.750 127.000 9.250 143.580 ;

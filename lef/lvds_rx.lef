@@ -280,8 +280,8 @@ MACRO lvds_rx
       RECT 77.240 83.865 82.760 84.075 ;
       RECT 76.650 73.080 83.350 73.240 ;
       RECT 76.650 84.260 83.350 84.420 ;
-      RECT 97.240 100.925 102.760 101.135 ;
-      RECT 97.110 101.320 97.370 111.180 ;
+      RECT 0.000 65.000 1.620 140.170 ;
+      RECT 158.380 65.000 160.000 140.170 ;
       RECT 98.490 101.320 98.750 111.180 ;
       RECT 99.870 101.320 100.130 111.180 ;
       RECT 101.250 101.320 101.510 111.180 ;
@@ -295,8 +295,11 @@ MACRO lvds_rx
       RECT 96.650 111.250 96.810 111.760 ;
       RECT 103.190 111.250 103.350 111.760 ;
       RECT 96.650 111.760 103.350 111.920 ;
+      RECT 97.240 100.925 102.760 101.135 ;
+      RECT 97.110 101.320 97.370 111.180 ;
       RECT 109.220 145.675 110.780 145.885 ;
       RECT 99.490 146.675 100.510 146.885 ;
+      RECT 158.380 148.420 160.000 148.580 ;
       RECT 99.360 147.070 99.620 148.930 ;
       RECT 99.870 147.070 100.130 148.930 ;
       RECT 100.380 147.070 100.640 148.930 ;
@@ -317,6 +320,8 @@ MACRO lvds_rx
       RECT 108.630 145.490 108.790 150.510 ;
       RECT 111.210 149.500 111.370 150.510 ;
       RECT 108.630 150.510 111.370 150.670 ;
+      RECT 158.380 156.920 160.000 157.080 ;
+      RECT 158.380 166.920 160.000 167.080 ;
       RECT 109.170 168.675 110.830 168.885 ;
       RECT 99.490 169.175 100.510 169.385 ;
       RECT 99.360 169.570 99.620 170.430 ;
@@ -339,20 +344,12 @@ MACRO lvds_rx
       RECT 108.580 171.500 108.740 171.510 ;
       RECT 111.260 168.490 111.420 171.510 ;
       RECT 108.580 171.510 111.420 171.670 ;
+      RECT 0.000 148.420 1.620 148.580 ;
+      RECT 0.000 166.920 1.620 167.080 ;
+      RECT 0.000 156.920 1.620 157.080 ;
+      RECT 76.650 76.750 76.810 84.260 ;
       RECT 76.650 73.240 76.810 73.750 ;
       RECT 74.150 73.750 76.810 76.750 ;
-      RECT 76.650 76.750 76.810 84.260 ;
-      RECT 69.170 48.365 70.830 48.575 ;
-      RECT 68.580 45.580 71.420 45.740 ;
-      RECT 68.580 45.740 68.740 45.750 ;
-      RECT 66.080 45.750 68.740 48.750 ;
-      RECT 68.580 48.750 68.740 48.760 ;
-      RECT 71.260 45.740 71.420 48.760 ;
-      RECT 68.580 48.760 71.420 48.920 ;
-      RECT 68.440 73.425 71.560 73.635 ;
-      RECT 11.150 8.850 12.680 37.200 ;
-      RECT 68.310 73.820 68.570 83.680 ;
-      RECT 69.090 73.820 69.350 83.680 ;
       RECT 69.870 73.820 70.130 83.680 ;
       RECT 70.650 73.820 70.910 83.680 ;
       RECT 71.430 73.820 71.690 83.680 ;
@@ -390,33 +387,29 @@ MACRO lvds_rx
       RECT 69.040 46.320 69.300 48.180 ;
       RECT 69.870 46.320 70.130 48.180 ;
       RECT 70.700 46.320 70.960 48.180 ;
+      RECT 69.170 48.365 70.830 48.575 ;
+      RECT 68.580 45.580 71.420 45.740 ;
+      RECT 68.580 45.740 68.740 45.750 ;
+      RECT 66.080 45.750 68.740 48.750 ;
+      RECT 68.580 48.750 68.740 48.760 ;
+      RECT 71.260 45.740 71.420 48.760 ;
+      RECT 68.580 48.760 71.420 48.920 ;
+      RECT 0.000 6.000 1.620 61.000 ;
+      RECT 68.440 73.425 71.560 73.635 ;
+      RECT 11.150 8.850 12.680 37.200 ;
+      RECT 68.310 73.820 68.570 83.680 ;
+      RECT 69.090 73.820 69.350 83.680 ;
       RECT 83.190 73.750 85.850 76.750 ;
       RECT 83.190 73.240 83.350 73.750 ;
       RECT 83.190 76.750 83.350 84.260 ;
-      RECT 89.090 73.820 89.350 83.680 ;
-      RECT 89.870 73.820 90.130 83.680 ;
-      RECT 90.650 73.820 90.910 83.680 ;
-      RECT 91.430 73.820 91.690 83.680 ;
-      RECT 129.920 8.850 131.720 37.200 ;
-      RECT 123.220 6.390 133.850 7.800 ;
-      RECT 123.220 7.800 124.780 38.250 ;
-      RECT 127.760 7.800 129.320 38.250 ;
-      RECT 132.320 7.800 133.850 38.250 ;
-      RECT 123.220 38.250 133.850 39.660 ;
-      RECT 88.440 83.865 91.560 84.075 ;
-      RECT 140.510 6.390 151.140 7.800 ;
-      RECT 140.510 7.800 142.040 38.250 ;
-      RECT 145.040 7.800 146.600 38.250 ;
-      RECT 149.580 7.800 151.140 38.250 ;
-      RECT 140.510 38.250 151.140 39.660 ;
       RECT 89.040 46.320 89.300 48.180 ;
+      RECT 89.870 46.320 90.130 48.180 ;
       RECT 87.850 73.080 92.150 73.240 ;
       RECT 91.990 73.240 92.150 80.750 ;
       RECT 91.990 80.750 94.650 83.750 ;
       RECT 87.850 73.240 88.010 84.260 ;
       RECT 91.990 83.750 92.150 84.260 ;
       RECT 87.850 84.260 92.150 84.420 ;
-      RECT 89.870 46.320 90.130 48.180 ;
       RECT 90.700 46.320 90.960 48.180 ;
       RECT 142.790 8.850 144.320 37.200 ;
       RECT 89.170 48.365 90.830 48.575 ;
@@ -447,10 +440,12 @@ MACRO lvds_rx
       RECT 121.360 5.850 122.680 40.200 ;
       RECT 134.330 5.850 135.680 40.200 ;
       RECT 121.360 40.200 135.680 41.550 ;
+      RECT 158.380 6.000 160.000 61.000 ;
       RECT 138.680 4.500 153.000 5.850 ;
       RECT 138.680 5.850 140.030 40.200 ;
       RECT 151.680 5.850 153.000 40.200 ;
       RECT 138.680 40.200 153.000 41.550 ;
+      RECT 99.170 44.925 100.830 45.135 ;
       RECT 88.440 73.425 91.560 73.635 ;
       RECT 109.220 77.425 110.780 77.635 ;
       RECT 109.090 77.820 109.350 79.680 ;
@@ -463,7 +458,6 @@ MACRO lvds_rx
       RECT 108.630 80.250 108.790 80.260 ;
       RECT 111.210 77.240 111.370 80.260 ;
       RECT 108.630 80.260 111.370 80.420 ;
-      RECT 99.170 44.925 100.830 45.135 ;
       RECT 125.390 8.850 127.190 37.200 ;
       RECT 89.170 45.925 90.830 46.135 ;
       RECT 109.170 46.425 110.830 46.635 ;
@@ -471,9 +465,25 @@ MACRO lvds_rx
       RECT 109.870 46.820 110.130 47.680 ;
       RECT 110.700 46.820 110.960 47.680 ;
       RECT 109.170 47.865 110.830 48.075 ;
+      RECT 129.920 8.850 131.720 37.200 ;
       RECT 81.250 73.820 81.510 83.680 ;
       RECT 82.630 73.820 82.890 83.680 ;
       RECT 88.310 73.820 88.570 83.680 ;
+      RECT 89.090 73.820 89.350 83.680 ;
+      RECT 89.870 73.820 90.130 83.680 ;
+      RECT 90.650 73.820 90.910 83.680 ;
+      RECT 91.430 73.820 91.690 83.680 ;
+      RECT 123.220 6.390 133.850 7.800 ;
+      RECT 123.220 7.800 124.780 38.250 ;
+      RECT 127.760 7.800 129.320 38.250 ;
+      RECT 132.320 7.800 133.850 38.250 ;
+      RECT 123.220 38.250 133.850 39.660 ;
+      RECT 140.510 6.390 151.140 7.800 ;
+      RECT 140.510 7.800 142.040 38.250 ;
+      RECT 145.040 7.800 146.600 38.250 ;
+      RECT 149.580 7.800 151.140 38.250 ;
+      RECT 140.510 38.250 151.140 39.660 ;
+      RECT 88.440 83.865 91.560 84.075 ;
     LAYER Metal2 ;
       RECT 69.170 45.885 90.830 46.175 ;
       RECT 77.240 73.385 82.760 73.675 ;

@@ -292,43 +292,27 @@ MACRO lvds_tx
   OBS
     LAYER Metal1 ;
       RECT 75.280 39.425 84.720 39.635 ;
-      RECT 58.210 42.320 58.470 52.180 ;
-      RECT 59.040 42.320 59.300 52.180 ;
-      RECT 59.870 42.320 60.130 52.180 ;
-      RECT 60.700 42.320 60.960 52.180 ;
-      RECT 61.530 42.320 61.790 52.180 ;
-      RECT 98.210 42.320 98.470 52.180 ;
-      RECT 99.040 42.320 99.300 52.180 ;
-      RECT 99.870 42.320 100.130 52.180 ;
-      RECT 100.700 42.320 100.960 52.180 ;
-      RECT 101.530 42.320 101.790 52.180 ;
-      RECT 62.090 41.740 62.250 48.250 ;
-      RECT 57.750 41.740 57.910 52.760 ;
-      RECT 97.750 41.740 97.910 48.250 ;
-      RECT 102.090 41.740 102.250 52.760 ;
-      RECT 75.150 39.820 75.410 54.680 ;
-      RECT 76.330 39.820 76.590 54.680 ;
-      RECT 77.510 39.820 77.770 54.680 ;
-      RECT 78.690 39.820 78.950 54.680 ;
       RECT 79.870 39.820 80.130 54.680 ;
-      RECT 81.050 39.820 81.310 54.680 ;
-      RECT 82.230 39.820 82.490 54.680 ;
-      RECT 83.410 39.820 83.670 54.680 ;
-      RECT 84.590 39.820 84.850 54.680 ;
       RECT 75.280 54.865 84.720 55.075 ;
       RECT 74.690 39.080 85.310 39.240 ;
-      RECT 74.690 39.240 74.850 49.250 ;
-      RECT 85.150 39.240 85.310 49.250 ;
       RECT 74.690 55.260 85.310 55.420 ;
       RECT 74.720 68.425 85.280 68.635 ;
+      RECT 56.750 68.820 57.010 88.680 ;
+      RECT 57.530 68.820 57.790 88.680 ;
+      RECT 58.310 68.820 58.570 88.680 ;
+      RECT 59.090 68.820 59.350 88.680 ;
+      RECT 59.870 68.820 60.130 88.680 ;
+      RECT 60.650 68.820 60.910 88.680 ;
+      RECT 61.430 68.820 61.690 88.680 ;
+      RECT 62.210 68.820 62.470 88.680 ;
+      RECT 62.990 68.820 63.250 88.680 ;
+      RECT 74.590 68.820 74.850 88.680 ;
+      RECT 75.470 68.820 75.730 88.680 ;
+      RECT 76.350 68.820 76.610 88.680 ;
+      RECT 77.230 68.820 77.490 88.680 ;
+      RECT 78.110 68.820 78.370 88.680 ;
+      RECT 78.990 68.820 79.250 88.680 ;
       RECT 79.870 68.820 80.130 88.680 ;
-      RECT 74.720 88.865 85.280 89.075 ;
-      RECT 74.130 68.080 85.870 68.240 ;
-      RECT 74.130 89.260 85.870 89.420 ;
-      RECT 97.750 51.250 97.910 52.760 ;
-      RECT 98.340 52.365 101.660 52.575 ;
-      RECT 96.880 68.425 103.120 68.635 ;
-      RECT 97.750 52.760 102.250 52.920 ;
       RECT 80.750 68.820 81.010 88.680 ;
       RECT 81.630 68.820 81.890 88.680 ;
       RECT 82.510 68.820 82.770 88.680 ;
@@ -344,63 +328,27 @@ MACRO lvds_tx
       RECT 101.430 68.820 101.690 88.680 ;
       RECT 102.210 68.820 102.470 88.680 ;
       RECT 102.990 68.820 103.250 88.680 ;
-      RECT 95.250 48.250 97.910 51.250 ;
-      RECT 96.880 88.865 103.120 89.075 ;
-      RECT 85.150 49.250 87.810 52.250 ;
-      RECT 85.710 68.240 85.870 80.750 ;
-      RECT 85.710 80.750 88.370 83.750 ;
-      RECT 85.710 83.750 85.870 89.260 ;
-      RECT 85.150 52.250 85.310 55.260 ;
-      RECT 96.290 68.080 103.710 68.240 ;
-      RECT 96.290 68.240 96.450 80.750 ;
-      RECT 93.790 80.750 96.450 83.750 ;
-      RECT 96.290 83.750 96.450 89.260 ;
-      RECT 103.550 68.240 103.710 89.260 ;
-      RECT 96.290 89.260 103.710 89.420 ;
-      RECT 56.750 68.820 57.010 88.680 ;
-      RECT 57.530 68.820 57.790 88.680 ;
-      RECT 58.310 68.820 58.570 88.680 ;
-      RECT 59.090 68.820 59.350 88.680 ;
-      RECT 59.870 68.820 60.130 88.680 ;
-      RECT 60.650 68.820 60.910 88.680 ;
-      RECT 61.430 68.820 61.690 88.680 ;
-      RECT 62.210 68.820 62.470 88.680 ;
-      RECT 62.990 68.820 63.250 88.680 ;
-      RECT 56.880 88.865 63.120 89.075 ;
-      RECT 74.590 68.820 74.850 88.680 ;
-      RECT 75.470 68.820 75.730 88.680 ;
-      RECT 56.290 68.080 63.710 68.240 ;
-      RECT 63.550 68.240 63.710 80.750 ;
-      RECT 63.550 80.750 66.210 83.750 ;
+      RECT 74.720 88.865 85.280 89.075 ;
       RECT 56.290 68.240 56.450 89.260 ;
       RECT 63.550 83.750 63.710 89.260 ;
-      RECT 56.290 89.260 63.710 89.420 ;
-      RECT 76.350 68.820 76.610 88.680 ;
-      RECT 74.130 68.240 74.290 80.750 ;
-      RECT 77.230 68.820 77.490 88.680 ;
-      RECT 71.630 80.750 74.290 83.750 ;
-      RECT 78.110 68.820 78.370 88.680 ;
+      RECT 74.130 68.080 85.870 68.240 ;
       RECT 74.130 83.750 74.290 89.260 ;
-      RECT 78.990 68.820 79.250 88.680 ;
-      RECT 62.090 51.250 62.250 52.760 ;
-      RECT 74.690 52.250 74.850 55.260 ;
-      RECT 57.750 52.760 62.250 52.920 ;
-      RECT 62.090 48.250 64.750 51.250 ;
-      RECT 56.880 68.425 63.120 68.635 ;
-      RECT 58.340 52.365 61.660 52.575 ;
-      RECT 72.190 49.250 74.850 52.250 ;
-      RECT 32.810 8.850 34.610 37.200 ;
-      RECT 11.150 8.850 12.680 37.200 ;
-      RECT 8.860 6.390 19.490 7.800 ;
-      RECT 8.860 7.800 10.420 38.250 ;
-      RECT 13.400 7.800 14.960 38.250 ;
-      RECT 17.960 7.800 19.490 38.250 ;
-      RECT 8.860 38.250 19.490 39.660 ;
-      RECT 26.150 6.390 36.780 7.800 ;
-      RECT 26.150 7.800 27.680 38.250 ;
-      RECT 30.680 7.800 32.240 38.250 ;
-      RECT 57.750 41.580 62.250 41.740 ;
-      RECT 35.220 7.800 36.780 38.250 ;
+      RECT 85.710 83.750 85.870 89.260 ;
+      RECT 74.130 89.260 85.870 89.420 ;
+      RECT 96.290 83.750 96.450 89.260 ;
+      RECT 103.550 68.240 103.710 89.260 ;
+      RECT 0.000 65.000 1.620 140.170 ;
+      RECT 158.380 65.000 160.000 140.170 ;
+      RECT 96.880 88.865 103.120 89.075 ;
+      RECT 96.290 89.260 103.710 89.420 ;
+      RECT 158.380 148.420 160.000 148.580 ;
+      RECT 158.380 156.920 160.000 157.080 ;
+      RECT 158.380 166.920 160.000 167.080 ;
+      RECT 56.290 89.260 63.710 89.420 ;
+      RECT 0.000 156.920 1.620 157.080 ;
+      RECT 56.880 88.865 63.120 89.075 ;
+      RECT 0.000 166.920 1.620 167.080 ;
+      RECT 0.000 148.420 1.620 148.580 ;
       RECT 26.150 38.250 36.780 39.660 ;
       RECT 7.000 4.500 21.320 5.850 ;
       RECT 7.000 5.850 8.320 40.200 ;
@@ -411,32 +359,94 @@ MACRO lvds_tx
       RECT 37.320 5.850 38.640 40.200 ;
       RECT 24.320 40.200 38.640 41.550 ;
       RECT 58.340 41.925 61.660 42.135 ;
+      RECT 58.210 42.320 58.470 52.180 ;
+      RECT 59.040 42.320 59.300 52.180 ;
+      RECT 59.870 42.320 60.130 52.180 ;
+      RECT 60.700 42.320 60.960 52.180 ;
+      RECT 61.530 42.320 61.790 52.180 ;
+      RECT 58.340 52.365 61.660 52.575 ;
+      RECT 57.750 41.580 62.250 41.740 ;
+      RECT 62.090 41.740 62.250 48.250 ;
+      RECT 62.090 48.250 64.750 51.250 ;
+      RECT 57.750 41.740 57.910 52.760 ;
+      RECT 62.090 51.250 62.250 52.760 ;
+      RECT 57.750 52.760 62.250 52.920 ;
+      RECT 75.150 39.820 75.410 54.680 ;
+      RECT 76.330 39.820 76.590 54.680 ;
+      RECT 77.510 39.820 77.770 54.680 ;
+      RECT 78.690 39.820 78.950 54.680 ;
+      RECT 56.290 68.080 63.710 68.240 ;
+      RECT 63.550 68.240 63.710 80.750 ;
+      RECT 63.550 80.750 66.210 83.750 ;
       RECT 15.680 8.850 17.210 37.200 ;
       RECT 28.280 8.850 30.080 37.200 ;
-      RECT 149.580 7.800 151.140 38.250 ;
-      RECT 140.510 38.250 151.140 39.660 ;
-      RECT 147.320 8.850 148.850 37.200 ;
-      RECT 125.390 8.850 127.190 37.200 ;
-      RECT 129.920 8.850 131.720 37.200 ;
-      RECT 142.790 8.850 144.320 37.200 ;
-      RECT 123.220 6.390 133.850 7.800 ;
+      RECT 32.810 8.850 34.610 37.200 ;
+      RECT 74.690 39.240 74.850 49.250 ;
+      RECT 74.130 68.240 74.290 80.750 ;
+      RECT 71.630 80.750 74.290 83.750 ;
+      RECT 72.190 49.250 74.850 52.250 ;
+      RECT 74.690 52.250 74.850 55.260 ;
+      RECT 11.150 8.850 12.680 37.200 ;
+      RECT 0.000 6.000 1.620 61.000 ;
+      RECT 56.880 68.425 63.120 68.635 ;
+      RECT 8.860 6.390 19.490 7.800 ;
+      RECT 8.860 7.800 10.420 38.250 ;
+      RECT 13.400 7.800 14.960 38.250 ;
+      RECT 17.960 7.800 19.490 38.250 ;
+      RECT 8.860 38.250 19.490 39.660 ;
+      RECT 26.150 6.390 36.780 7.800 ;
+      RECT 26.150 7.800 27.680 38.250 ;
+      RECT 30.680 7.800 32.240 38.250 ;
+      RECT 35.220 7.800 36.780 38.250 ;
       RECT 123.220 7.800 124.780 38.250 ;
       RECT 127.760 7.800 129.320 38.250 ;
+      RECT 97.750 41.580 102.250 41.740 ;
+      RECT 97.750 41.740 97.910 48.250 ;
+      RECT 95.250 48.250 97.910 51.250 ;
+      RECT 97.750 51.250 97.910 52.760 ;
+      RECT 102.090 41.740 102.250 52.760 ;
+      RECT 97.750 52.760 102.250 52.920 ;
       RECT 132.320 7.800 133.850 38.250 ;
       RECT 121.360 4.500 135.680 5.850 ;
       RECT 121.360 5.850 122.680 40.200 ;
       RECT 134.330 5.850 135.680 40.200 ;
       RECT 121.360 40.200 135.680 41.550 ;
+      RECT 81.050 39.820 81.310 54.680 ;
+      RECT 82.230 39.820 82.490 54.680 ;
+      RECT 83.410 39.820 83.670 54.680 ;
+      RECT 84.590 39.820 84.850 54.680 ;
       RECT 138.680 4.500 153.000 5.850 ;
-      RECT 97.750 41.580 102.250 41.740 ;
       RECT 138.680 5.850 140.030 40.200 ;
       RECT 151.680 5.850 153.000 40.200 ;
+      RECT 85.150 39.240 85.310 49.250 ;
       RECT 138.680 40.200 153.000 41.550 ;
+      RECT 85.150 49.250 87.810 52.250 ;
       RECT 123.220 38.250 133.850 39.660 ;
+      RECT 85.150 52.250 85.310 55.260 ;
       RECT 98.340 41.925 101.660 42.135 ;
       RECT 140.510 6.390 151.140 7.800 ;
+      RECT 158.380 6.000 160.000 61.000 ;
       RECT 140.510 7.800 142.040 38.250 ;
+      RECT 85.710 68.240 85.870 80.750 ;
       RECT 145.040 7.800 146.600 38.250 ;
+      RECT 85.710 80.750 88.370 83.750 ;
+      RECT 96.880 68.425 103.120 68.635 ;
+      RECT 149.580 7.800 151.140 38.250 ;
+      RECT 140.510 38.250 151.140 39.660 ;
+      RECT 96.290 68.080 103.710 68.240 ;
+      RECT 96.290 68.240 96.450 80.750 ;
+      RECT 93.790 80.750 96.450 83.750 ;
+      RECT 98.210 42.320 98.470 52.180 ;
+      RECT 99.040 42.320 99.300 52.180 ;
+      RECT 99.870 42.320 100.130 52.180 ;
+      RECT 100.700 42.320 100.960 52.180 ;
+      RECT 101.530 42.320 101.790 52.180 ;
+      RECT 147.320 8.850 148.850 37.200 ;
+      RECT 98.340 52.365 101.660 52.575 ;
+      RECT 125.390 8.850 127.190 37.200 ;
+      RECT 129.920 8.850 131.720 37.200 ;
+      RECT 142.790 8.850 144.320 37.200 ;
+      RECT 123.220 6.390 133.850 7.800 ;
     LAYER Metal2 ;
       RECT 75.280 39.385 84.720 39.675 ;
       RECT 79.900 39.885 80.100 54.615 ;

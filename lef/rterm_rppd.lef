@@ -242,6 +242,16 @@ MACRO rterm_rppd
       RECT 67.480 43.710 67.640 48.290 ;
       RECT 45.860 48.290 67.640 48.450 ;
       RECT 45.860 48.450 48.360 48.750 ;
+      RECT 0.000 6.000 1.620 61.000 ;
+      RECT 78.380 6.000 80.000 61.000 ;
+      RECT 0.000 65.000 1.620 140.170 ;
+      RECT 78.380 65.000 80.000 140.170 ;
+      RECT 0.000 148.420 1.620 148.580 ;
+      RECT 78.380 148.420 80.000 148.580 ;
+      RECT 0.000 156.920 1.620 157.080 ;
+      RECT 78.380 156.920 80.000 157.080 ;
+      RECT 0.000 166.920 1.620 167.080 ;
+      RECT 78.380 166.920 80.000 167.080 ;
     LAYER Metal2 ;
       RECT 31.640 45.750 34.140 48.750 ;
       RECT 45.860 45.750 48.360 48.750 ;

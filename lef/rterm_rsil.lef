@@ -230,8 +230,18 @@ MACRO rterm_rsil
       RECT 49.020 36.545 66.980 36.755 ;
       RECT 32.180 45.750 34.180 48.750 ;
       RECT 45.820 45.750 47.820 48.750 ;
+      RECT 0.000 6.000 1.620 61.000 ;
+      RECT 78.380 6.000 80.000 61.000 ;
+      RECT 0.000 65.000 1.620 140.170 ;
+      RECT 78.380 65.000 80.000 140.170 ;
       RECT 13.020 147.245 30.980 147.455 ;
       RECT 49.020 147.245 66.980 147.455 ;
+      RECT 0.000 148.420 1.620 148.580 ;
+      RECT 78.380 148.420 80.000 148.580 ;
+      RECT 0.000 156.920 1.620 157.080 ;
+      RECT 78.380 156.920 80.000 157.080 ;
+      RECT 0.000 166.920 1.620 167.080 ;
+      RECT 78.380 166.920 80.000 167.080 ;
     LAYER Metal2 ;
       RECT 32.180 45.750 34.180 48.750 ;
       RECT 45.820 45.750 47.820 48.750 ;

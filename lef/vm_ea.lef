@@ -226,12 +226,28 @@ MACRO vm_ea
   END VBP
   OBS
     LAYER Metal1 ;
-      RECT 44.440 46.950 47.100 48.260 ;
-      RECT 44.440 48.260 63.060 48.420 ;
       RECT 34.480 68.425 45.520 68.635 ;
-      RECT 34.480 88.865 45.520 89.075 ;
-      RECT 33.890 68.080 46.110 68.240 ;
-      RECT 33.890 89.260 46.110 89.420 ;
+      RECT 20.970 68.820 21.230 88.680 ;
+      RECT 21.750 68.820 22.010 88.680 ;
+      RECT 22.530 68.820 22.790 88.680 ;
+      RECT 23.310 68.820 23.570 88.680 ;
+      RECT 24.090 68.820 24.350 88.680 ;
+      RECT 24.870 68.820 25.130 88.680 ;
+      RECT 25.650 68.820 25.910 88.680 ;
+      RECT 26.430 68.820 26.690 88.680 ;
+      RECT 27.210 68.820 27.470 88.680 ;
+      RECT 27.990 68.820 28.250 88.680 ;
+      RECT 28.770 68.820 29.030 88.680 ;
+      RECT 34.350 68.820 34.610 88.680 ;
+      RECT 35.730 68.820 35.990 88.680 ;
+      RECT 37.110 68.820 37.370 88.680 ;
+      RECT 38.490 68.820 38.750 88.680 ;
+      RECT 39.870 68.820 40.130 88.680 ;
+      RECT 41.250 68.820 41.510 88.680 ;
+      RECT 42.630 68.820 42.890 88.680 ;
+      RECT 44.010 68.820 44.270 88.680 ;
+      RECT 45.390 68.820 45.650 88.680 ;
+      RECT 50.970 68.820 51.230 88.680 ;
       RECT 51.750 68.820 52.010 88.680 ;
       RECT 52.530 68.820 52.790 88.680 ;
       RECT 53.310 68.820 53.570 88.680 ;
@@ -242,49 +258,45 @@ MACRO vm_ea
       RECT 57.210 68.820 57.470 88.680 ;
       RECT 57.990 68.820 58.250 88.680 ;
       RECT 58.770 68.820 59.030 88.680 ;
-      RECT 51.100 68.425 58.900 68.635 ;
-      RECT 51.100 88.865 58.900 89.075 ;
-      RECT 45.390 68.820 45.650 88.680 ;
-      RECT 45.950 68.240 46.110 73.750 ;
-      RECT 45.950 73.750 48.610 76.750 ;
-      RECT 45.950 76.750 46.110 89.260 ;
-      RECT 50.970 68.820 51.230 88.680 ;
-      RECT 50.510 68.080 59.490 68.240 ;
-      RECT 59.330 68.240 59.490 80.750 ;
-      RECT 59.330 80.750 61.990 83.750 ;
-      RECT 50.510 68.240 50.670 89.260 ;
-      RECT 59.330 83.750 59.490 89.260 ;
-      RECT 50.510 89.260 59.490 89.420 ;
-      RECT 24.090 68.820 24.350 88.680 ;
-      RECT 24.870 68.820 25.130 88.680 ;
-      RECT 25.650 68.820 25.910 88.680 ;
-      RECT 26.430 68.820 26.690 88.680 ;
-      RECT 27.210 68.820 27.470 88.680 ;
-      RECT 27.990 68.820 28.250 88.680 ;
-      RECT 28.770 68.820 29.030 88.680 ;
-      RECT 21.100 88.865 28.900 89.075 ;
-      RECT 34.350 68.820 34.610 88.680 ;
-      RECT 35.730 68.820 35.990 88.680 ;
-      RECT 20.510 68.080 29.490 68.240 ;
-      RECT 20.510 68.240 20.670 80.750 ;
-      RECT 18.010 80.750 20.670 83.750 ;
+      RECT 34.480 88.865 45.520 89.075 ;
       RECT 20.510 83.750 20.670 89.260 ;
       RECT 29.330 68.240 29.490 89.260 ;
-      RECT 20.510 89.260 29.490 89.420 ;
-      RECT 37.110 68.820 37.370 88.680 ;
-      RECT 33.890 68.240 34.050 73.750 ;
-      RECT 38.490 68.820 38.750 88.680 ;
-      RECT 31.390 73.750 34.050 76.750 ;
-      RECT 39.870 68.820 40.130 88.680 ;
+      RECT 33.890 68.080 46.110 68.240 ;
       RECT 33.890 76.750 34.050 89.260 ;
-      RECT 41.250 68.820 41.510 88.680 ;
-      RECT 42.630 68.820 42.890 88.680 ;
-      RECT 44.010 68.820 44.270 88.680 ;
+      RECT 45.950 76.750 46.110 89.260 ;
+      RECT 33.890 89.260 46.110 89.420 ;
+      RECT 50.510 68.240 50.670 89.260 ;
+      RECT 59.330 83.750 59.490 89.260 ;
+      RECT 0.000 65.000 1.620 140.170 ;
+      RECT 78.380 65.000 80.000 140.170 ;
+      RECT 50.510 89.260 59.490 89.420 ;
+      RECT 51.100 88.865 58.900 89.075 ;
+      RECT 78.380 148.420 80.000 148.580 ;
+      RECT 78.380 156.920 80.000 157.080 ;
+      RECT 78.380 166.920 80.000 167.080 ;
+      RECT 20.510 89.260 29.490 89.420 ;
+      RECT 0.000 156.920 1.620 157.080 ;
+      RECT 0.000 148.420 1.620 148.580 ;
+      RECT 0.000 166.920 1.620 167.080 ;
+      RECT 21.100 88.865 28.900 89.075 ;
+      RECT 18.010 80.750 20.670 83.750 ;
+      RECT 20.510 68.080 29.490 68.240 ;
+      RECT 33.890 68.240 34.050 73.750 ;
+      RECT 31.390 73.750 34.050 76.750 ;
+      RECT 20.510 68.240 20.670 80.750 ;
+      RECT 32.340 46.820 32.600 47.680 ;
+      RECT 33.170 46.820 33.430 47.680 ;
+      RECT 16.700 47.865 33.300 48.075 ;
+      RECT 16.110 46.080 33.890 46.240 ;
+      RECT 33.730 46.240 33.890 46.950 ;
+      RECT 16.110 46.240 16.270 48.260 ;
+      RECT 33.730 46.950 36.390 48.260 ;
+      RECT 16.110 48.260 36.390 48.420 ;
+      RECT 0.000 6.000 1.620 61.000 ;
       RECT 21.100 68.425 28.900 68.635 ;
-      RECT 20.970 68.820 21.230 88.680 ;
-      RECT 21.750 68.820 22.010 88.680 ;
-      RECT 22.530 68.820 22.790 88.680 ;
-      RECT 23.310 68.820 23.570 88.680 ;
+      RECT 16.700 46.425 33.300 46.635 ;
+      RECT 16.570 46.820 16.830 47.680 ;
+      RECT 17.400 46.820 17.660 47.680 ;
       RECT 18.230 46.820 18.490 47.680 ;
       RECT 19.060 46.820 19.320 47.680 ;
       RECT 19.890 46.820 20.150 47.680 ;
@@ -302,28 +314,37 @@ MACRO vm_ea
       RECT 29.850 46.820 30.110 47.680 ;
       RECT 30.680 46.820 30.940 47.680 ;
       RECT 31.510 46.820 31.770 47.680 ;
-      RECT 32.340 46.820 32.600 47.680 ;
-      RECT 33.170 46.820 33.430 47.680 ;
-      RECT 16.700 47.865 33.300 48.075 ;
-      RECT 16.110 46.080 33.890 46.240 ;
-      RECT 33.730 46.240 33.890 46.950 ;
-      RECT 16.110 46.240 16.270 48.260 ;
-      RECT 33.730 46.950 36.390 48.260 ;
-      RECT 16.110 48.260 36.390 48.420 ;
-      RECT 16.700 46.425 33.300 46.635 ;
-      RECT 16.570 46.820 16.830 47.680 ;
-      RECT 17.400 46.820 17.660 47.680 ;
-      RECT 49.890 46.820 50.150 47.680 ;
+      RECT 59.330 68.240 59.490 80.750 ;
+      RECT 59.330 80.750 61.990 83.750 ;
+      RECT 45.950 73.750 48.610 76.750 ;
+      RECT 45.950 68.240 46.110 73.750 ;
+      RECT 50.510 68.080 59.490 68.240 ;
+      RECT 62.340 46.820 62.600 47.680 ;
+      RECT 69.040 46.820 69.300 47.680 ;
+      RECT 69.870 46.820 70.130 47.680 ;
+      RECT 70.700 46.820 70.960 47.680 ;
+      RECT 69.170 46.425 70.830 46.635 ;
+      RECT 47.530 47.865 62.470 48.075 ;
+      RECT 69.170 47.865 70.830 48.075 ;
+      RECT 47.530 46.425 62.470 46.635 ;
       RECT 46.940 46.080 63.060 46.240 ;
       RECT 46.940 46.240 47.100 46.950 ;
-      RECT 50.720 46.820 50.980 47.680 ;
+      RECT 44.440 46.950 47.100 48.260 ;
       RECT 62.900 46.240 63.060 48.260 ;
-      RECT 51.550 46.820 51.810 47.680 ;
+      RECT 44.440 48.260 63.060 48.420 ;
       RECT 68.580 46.080 71.420 46.240 ;
       RECT 71.260 46.240 71.420 46.950 ;
       RECT 68.580 46.240 68.740 48.260 ;
       RECT 71.260 46.950 73.920 48.260 ;
       RECT 68.580 48.260 73.920 48.420 ;
+      RECT 47.400 46.820 47.660 47.680 ;
+      RECT 78.380 6.000 80.000 61.000 ;
+      RECT 48.230 46.820 48.490 47.680 ;
+      RECT 49.060 46.820 49.320 47.680 ;
+      RECT 51.100 68.425 58.900 68.635 ;
+      RECT 49.890 46.820 50.150 47.680 ;
+      RECT 50.720 46.820 50.980 47.680 ;
+      RECT 51.550 46.820 51.810 47.680 ;
       RECT 52.380 46.820 52.640 47.680 ;
       RECT 53.210 46.820 53.470 47.680 ;
       RECT 54.040 46.820 54.300 47.680 ;
@@ -336,17 +357,6 @@ MACRO vm_ea
       RECT 59.850 46.820 60.110 47.680 ;
       RECT 60.680 46.820 60.940 47.680 ;
       RECT 61.510 46.820 61.770 47.680 ;
-      RECT 62.340 46.820 62.600 47.680 ;
-      RECT 69.040 46.820 69.300 47.680 ;
-      RECT 69.870 46.820 70.130 47.680 ;
-      RECT 70.700 46.820 70.960 47.680 ;
-      RECT 69.170 46.425 70.830 46.635 ;
-      RECT 47.530 47.865 62.470 48.075 ;
-      RECT 69.170 47.865 70.830 48.075 ;
-      RECT 47.530 46.425 62.470 46.635 ;
-      RECT 47.400 46.820 47.660 47.680 ;
-      RECT 48.230 46.820 48.490 47.680 ;
-      RECT 49.060 46.820 49.320 47.680 ;
     LAYER Metal2 ;
       RECT 16.700 46.385 62.470 46.675 ;
       RECT 34.480 68.385 45.520 68.675 ;

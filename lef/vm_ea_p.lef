@@ -226,9 +226,85 @@ MACRO vm_ea_p
   END VBN
   OBS
     LAYER Metal1 ;
+      RECT 37.240 41.925 42.760 42.135 ;
+      RECT 39.870 42.320 40.130 52.180 ;
+      RECT 37.240 52.365 42.760 52.575 ;
+      RECT 36.650 41.580 43.350 41.740 ;
+      RECT 36.650 52.760 43.350 52.920 ;
+      RECT 0.000 65.000 1.620 140.170 ;
+      RECT 78.380 65.000 80.000 140.170 ;
+      RECT 78.380 148.420 80.000 148.580 ;
+      RECT 78.380 156.920 80.000 157.080 ;
+      RECT 78.380 166.920 80.000 167.080 ;
+      RECT 0.000 148.420 1.620 148.580 ;
+      RECT 0.000 166.920 1.620 167.080 ;
+      RECT 0.000 156.920 1.620 157.080 ;
+      RECT 22.380 39.820 22.640 54.680 ;
+      RECT 23.210 39.820 23.470 54.680 ;
+      RECT 24.040 39.820 24.300 54.680 ;
+      RECT 24.870 39.820 25.130 54.680 ;
+      RECT 25.700 39.820 25.960 54.680 ;
+      RECT 26.530 39.820 26.790 54.680 ;
+      RECT 27.360 39.820 27.620 54.680 ;
+      RECT 28.190 39.820 28.450 54.680 ;
+      RECT 29.020 39.820 29.280 54.680 ;
+      RECT 20.850 54.865 29.150 55.075 ;
+      RECT 20.260 39.080 29.740 39.240 ;
+      RECT 20.260 39.240 20.420 42.250 ;
+      RECT 17.760 42.250 20.420 45.250 ;
+      RECT 20.260 45.250 20.420 55.260 ;
+      RECT 29.580 39.240 29.740 55.260 ;
+      RECT 20.260 55.260 29.740 55.420 ;
+      RECT 0.000 6.000 1.620 61.000 ;
+      RECT 17.200 77.425 32.800 77.635 ;
+      RECT 17.070 77.820 17.330 79.680 ;
+      RECT 17.850 77.820 18.110 79.680 ;
+      RECT 18.630 77.820 18.890 79.680 ;
+      RECT 19.410 77.820 19.670 79.680 ;
+      RECT 20.190 77.820 20.450 79.680 ;
+      RECT 20.970 77.820 21.230 79.680 ;
+      RECT 21.750 77.820 22.010 79.680 ;
+      RECT 22.530 77.820 22.790 79.680 ;
+      RECT 23.310 77.820 23.570 79.680 ;
+      RECT 24.090 77.820 24.350 79.680 ;
+      RECT 24.870 77.820 25.130 79.680 ;
+      RECT 25.650 77.820 25.910 79.680 ;
+      RECT 26.430 77.820 26.690 79.680 ;
+      RECT 27.210 77.820 27.470 79.680 ;
+      RECT 27.990 77.820 28.250 79.680 ;
+      RECT 28.770 77.820 29.030 79.680 ;
+      RECT 29.550 77.820 29.810 79.680 ;
+      RECT 30.330 77.820 30.590 79.680 ;
+      RECT 31.110 77.820 31.370 79.680 ;
+      RECT 31.890 77.820 32.150 79.680 ;
+      RECT 32.670 77.820 32.930 79.680 ;
+      RECT 17.200 79.865 32.800 80.075 ;
+      RECT 16.610 77.080 35.890 77.240 ;
+      RECT 33.230 77.240 35.890 79.050 ;
+      RECT 16.610 77.240 16.770 80.260 ;
+      RECT 33.230 79.050 33.390 80.260 ;
+      RECT 16.610 80.260 33.390 80.420 ;
+      RECT 37.110 42.320 37.370 52.180 ;
+      RECT 38.490 42.320 38.750 52.180 ;
+      RECT 36.650 41.740 36.810 49.250 ;
+      RECT 34.150 49.250 36.810 52.250 ;
+      RECT 36.650 52.250 36.810 52.760 ;
+      RECT 20.850 39.425 29.150 39.635 ;
+      RECT 20.720 39.820 20.980 54.680 ;
+      RECT 21.550 39.820 21.810 54.680 ;
+      RECT 42.630 42.320 42.890 52.180 ;
+      RECT 50.850 54.865 59.150 55.075 ;
+      RECT 43.190 41.740 43.350 49.250 ;
+      RECT 50.850 39.425 59.150 39.635 ;
       RECT 43.190 49.250 45.850 52.250 ;
-      RECT 47.980 77.425 62.020 77.635 ;
-      RECT 67.220 77.425 68.780 77.635 ;
+      RECT 41.250 42.320 41.510 52.180 ;
+      RECT 43.190 52.250 43.350 52.760 ;
+      RECT 50.720 39.820 50.980 54.680 ;
+      RECT 50.260 39.080 59.740 39.240 ;
+      RECT 59.580 39.240 59.740 42.250 ;
+      RECT 59.580 42.250 62.240 45.250 ;
+      RECT 50.260 39.240 50.420 55.260 ;
+      RECT 59.580 45.250 59.740 55.260 ;
       RECT 47.850 77.820 48.110 79.680 ;
       RECT 48.630 77.820 48.890 79.680 ;
       RECT 49.410 77.820 49.670 79.680 ;
@@ -251,8 +327,14 @@ MACRO vm_ea_p
       RECT 67.090 77.820 67.350 79.680 ;
       RECT 67.870 77.820 68.130 79.680 ;
       RECT 68.650 77.820 68.910 79.680 ;
+      RECT 50.260 55.260 59.740 55.420 ;
       RECT 47.980 79.865 62.020 80.075 ;
       RECT 67.220 79.865 68.780 80.075 ;
+      RECT 51.550 39.820 51.810 54.680 ;
+      RECT 78.380 6.000 80.000 61.000 ;
+      RECT 52.380 39.820 52.640 54.680 ;
+      RECT 47.980 77.425 62.020 77.635 ;
+      RECT 67.220 77.425 68.780 77.635 ;
       RECT 44.890 77.080 62.610 77.240 ;
       RECT 44.890 77.240 47.550 79.050 ;
       RECT 47.390 79.050 47.550 80.260 ;
@@ -263,86 +345,14 @@ MACRO vm_ea_p
       RECT 66.630 77.240 66.790 80.260 ;
       RECT 69.210 79.050 69.370 80.260 ;
       RECT 66.630 80.260 69.370 80.420 ;
-      RECT 25.650 77.820 25.910 79.680 ;
-      RECT 26.430 77.820 26.690 79.680 ;
-      RECT 27.210 77.820 27.470 79.680 ;
-      RECT 27.990 77.820 28.250 79.680 ;
-      RECT 28.770 77.820 29.030 79.680 ;
-      RECT 29.550 77.820 29.810 79.680 ;
-      RECT 30.330 77.820 30.590 79.680 ;
-      RECT 31.110 77.820 31.370 79.680 ;
-      RECT 31.890 77.820 32.150 79.680 ;
-      RECT 32.670 77.820 32.930 79.680 ;
-      RECT 17.200 79.865 32.800 80.075 ;
-      RECT 17.200 77.425 32.800 77.635 ;
-      RECT 17.070 77.820 17.330 79.680 ;
-      RECT 16.610 77.080 35.890 77.240 ;
-      RECT 33.230 77.240 35.890 79.050 ;
-      RECT 16.610 77.240 16.770 80.260 ;
-      RECT 33.230 79.050 33.390 80.260 ;
-      RECT 16.610 80.260 33.390 80.420 ;
-      RECT 17.850 77.820 18.110 79.680 ;
-      RECT 18.630 77.820 18.890 79.680 ;
-      RECT 19.410 77.820 19.670 79.680 ;
-      RECT 20.190 77.820 20.450 79.680 ;
-      RECT 20.970 77.820 21.230 79.680 ;
-      RECT 21.750 77.820 22.010 79.680 ;
-      RECT 22.530 77.820 22.790 79.680 ;
-      RECT 23.310 77.820 23.570 79.680 ;
-      RECT 24.090 77.820 24.350 79.680 ;
-      RECT 24.870 77.820 25.130 79.680 ;
-      RECT 29.580 39.240 29.740 55.260 ;
-      RECT 20.260 55.260 29.740 55.420 ;
-      RECT 37.240 41.925 42.760 42.135 ;
-      RECT 37.110 42.320 37.370 52.180 ;
-      RECT 38.490 42.320 38.750 52.180 ;
-      RECT 39.870 42.320 40.130 52.180 ;
-      RECT 41.250 42.320 41.510 52.180 ;
-      RECT 42.630 42.320 42.890 52.180 ;
-      RECT 37.240 52.365 42.760 52.575 ;
-      RECT 36.650 41.580 43.350 41.740 ;
-      RECT 36.650 41.740 36.810 49.250 ;
-      RECT 43.190 41.740 43.350 49.250 ;
-      RECT 34.150 49.250 36.810 52.250 ;
-      RECT 20.850 39.425 29.150 39.635 ;
-      RECT 36.650 52.250 36.810 52.760 ;
-      RECT 43.190 52.250 43.350 52.760 ;
-      RECT 36.650 52.760 43.350 52.920 ;
-      RECT 20.720 39.820 20.980 54.680 ;
-      RECT 21.550 39.820 21.810 54.680 ;
-      RECT 22.380 39.820 22.640 54.680 ;
-      RECT 23.210 39.820 23.470 54.680 ;
-      RECT 24.040 39.820 24.300 54.680 ;
-      RECT 24.870 39.820 25.130 54.680 ;
-      RECT 25.700 39.820 25.960 54.680 ;
-      RECT 26.530 39.820 26.790 54.680 ;
-      RECT 27.360 39.820 27.620 54.680 ;
-      RECT 28.190 39.820 28.450 54.680 ;
-      RECT 29.020 39.820 29.280 54.680 ;
-      RECT 20.850 54.865 29.150 55.075 ;
-      RECT 20.260 39.080 29.740 39.240 ;
-      RECT 20.260 39.240 20.420 42.250 ;
-      RECT 17.760 42.250 20.420 45.250 ;
-      RECT 20.260 45.250 20.420 55.260 ;
-      RECT 50.720 39.820 50.980 54.680 ;
-      RECT 51.550 39.820 51.810 54.680 ;
-      RECT 52.380 39.820 52.640 54.680 ;
       RECT 53.210 39.820 53.470 54.680 ;
       RECT 54.040 39.820 54.300 54.680 ;
       RECT 54.870 39.820 55.130 54.680 ;
-      RECT 50.260 39.080 59.740 39.240 ;
-      RECT 59.580 39.240 59.740 42.250 ;
-      RECT 59.580 42.250 62.240 45.250 ;
-      RECT 50.260 39.240 50.420 55.260 ;
-      RECT 59.580 45.250 59.740 55.260 ;
-      RECT 50.260 55.260 59.740 55.420 ;
       RECT 55.700 39.820 55.960 54.680 ;
       RECT 56.530 39.820 56.790 54.680 ;
       RECT 57.360 39.820 57.620 54.680 ;
       RECT 58.190 39.820 58.450 54.680 ;
       RECT 59.020 39.820 59.280 54.680 ;
-      RECT 50.850 39.425 59.150 39.635 ;
-      RECT 50.850 54.865 59.150 55.075 ;
     LAYER Metal2 ;
       RECT 20.850 39.385 29.150 39.675 ;
       RECT 50.850 39.385 59.150 39.675 ;

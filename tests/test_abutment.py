@@ -10,7 +10,10 @@ fillers, in GDS, read in place (the kit GDS libs.ref/sg13g2_io/gds/sg13g2_io.gds
   the same windows of the same strip without our cells (the kit cells' own): 0 left;
 - connectivity (klayout.db LayoutToNetlist on Metal3...TopMetal2 and their vias): every supply rail band of the kit
   pad LEF, on every rail layer, Metal3 included, is one net from one end of the strip to the other, and the four
-  supplies are four different nets.
+  supplies are four different nets;
+- guard rings (the kit pads' Activ/Metal1 tap rings at fixed heights, cells/template.py EDGE_RINGS, read from the
+  kit pad GDS): at every boundary with one of our cells, each ring's Metal1 is one net across the boundary (probes
+  0.3 um either side) and each n ring's NWell is one shape across it.
 
 Run as a script (`python tests/test_abutment.py OUTDIR`) to write the GDS and print the marker counts.
 """
@@ -239,6 +242,40 @@ def rail_nets(s: Strip, top: kdb.Cell, rows):
     return found, missing
 
 
+def ring_breaks(s: Strip, top: kdb.Cell, rows, probe=0.3):
+    """[(row y, boundary x, boundary name, ring, what)] where a kit guard ring (template EDGE_RINGS) does not run on
+    across a boundary with one of our cells: its Metal1 at y = the ring's Metal1 centre is not one net from `probe`
+    um left of the boundary to `probe` um right of it (klayout.db LayoutToNetlist on Metal1), or, for an n ring, the
+    NWell there is not one merged shape."""
+    import template as T
+    from asdrvck import tech
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(s.ly, top, []))
+    m1 = l2n.make_layer(s.ly.layer(*tech.layer("Metal1")), "Metal1")
+    l2n.connect(m1)
+    l2n.extract_netlist()
+    nwell = kdb.Region(top.begin_shapes_rec(s.ly.layer(*tech.layer("NWell")))).merged()
+    out = []
+    for y0, placed in rows:
+        for (x1, w1, c1, o1), (x2, w2, c2, o2) in zip(placed, placed[1:]):
+            if not (o1 or o2):
+                continue
+            name = f"{c1.name}|{c2.name}"
+            for kind, (ay1, ay2), (my1, my2) in T.EDGE_RINGS:
+                # 1 um above the ring's bottom (the kit fillers split the tall rings into pieces: 6-33 | 34-61)
+                ym = y0 + my1 + min(1.0, (my2 - my1) / 2)
+                a = l2n.probe_net(m1, kdb.DPoint(x2 - probe, ym))
+                b = l2n.probe_net(m1, kdb.DPoint(x2 + probe, ym))
+                if a is None or b is None or a.cluster_id != b.cluster_id:
+                    out.append((y0, x2, name, (kind, my1, my2), "Metal1"))
+                if kind == "n":
+                    ya = y0 + ay1 + min(1.0, (ay2 - ay1) / 2)
+                    pa, pb = kdb.DPoint(x2 - probe, ya), kdb.DPoint(x2 + probe, ya)
+                    hit = [p for p in nwell.each() if p.inside(pa.to_itype(DBU)) and p.inside(pb.to_itype(DBU))]
+                    if not hit:
+                        out.append((y0, x2, name, (kind, ay1, ay2), "NWell"))
+    return out
+
+
 # ------------------------------------------------------------------------------------------------ tests
 
 @pytest.fixture(scope="module")
@@ -293,6 +330,33 @@ def test_connectivity_probe_sees_a_broken_rail(ring_gds, tmp_path):
     assert len(found[(0.0, "VSS", "Metal3", y1, y2)]) > 1
 
 
+def test_guard_rings_run_on_across_every_boundary(ring_gds, tmp_path):
+    sys.path.insert(0, str(CELLS))
+    import template as T
+    assert [k for k, _, _ in T.EDGE_RINGS].count("n") >= 1 and [k for k, _, _ in T.EDGE_RINGS].count("p") >= 1
+    s, top, rows, bounds, _ = build_strips(ring_gds, tmp_path)
+    breaks = ring_breaks(s, top, rows)
+    assert not breaks, f"{len(breaks)} ring breaks, e.g. {breaks[:4]}"
+
+
+def test_ring_probe_sees_a_missing_strip(ring_gds, tmp_path):
+    """The probe can fail: cut the Metal1 of every ring 0.5 um either side of the array's first boundary (where two
+    of our cells meet); every ring must then break there."""
+    sys.path.insert(0, str(CELLS))
+    import template as T
+    from asdrvck import tech
+    s, top, rows, bounds, _ = build_strips(ring_gds, tmp_path)
+    first = rows[0][1][0]
+    xb = first[0] + first[1]
+    top.flatten(False)
+    li = s.ly.layer(*tech.layer("Metal1"))
+    reg = kdb.Region(top.shapes(li)) - kdb.Region(kdb.DBox(xb - 0.5, 0, xb + 0.5, 180.0).to_itype(DBU))
+    top.shapes(li).clear()
+    top.shapes(li).insert(reg)
+    broken = {r for y, x, _, r, what in ring_breaks(s, top, rows) if y == 0.0 and abs(x - xb) < 1e-6 and what == "Metal1"}
+    assert broken == {(k, m1, m2) for k, _, (m1, m2) in T.EDGE_RINGS}
+
+
 @pytest.mark.slow
 @pytest.mark.skipif(not os.environ.get("ASDRVCK_ABUT_DRC"),
                     reason="kit DRC of the 83 boundary windows (with and without our cells) takes ~20 min on this "
@@ -315,6 +379,7 @@ if __name__ == "__main__":
         if len(v) != 1:
             print("split:", k, [sorted(set(c for c, _ in cs))[:4] + [len(cs)] for cs in v.values()])
     print("missing:", missing[:5])
+    print("ring breaks:", ring_breaks(s, top, rows)[:5])
     left, bounds, secs, ours, kit = attributable(gds, out)
     print(f"{len(bounds)} boundaries; markers with ours {sum(ours.values())}, kit only {sum(kit.values())}, "
           f"attributable {sum(left.values())}; {secs:.0f} s")
