@@ -78,15 +78,15 @@ narrowest cross-section or fewest cuts that cannot carry it. `make density`, fin
 
 | cell | what | status |
 |---|---|---|
-| `vm_slice` | voltage-mode driver output slice, hv PMOS 300/0.40 + hv NMOS 150/0.45, Miller compensation OUT→gate (2 × cmim 2.16 pF + rppd ~590 Ω each; loop stability in reports/proof.md) | DRC/LVS clean |
+| `vm_slice` | voltage-mode driver output slice, hv PMOS 300/0.40 + hv NMOS 150/0.45, Miller compensation OUT→gate (cmim 1.44 pF on GN, 1.80 pF on GP, + rppd ~590 Ω each; loop stability in reports/proof.md) | DRC/LVS clean |
 | `rterm_rppd` | 45 Ω differential series termination, rppd 18 µm wide: 45.0 Ω per side after Magic R+C extraction at res_typ (tests/test_rterm.py, reports/proof.md) | DRC/LVS clean |
 | `rterm_rsil` | 45 Ω differential series termination, rsil 18 µm wide: 45.0 Ω per side after Magic R+C extraction at res_typ (tests/test_rterm.py, reports/proof.md) | DRC/LVS clean |
 | `vm_ea` | NMOS-side error amplifier of the voltage-mode driver (eq. 5–8; α = 0.1, β = 75): A = 9.3, I_q = 1.29 mA, R_out 10.7 Ω for this half (simulated) | DRC/LVS clean |
 | `vm_ea_p` | PMOS-side error amplifier (complement of `vm_ea`, I_q balanced at 1.29 mA); both amps around `vm_slice`: R_out 4.93 Ω closed loop (paper ~5 Ω) | DRC/LVS clean |
 | `lvds_tx` | conventional LVDS driver (A): hv current source, H-bridge, sink; VBP/VBN on own bias straps | DRC/LVS clean, mirror-symmetric |
-| `hyb_isrc` | hybrid driver's switched current-source slice, I_A = 25 mA from eq. 9 (hv nmos tail + switch pair) | DRC/LVS clean, mirror-symmetric |
+| `hyb_isrc` | hybrid driver's switched current-source slice, sized for the paper's I_A = 25 mA (eq. 9), run at 9.4 mA (eq. 9 redone for our supply and load, cells/hyb_isrc.py) (hv nmos tail + switch pair) | DRC/LVS clean, mirror-symmetric |
 | `lvds_c` | two-port current-reuse LVDS driver (paper 001 driver C), pad cell 4 slots (OUTUP/OUTUN/OUTDP/OUTDN pad pins): PMOS U cell over NMOS D cell, both CM loops inside (PMOS follower up-side, NMOS source follower down-side, V_RU = 3/4, V_RD = 1/4 VDDIO), VBP from `bias`; Magic R+C: eta_R 80-82 %, P_Normal 0.57-0.62 x driver A at 3.0-3.6 V (reports/lvds_c.md) | DRC/LVS clean |
-| `lvds_rx` | LVDS receiver: hv PMOS-input comparator (VBP bias slot), hv level-down to VDD, lv output inverter | DRC/LVS clean |
+| `lvds_rx` | LVDS receiver: hv PMOS-input comparator (VBP bias slot, tail 700 µA), hv level-down to VDD, lv output inverter | DRC/LVS clean |
 | `bias` | IREF (100 µA) → VBP/VBN for `lvds_tx` on the same bias slots; its VBN is the open-loop option (V_OS 1.56–1.79 V); with `lvds_cmfb` the common mode is regulated | DRC/LVS clean |
 | `lvds_cmfb` | common-mode feedback beside `lvds_tx`: rppd sense pair on OUTP/OUTN, own 1.25 V reference (IREF copy × rppd), PMOS pair → lvds_tx's VBN; V_OS 1.240–1.286 V, \|V_OD\| 339–357 mV after Magic R+C extraction over MOS corners × VDDIO 3.0–3.6 V (reports/proof.md, tests/test_lvds_bias.py) | DRC/LVS clean |
 | `bias_aux` | from bias's VBP: VBNEA for `vm_ea_p` (1:4 replica of its tail, 344–366 µA of the 372 µA asked) and VCM for `lvds_c` (open-loop replica follower over a divider) | DRC/LVS clean |
