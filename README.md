@@ -83,17 +83,17 @@ narrowest cross-section or fewest cuts that cannot carry it. `make density`, fin
 | `rterm_rsil` | 45 Ω differential series termination, rsil 18 µm wide: 45.0 Ω per side after Magic R+C extraction at res_typ (tests/test_rterm.py, reports/proof.md) | DRC/LVS clean |
 | `vm_ea` | NMOS-side error amplifier of the voltage-mode driver (eq. 5–8; α = 0.1, β = 75): A = 9.3, I_q = 1.29 mA, R_out 10.7 Ω for this half (simulated) | DRC/LVS clean |
 | `vm_ea_p` | PMOS-side error amplifier (complement of `vm_ea`, I_q balanced at 1.29 mA); both amps around `vm_slice`: R_out 4.93 Ω closed loop (paper ~5 Ω) | DRC/LVS clean |
-| `lvds_tx` | conventional LVDS driver (A): hv current source, H-bridge, sink; VBP/VBN on own bias straps | DRC/LVS clean, mirror-symmetric |
+| `lvds_tx` | conventional LVDS driver (A): hv current source, H-bridge, sink; VBP/VBN on own bias straps; pad cell (2 slots, 160 µm, CLASS PAD OUTPUT): OUTP/OUTN pad pins with the kit ESD (`diodevss_4kv` + `diodevdd_4kv`, Cell.esd) | DRC/LVS clean, mirror-symmetric |
 | `hyb_isrc` | hybrid driver's switched current-source slice, sized for the paper's I_A = 25 mA (eq. 9), run at 9.4 mA (eq. 9 redone for our supply and load, cells/hyb_isrc.py) (hv nmos tail + switch pair) | DRC/LVS clean, mirror-symmetric |
 | `lvds_c` | two-port current-reuse LVDS driver (paper 001 driver C), pad cell 4 slots (OUTUP/OUTUN/OUTDP/OUTDN pad pins): PMOS U cell over NMOS D cell, both CM loops inside (PMOS follower up-side, NMOS source follower down-side, V_RU = 3/4, V_RD = 1/4 VDDIO), VBP from `bias`; Magic R+C: eta_R 80-82 %, P_Normal 0.57-0.62 x driver A at 3.0-3.6 V (reports/lvds_c.md) | DRC/LVS clean |
-| `lvds_rx` | LVDS receiver: hv PMOS-input comparator (VBP bias slot, tail 700 µA), hv level-down to VDD, lv output inverter | DRC/LVS clean |
+| `lvds_rx` | LVDS receiver: hv PMOS-input comparator (VBP bias slot, tail 700 µA), hv level-down to VDD, lv output inverter; pad cell (2 slots, 160 µm, CLASS PAD INPUT): INP/INN pad pins with the kit ESD | DRC/LVS clean |
 | `bias` | IREF (100 µA) → VBP/VBN for `lvds_tx` on the same bias slots; its VBN is the open-loop option (V_OS 1.56–1.79 V); with `lvds_cmfb` the common mode is regulated | DRC/LVS clean |
 | `lvds_cmfb` | common-mode feedback beside `lvds_tx`: rppd sense pair on OUTP/OUTN, own 1.25 V reference (IREF copy × rppd), PMOS pair → lvds_tx's VBN; V_OS 1.240–1.286 V, \|V_OD\| 339–357 mV after Magic R+C extraction over MOS corners × VDDIO 3.0–3.6 V (reports/proof.md, tests/test_lvds_bias.py) | DRC/LVS clean |
 | `bias_aux` | from bias's VBP: VBNEA for `vm_ea_p` (1:4 replica of its tail, 344–366 µA of the 372 µA asked) and VCM for `lvds_c` (open-loop replica follower over a divider) | DRC/LVS clean |
 | `lshift` | 1.2 V → 3.3 V level shifter (lv inverter, hv latch, buffers, OUT/OUTB), pad pitch; `ls_up` does the same job in a core row in 131 µm² | DRC/LVS clean |
 | `ls_up` | 1.2 V → 3.3 V level shifter, core row cell (CoreSite, double height 7.56 µm, 17.28 µm wide), VDDIO on an in-cell Metal2 bar; tt 10 fF 0.33/0.61 ns vs kit LevelUp 0.53/0.62 ns (schematic netlist, reports/ls_row.md) | DRC clean alone and in a row between kit stdcells, LVS clean |
 | `ls_dn` | 3.3 V → 1.2 V level shifter, core row cell (6.24 × 7.56 µm), hv inverter then lv inverter on VDD | DRC clean alone and in a row, LVS clean |
-| `vm_driver` | lane (cell of cells, 8 slots = 640 µm): paper Fig. 4 voltage-mode driver from instances of `vm_ea_p`, `vm_ea`, `vm_slice` ×2 each, `rterm_rppd` and `vm_fb` (R = 1 kΩ ×2, V_C = VDDIO/2 divider 2 × 10 kΩ), Metal3 routing over y 150–176 | DRC clean, kit LVS + netgen match vs its hierarchical schematic |
+| `vm_driver` | lane (cell of cells, 10 slots = 800 µm, CLASS PAD OUTPUT): paper Fig. 4 voltage-mode driver from instances of `vm_ea_p`, `vm_ea`, `vm_slice` ×2 each, `rterm_rppd`, `vm_fb` and two `vm_pad` (PADP/PADN pad pins with the kit ESD) (R = 1 kΩ ×2, V_C = VDDIO/2 divider 2 × 10 kΩ), Metal3 routing over y 150–176 | DRC clean, kit LVS + netgen match vs its hierarchical schematic |
 | `hybrid_tx` | lane, 9 slots = 720 µm: `vm_driver` slots + `hyb_isrc` (Fig. 6); A fans out to `vm_in` (R_in 1.94 kΩ) and `isrc_in` on matched Metal1 branches (`asdrvck skew --pair A:vm_in,A:isrc_in`) | DRC clean, kit LVS + netgen match vs its hierarchical schematic |
 
 Benches on the built netlists: `sim/lvds_tx_dc.spice`, `sim/lshift_tran.spice` (ngspice with the kit models).
