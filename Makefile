@@ -198,7 +198,9 @@ chip-signoff: setup
 	  $(CHIP_PLATFORM)/lib/sg13g2_io_typ_1p2V_3p3V_25C.lib build/chip/asdrvck_typ_1p2V_3p3V_25C.lib build/chip/asdrvck_chip_stubs.lib
 	$(PY) -m asdrvck.flow.chip png --cells $(CELLS) --chip-gds $(CHIP_RES)/6_final.gds
 	@# kit DRC (3 parts) and kit LVS side by side; their results are read by the report
-	-$(PY) -m asdrvck.flow.chip drc $(CHIP_RES)/6_final.gds --mp 3 > build/chip/drc.log 2>&1 & \
+	-$(PY) -m asdrvck.flow.chip drc $(CHIP_RES)/6_final.gds --mp 3 --def $(CHIP_RES)/6_final.def \
+	  --lef lef/*.lef $(CHIP_PLATFORM)/lef/sg13g2_io.lef $(CHIP_PLATFORM)/lef/bondpad_70x70.lef \
+	  $(CHIP_PLATFORM)/lef/sg13g2_stdcell.lef > build/chip/drc.log 2>&1 & \
 	  $(PY) -m asdrvck.flow.chip lvs --work build/chip/orfs --out build/chip > build/chip/lvs.log 2>&1; \
 	  wait; cat build/chip/drc.log build/chip/lvs.log
 	$(PY) -m asdrvck.flow.chip report --out build/chip --report reports/chip.md

@@ -143,24 +143,115 @@ def lyrdb_counts(paths) -> dict[str, int]:
     return rules
 
 
+def placed_boxes(def_path, lefs) -> list[tuple[str, str, tuple]]:
+    """(instance, master, (x1, y1, x2, y2) um) of every placed component of a DEF, sizes from the LEFs."""
+    sizes = {}
+    for lef in lefs:
+        try:
+            for name, m in read_lef(lef).macros.items():
+                sizes[name] = m.size
+        except Exception:
+            continue
+    text = Path(def_path).read_text()
+    dbu = float(re.search(r"UNITS DISTANCE MICRONS (\d+)", text).group(1))
+    out = []
+    for inst, master, x, y, o in re.findall(
+            r"^\s*-\s+(\S+)\s+(\S+).*?\+\s+(?:PLACED|FIXED|FIRM|COVER)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+(\S+)",
+            text, re.M):
+        if master not in sizes:
+            continue
+        w, h = sizes[master]
+        if o in ("N", "S", "FN", "FS"):
+            pass
+        else:
+            w, h = h, w
+        x0, y0 = int(x) / dbu, int(y) / dbu
+        out.append((inst, master, (x0, y0, x0 + w, y0 + h)))
+    return out
+
+
+def attribute_markers(lyrdbs, boxes, ours: set[str]) -> dict:
+    """rule -> {where: count}, where a marker's centre lies: 'ours:<master>', 'kit IO', 'bond pad',
+    'stdcell', or 'top-level wiring' (none of them)."""
+    import klayout.rdb as rdb
+    import klayout.db as kdb
+    def where(x, y):
+        hit = [b for b in boxes if b[2][0] <= x <= b[2][2] and b[2][1] <= y <= b[2][3]]
+        for inst, m, _ in hit:
+            if m.startswith("bondpad"):
+                return "bond pad"
+        for inst, m, _ in hit:
+            if m in ours:
+                return f"ours:{m}"
+        for inst, m, _ in hit:
+            if m.startswith(("sg13g2_IOPad", "sg13g2_Filler", "sg13g2_Corner")):
+                return "kit IO"
+        return "stdcell" if hit else "top-level wiring"
+    res: dict = {}
+    for f in lyrdbs:
+        db = rdb.ReportDatabase("")
+        db.load(str(f))
+        for item in db.each_item():
+            cat = db.category_by_id(item.category_id()).name()
+            c = None
+            for v in item.each_value():
+                g = (v.box() if v.is_box() else v.polygon() if v.is_polygon() else v.edge() if v.is_edge()
+                     else v.edge_pair() if v.is_edge_pair() else None)
+                if g is not None:
+                    c = g.bbox().center()
+                    break
+            # markers inside a subcell are in its coordinates (deep mode): walk up to a master we know
+            cell = db.cell_by_id(item.cell_id())
+            seen = 0
+            while cell is not None and cell.name() != "asdrvck_chip" and seen < 50:
+                n = cell.name()
+                if n.startswith("bondpad"):
+                    break
+                if n in ours or n.startswith(("sg13g2_IOPad", "sg13g2_Filler", "sg13g2_Corner", "sg13g2_")):
+                    break
+                refs = list(cell.each_reference())
+                cell = db.cell_by_id(refs[0].parent_cell_id()) if refs else None
+                seen += 1
+            n = cell.name() if cell is not None else ""
+            if n and n != "asdrvck_chip":
+                w = ("bond pad" if n.startswith("bondpad") else f"ours:{n}" if n in ours else
+                     "kit IO" if n.startswith(("sg13g2_IOPad", "sg13g2_Filler", "sg13g2_Corner")) else
+                     "stdcell" if n.startswith("sg13g2_") else f"cell:{n}")
+            else:
+                w = where(c.x, c.y) if c is not None else "unknown"
+            res.setdefault(cat, {}).setdefault(w, 0)
+            res[cat][w] += 1
+    return res
+
+
 def cmd_drc(a) -> int:
     """Kit DRC (run_drc.py, every rule but density) on the merged GDS; result in build/chip/drc.json."""
     from asdrvck import tech
     out = Path(a.out)
-    run_dir = out / "drc"
-    shutil.rmtree(run_dir, ignore_errors=True)
-    run_dir.mkdir(parents=True)
-    t0 = time.time()
-    args = [sys.executable, str(tech.kit_path(tech.RUN_DRC)), f"--path={Path(a.gds).resolve()}",
-            "--topcell=asdrvck_chip", f"--run_dir={run_dir.resolve()}", f"--mp={a.mp}"]
-    args += ["--density_only"] if a.density else ["--no_density"]
-    r = subprocess.run(args, capture_output=True, text=True, env=_env())
-    (run_dir / "run_drc.log").write_text(r.stdout + r.stderr)
-    dbs = sorted(run_dir.glob("*.lyrdb"))
-    res = {"gds": str(a.gds), "density": a.density, "exit": r.returncode, "seconds": round(time.time() - t0, 1),
-           "finished": bool(dbs), "rules": lyrdb_counts(dbs) if dbs else {}}
-    res["markers"] = sum(res["rules"].values())
+    run_dir = out / ("drc_density" if a.density else "drc")
     name = "drc_density.json" if a.density else "drc.json"
+    if a.attribute_only:
+        # markers of an earlier run (same run_dir): only recount and attribute them
+        prev = json.loads((out / name).read_text())
+        dbs = sorted(run_dir.glob("*.lyrdb"))
+        res = {**prev, "rules": lyrdb_counts(dbs) if dbs else {}}
+    else:
+        shutil.rmtree(run_dir, ignore_errors=True)
+        run_dir.mkdir(parents=True)
+        t0 = time.time()
+        args = [sys.executable, str(tech.kit_path(tech.RUN_DRC)), f"--path={Path(a.gds).resolve()}",
+                "--topcell=asdrvck_chip", f"--run_dir={run_dir.resolve()}", f"--mp={a.mp}"]
+        args += ["--density_only"] if a.density else ["--no_density"]
+        r = subprocess.run(args, capture_output=True, text=True, env=_env())
+        (run_dir / "run_drc.log").write_text(r.stdout + r.stderr)
+        dbs = sorted(run_dir.glob("*.lyrdb"))
+        res = {"gds": str(a.gds), "density": a.density, "exit": r.returncode,
+               "seconds": round(time.time() - t0, 1), "finished": bool(dbs), "rules": lyrdb_counts(dbs) if dbs else {}}
+    res["markers"] = sum(res["rules"].values())
+    if dbs and res["markers"] and a.def_file:
+        boxes = placed_boxes(a.def_file, a.lef)
+        ours = {Path(l).stem for l in a.lef if Path(l).parent.resolve() == Path(a.lef_dir).resolve()}
+        res["where"] = attribute_markers(dbs, boxes, ours)
     (out / name).write_text(json.dumps(res, indent=1))
     print(f"chip DRC{' density' if a.density else ''}: {res['markers']} markers in {res['seconds']} s "
           f"({'finished' if dbs else 'NO marker database'}); {res['rules']}")
@@ -483,6 +574,11 @@ def cmd_report(a) -> int:
             rules = ", ".join(f"{k} {v}" for k, v in sorted(r["rules"].items(), key=lambda kv: -kv[1]))
             L.append(f"- {what}: {'finished' if r['finished'] else 'DID NOT FINISH'}, {r['markers']} markers in "
                      f"{r['seconds']} s{': ' + rules if rules else ''}")
+            if r.get("where"):
+                L += ["", "  | rule | where the markers are (instance under the marker's centre) |", "  |---|---|"]
+                L += [f"  | {k} | {', '.join(f'{w} {n}' for w, n in sorted(v.items()))} |"
+                      for k, v in sorted(r["where"].items())]
+                L.append("")
         elif name == "drc.json":
             L.append(f"- {what}: not run")
     L.append("")
@@ -529,6 +625,10 @@ def main(argv=None) -> int:
     s.add_argument("--out", default="build/chip")
     s.add_argument("--mp", type=int, default=3)
     s.add_argument("--density", action="store_true", help="density rules only (reported separately)")
+    s.add_argument("--def", dest="def_file", help="routed DEF: attribute markers to instances")
+    s.add_argument("--attribute-only", action="store_true", help="recount/attribute the markers of the last run")
+    s.add_argument("--lef-dir", default="lef")
+    s.add_argument("--lef", nargs="*", default=[])
     s = sub.add_parser("png")
     s.add_argument("--cells", nargs="*", default=[])
     s.add_argument("--lef-dir", default="lef")
