@@ -231,6 +231,10 @@ foreach lname {Metal1 Metal2 Metal3 Metal4 Metal5 TopMetal1} {
 }
 
 # connecting pg pins made vddls_pad a POWER net; it is routed by the signal router
+# and special (the routers skip special nets: the first chip left it unrouted)
 $vddls setSigType SIGNAL
-foreach bt [$vddls getBTerms] { $bt setSigType SIGNAL }
+$vddls clearSpecial
+foreach bt [$vddls getBTerms] {
+  $bt setSigType SIGNAL
+}
 
