@@ -53,9 +53,15 @@ def write(ly, path):
 
 
 def open_cell(clean, cell):
-    """(layout, top cell) of the clean built cell's GDS."""
+    """(layout, top cell) of the clean built cell's GDS. A pad cell's core (`<cell>_core`, placed once by the pad
+    cell around it: lvds_tx, lvds_rx) is flattened one level into the top, so its own wires count as the cell's
+    (its device subcells stay instances), as before the pad cells wrapped them."""
     ly = read(clean["gds"])
-    return ly, ly.cell(cell)
+    top = ly.cell(cell)
+    for inst in list(top.each_inst()):
+        if inst.cell.name == f"{cell}_core":
+            inst.flatten(1)
+    return ly, top
 
 
 def own_boxes(ly, top, name):
