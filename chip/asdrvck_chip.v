@@ -3,7 +3,8 @@
 // prbs_core (kit standard cells) plus the row level shifters ls_up/ls_dn placed in the core rows.
 // Supplies are not in this netlist: the ORFS/OpenROAD global connections (chip/footprint.tcl) tie
 // vdd/VDD, vss/VSS, iovdd/VDDIO, iovss/VSSIO; the one exception is the 3.3 V supply of the core-row
-// ls_up cells, which has its own analog pad (vddls_pad) and is routed as a signal net (chip/footprint.tcl):
+// ls_up cells, which comes from the padres pin of its own analog pad (u_vddls) and is routed as a signal
+// net (chip/footprint.tcl):
 // the kit pads bring iovdd to no core-side pin.
 module asdrvck_chip (
     inout clk_pad, rst_n_pad, err_pad,
@@ -52,7 +53,7 @@ module asdrvck_chip (
     wire d_txb = ~d_tx, d_vmb = ~d_vm, d_hyb = ~d_hy, d_isb = ~d_is;
 
     // ---- 1.2 V -> 3.3 V in the core rows; their VDDIO (a pg_pin in the Liberty, so not a Verilog port) is
-    // connected to the net of vddls_pad by chip/footprint.tcl
+    // connected to the padres pin of u_vddls by chip/footprint.tcl
     (* keep *) ls_up u_lsu_txp (.A(d_tx),  .X(tx_p));
     (* keep *) ls_up u_lsu_txn (.A(d_txb), .X(tx_n));
     (* keep *) ls_up u_lsu_vmp (.A(d_vm),  .X(vm_p));

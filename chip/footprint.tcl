@@ -11,7 +11,7 @@ unset_dont_touch [get_cells u_*]
 set IO_OFFSET [expr { $::env(IO_BONDPAD_SIZE) + $::env(IO_SEALRING_OFFSET) }]
 
 # padframe supplies: kit pads (vdd, vss, iovdd, iovss) and our cells (VDD, VSS, VDDIO, VSSIO) are the
-# same four nets; ls_up's VDDIO is excluded (it is the routed net vddls_pad, see chip/README.md)
+# same four nets; ls_up's VDDIO is excluded (it is the routed net vddls, below)
 add_global_connection -net {VDD} -pin_pattern {^vdd$} -power
 add_global_connection -net {VSS} -pin_pattern {^vss$} -ground
 add_global_connection -net {IOVDD} -pin_pattern {^iovdd$} -power
@@ -21,15 +21,18 @@ add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
 add_global_connection -net {IOVDD} -inst_pattern {^u_(?!lsu_).*} -pin_pattern {^VDDIO$} -power
 add_global_connection -net {IOVSS} -pin_pattern {^VSSIO$} -ground
 
-# ls_up's VDDIO: the net of the analog pad vddls_pad, routed like a signal (the kit's pads and ours bring
-# iovdd to no core-side pin, so the core-row shifters get their 3.3 V through a pad of their own)
-set vddls [[ord::get_db_block] findNet vddls_pad]
-if { $vddls == "NULL" } { error "footprint: no net vddls_pad" }
+# ls_up's VDDIO: a net of its own, vddls, from the core-side `padres` pin of the analog pad u_vddls (the
+# pad pin through the pad's series resistor), routed like a signal: neither the kit's pads nor ours bring
+# iovdd to a core-side pin. (On the pad net itself the router also had to reach the chip terminal on the
+# bond pad, which it could not.)
+set block [ord::get_db_block]
+set vddls [odb::dbNet_create $block vddls]
 # The detailed router connects a signal net only to signal pins: in this run's database (not in lef/) ls_up's
 # VDDIO terminal is typed SIGNAL.
 set ls_up [[ord::get_db] findMaster ls_up]
 [$ls_up findMTerm VDDIO] setSigType SIGNAL
-foreach inst [[ord::get_db_block] getInsts] {
+[[$block findInst u_vddls] findITerm padres] connect $vddls
+foreach inst [$block getInsts] {
   if { [$inst getMaster] == $ls_up } { [$inst findITerm VDDIO] connect $vddls }
 }
 
@@ -230,11 +233,8 @@ foreach lname {Metal1 Metal2 Metal3 Metal4 Metal5 TopMetal1} {
   }
 }
 
-# connecting pg pins made vddls_pad a POWER net; it is routed by the signal router
-# and special (the routers skip special nets: the first chip left it unrouted)
+# connecting pg pins makes a net POWER and special; vddls is routed by the signal router (the routers skip
+# special nets: an earlier run left it unrouted)
 $vddls setSigType SIGNAL
 $vddls clearSpecial
-foreach bt [$vddls getBTerms] {
-  $bt setSigType SIGNAL
-}
 

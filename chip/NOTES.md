@@ -39,7 +39,9 @@
   lvds_c, vm_driver, hybrid_tx, hyb_isrc) and from lvds_rx OUT, so that paths through ls_up/lshift/our cells'
   Liberty arcs are checked; `sta` also prints one unconstrained path through each timed cell of ours.
 - 3.3 V for the core-row `ls_up`: neither the kit pads nor ours bring iovdd to a core-side pin, so `ls_up`'s
-  VDDIO is the net of its own analog pad `vddls_pad`, routed as a signal net (tied to IOVDD off chip).
+  VDDIO is a net of its own, `vddls`, from the core-side `padres` pin of its own analog pad `u_vddls` (so
+  through that pad's series resistor; the bond pad is tied to IOVDD off chip), routed as a signal net: the
+  ls_up VDDIO terminal is typed SIGNAL and the net made non-special in the run's database (not in lef/).
 - Liberty: the run reads `lib/` through `build/chip/asdrvck_<corner>.lib`, a generated copy in which the 24
   analog (bias) pins are `inout` instead of `input` (every bias strap is INPUT in the LEF and Liberty, also on
   the cells that drive it, and ORFS synthesis ties an undriven net to `sg13g2_tielo`); the kit's
