@@ -18,25 +18,27 @@ module asdrvck_chip (
     wire d_tx, d_c, d_vm, d_hy, d_is;
     wire tx_p, tx_n, vm_p, vm_n, hy_p, hy_n, is_p, is_n, c_p, c_n, c_nb;
     wire vbp, vbn, vbn_tx, vbnea, vcm, gn, gp;
+    // core side of the analog pads: their padres pins (pad through the pad's series resistor, see NOTES)
+    wire iref, vc, vso, vmp, vmn, hyp, hyn, rt1p, rt1n, rt2p, rt2n;
 
     // ---- kit pads: digital
     (* keep *) sg13g2_IOPadIn      u_clk   (.pad(clk_pad),   .p2c(clk));
     (* keep *) sg13g2_IOPadIn      u_rst   (.pad(rst_n_pad), .p2c(rst_n));
     (* keep *) sg13g2_IOPadOut4mA  u_err   (.pad(err_pad),   .c2p(err));
-    // ---- kit pads: analog (pad net straight to the core side); lvds_tx, lvds_rx and lvds_c
+    // ---- kit pads: analog, core side on padres (the pad nets themselves are the chip terminals); lvds_tx, lvds_rx and lvds_c
     // drive/receive through pad pins of their own
-    (* keep *) sg13g2_IOPadAnalog  u_iref  (.pad(iref_pad));
+    (* keep *) sg13g2_IOPadAnalog  u_iref  (.pad(iref_pad), .padres(iref));
     (* keep *) sg13g2_IOPadAnalog  u_vddls (.pad(vddls_pad));
-    (* keep *) sg13g2_IOPadAnalog  u_vc    (.pad(vc_pad));
-    (* keep *) sg13g2_IOPadAnalog  u_vso   (.pad(vso_pad));
-    (* keep *) sg13g2_IOPadAnalog  u_vmp   (.pad(vmp_pad));
-    (* keep *) sg13g2_IOPadAnalog  u_vmn   (.pad(vmn_pad));
-    (* keep *) sg13g2_IOPadAnalog  u_hyp   (.pad(hyp_pad));
-    (* keep *) sg13g2_IOPadAnalog  u_hyn   (.pad(hyn_pad));
-    (* keep *) sg13g2_IOPadAnalog  u_rt1p  (.pad(rt1p_pad));
-    (* keep *) sg13g2_IOPadAnalog  u_rt1n  (.pad(rt1n_pad));
-    (* keep *) sg13g2_IOPadAnalog  u_rt2p  (.pad(rt2p_pad));
-    (* keep *) sg13g2_IOPadAnalog  u_rt2n  (.pad(rt2n_pad));
+    (* keep *) sg13g2_IOPadAnalog  u_vc    (.pad(vc_pad), .padres(vc));
+    (* keep *) sg13g2_IOPadAnalog  u_vso   (.pad(vso_pad), .padres(vso));
+    (* keep *) sg13g2_IOPadAnalog  u_vmp   (.pad(vmp_pad), .padres(vmp));
+    (* keep *) sg13g2_IOPadAnalog  u_vmn   (.pad(vmn_pad), .padres(vmn));
+    (* keep *) sg13g2_IOPadAnalog  u_hyp   (.pad(hyp_pad), .padres(hyp));
+    (* keep *) sg13g2_IOPadAnalog  u_hyn   (.pad(hyn_pad), .padres(hyn));
+    (* keep *) sg13g2_IOPadAnalog  u_rt1p  (.pad(rt1p_pad), .padres(rt1p));
+    (* keep *) sg13g2_IOPadAnalog  u_rt1n  (.pad(rt1n_pad), .padres(rt1n));
+    (* keep *) sg13g2_IOPadAnalog  u_rt2p  (.pad(rt2p_pad), .padres(rt2p));
+    (* keep *) sg13g2_IOPadAnalog  u_rt2n  (.pad(rt2n_pad), .padres(rt2n));
     // ---- kit pads: supplies
     (* keep *) sg13g2_IOPadVdd     u_vdd0 ();
     (* keep *) sg13g2_IOPadVdd     u_vdd1 ();
@@ -70,22 +72,22 @@ module asdrvck_chip (
     assign c_nb = c_n;
     (* keep *) lvds_tx    u_lvds_tx (.DP(tx_p), .DN(tx_n), .OUTP(txp_pad), .OUTN(txn_pad), .VBP(vbp), .VBN(vbn_tx));
     (* keep *) lvds_cmfb  u_cmfb   (.OUTP(txp_pad), .OUTN(txn_pad), .VBP(vbp), .VBN(vbn_tx));
-    (* keep *) bias       u_bias   (.IREF(iref_pad), .VBP(vbp), .VBN(vbn));
+    (* keep *) bias       u_bias   (.IREF(iref), .VBP(vbp), .VBN(vbn));
     (* keep *) bias_aux   u_biasx  (.VBP(vbp), .VBNEA(vbnea), .VCM(vcm));
     (* keep *) lvds_c     u_lvds_c (.DP(c_p), .DN(c_n), .OUTUP(lcup_pad), .OUTUN(lcun_pad), .OUTDP(lcdp_pad),
                                     .OUTDN(lcdn_pad), .VBP(vbp));
     // the two terminations as probes: 45 ohm from the vm_driver / hybrid_tx pad nets to analog pads
-    (* keep *) rterm_rppd u_rt_ppd (.PADP(vmp_pad), .PADN(vmn_pad), .DP(rt1p_pad), .DN(rt1n_pad));
-    (* keep *) rterm_rsil u_rt_sil (.PADP(hyp_pad), .PADN(hyn_pad), .DP(rt2p_pad), .DN(rt2n_pad));
+    (* keep *) rterm_rppd u_rt_ppd (.PADP(vmp), .PADN(vmn), .DP(rt1p), .DN(rt1n));
+    (* keep *) rterm_rsil u_rt_sil (.PADP(hyp), .PADN(hyn), .DP(rt2p), .DN(rt2n));
     // INP/INN: its own pad pins only (a wire with no driver would be tied low by synthesis)
     (* keep *) lvds_rx    u_lvds_rx (.INP(), .INN(), .OUT(rx), .VBP(vbp));
-    (* keep *) vm_driver  u_vm     (.INP(vm_p), .INN(vm_n), .PADP(vmp_pad), .PADN(vmn_pad),
+    (* keep *) vm_driver  u_vm     (.INP(vm_p), .INN(vm_n), .PADP(vmp), .PADN(vmn),
                                     .VBP_A(vbp), .VBP_B(vbp), .VBN_A(vbnea), .VBN_B(vbnea));
-    (* keep *) hybrid_tx  u_hybrid (.A(hy_p), .AB(hy_n), .PADP(hyp_pad), .PADN(hyn_pad),
+    (* keep *) hybrid_tx  u_hybrid (.A(hy_p), .AB(hy_n), .PADP(hyp), .PADN(hyn),
                                     .VBP_A(vbp), .VBP_B(vbp), .VBN_A(vbnea), .VBN_B(vbnea), .VBNI(vbn));
-    (* keep *) hyb_isrc   u_isrc   (.A(is_p), .AB(is_n), .X(hyp_pad), .Y(hyn_pad), .VBN(vbn));
+    (* keep *) hyb_isrc   u_isrc   (.A(is_p), .AB(is_n), .X(hyp), .Y(hyn), .VBN(vbn));
     // the voltage-mode output slice with its two error amplifiers, loop closed through the pad net
-    (* keep *) vm_ea      u_ea_n   (.VA(vso_pad), .VC(vc_pad), .GN(gn), .VBP(vbp));
-    (* keep *) vm_ea_p    u_ea_p   (.VA(vso_pad), .VC(vc_pad), .GP(gp), .VBN(vbnea));
-    (* keep *) vm_slice   u_slice  (.OUT(vso_pad), .GP(gp), .GN(gn));
+    (* keep *) vm_ea      u_ea_n   (.VA(vso), .VC(vc), .GN(gn), .VBP(vbp));
+    (* keep *) vm_ea_p    u_ea_p   (.VA(vso), .VC(vc), .GP(gp), .VBN(vbnea));
+    (* keep *) vm_slice   u_slice  (.OUT(vso), .GP(gp), .GN(gn));
 endmodule

@@ -14,8 +14,14 @@
   `place_pad` gives a pad of that row (they have no R90 symmetry, so not on east/west). Their rails abut the kit
   pads' and fillers' (`place_io_fill`, `connect_by_abutment`). Kit pads get bond pads by `place_bondpad`; our
   CLASS PAD cells get one `bondpad_70x70` per TopMetal2 pad pin at y = 0, 5 µm in as the kit's.
-- Pad-facing nets of CLASS BLOCK cells (vm_driver, hybrid_tx, hyb_isrc, rterm_*, vm_slice) leave at the core
-  edge, so they are routed through the core area to kit `sg13g2_IOPadAnalog` pads (pad pin on the core side).
+- Pad-facing nets of CLASS BLOCK cells (vm_driver, hybrid_tx, hyb_isrc, rterm_*, vm_slice), IREF and the
+  references leave at the core edge, so they are routed through the core area to kit `sg13g2_IOPadAnalog`
+  pads, on the pads' core-side **`padres`** pin: the pad net itself is a chip terminal that `place_bondpad`
+  makes a special net, which the routers skip (the first chip left every analog pad net unrouted), and its
+  terminal on the bond pad cannot be reached from the core. So every analog connection passes the pad's
+  `sg13g2_SecondaryProtection` (an rppd of 586.9 Ω, w = 1 µm, kit sg13g2_io.cdl): fine for IREF, the
+  references, the probes and ls_up's supply, **not** for the driver outputs (vm_driver, hybrid_tx,
+  hyb_isrc) at their rated currents — a limitation of this chip, not of the cells.
   The pad nets of our CLASS PAD cells are internal nets (no module port): their bond pads sit on the cells'
   own pad pins, and a port made the global router run from the die edge to those pins. Routing is blocked
   on Metal1…TopMetal1 between the IO rows and the die edge for the same reason.
