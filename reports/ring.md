@@ -85,3 +85,6 @@ Before the Via3 inset: vm_driver V3.b 1484, hybrid_tx V3.b 1696 (cuts of abutted
   lvds_rx 274, lvds_tx 237, rterm_rppd 161, rterm_rsil 143, vm_driver 477, vm_ea 185, vm_ea_p 163, vm_slice 186;
   load average ~60); kit LVS and netgen match on all 15; domains/pins/sym 0. `make test`'s tests/test_abutment.py
   + test_template.py: 12 passed, 1 skipped (the boundary-window DRC, ASDRVCK_ABUT_DRC), 263 s.
+- Kit DRC (--no_density, --mp=3) on the 89 boundary windows of the array and the strip (tests/test_abutment.py
+  attributable(), with the ring strips and the ESD, cells built as above): 0 markers with our cells, 0 with the kit
+  cells alone, 0 attributable; 1207 s (build/ring3/abut.py, the test's functions with --mp=3).
