@@ -825,7 +825,17 @@ def views_section(lib_dir: Path) -> str:
         else:
             row += "- |" + " - |" * len(CORNERS)
         L.append(row)
-    L += ["", "## OpenSTA through the kit's pad", "",
+    L += ["", "Provenance: the lshift, lvds_tx and lvds_rx tables were characterised (typ and slow: commits 68ce04a, 9b701dc; fast "
+          "on 2026-12-16, 5740 s at 3 jobs on a loaded machine) on the layouts before the ESD / two-slot pad change "
+          "(commit 9fae1ec); ls_up and ls_dn on today's. Magic does not extract the kit ESD devices (the Magic RC netlist of "
+          "today's lvds_tx holds only its sg13_hv_nmos/pmos), so their "
+          "capacitance on the pad nets is in none of the tables. `tests/test_liberty.py::test_arc_resimulated_"
+          "matches_table` re-simulates one arc per timed cell on the layout as built now (typ, middle point) and "
+          "holds it within 10 % of the table. Not timed: `lvds_c` (redrawn with its common-mode loops inside in "
+          "commit 8b11b2d while its tables were running on the old cell's bench: dropped), the lanes `vm_driver` "
+          "(current-summing inputs, proof_eye_vm.spice) and `hybrid_tx` (a 720 µm Magic RC netlist: no time on this "
+          "machine today), and the analog cells.",
+          "", "## OpenSTA through the kit's pad", "",
           "Our `lvds_rx` (1.2 V output) drives the kit's `sg13g2_IOPadOut4mA` core input `c2p`; a core signal goes "
           "through our `ls_up` and `ls_dn` into a second kit pad. Netlist `tests/cases/sta_pad.v`, script "
           "`tests/cases/sta_pad.tcl` (reads `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/lib/sg13g2_io_<corner>.lib` "

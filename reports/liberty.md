@@ -26,7 +26,81 @@ Kit numbers from its Liberty (`sg13g2_io_typ_1p2V_3p3V_25C.lib`, slew 0.1 ns, 10
 | cell | area (µm²) | delay rise / fall (ns) | transition rise / fall (ns) | internal energy VDDIO rise / fall (pJ) | static VDDIO power |
 |---|---|---|---|---|---|
 | sg13g2_IOPadOut4mA (kit .lib) | 14400 | 5.409 / 5.192 | 9.183 / 8.479 | 2.918 / 1.979 | 145.8 pW (leakage) |
-| lvds_tx (ours, simulated) | 14400 | 0.364 / 0.359 | 1.118 / 1.115 | -0.018 / -0.018 | 11.57 mW (3.5 mA loop current, by design) |
+| lvds_tx (ours, simulated) | 28800 | 0.368 / 0.364 | 1.131 / 1.128 | -0.018 / -0.017 | 11.57 mW (3.5 mA loop current, by design) |
 
 lvds_tx draws its loop current all the time (static power, not leakage); its switching energy per edge is small because the current is steered, not switched. Its 10-90 % transition at 10 pF is set by the 100 Ω termination and load (τ = 50 Ω · 10 pF ≈ 0.5 ns per side).
 
+## Library contents
+
+Every cell with a LEF is in every corner's file (`python -m asdrvck.liberty --write-only` rewrites them from the LEF and the tables they hold; `tests/test_liberty.py` checks both). Area = LEF SIZE, read when the file is written. Delay: the middle point of each table (slew index 3, load index 3), first arc of the first output, rise / fall in ns; `-`: no timing (analog/passive cells and lanes: pins and pg_pins only).
+
+| cell | LEF size (µm) | area (µm²) | arc | typ rise / fall (ns) | slow rise / fall (ns) | fast rise / fall (ns) |
+|---|---|---|---|---|---|---|
+| lshift | 80 × 180 | 14400 | IN→OUT | 0.990 / 0.748 | 1.687 / 1.322 | 0.679 / 0.488 |
+| lvds_tx | 160 × 180 | 28800 | DN→OUTP | 0.308 / 0.295 | 0.309 / 0.311 | 0.312 / 0.295 |
+| lvds_rx | 160 × 180 | 28800 | INP→OUT | 0.843 / 1.532 | 1.103 / 1.855 | 0.698 / 1.355 |
+| ls_up | 17.28 × 7.56 | 130.637 | A→X | 0.722 / 1.068 | 1.596 / 1.948 | 0.432 / 0.696 |
+| ls_dn | 6.24 × 7.56 | 47.1744 | A→X | 0.200 / 0.542 | 0.354 / 0.783 | 0.093 / 0.398 |
+| bias | 80 × 180 | 14400 | - | - | - | - |
+| bias_aux | 80 × 180 | 14400 | - | - | - | - |
+| hyb_isrc | 80 × 180 | 14400 | - | - | - | - |
+| hybrid_tx | 720 × 180 | 129600 | - | - | - | - |
+| lvds_c | 320 × 180 | 57600 | - | - | - | - |
+| lvds_cmfb | 80 × 180 | 14400 | - | - | - | - |
+| rterm_rppd | 80 × 180 | 14400 | - | - | - | - |
+| rterm_rsil | 80 × 180 | 14400 | - | - | - | - |
+| vm_driver | 800 × 180 | 144000 | - | - | - | - |
+| vm_ea | 80 × 180 | 14400 | - | - | - | - |
+| vm_ea_p | 80 × 180 | 14400 | - | - | - | - |
+| vm_slice | 80 × 180 | 14400 | - | - | - | - |
+
+Provenance: the lshift, lvds_tx and lvds_rx tables were characterised (typ and slow: commits 68ce04a, 9b701dc; fast on 2026-12-16, 5740 s at 3 jobs on a loaded machine) on the layouts before the ESD / two-slot pad change (commit 9fae1ec); ls_up and ls_dn on today's. Magic does not extract the kit ESD devices (the Magic RC netlist of today's lvds_tx holds only its sg13_hv_nmos/pmos), so their capacitance on the pad nets is in none of the tables. `tests/test_liberty.py::test_arc_resimulated_matches_table` re-simulates one arc per timed cell on the layout as built now (typ, middle point) and holds it within 10 % of the table. Not timed: `lvds_c` (redrawn with its common-mode loops inside in commit 8b11b2d while its tables were running on the old cell's bench: dropped), the lanes `vm_driver` (current-summing inputs, proof_eye_vm.spice) and `hybrid_tx` (a 720 µm Magic RC netlist: no time on this machine today), and the analog cells.
+
+## OpenSTA through the kit's pad
+
+Our `lvds_rx` (1.2 V output) drives the kit's `sg13g2_IOPadOut4mA` core input `c2p`; a core signal goes through our `ls_up` and `ls_dn` into a second kit pad. Netlist `tests/cases/sta_pad.v`, script `tests/cases/sta_pad.tcl` (reads `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/lib/sg13g2_io_<corner>.lib` and `lib/asdrvck_<corner>.lib`; 0.2 ns input transition, 1 pF on the pads). Command and output, typ corner:
+
+    sta -no_init -exit tests/cases/sta_pad.tcl
+
+```
+Startpoint: INP (input port)
+Endpoint: PAD_RX (output port)
+Path Group: unconstrained
+Path Type: max
+
+     Cap     Slew    Delay     Time   Description
+---------------------------------------------------------------------------
+                     0.000    0.000 v input external delay
+   0.078    0.200    0.000    0.000 v INP (in)
+            0.200    0.000    0.000 v u_rx/INP (lvds_rx)
+   0.043    0.160    1.483    1.483 v u_rx/OUT (lvds_rx)
+            0.160    0.000    1.483 v u_pad_rx/c2p (sg13g2_IOPadOut4mA)
+   1.000    1.004    1.354    2.837 v u_pad_rx/pad (sg13g2_IOPadOut4mA)
+            1.004    0.000    2.837 v PAD_RX (out)
+                              2.837   data arrival time
+---------------------------------------------------------------------------
+(Path is unconstrained)
+
+
+Startpoint: D (input port)
+Endpoint: PAD_LS (output port)
+Path Group: unconstrained
+Path Type: max
+
+     Cap     Slew    Delay     Time   Description
+---------------------------------------------------------------------------
+                     0.000    0.000 v input external delay
+   0.020    0.200    0.000    0.000 v D (in)
+            0.200    0.000    0.000 v u_up/A (ls_up)
+   0.014    0.219    0.890    0.890 v u_up/X (ls_up)
+            0.219    0.000    0.890 v u_dn/A (ls_dn)
+   0.043    0.194    0.448    1.338 v u_dn/X (ls_dn)
+            0.194    0.000    1.338 v u_pad_ls/c2p (sg13g2_IOPadOut4mA)
+   1.000    1.004    1.358    2.696 v u_pad_ls/pad (sg13g2_IOPadOut4mA)
+            1.004    0.000    2.696 v PAD_LS (out)
+                              2.696   data arrival time
+---------------------------------------------------------------------------
+(Path is unconstrained)
+```
+
+Slow and fast: `ASDRVCK_CORNER=slow_1p08V_3p0V_125C sta -no_init -exit tests/cases/sta_pad.tcl` (tests/test_liberty.py runs all three).
