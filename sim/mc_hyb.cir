@@ -5,7 +5,9 @@
 * transient, A rising at 0.3 ns and falling at 2.0 ns: skew = t(PADP crosses the middle of its two DC levels) -
 * t(PADN crosses the middle of its levels), rising (skr) and falling (skf) edge of A.
 .include setup.inc
-.options klu method=gear
+* rshunt: 1e12 ohm from every node to ground (3 pA at 3.3 V), for the extracted nets that reach no device (singular
+* matrix, and a failed operating point in 1 of 20 lvds_tx samples without it)
+.options klu method=gear rshunt=1e12
 VDD VDDIO 0 {vio}
 VDL VDD 0 1.2
 VCM VCM 0 {vio/2}

@@ -8,7 +8,9 @@
 * 1.5 ns: skew = t(X crosses the middle of its levels) - t(Y crosses the middle of its levels), skr / skf.
 .include setup.inc
 * no KLU: with KLU the transient of this small netlist stops at t = 0 ("timestep too small", node vbni)
-.options method=gear
+* rshunt: 1e12 ohm from every node to ground (3 pA at 3.3 V), for the extracted nets that reach no device (singular
+* matrix, and a failed operating point in 1 of 20 lvds_tx samples without it)
+.options method=gear rshunt=1e12
 VDD VDDIO 0 {vio}
 VCM VCM 0 {vio/2}
 XBI VBNI VDDIO isrcbias ion=1

@@ -7,7 +7,9 @@
 * transient, DP rising at 0.2 ns and falling at 1.2 ns: skew = t(P output crosses the middle of its levels) -
 * t(N output crosses), per port (U, D) and edge (r, f).
 .include setup.inc
-.options klu method=gear
+* rshunt: 1e12 ohm from every node to ground (3 pA at 3.3 V), for the extracted nets that reach no device (singular
+* matrix, and a failed operating point in 1 of 20 lvds_tx samples without it)
+.options klu method=gear rshunt=1e12
 VDD VDDIO 0 {vio}
 VDL VDD 0 1.2
 IBP VBP 0 100u

@@ -11,7 +11,9 @@
 *   transient: DP rises at 0.2 ns and falls at 1.2 ns (50 ps edges); each output's threshold is the middle of its
 *   own two DC levels; skew = t(OUTP crosses) - t(OUTN crosses), rising DP edge (skr) and falling (skf).
 .include setup.inc
-.options klu method=gear
+* rshunt: 1e12 ohm from every node to ground (3 pA at 3.3 V), for the extracted nets that reach no device (singular
+* matrix, and a failed operating point in 1 of 20 lvds_tx samples without it)
+.options klu method=gear rshunt=1e12
 VDD VDDIO 0 {vio}
 VZ VDD 0 0
 IREF VBP 0 3.5m
