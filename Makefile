@@ -67,7 +67,7 @@ SPICEINIT := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit
 SIM_PEX_CELLS := rterm_rppd rterm_rsil
 .PHONY: sim-pex
 sim-pex: cells
-	$(PY) -m asdrvck.pex --tools magic --report '' $(SIM_PEX_CELLS) > /dev/null
+	$(PY) -m asdrvck.pex --tools magic --top-labels-only --report '' $(SIM_PEX_CELLS) > /dev/null
 
 sim: cells sim-pex
 	@mkdir -p build/sim
@@ -187,9 +187,10 @@ chip-flow: cells
 	$(PY) -m asdrvck.flow.chip stub-lib build/chip/asdrvck_chip_stubs.lib --verilog chip/*.v \
 	  --lef lef/*.lef $(CHIP_PLATFORM)/lef/sg13g2_io.lef \
 	  --lib build/chip/asdrvck_typ_1p2V_3p3V_25C.lib $(CHIP_PLATFORM)/lib/sg13g2_io_typ_1p2V_3p3V_25C.lib
+	$(PY) -m asdrvck.flow.chip uniquify-gds --cells $(basename $(notdir $(wildcard lef/*.lef))) --gds-dir build --out build/chip/gds
 	@start=$$(date +%s); \
 	env -u PDK $(MAKE) -C $(ORFS_FLOW) DESIGN_CONFIG=$(CURDIR)/chip/config.mk WORK_HOME=$(CURDIR)/build/chip/orfs \
-	  CHIP_LEF_DIR=$(CURDIR)/lef CHIP_GDS_DIR=$(CURDIR)/build CHIP_BUILD=$(CURDIR)/build/chip > build/chip/orfs.log 2>&1; rc=$$?; \
+	  CHIP_LEF_DIR=$(CURDIR)/lef CHIP_GDS_DIR=$(CURDIR)/build/chip/gds CHIP_BUILD=$(CURDIR)/build/chip > build/chip/orfs.log 2>&1; rc=$$?; \
 	  echo "ORFS: $$(( $$(date +%s) - start )) s wall, exit $$rc (log build/chip/orfs.log)" | tee build/chip/orfs_time.txt; \
 	  [ $$rc -eq 0 ] || { tail -30 build/chip/orfs.log; exit $$rc; }
 

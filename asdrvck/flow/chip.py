@@ -389,12 +389,39 @@ def blackbox_netlist(text: str, top: str, keep_header: list[str] | None = None) 
     return "\n".join(out) + "\n", boxed
 
 
-def merge_cdl(paths) -> str:
-    """One CDL of .SUBCKTs from several files; a name defined twice keeps its first definition (the lanes'
-    schematics repeat their slot cells)."""
+def prefix_cdl(text: str, top: str) -> str:
+    """Every subcircuit of one of our schematic CDLs but its top renamed <top>__<name>, calls included: the
+    same renaming as uniquify-gds does on the layout side."""
+    subs, other = _subckts(text)
+    ren = {name: f"{top}__{name}" for name, _, _ in subs if name != top}
+    out = list(other)
+    for name, head, body in subs:
+        t = head.split()
+        t[1] = ren.get(t[1], t[1])
+        out.append(" ".join(t))
+        for ln in body:
+            w = ln.split()
+            if w and w[0][:1].upper() == "X":
+                if "/" in w:
+                    k = w.index("/") + 1
+                else:
+                    k = max(i for i, x in enumerate(w) if "=" not in x)
+                w[k] = ren.get(w[k], w[k])
+                ln = " ".join(w)
+            out.append(ln)
+        out.append(".ENDS")
+    return "\n".join(out) + "\n"
+
+
+def merge_cdl(paths, prefixed=()) -> str:
+    """One CDL of .SUBCKTs from several files; a name defined twice keeps its first definition. Files in
+    `prefixed` (our schematics) get their subcircuits renamed <top>__<name> (prefix_cdl)."""
     seen, out = set(), []
     for p in paths:
-        subs, _ = _subckts(Path(p).read_text())
+        text = Path(p).read_text()
+        if p in prefixed:
+            text = prefix_cdl(text, Path(p).name.split(".")[0])
+        subs, _ = _subckts(text)
         for name, head, body in subs:
             if name in seen:
                 continue
@@ -433,7 +460,7 @@ def cmd_lvs(a) -> int:
     ours = sorted(Path(a.build).glob("*.sch.cdl"))
     masters = out / "masters.cdl"
     # the bond pad has no CDL in the kit: a pins-only subcircuit (black-boxed below anyway)
-    masters.write_text(merge_cdl([*ours, *kit]) + "* bond pad (no device; black box)\n.SUBCKT bondpad_70x70 pad\n.ENDS\n")
+    masters.write_text(merge_cdl([*ours, *kit], prefixed=set(ours)) + "* bond pad (no device; black box)\n.SUBCKT bondpad_70x70 pad\n.ENDS\n")
     top_cdl = out / "asdrvck_chip.top.cdl"
     tcl = out / "write_cdl.tcl"
     tcl.write_text(f"read_db {res / '6_final.odb'}\nwrite_cdl -include_fillers -masters {{{masters}}} {top_cdl}\n")
@@ -607,6 +634,34 @@ def cmd_report(a) -> int:
     return 0
 
 
+def cmd_uniquify_gds(a) -> int:
+    """Copies of our GDS for the chip merge in which every cell but the top is renamed <top>__<name>.
+
+    Our GDS files share subcell names with different geometry (the lanes hybrid_tx and vm_driver embed
+    vm_ea, vm_slice, rterm_rppd, hyb_isrc and their device cells; the standalone files have cells of the
+    same names that differ): merged into one layout, same-named cells become one, the geometry of all
+    versions overlaid, which shorted nets in the first chips (kit LVS: PADN|VDD|VSS in hybrid_tx). No kit
+    cell is in these files; the top cells keep their names (the DEF's masters)."""
+    import klayout.db as kdb
+    out = Path(a.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for cell in a.cells:
+        ly = kdb.Layout()
+        ly.read(str(Path(a.gds_dir) / f"{cell}.gds"))
+        tops = [c for c in ly.top_cells()]
+        if len(tops) != 1 or tops[0].name != cell:
+            print(f"uniquify-gds: {cell}.gds: top cells {[c.name for c in tops]}, expected {cell}", file=sys.stderr)
+            return 2
+        n = 0
+        for c in list(ly.each_cell()):
+            if c.name != cell:
+                c.name = f"{cell}__{c.name}"
+                n += 1
+        ly.write(str(out / f"{cell}.gds"))
+        print(f"uniquify-gds: {out / (cell + '.gds')}: {n} subcells renamed {cell}__*")
+    return 0
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m asdrvck.flow.chip", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -651,8 +706,12 @@ def main(argv=None) -> int:
     s.add_argument("--report", default="reports/chip.md")
     s.add_argument("--lef-dir", default="lef")
     s.add_argument("--notes", default="chip/NOTES.md", help="hand-written notes appended to the report")
+    s = sub.add_parser("uniquify-gds")
+    s.add_argument("--cells", nargs="+", required=True)
+    s.add_argument("--gds-dir", default="build")
+    s.add_argument("--out", default="build/chip/gds")
     a = ap.parse_args(argv)
-    return {"report": cmd_report, "lvs": cmd_lvs, "stub-lib": cmd_stub_lib, "derive-lib": cmd_derive_lib, "drc": cmd_drc, "png": cmd_png, "sta": cmd_sta}[a.cmd](a)
+    return {"uniquify-gds": cmd_uniquify_gds, "report": cmd_report, "lvs": cmd_lvs, "stub-lib": cmd_stub_lib, "derive-lib": cmd_derive_lib, "drc": cmd_drc, "png": cmd_png, "sta": cmd_sta}[a.cmd](a)
 
 
 if __name__ == "__main__":
