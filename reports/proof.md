@@ -159,6 +159,17 @@ the resistor corners only if the chip's IREF is itself made as V / R_rppd (then 
 needs a trim or a bandgap. Over MOS corners x VDDIO at res_typ it moves 46 mV (1.240-1.286 V), most of it VDDIO
 (MR's output resistance, ~+-20 mV) -- stated, not hidden.
 
+Fix (issue 6 d): the reference current is made ratio-metric -- the chip-level reference makes IREF = V_BG / R_REF with
+R_REF an rppd of the same type and geometry as lvds_cmfb's RR (w 0.6 l 27), so VREF = V_BG x R(RR) / R(R_REF) and the
+sheet corner cancels. Bench `sim/proof_lvds_os.spice` (asdrvck.proof bench `lvds_os`, measure 6 in the proof section
+below): ideal V_BG = 100 uA x R(RR at res_typ) = 1.170 V across an rppd R_REF instance (same model and corner as the
+cells), mirrored 1:1 into bias's IREF; lvds_tx + bias + lvds_cmfb on the schematic, Magic R+C and kpex C netlists, at
+every MOS corner, res_typ/bcs/wcs, VDDIO 2.97/3.63 V, -40/125 C and the two combined extremes. Schematic, measured
+before the full sweep (`python -m asdrvck.proof lvds_os --variants sch`): V_OS tt/typ 1.269 V, res_bcs 1.263 V,
+res_wcs 1.274 V (fixed IREF: 1.142 / 1.378 V), ss/wcs/2.97 V/125 C 1.217 V, ff/bcs/3.63 V/-40 C 1.356 V (the largest:
+-40 C alone gives 1.333 V); IREF made: 90-113 uA. The bandgap itself (V_BG's own spread) is outside this library:
+its tolerance adds to V_OS one for one in percent.
+
 ### bias_aux: vm_ea_p's VBN and lvds_c's VCM from a cell
 
 `bias_aux` (cells/bias_aux.py, VBP from bias): VBNEA = 93 uA into a 1:4 replica of vm_ea_p's tail MT (40 / 1.0,
@@ -197,13 +208,19 @@ by another engineer) and on lvds_c (Magic R+C, VBP/VBN from bias, 100 ohm per po
 The driver of paper 000 Fig. 4 (`vm_ea` A_N + `vm_ea_p` A_P around one `vm_slice`, R = 1 k from OUT to V_A,
 V_C = VDDIO / 2, current input) oscillated: with no load its loop gain is ~57 dB (A ~ 9.3, eq. 5, times the
 unloaded output stage g_m r_o) and the phase margin was negative. Fix (cells/vm_slice.py, docstring): a Miller
-capacitor from OUT to each output gate, two `cap_cmim` 30 x 24 um in parallel (2.16 pF, kit 1.5 fF/um^2), in series
-with an rppd nulling resistor w 1 / l 2 um (~590 ohm > 1/g_m of MN, MP: left-half-plane zero). The MIMs sit in the
-two free strap bands, whose Metal5/TopMetal1 straps are opened between x = 6 and 74 um (Metal4 and TopMetal2 still run
-the full width). The amplifiers are unchanged (A and I_q as before), so eq. 8 holds: R_out of the driver at 1 kHz
-4.93 ohm (`sim/vm_ea_p_dc.spice`, tt), 9.16 ohm for the P half alone; paper ~5 ohm. vm_slice: kit DRC 0, kit LVS
-match and netgen match against the CDL/SPICE the build writes (`asdrvck.signoff.run_lvs/run_netgen`); its xschem view
-is not in the LVS flow yet (see below).
+capacitor from OUT to each output gate, two `cap_cmim` in parallel, in series with an rppd nulling resistor w 1 / l 2 um
+(~590 ohm > 1/g_m of MN, MP: left-half-plane zero). The MIMs sit in the two free strap bands, whose Metal5/TopMetal1
+straps are opened between x = 6 and 74 um (Metal4 and TopMetal2 still run the full width).
+
+C_C, second pass (issue 6 a): the first choice, 2.16 pF on both gates, closed the lane's eye at 125 Mb/s (schematic,
+tt: height -0.20 V, PRBS7, sim/proof_eye_vm.spice): a large-signal slew limit (output ~0.05 V/ns: the error
+amplifier's ~0.2 mA -- I_B less what the mirror diode M5 takes at high output current -- into C_C), not the ~200 MHz
+small-signal crossover. Now **1.44 pF on GN (2 x 20 x 24 um) and 1.80 pF on GP (2 x 25 x 24 um)**, the smallest pair
+that keeps PM >= 45 deg on the Magic R+C netlists: the P loop with the open load is the limit (1.44 pF on GP gave 40.5
+deg extracted, tt). Schematic eye at 100 Mb/s 0.55 V / 0.51 UI (125 Mb/s is not open at >= 0.5 UI; measured
+alternatives in cells/vm_slice.py). vm_slice: kit DRC 0, kit LVS match, netgen match (`python -m asdrvck.signoff --drc
+--lvs --netgen --decks vm_slice`, build/p6full, 2026-12-16); xschem/vm_slice.sch and lef/vm_slice.lef updated. The
+lanes vm_driver / hybrid_tx contain vm_slice as a subcell (their LEF OBS follow on `make cells`; not re-signed here).
 
 Benches (ngspice 45, kit .spiceinit, `cornerMOShv` mos_tt/ss/ff, `cornerRES` res_typ, `cornerCAP` cap_typ):
 - `sim/vm_loop_stb.spice`: Middlebrook double injection (0 V series probe + current probe, both AC 0 at DC so the bias
@@ -216,51 +233,56 @@ Benches (ngspice 45, kit .spiceinit, `cornerMOShv` mos_tt/ss/ff, `cornerRES` res
   last 5 ns of each segment.
 - Bands (written in the decks and in tests/test_vm_stability.py before the runs): PM >= 45 deg every loop and load;
   overshoot <= 10 %; ripple <= 10 mV p-p (no oscillation).
-- Extracted netlists: Magic, `extract do resistance/capacitance/coupling; ext2spice cthresh 0` (C to substrate and
-  coupling, hierarchical, no resistor network), made by `sim/vm_loop.py`. The R+C netlists of `asdrvck.pex.extract`
-  (extresist, ~18 000 R per driver) were tried: the 12-driver AC bench did not finish in 14 min and the lane transient
-  not in 15 min on this (heavily shared) machine, so the R network is not in these figures.
+- Extracted netlists (issue 11: R and C): **magic_rc** = `asdrvck.pex.extract(cell, 'magic')` (extract do
+  resistance/capacitance/coupling, extresist, ext2spice extresist on, cthresh 0; flattened) reduced by
+  `sim/vm_loop.py reduce_rc`: every resistor below 1 ohm shorted (its two nodes merged; capacitors and devices move to
+  the merged node), every other R, every C and device kept. Counts: vm_slice 8969 -> 4041 R, vm_ea 5186 -> 2108,
+  vm_ea_p 4396 -> 2045 (first C_C; the same order now). Why: the full network (~18 000 R per driver) did not finish the
+  12-driver AC bench in 14 min on this machine; reduced, one loop group (4 drivers) takes 4-9 min at load 45-60.
+  Resistors under 1 ohm against the loop's 1 kohm R, 45 ohm termination and ~5 ohm R_out. (A stricter reduction,
+  < 10 ohm, would have left 51 of 8969 R in vm_slice: not used.)
 
-Command: `.venv/bin/python sim/vm_loop.py --corners tt ss ff --netlists sch magic_c` (PM = minimum over the four
-loads; f_c = whole-loop crossover, no load):
+Command: `.venv/bin/python sim/vm_loop.py --corners tt ss ff --netlists magic_rc sch --build-dir B` (B: the cells
+built by `asdrvck build`; run here as the same `vm_loop.measure` calls one corner at a time), 2409 s at load average
+30-60 on 8 cores.
+PM = minimum over the four loads; f_c = whole-loop crossover, no load:
 
 | netlist | corner | PM N loop (min over loads) | PM P loop | PM whole loop | f_c whole, no load | overshoot max (load) | ripple max p-p |
 |---|---|---|---|---|---|---|---|
-| sch | tt | 87.6 deg | 74.0 deg | 88.5 deg | 207 MHz | 0.14 % (100 ohm floating) | 6.823 mV |
-| sch | ss | 87.8 deg | 74.5 deg | 89.1 deg | 202 MHz | 0.17 % (100 ohm floating) | 8.067 mV |
-| sch | ff | 87.3 deg | 73.4 deg | 87.8 deg | 213 MHz | 0.12 % (100 ohm floating) | 5.733 mV |
-| magic_c | tt | 77.3 deg | 62.6 deg | 78.1 deg | 185 MHz | 0.13 % (100 ohm floating) | 6.181 mV |
-| magic_c | ss | 77.5 deg | 63.0 deg | 78.6 deg | 180 MHz | 0.15 % (100 ohm floating) | 7.440 mV |
-| magic_c | ff | 77.0 deg | 62.2 deg | 77.6 deg | 190 MHz | 0.10 % (100 ohm floating) | 5.104 mV |
+| magic_rc | tt | 58.3 deg | 49.3 deg | 62.8 deg | 206 MHz | 3.40 % (open) | 0.229 mV |
+| magic_rc | ss | 58.6 deg | 49.7 deg | 63.2 deg | 202 MHz | 3.14 % (open) | 0.274 mV |
+| magic_rc | ff | 58.0 deg | 48.9 deg | 62.4 deg | 210 MHz | 3.69 % (open) | 0.211 mV |
+| sch | tt | 73.2 deg | 65.1 deg | 77.3 deg | 239 MHz | 0.01 % (open) | 0.469 mV |
+| sch | ss | 73.6 deg | 65.6 deg | 77.9 deg | 235 MHz | 0.01 % (100 ohm centre-tapped) | 0.620 mV |
+| sch | ff | 72.8 deg | 64.5 deg | 76.7 deg | 244 MHz | 0.01 % (open) | 0.350 mV |
 
 Per loop and load (deg), overshoot (%), ripple (mV):
 
 ```
-sch tt: PM n/none 92.7, n/open 87.6, n/ct 99.5, n/rl 99.9, p/none 81.8, p/open 74.0, p/ct 94.6, p/rl 95.0, w/none 93.6, w/open 88.5, w/ct 97.5, w/rl 97.9
-sch tt: overshoot % none 0.00, open 0.00, 100 ohm floating 0.14, 100 ohm centre-tapped 0.13; ripple mV none 0.214, open 0.190, 100 ohm floating 6.823, 100 ohm centre-tapped 6.040
-sch ss: PM n/none 92.9, n/open 87.8, n/ct 99.7, n/rl 100.0, p/none 82.3, p/open 74.5, p/ct 94.8, p/rl 95.2, w/none 94.1, w/open 89.1, w/ct 97.8, w/rl 98.1
-sch ss: overshoot % none 0.00, open 0.00, 100 ohm floating 0.17, 100 ohm centre-tapped 0.15; ripple mV none 0.239, open 0.212, 100 ohm floating 8.067, 100 ohm centre-tapped 7.135
-sch ff: PM n/none 92.4, n/open 87.3, n/ct 99.4, n/rl 99.7, p/none 81.3, p/open 73.4, p/ct 94.3, p/rl 94.7, w/none 92.9, w/open 87.8, w/ct 97.3, w/rl 97.7
-sch ff: overshoot % none 0.00, open 0.00, 100 ohm floating 0.12, 100 ohm centre-tapped 0.11; ripple mV none 0.190, open 0.169, 100 ohm floating 5.733, 100 ohm centre-tapped 5.084
-magic_c tt: PM n/none 82.0, n/open 77.3, n/ct 94.8, n/rl 95.1, p/none 69.4, p/open 62.6, p/ct 89.6, p/rl 89.9, w/none 82.8, w/open 78.1, w/ct 90.8, w/rl 91.2
-magic_c tt: overshoot % none 0.00, open 0.00, 100 ohm floating 0.13, 100 ohm centre-tapped 0.10; ripple mV none 0.112, open 0.097, 100 ohm floating 6.181, 100 ohm centre-tapped 5.207
-magic_c ss: PM n/none 82.2, n/open 77.5, n/ct 95.0, n/rl 95.3, p/none 69.7, p/open 63.0, p/ct 89.9, p/rl 90.2, w/none 83.3, w/open 78.6, w/ct 91.1, w/rl 91.4
-magic_c ss: overshoot % none 0.00, open 0.00, 100 ohm floating 0.15, 100 ohm centre-tapped 0.13; ripple mV none 0.125, open 0.107, 100 ohm floating 7.440, 100 ohm centre-tapped 6.265
-magic_c ff: PM n/none 81.8, n/open 77.0, n/ct 94.5, n/rl 94.8, p/none 69.0, p/open 62.2, p/ct 89.2, p/rl 89.6, w/none 82.3, w/open 77.6, w/ct 90.4, w/rl 90.8
-magic_c ff: overshoot % none 0.00, open 0.00, 100 ohm floating 0.10, 100 ohm centre-tapped 0.09; ripple mV none 0.100, open 0.086, 100 ohm floating 5.104, 100 ohm centre-tapped 4.303
+magic_rc tt: PM n/none 64.0, n/open 58.3, n/ct 84.4, n/rl 84.8, p/none 56.5, p/open 49.3, p/ct 83.8, p/rl 84.3, w/none 68.5, w/open 62.8, w/ct 79.9, w/rl 80.4
+magic_rc tt: overshoot % none 1.82, open 3.40, 100 ohm floating 0.06, 100 ohm centre-tapped 0.01; ripple mV none 0.215, open 0.217, 100 ohm floating 0.176, 100 ohm centre-tapped 0.229
+magic_rc ss: PM n/none 64.2, n/open 58.6, n/ct 85.0, n/rl 85.3, p/none 56.8, p/open 49.7, p/ct 84.3, p/rl 84.7, w/none 68.8, w/open 63.2, w/ct 80.4, w/rl 80.9
+magic_rc ss: overshoot % none 1.71, open 3.14, 100 ohm floating 0.02, 100 ohm centre-tapped 0.01; ripple mV none 0.218, open 0.220, 100 ohm floating 0.191, 100 ohm centre-tapped 0.274
+magic_rc ff: PM n/none 63.7, n/open 58.0, n/ct 83.9, n/rl 84.3, p/none 56.2, p/open 48.9, p/ct 83.3, p/rl 83.8, w/none 68.1, w/open 62.4, w/ct 79.4, w/rl 79.9
+magic_rc ff: overshoot % none 1.95, open 3.69, 100 ohm floating 0.18, 100 ohm centre-tapped 0.01; ripple mV none 0.209, open 0.211, 100 ohm floating 0.156, 100 ohm centre-tapped 0.192
+sch tt: PM n/none 79.6, n/open 73.2, n/ct 91.8, n/rl 92.2, p/none 74.0, p/open 65.1, p/ct 91.0, p/rl 91.4, w/none 83.4, w/open 77.3, w/ct 89.5, w/rl 90.0
+sch tt: overshoot % none 0.01, open 0.01, 100 ohm floating 0.01, 100 ohm centre-tapped 0.01; ripple mV none 0.250, open 0.252, 100 ohm floating 0.453, 100 ohm centre-tapped 0.469
+sch ss: PM n/none 79.9, n/open 73.6, n/ct 92.2, n/rl 92.6, p/none 74.5, p/open 65.6, p/ct 91.3, p/rl 91.8, w/none 83.9, w/open 77.9, w/ct 90.0, w/rl 90.5
+sch ss: overshoot % none 0.01, open 0.01, 100 ohm floating 0.01, 100 ohm centre-tapped 0.01; ripple mV none 0.254, open 0.257, 100 ohm floating 0.608, 100 ohm centre-tapped 0.620
+sch ff: PM n/none 79.2, n/open 72.8, n/ct 91.3, n/rl 91.8, p/none 73.5, p/open 64.5, p/ct 90.5, p/rl 91.0, w/none 82.8, w/open 76.7, w/ct 89.0, w/rl 89.5
+sch ff: overshoot % none 0.01, open 0.01, 100 ohm floating 0.00, 100 ohm centre-tapped 0.00; ripple mV none 0.242, open 0.244, 100 ohm floating 0.332, 100 ohm centre-tapped 0.350
 ```
 
-Run time of the sweep on this machine (load average 60-90 from other sessions): 21m21.450s.
+Holds after extraction (R+C, tt/ss/ff): yes -- PM >= 48.9 deg on every loop and load (limit: P loop, open load, ff),
+overshoot <= 3.7 % (open load), ripple <= 0.27 mV. The extracted margins sit 15 deg under the schematic's: the MIM
+plates' and OUT trunk's parasitics load the output node. pytest: `tests/test_vm_stability.py` runs the same at tt on
+magic_rc and a copy of the extracted slice without its MIMs (must fall below 45 deg).
+
+Earlier (first C_C 2.16 pF, Magic C-only netlists, no R): PM N 77.3 / P 62.6 / whole 78.1 deg at tt.
 
 Before the fix (same benches, tt, schematic, vm_slice of commit 2eb5812^ without compensation): PM N loop -35.5 (none)
 / -44.6 (open) / 29.0 (ct) deg, P loop -34.4 / -46.7 / 33.0, whole loop -35.5 / -49.9 / 13.0; transient (`sim/vm_loop_tran.spice`): common-mode ripple none 3.01 V, open 3.05 V, floating 3.05 V, ct 0.00 V; centre-tapped step overshoot 43.7 %, floating 52.3 %.
 
-The ripple figures after a step are the loop's slow settling tail (the nulling resistor's pole-zero doublet), not an
-oscillation: with 40 ns segments (earlier run of the same deck) they were below 0.03 mV; with no input they are
-below 0.3 mV. They pass the 10 mV band at every corner, with 20 % margin at ss schematic.
-
-pytest: `tests/test_vm_stability.py` (tt, Magic C extraction): the bands above, and the same extracted slice with
-its four MIM instances removed must fall below PM 45 deg (the bench can fail).
 
 ### Power against current mode (paper eqs. 2 and 4)
 
