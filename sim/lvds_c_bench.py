@@ -83,8 +83,8 @@ def inst(b: Path, name: str, cell: str, conn: dict) -> str:
     return f"X{name} " + " ".join(conn[x] for x in p) + f" {cell}"
 
 
-def header(b: Path, corner: str) -> str:
-    inc = "\n".join(f".include {netlist(b, c)}" for c in CELLS)
+def header(b: Path, corner: str, cells=CELLS) -> str:
+    inc = "\n".join(f".include {netlist(b, c)}" for c in cells)
     return f"""* written by sim/lvds_c_bench.py
 .lib cornerMOShv.lib {corner}
 .lib cornerRES.lib res_typ
@@ -94,8 +94,8 @@ def header(b: Path, corner: str) -> str:
 """
 
 
-def c_and_a(b: Path) -> str:
-    """driver C and driver A with their bias cells, supplies through ammeters from VDDIO"""
+def c_and_a(b: Path, with_a: bool = True) -> str:
+    """driver C and driver A with their bias cells, supplies through ammeters from VDDIO (with_a=False: C only)"""
     L = ["VMC VDDIO VDDC 0", "VMA VDDIO VDDA 0", "VMB VDDIO VDDB 0",
          "IRC VDDB IRC 100u", "IRA VDDB IRA {iref_a}",
          inst(b, "BC", "bias", dict(VDDIO="VDDB", VSSIO="0", VDD="VD12", VSS="0", IREF="IRC", VBP="VBPC", VBN="NCB")),
@@ -107,6 +107,8 @@ def c_and_a(b: Path) -> str:
                                       DP="DP", DN="DN", VBN="VBNA", VBP="VBPA")),
          inst(b, "F", "lvds_cmfb", dict(VDDIO="VDDA", VSSIO="0", VDD="VD12", VSS="0", OUTP="OUTP", OUTN="OUTN",
                                         VBN="VBNA", VBP="VBPA"))]
+    if not with_a:
+        L = [ln for ln in L if not (ln.startswith(("XBA ", "XT ", "XF ", "IRA ", "VMA ")))]
     return "\n".join(L) + "\n"
 
 
@@ -285,7 +287,7 @@ def prbs7(n=127):
 LEAD = 8
 
 
-def eye_deck(b: Path, corner: str, ui: float, load: str, vio: float, out: str) -> tuple:
+def eye_deck(b: Path, corner: str, ui: float, load: str, vio: float, out: str, with_a: bool = True) -> tuple:
     bits = [1, 0] * (LEAD // 2) + prbs7()
     edge = min(ui / 5, 100e-12)
     pts = [(0.0, bits[0])]
@@ -295,9 +297,10 @@ def eye_deck(b: Path, corner: str, ui: float, load: str, vio: float, out: str) -
     tstop = len(bits) * ui
     pwl_p = " ".join(f"{t:.6g} {vio * x:g}" for t, x in pts)
     pwl_n = " ".join(f"{t:.6g} {vio * (1 - x):g}" for t, x in pts)
-    L = [header(b, corner), f".param iref_a={IREF_A:.6g}", f"VDD VDDIO 0 {vio:g}", f"VDP DP 0 PWL({pwl_p})",
-         f"VDN DN 0 PWL({pwl_n})", c_and_a(b)]
-    for p, n, tag in (("OUTUP", "OUTUN", "U"), ("OUTDP", "OUTDN", "D"), ("OUTP", "OUTN", "A")):
+    L = [header(b, corner, CELLS if with_a else ("lvds_c", "bias")), f".param iref_a={IREF_A:.6g}",
+         f"VDD VDDIO 0 {vio:g}", f"VDP DP 0 PWL({pwl_p})", f"VDN DN 0 PWL({pwl_n})", c_and_a(b, with_a)]
+    tags = (("OUTUP", "OUTUN", "U"), ("OUTDP", "OUTDN", "D")) + ((("OUTP", "OUTN", "A"),) if with_a else ())
+    for p, n, tag in tags:
         for o, s in ((p, "P"), (n, "N")):
             if load == "paper":        # paper 001 Fig. 8 load: L = 2 nH, C_L1 = 0.2 pF, C_L2 = 2.0 pF per output
                 L += [f"CL1{tag}{s} {o} 0 0.2p", f"LL{tag}{s} {o} F{tag}{s} 2n", f"CL2{tag}{s} F{tag}{s} 0 2p"]
@@ -305,7 +308,7 @@ def eye_deck(b: Path, corner: str, ui: float, load: str, vio: float, out: str) -
                 L += [f"T{tag}{s} {o} 0 F{tag}{s} 0 Z0=50 TD=1n"]
         L.append(f"RF{tag} F{tag}P F{tag}N {R_L:g}")
     L += [".control", f"tran {ui / 50:.4g} {tstop:.6g}",
-          f"wrdata {out} v(FUP)-v(FUN) v(FDP)-v(FDN) v(FAP)-v(FAN)", ".endc", ".end"]
+          f"wrdata {out} v(FUP)-v(FUN) v(FDP)-v(FDN)" + (" v(FAP)-v(FAN)" if with_a else ""), ".endc", ".end"]
     return "\n".join(L) + "\n", bits
 
 
@@ -330,8 +333,8 @@ def eye_metrics(t, v, ui, bits, delay_max=3e-9):
     return dict(height=best[0], width=best[1], offset=best[2])
 
 
-def eye(b: Path, corner: str, ui: float, load: str, vio: float, png: Path = None) -> dict:
-    text, bits = eye_deck(b, corner, ui, load, vio, "eye.txt")
+def eye(b: Path, corner: str, ui: float, load: str, vio: float, png: Path = None, with_a: bool = True) -> dict:
+    text, bits = eye_deck(b, corner, ui, load, vio, "eye.txt", with_a)
     import time
     t0 = time.time()
     rc, log, files = run_deck(text, timeout=7200)
@@ -339,15 +342,18 @@ def eye(b: Path, corner: str, ui: float, load: str, vio: float, png: Path = None
         raise RuntimeError(f"eye {corner} {ui} {load}: no output\n{log[-3000:]}")
     a = np.loadtxt(files["eye.txt"].splitlines())
     t = a[:, 0]
+    if t[-1] < len(bits) * ui * 0.999:        # a transient that stopped early (ngspice still writes what it has)
+        raise RuntimeError(f"eye {corner} {ui} {load}: transient stopped at {t[-1]:g} s\n{log[-3000:]}")
     res = dict(corner=corner, ui=ui, load=load, vio=vio, seconds=round(time.time() - t0, 1))
-    for i, tag in enumerate(("U", "D", "A")):
+    tags = ("U", "D", "A") if with_a else ("U", "D")
+    for i, tag in enumerate(tags):
         res[tag] = eye_metrics(t, a[:, 1 + 2 * i], ui, bits)
     if png:
         import matplotlib
         matplotlib.use("Agg")
         import matplotlib.pyplot as plt
-        f, ax = plt.subplots(1, 3, figsize=(13, 4), sharey=True)
-        for i, tag in enumerate(("U", "D", "A")):
+        f, ax = plt.subplots(1, len(tags), figsize=(4.4 * len(tags), 4), sharey=True)
+        for i, tag in enumerate(tags):
             off = res[tag]["offset"]
             m = t > LEAD * ui + off
             ph = ((t[m] - off) % (2 * ui)) / ui
@@ -379,6 +385,8 @@ def main(argv=None):
     ap.add_argument("--loads", default="paper,line")
     ap.add_argument("--vio", type=float, default=3.3)
     ap.add_argument("--png", default="", help="folder for eye PNGs (docs/)")
+    ap.add_argument("--no-a", action="store_true", help="eyes of C only (driver A left out: faster)")
+    ap.add_argument("-j", "--jobs", type=int, default=3)
     a = ap.parse_args(argv)
     b = Path(a.build_dir)
     if a.prepare:
@@ -392,10 +400,13 @@ def main(argv=None):
         def one(j):
             c, ui, ld = j
             png = Path(a.png) / f"eye_lvds_c_{ld}_{1e-9 / ui:g}g_{c}.png" if a.png else None
-            return eye(b, c, ui, ld, a.vio, png)
-        with ThreadPoolExecutor(3) as ex:
+            try:
+                return eye(b, c, ui, ld, a.vio, png, with_a=not a.no_a)
+            except RuntimeError as e:
+                return dict(corner=c, ui=ui, load=ld, error=str(e)[:300])
+        with ThreadPoolExecutor(a.jobs) as ex:
             for r in ex.map(one, jobs):
-                print(json.dumps(r))
+                print(json.dumps(r), flush=True)
     return 0
 
 

@@ -430,3 +430,21 @@ Eyes (PRBS7, lossless 50 ohm line pair 1 ns, 100 ohm far-end termination; PNG in
 - eye_lvds sch: 1000 Mb/s, height 0.702 V, width 0.67 UI, far-end swing 0.993 V
 - eye_vm sch: 125 Mb/s, height -0.200 V, width 0.00 UI, far-end swing 1.953 V
 <!-- proof:end -->
+
+## lvds_c: two-port current-reuse driver C beside driver A (issue 10 section 1)
+
+Full tables, definitions and commands: reports/lvds_c.md. Bench: `python sim/lvds_c_bench.py --build-dir build/lvdsc
+--prepare dc` (Magic R+C extractions via `asdrvck.pex.extract(cell, 'magic')` of lvds_c, lvds_tx, lvds_cmfb, bias;
+VDDIO 3.6 → 1.4 V, five MOS corners, res_typ, 27 °C, 100 Ω per port, DP high). Definitions are the paper's
+(001 section 3); the paper's figures are from a 1.8 V, 0.18 µm design and are context, not bands.
+
+| quantity | lvds_c (C), 5 corners | lvds_tx + lvds_cmfb (A), 5 corners | paper 001 |
+|---|---|---|---|
+| \|V_OD\| at VDDIO 3.0–3.6 V | U 236–259 mV, D 248–269 mV | 260–276 mV | target 200 mV |
+| V_cmd.err at 3.0–3.6 V (V_RU = 3/4, V_RD = 1/4 VDDIO) | ≤ 0.6 % (U), ≤ 0.5 % (D) | (own set point) | 10 % defines V_DD,cmerr |
+| V_DD,OD / V_DD,cmerr / V_DD,min | 2.25–2.50 / 1.90–2.10 / 2.25–2.50 V | 1.80–1.95 / 1.85–2.00 / 1.85–2.00 V | V_DD,min A 1.63 V, C 1.60 V |
+| η_R = I_out / I_total, V_DD,min..3.6 V | 78.5–82.5 % | 91.4–91.6 % (one port) | C, D > 68 % over 1.4–2.6 V |
+| P_Normal at 3.0–3.6 V (eq. 1) | 7.3–8.5 | 12.3–14.9 | D 5.3 at 1.8 V = 70 % of A |
+| P_Normal C / A at 3.0–3.6 V | 0.57–0.62 | | 0.70 (D / A) |
+
+Eyes (PRBS7, tt, VDDIO 3.3 V): reports/lvds_c.md, PNGs docs/eye_lvds_c*.png.
