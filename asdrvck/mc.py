@@ -476,6 +476,7 @@ def main(argv=None) -> int:
     ap.add_argument("--half-only", action="store_true", help="only the half-lane runs (no bench runs)")
     ap.add_argument("--report", default="reports/mc.md", help="write the report ('' = no report)")
     ap.add_argument("--no-run", action="store_true", help="only the report, from build/mc/results")
+    ap.add_argument("--docs", default=str(ROOT / "docs"), help="where the histogram PNGs go (default docs/)")
     a = ap.parse_args(argv)
     over = {}
     for s in a.n_bench:
@@ -498,7 +499,7 @@ def main(argv=None) -> int:
             p = half_sweep(build, a.n, a.half_n_magic)
             print(f"vm half-lane offset sweep -> {p}", flush=True)
     if a.report:
-        write_report(build, Path(a.report), command=" ".join(["python -m asdrvck.mc"] + (argv or sys.argv[1:])))
+        write_report(build, Path(a.report), command=" ".join(["python -m asdrvck.mc"] + (argv or sys.argv[1:])), docs=Path(a.docs))
     return 0
 
 

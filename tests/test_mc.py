@@ -6,7 +6,8 @@ not zero: with the nominal models, or with mm_ok=0 on the cell, they would be ex
 bound, both edges, stays inside the budget asdrvck.mc.skew_budget states (5 % of the 1 ns UI, reasoning in
 reports/mc.md). And the stat (global) sections move |V_OD| / V_OS but give no P/N asymmetry between the two data
 states (delta |V_OD| = 0 in every sample: a global draw shifts both halves of the bridge alike), run with 3 samples.
-About 1-2 min with 3 ngspice processes on an idle machine.
+Measured: 3 passed in 4 min 4 s with 3 ngspice processes on this machine under a load average of ~35 (other jobs);
+the 20 lvds_tx samples are ~8 s of ngspice each when the machine is idle.
 """
 import math
 import shutil
