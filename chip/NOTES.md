@@ -61,3 +61,13 @@
   extraction, reference from OpenROAD `write_cdl` + CDL of the masters); everything else — the kit
   standard cells, every cell of ours (against `build/<cell>.sch.cdl`), the top-level nets — is compared by
   the kit deck (`run_lvs.py --layout_netlist`) with its own options.
+- **GDS merge: same-named cells with different geometry.** Our GDS files share subcell names whose contents
+  differ (the lanes hybrid_tx / vm_driver embed vm_ea, vm_ea_p, vm_slice, rterm_rppd, hyb_isrc and their
+  device cells; the standalone files have cells of the same names with other geometry: 26 such names,
+  XOR non-empty, measured on the clone's build/). Read into one layout by the merge, same-named cells
+  become one with all versions overlaid: the first chips had VDD, VSS, IOVSS and hybrid_tx's PADN shorted
+  (kit LVS: net `PADN|VDD|VSS` inside hybrid_tx). `make chip` therefore merges copies
+  (`build/chip/gds/<cell>.gds`, `asdrvck.flow.chip uniquify-gds`) in which every subcell of <cell> is
+  renamed `<cell>__<name>` (top cells keep their names; no kit cell is in these files), and the LVS
+  reference renames our schematics' subcircuits the same way. A cell-library fix (unique names per
+  source, or one version per name) belongs to the cells.
