@@ -430,9 +430,9 @@ def head_check(model: str, w: float, l: float, work: Path, kpex=None) -> dict:
 
 # ---------------------------------------------------------------------------------------------- the report
 
-def _one(cell, tool, build_dir, timeout, kpex):
+def _one(cell, tool, build_dir, timeout, kpex, top_labels_only=False):
     try:
-        p = extract(cell, tool, build_dir, timeout=timeout, kpex=kpex)
+        p = extract(cell, tool, build_dir, timeout=timeout, kpex=kpex, top_labels_only=top_labels_only)
         info = json.loads((p.parent / f"{cell}.{SUFFIX[tool]}.json").read_text())
         info.update(summary(p))
         info["ok"] = True
@@ -510,6 +510,8 @@ def main(argv=None) -> int:
     ap.add_argument("--heads", action="store_true", help="cells = MODEL W L: the resistor-head check (head_check)")
     ap.add_argument("--timeout", type=float, default=900, help="seconds per cell and tool")
     ap.add_argument("-j", "--jobs", type=int, default=max(1, min(8, os.cpu_count() or 1)))
+    ap.add_argument("--top-labels-only", action="store_true",
+                    help="Magic: strip the subcells' labels first (see extract(); the terminations' wiring)")
     a = ap.parse_args(argv)
     b = Path(a.build_dir)
     if a.heads:
@@ -535,7 +537,7 @@ def main(argv=None) -> int:
         return 2
     jobs = [(c, t) for c in a.cells for t in tools]
     with ThreadPoolExecutor(a.jobs) as ex:
-        res = list(ex.map(lambda ct: _one(ct[0], ct[1], b, a.timeout, a.kpex), jobs))
+        res = list(ex.map(lambda ct: _one(ct[0], ct[1], b, a.timeout, a.kpex, a.top_labels_only), jobs))
     rows = dict(zip(jobs, res))
     for c in a.cells:
         for t in ("magic", "kpex"):

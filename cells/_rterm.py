@@ -54,6 +54,9 @@ def termination(c, model, r_ohm, w_um, route_ohm=0.0, y_centre=46.0):
         # driver side: straight up from the top terminal to the core edge
         pin = c.edge_pin(f"D{side}", xc, TRUNK_W, symmetric=True)
         c.rect("Metal2", pin.left, top_bar.bottom, pin.right, pin.top)
+        # the head's Metal2 strip is only ~0.4 um tall: spread the trunk over the whole head so the current reaches
+        # every Via1 from above, not along the strip (asdrvck density: 24 Via1 + 0.74 um Metal2 = 11 mA otherwise)
+        c.rect("Metal2", top_bar.left, top_bar.bottom, top_bar.right, top_bar.top + TRUNK_W)
         # pad side: down from the bottom terminal, out to a trunk beside the resistor, up to the core edge
         outer = 1.5 if sign < 0 else W - 1.5
         trunk_x = outer + (-sign) * TRUNK_W / 2       # trunk centre, inside the cell

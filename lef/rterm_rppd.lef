@@ -226,22 +226,22 @@ MACRO rterm_rppd
   END PADN
   OBS
     LAYER Metal1 ;
-      RECT 13.020 44.235 30.980 44.525 ;
-      RECT 49.020 44.235 66.980 44.525 ;
-      RECT 13.020 47.475 30.980 47.765 ;
-      RECT 49.020 47.475 66.980 47.765 ;
-      RECT 12.360 43.550 31.640 43.710 ;
-      RECT 31.480 43.710 31.640 45.750 ;
-      RECT 12.360 43.710 12.520 48.290 ;
-      RECT 31.480 45.750 34.140 48.290 ;
-      RECT 12.360 48.290 34.140 48.450 ;
-      RECT 31.640 48.450 34.140 48.750 ;
-      RECT 48.360 43.550 67.640 43.710 ;
-      RECT 48.360 43.710 48.520 45.750 ;
-      RECT 45.860 45.750 48.520 48.290 ;
-      RECT 67.480 43.710 67.640 48.290 ;
-      RECT 45.860 48.290 67.640 48.450 ;
-      RECT 45.860 48.450 48.360 48.750 ;
+      RECT 12.020 44.180 31.980 44.470 ;
+      RECT 48.020 44.180 67.980 44.470 ;
+      RECT 12.020 47.530 31.980 47.820 ;
+      RECT 48.020 47.530 67.980 47.820 ;
+      RECT 11.360 43.495 32.640 43.655 ;
+      RECT 32.480 43.655 32.640 45.750 ;
+      RECT 11.360 43.655 11.520 48.345 ;
+      RECT 32.480 45.750 35.140 48.345 ;
+      RECT 11.360 48.345 35.140 48.505 ;
+      RECT 32.640 48.505 35.140 48.750 ;
+      RECT 47.360 43.495 68.640 43.655 ;
+      RECT 47.360 43.655 47.520 45.750 ;
+      RECT 44.860 45.750 47.520 48.345 ;
+      RECT 68.480 43.655 68.640 48.345 ;
+      RECT 44.860 48.345 68.640 48.505 ;
+      RECT 44.860 48.505 47.360 48.750 ;
       RECT 0.000 6.000 1.620 61.000 ;
       RECT 78.380 6.000 80.000 61.000 ;
       RECT 0.000 65.000 1.620 140.170 ;
@@ -253,30 +253,30 @@ MACRO rterm_rppd
       RECT 0.000 166.920 1.620 167.080 ;
       RECT 78.380 166.920 80.000 167.080 ;
     LAYER Metal2 ;
-      RECT 31.640 45.750 34.140 48.750 ;
-      RECT 45.860 45.750 48.360 48.750 ;
-      RECT 1.260 0.000 10.740 33.450 ;
-      RECT 1.260 33.450 30.930 42.450 ;
-      RECT 13.070 42.450 30.930 44.565 ;
-      RECT 1.260 42.450 10.740 178.000 ;
+      RECT 32.640 45.750 35.140 48.750 ;
+      RECT 44.860 45.750 47.360 48.750 ;
+      RECT 1.260 0.000 10.740 33.395 ;
+      RECT 1.260 33.395 31.930 42.395 ;
+      RECT 12.070 42.395 31.930 44.510 ;
+      RECT 1.260 42.395 10.740 178.000 ;
       RECT 10.260 178.000 10.740 180.000 ;
-      RECT 13.070 47.435 30.930 47.805 ;
-      RECT 17.260 47.805 26.740 178.000 ;
+      RECT 12.070 47.490 31.930 56.860 ;
+      RECT 17.260 56.860 26.740 178.000 ;
       RECT 17.260 178.000 17.580 180.000 ;
       RECT 26.580 178.000 26.740 180.000 ;
-      RECT 49.070 47.435 66.930 47.805 ;
-      RECT 53.260 47.805 62.740 178.000 ;
+      RECT 48.070 47.490 67.930 56.860 ;
+      RECT 53.260 56.860 62.740 178.000 ;
       RECT 53.260 178.000 53.580 180.000 ;
       RECT 62.580 178.000 62.740 180.000 ;
-      RECT 69.260 0.000 78.740 33.450 ;
-      RECT 49.070 33.450 78.740 42.450 ;
-      RECT 49.070 42.450 66.930 44.565 ;
-      RECT 69.260 42.450 78.740 178.000 ;
+      RECT 69.260 0.000 78.740 33.395 ;
+      RECT 48.070 33.395 78.740 42.395 ;
+      RECT 48.070 42.395 67.930 44.510 ;
+      RECT 69.260 42.395 78.740 178.000 ;
       RECT 69.260 178.000 69.420 180.000 ;
       RECT 78.420 178.000 78.740 180.000 ;
     LAYER Metal3 ;
-      RECT 31.640 45.750 34.140 48.750 ;
-      RECT 45.860 45.750 48.360 48.750 ;
+      RECT 32.640 45.750 35.140 48.750 ;
+      RECT 44.860 45.750 47.360 48.750 ;
   END
 END rterm_rppd
 

@@ -226,47 +226,47 @@ MACRO rterm_rsil
   END PADN
   OBS
     LAYER Metal1 ;
-      RECT 13.020 36.545 30.980 36.755 ;
-      RECT 49.020 36.545 66.980 36.755 ;
-      RECT 32.180 45.750 34.180 48.750 ;
-      RECT 45.820 45.750 47.820 48.750 ;
+      RECT 12.020 33.425 31.980 33.635 ;
+      RECT 48.020 33.425 67.980 33.635 ;
+      RECT 33.180 45.750 35.180 48.750 ;
+      RECT 44.820 45.750 46.820 48.750 ;
       RECT 0.000 6.000 1.620 61.000 ;
       RECT 78.380 6.000 80.000 61.000 ;
       RECT 0.000 65.000 1.620 140.170 ;
       RECT 78.380 65.000 80.000 140.170 ;
-      RECT 13.020 147.245 30.980 147.455 ;
-      RECT 49.020 147.245 66.980 147.455 ;
       RECT 0.000 148.420 1.620 148.580 ;
       RECT 78.380 148.420 80.000 148.580 ;
+      RECT 12.020 150.365 31.980 150.575 ;
+      RECT 48.020 150.365 67.980 150.575 ;
       RECT 0.000 156.920 1.620 157.080 ;
       RECT 78.380 156.920 80.000 157.080 ;
       RECT 0.000 166.920 1.620 167.080 ;
       RECT 78.380 166.920 80.000 167.080 ;
     LAYER Metal2 ;
-      RECT 32.180 45.750 34.180 48.750 ;
-      RECT 45.820 45.750 47.820 48.750 ;
-      RECT 1.260 0.000 10.740 26.320 ;
-      RECT 1.260 26.320 30.930 35.320 ;
-      RECT 13.070 35.320 30.930 36.795 ;
-      RECT 1.260 35.320 10.740 178.000 ;
+      RECT 33.180 45.750 35.180 48.750 ;
+      RECT 44.820 45.750 46.820 48.750 ;
+      RECT 1.260 0.000 10.740 23.200 ;
+      RECT 1.260 23.200 31.930 32.200 ;
+      RECT 12.070 32.200 31.930 33.675 ;
+      RECT 1.260 32.200 10.740 178.000 ;
       RECT 10.260 178.000 10.740 180.000 ;
-      RECT 13.070 147.205 30.930 147.495 ;
-      RECT 17.260 147.495 26.740 178.000 ;
+      RECT 12.070 150.325 31.930 159.615 ;
+      RECT 17.260 159.615 26.740 178.000 ;
       RECT 17.260 178.000 17.580 180.000 ;
       RECT 26.580 178.000 26.740 180.000 ;
-      RECT 49.070 147.205 66.930 147.495 ;
-      RECT 53.260 147.495 62.740 178.000 ;
+      RECT 48.070 150.325 67.930 159.615 ;
+      RECT 53.260 159.615 62.740 178.000 ;
       RECT 53.260 178.000 53.580 180.000 ;
       RECT 62.580 178.000 62.740 180.000 ;
-      RECT 69.260 0.000 78.740 26.320 ;
-      RECT 49.070 26.320 78.740 35.320 ;
-      RECT 49.070 35.320 66.930 36.795 ;
-      RECT 69.260 35.320 78.740 178.000 ;
+      RECT 69.260 0.000 78.740 23.200 ;
+      RECT 48.070 23.200 78.740 32.200 ;
+      RECT 48.070 32.200 67.930 33.675 ;
+      RECT 69.260 32.200 78.740 178.000 ;
       RECT 69.260 178.000 69.420 180.000 ;
       RECT 78.420 178.000 78.740 180.000 ;
     LAYER Metal3 ;
-      RECT 32.180 45.750 34.180 48.750 ;
-      RECT 45.820 45.750 47.820 48.750 ;
+      RECT 33.180 45.750 35.180 48.750 ;
+      RECT 44.820 45.750 46.820 48.750 ;
   END
 END rterm_rsil
 

@@ -7,6 +7,7 @@ import klayout.db as kdb
 import pytest
 
 from asdrvck import check_density
+from conftest import ROOT
 from asdrvck.cli import main
 from asdrvck.density import TABLE, analyse, lef_dc_density, limits, read_spec, read_table, spec_pdf
 from asdrvck.markers import InputError, counts, markers
@@ -183,16 +184,20 @@ def test_kit_pad_4ma():
 
 
 def test_resistor_body(built):
-    """rterm_rppd: the rppd body (W 18 um from the extraction; IMRPPD 1.2 mA/um, spec p.11) takes 21.6 mA."""
+    """rterm_rppd: the rppd body (W from the extraction = the cell file's WIDTH_UM; IMRPPD 1.2 mA/um, spec p.11)
+    takes 1.2 * W mA: just above fires, just below does not."""
+    import re
+    w = float(re.search(r"^WIDTH_UM = ([0-9.]+)", (ROOT / "cells" / "rterm_rppd.py").read_text(), re.M).group(1))
+    limit = 1.2 * w
     gds = built["rterm_rppd"]["gds"]
-    db, res = analyse(gds, currents={"PADP": 22.0})
+    db, res = analyse(gds, currents={"PADP": limit + 0.4})
     (r,) = res
-    assert r.group == "res" and r.width == pytest.approx(18.0, abs=0.01)
+    assert r.group == "res" and r.width == pytest.approx(w, abs=0.01)
     (m,) = [m for m in markers(db) if m[0] == "resistor_body"]
-    assert "rppd" in m[1] and "22.000 mA > limit 21.600 mA" in m[1]
+    assert "rppd" in m[1] and f"{limit + 0.4:.3f} mA > limit {limit:.3f} mA" in m[1]
     b = _bb(m[2][0])
     assert b.width() > 1 and b.height() > 1
-    db, _ = analyse(gds, currents={"PADP": 21.5})
+    db, _ = analyse(gds, currents={"PADP": limit - 0.1})
     assert counts(db).get("resistor_body", 0) == 0
 
 

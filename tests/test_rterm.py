@@ -31,7 +31,9 @@ def build_and_extract(cell_file: Path, build_dir: Path) -> Path:
     r = subprocess.run([str(Path(sys.executable).parent / "asdrvck"), "build", str(cell_file), "-o", str(build_dir)],
                        capture_output=True, text=True, cwd=ROOT)
     assert r.returncode == 0, r.stderr
-    return extract(cell_file.stem, "magic", build_dir)
+    # subcell labels stripped: with them Magic ties the generator's terminal labels to the pin and leaves the
+    # head wiring out (measured 45.0 with vs 48.0 ohm without on the same rterm_rppd; asdrvck.pex.extract)
+    return extract(cell_file.stem, "magic", build_dir, top_labels_only=True)
 
 
 def bench(build_dir: Path, corner: str = "res_typ") -> dict:

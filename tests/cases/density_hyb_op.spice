@@ -5,6 +5,9 @@
 * uses the Magic R+C extraction, asdrvck.pex.extract('hyb_isrc')). Run (kit .spiceinit in the folder):
 *   ngspice -b density_hyb_op.spice   -> op.raw;  asdrvck density hyb_isrc.gds --op op.raw --current X=i(vmx)
 .lib cornerMOShv.lib mos_tt
+* the edge guard-ring strips float in a stand-alone cell (a kit pad beside it ties them): 1e12 ohm to ground
+* keeps the matrix non-singular without carrying current that matters (pA per node)
+.options rshunt=1e12
 .include hyb_isrc.net.spice
 .param vo2=2.5 vo1=2.5 zo=50
 .param ia={(vo2 - vo1/2)/zo}
