@@ -62,7 +62,7 @@ PADN=16.5 --current DN=16.5` exits 1 (1.7 s; rterm_rsil the same): each resistor
 53 × 0.3 mA = 15.90 mA (PADP/PADN side, y 44.3), and the DP/DN head is reached through 24 Via1 plus 0.74 µm of
 Metal2 beside them, 11.08 mA (rsil: 10.76 mA). The rppd body itself (18 µm × 1.2 mA/µm = 21.6 mA) is fine.
 Left to the cells' owner (a second contact row and a Via1 array over the head).
-**Mended (commit after 7eaf89f's parent):** the generator gives one contact row per head, so the resistors are 20 µm
+**Mended (7eaf89f):** the generator gives one contact row per head, so the resistors are 20 µm
 wide (~58 contacts per head) and the DP/DN trunk's Metal2 now covers the whole head (every Via1 fed from above):
 `asdrvck density build/rterm_rppd.gds --current PADP=16.5 --current DP=16.5 --current PADN=16.5 --current DN=16.5`
 exits 0 (rterm_rsil the same); tests/test_density.py::test_resistor_body follows the cell file's width.
