@@ -720,7 +720,11 @@ def notes(rows) -> list[str]:
         "centre tap at the supply; with the issue's mid-supply load the current source adds little.",
         "- Bands: written in MEASURES with the benches, before the corner sweep; the R_out-vs-eq. 8 band "
         "(1.0..2.0 x) and the lshift energy band (2 x kit) were fixed after a first nominal schematic run had "
-        "shown the numbers, the others from the reasons given only.",
+        "shown the numbers, the others from the reasons given only. Measure 4: the band (+-10 %) is unchanged; its "
+        "prediction is eq. 9 redone for our supply and load (cells/hyb_isrc.py), written after the 21.7 mA "
+        "measurement at 25 mA had shown the sink out of saturation. Measure 6 (lvds_os): TIA/EIA-644 limits, "
+        "written with the bench before its first run. Measure 9: the vm/hyb eye rate moved from 125 to 100 Mb/s "
+        "with the C_C change (asdrvck/proof.py EYE, the reason there); the band (open, >= 0.5 UI) is unchanged.",
         "- pytest (tests/test_proof.py) runs the DC / AC / short-transient benches on the Magic netlist at tt and "
         "two damaged netlists; the eye benches (transients of the extracted lanes) run only here.",
     ]

@@ -34,7 +34,7 @@ def build(tmp_path_factory):
                        capture_output=True, text=True, cwd=ROOT)
     assert r.returncode == 0, r.stderr[-2000:]
     r = subprocess.run([sys.executable, "-m", "asdrvck.pex", "--build-dir", str(b), "--tools", "magic",
-                        "--report", "", "-j", "8", *CELLS], capture_output=True, text=True, cwd=ROOT)
+                        "--report", "", "-j", "8", "--timeout", "3000", *CELLS], capture_output=True, text=True, cwd=ROOT)
     for c in CELLS:
         assert (b / "pex" / c / f"{c}.magic_rc.spice").exists(), r.stdout[-2000:] + r.stderr[-2000:]
     return b

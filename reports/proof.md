@@ -304,6 +304,14 @@ of the tail with 1/4 of the reference current sets the same V_GS). Not reduced: 
 uA): halving I_B at the same I_q needs beta doubled (M5 at half its 2 um, below the 1 um fingers the cell uses) -
 a layout change of vm_ea / vm_ea_p that was not done.
 
+Re-measured with the second C_C (1.44 / 1.80 pF, 2026-12-16; `sim/vm_power.spice` through `vm_loop.run_deck`, tt,
+schematic netlists of build/p6full, kref 1 and 4): slices 20.42 mW (0.356 of P_CM 57.36 mW), + amplifiers 25.47 mW
+(**0.444**), + bias replicas 1:1 30.57 mW (0.533), 1:4 26.74 mW (**0.466**); ideal 18.26 mW (1/pi = 0.318). C_C does
+not move the 10 MHz power (same to 0.01 mW). Both numbers asked by issue 11: 0.444 (driver with its amplifiers) and
+0.466 (with a 1:4 bias replica per amplifier) against 0.318. Not reduced further in this pass: the remaining overhead
+is the four amplifier tails (1.53 mA, 0.088 of P_CM), and their I_B is also what slews C_C (issue 6 a: the eye); a
+lower I_B at the same I_q (beta doubled, cells/vm_ea.py) would trade the eye for power.
+
 <!-- proof:begin -->
 ## Driver measures against the papers' equations (issue 6 section 3)
 
