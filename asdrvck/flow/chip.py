@@ -586,6 +586,18 @@ def cmd_report(a) -> int:
         t = sta.read_text()
         sm = sta_summary(t)
         L.append(f"- {', '.join(f'{k} {v:.3f} ns' for k, v in sm.items()) or 'no summary found'}")
+        thr = re.findall(r"=== through (\S+)\n(.*?)(?==== through|\Z)", t, re.S)
+        if thr:
+            L += ["", "Paths through our cells' Liberty arcs (`report_checks -through`; max-delay constrained to the",
+                  "driver inputs / from lvds_rx OUT, else unconstrained):", "",
+                  "| through | startpoint | endpoint | arrival (ns) | slack (ns) |", "|---|---|---|---|---|"]
+            for pin, blk in thr:
+                sp = re.search(r"Startpoint: (\S+)", blk)
+                ep = re.search(r"Endpoint: (\S+)", blk)
+                ar = re.search(r"(-?[\d.]+)\s+data arrival time", blk)
+                sl = re.search(r"(-?[\d.]+)\s+slack", blk)
+                L.append(f"| {pin} | {sp.group(1) if sp else '-'} | {ep.group(1) if ep else 'no path'} | "
+                         f"{ar.group(1) if ar else '-'} | {sl.group(1) if sl else 'unconstrained' if ar else '-'} |")
         m = re.search(r"(Startpoint:.*?slack \([A-Z]+\))", t, re.S)
         if m:
             L += ["", "Worst setup path:", "", "```", m.group(1).strip(), "```"]
