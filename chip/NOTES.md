@@ -71,3 +71,21 @@
   renamed `<cell>__<name>` (top cells keep their names; no kit cell is in these files), and the LVS
   reference renames our schematics' subcircuits the same way. A cell-library fix (unique names per
   source, or one version per name) belongs to the cells.
+
+## What the sign-off found (final fresh-clone run; numbers in the sections above)
+
+- Kit LVS does not match at the top. With the kit IO cells black-boxed on both sides, 38 of the 44 compared
+  circuits match (every kit standard cell used, and bias, bias_aux, hyb_isrc, hybrid_tx, lshift, ls_dn,
+  lvds_c, lvds_cmfb, rterm_rppd, rterm_rsil, vm_ea, vm_ea_p, vm_slice and the lanes' sub-circuits); no match:
+  - `ls_up`: in the chip its internal node XB becomes a pin (a top-level shape touches it); the ls_up
+    instances are also where the only non-pad DRC markers of our cells sit (M2.b, M3.b, V1.a/b, NW.f):
+    the router's view of ls_up (its LEF: no Via1/Via2 OBS) and its GDS disagree near its pins;
+  - `lvds_tx`, `lvds_rx`, `vm_driver`'s `vm_pad`: their ESD diodes (`diodevdd_4kv`/`diodevss_4kv`) match
+    in each cell's own LVS (rerun here on the clone's GDS: lvds_tx, lvds_rx match) but not in the chip,
+    where the pad/VDDIO/VSSIO terminals of those devices land on other nets; and at the top level IOVSS
+    and VSS are one layout net (`IOVSS|VSS`) — not chased further in this session;
+  - the top circuit is skipped because of these.
+- Kit DRC (--no_density) does not pass: most markers are the kit's own (recommended `Pad.*R` rules on the
+  kit pads and on the bond pads placed as ORFS's pad.tcl places them, `CntB.a1`/`CntB.b` inside kit
+  standard cells); the table above attributes every rule to the instance under each marker.
+- Density (run_drc.py --density_only) was not run in this session.
