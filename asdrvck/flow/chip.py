@@ -549,6 +549,15 @@ def cmd_report(a) -> int:
     ot = out / "orfs_time.txt"
     if ot.exists():
         L.append(f"- of which the ORFS flow: {ot.read_text().strip()}")
+    for other in a.also_run or []:
+        o = Path(other)
+        parts = [f.read_text().strip() for f in (o / "run_time.txt", o / "orfs_time.txt") if f.exists()]
+        for name in ("drc.json", "lvs.json"):
+            if (o / name).exists():
+                r = json.loads((o / name).read_text())
+                parts.append(f"{name[:3].upper()} {r.get('seconds')} s")
+        if parts:
+            L.append(f"- an earlier complete `make chip` in another fresh clone ({other}): " + "; ".join(parts))
     st = stage_times(work)
     if st:
         L += ["- ORFS stages (elapsed, from build/chip/orfs/logs): " + ", ".join(f"{n} {t}" for n, t in st)]
@@ -718,6 +727,7 @@ def main(argv=None) -> int:
     s.add_argument("--report", default="reports/chip.md")
     s.add_argument("--lef-dir", default="lef")
     s.add_argument("--notes", default="chip/NOTES.md", help="hand-written notes appended to the report")
+    s.add_argument("--also-run", nargs="*", help="build/chip folders of other runs whose times to list")
     s = sub.add_parser("uniquify-gds")
     s.add_argument("--cells", nargs="+", required=True)
     s.add_argument("--gds-dir", default="build")
