@@ -72,6 +72,17 @@
   reference renames our schematics' subcircuits the same way. A cell-library fix (unique names per
   source, or one version per name) belongs to the cells.
 
+## Runs behind this report
+
+- Results above: `make chip` in a fresh clone of main at 8f4ae38 (build/chip_clone3; the run was
+  interrupted once and restarted, so ORFS reused its synthesis/placement stages and that run's times are
+  not a clean measurement).
+- Run time: the complete `make chip` in a fresh clone of main at 1889f52 (build/chip_clone2; the same flow
+  before three fixes: analog pads on padres, ls_up supply routed, GDS uniquified), listed in the Run
+  section: 3817 s wall on 8 shared cores (another engineer's CI ran at the same time), of which ORFS
+  834 s and kit DRC 2737 s (3 parts, side by side with LVS 670 s). That exceeds the `make test` budget and
+  would take CI past 60 minutes, so the chip is not in `make test` or `.ci/run`.
+
 ## What the sign-off found (final fresh-clone run; numbers in the sections above)
 
 - Kit LVS does not match at the top. With the kit IO cells black-boxed on both sides, 38 of the 44 compared
