@@ -13,9 +13,7 @@
 .include setup.inc
 * gminsteps=0 srcsteps=0: the lanes operating point is found by ngspices transient op (gmin and source
 * stepping both fail on this netlist and cost ~2 s each before it falls back to it)
-* rshunt: 1e12 ohm from every node to ground (3 pA at 3.3 V), for the extracted nets that reach no device (singular
-* matrix, and a failed operating point in 1 of 20 lvds_tx samples without it)
-.options klu gminsteps=0 srcsteps=0 rshunt=1e12
+.options klu gminsteps=0 srcsteps=0
 .param i0=1m
 VDD VDDIO 0 {vio}
 VDL VDD 0 1.2
