@@ -63,8 +63,11 @@ def prepare(b: Path):
         list(ex.map(lambda c: extract(c, "magic", b), CELLS))
 
 
+PEX = "magic_rc"     # magic_c: Magic C + coupling, no R network (--pex c; the eyes' transients run ~10x faster)
+
+
 def netlist(b: Path, cell: str) -> Path:
-    return (b / "pex" / cell / f"{cell}.magic_rc.spice").resolve()
+    return (b / "pex" / cell / f"{cell}.{PEX}.spice").resolve()
 
 
 def ports(b: Path, cell: str) -> list:
@@ -90,25 +93,25 @@ def header(b: Path, corner: str, cells=CELLS) -> str:
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 {inc}
-.options klu rshunt=1e10
+.options klu rshunt=1e10 method=gear
 """
 
 
 def c_and_a(b: Path, with_a: bool = True) -> str:
     """driver C and driver A with their bias cells, supplies through ammeters from VDDIO (with_a=False: C only)"""
-    L = ["VMC VDDIO VDDC 0", "VMA VDDIO VDDA 0", "VMB VDDIO VDDB 0",
-         "IRC VDDB IRC 100u", "IRA VDDB IRA {iref_a}",
+    L = ["VMC VDDIO VDDC 0", "VMB VDDIO VDDB 0", "IRC VDDB IRC 100u",
          inst(b, "BC", "bias", dict(VDDIO="VDDB", VSSIO="0", VDD="VD12", VSS="0", IREF="IRC", VBP="VBPC", VBN="NCB")),
-         inst(b, "BA", "bias", dict(VDDIO="VDDB", VSSIO="0", VDD="VD12", VSS="0", IREF="IRA", VBP="VBPA", VBN="NCA")),
-         "VD12 VD12 0 1.2",
+         "VD12 VD12X 0 1.2", "RD12 VD12X VD12 1",
          inst(b, "C", "lvds_c", dict(VDDIO="VDDC", VSSIO="0", VDD="VD12", VSS="0", OUTUP="OUTUP", OUTUN="OUTUN",
-                                     OUTDP="OUTDP", OUTDN="OUTDN", DP="DP", DN="DN", VBP="VBPC")),
-         inst(b, "T", "lvds_tx", dict(VDDIO="VDDA", VSSIO="0", VDD="VD12", VSS="0", OUTP="OUTP", OUTN="OUTN",
-                                      DP="DP", DN="DN", VBN="VBNA", VBP="VBPA")),
-         inst(b, "F", "lvds_cmfb", dict(VDDIO="VDDA", VSSIO="0", VDD="VD12", VSS="0", OUTP="OUTP", OUTN="OUTN",
-                                        VBN="VBNA", VBP="VBPA"))]
-    if not with_a:
-        L = [ln for ln in L if not (ln.startswith(("XBA ", "XT ", "XF ", "IRA ", "VMA ")))]
+                                     OUTDP="OUTDP", OUTDN="OUTDN", DP="DP", DN="DN", VBP="VBPC"))]
+    if with_a:
+        L += ["VMA VDDIO VDDA 0", "IRA VDDB IRA {iref_a}",
+              inst(b, "BA", "bias", dict(VDDIO="VDDB", VSSIO="0", VDD="VD12", VSS="0", IREF="IRA", VBP="VBPA",
+                                         VBN="NCA")),
+              inst(b, "T", "lvds_tx", dict(VDDIO="VDDA", VSSIO="0", VDD="VD12", VSS="0", OUTP="OUTP", OUTN="OUTN",
+                                           DP="DP", DN="DN", VBN="VBNA", VBP="VBPA")),
+              inst(b, "F", "lvds_cmfb", dict(VDDIO="VDDA", VSSIO="0", VDD="VD12", VSS="0", OUTP="OUTP", OUTN="OUTN",
+                                             VBN="VBNA", VBP="VBPA"))]
     return "\n".join(L) + "\n"
 
 
@@ -285,6 +288,7 @@ def prbs7(n=127):
 
 
 LEAD = 8
+NSEC = 20          # LC sections of the 50 ohm, 1 ns line: Z0 = sqrt(2.5n / 1p) = 50 ohm, TD = 20 sqrt(2.5n 1p) = 1 ns
 
 
 def eye_deck(b: Path, corner: str, ui: float, load: str, vio: float, out: str, with_a: bool = True) -> tuple:
@@ -304,8 +308,10 @@ def eye_deck(b: Path, corner: str, ui: float, load: str, vio: float, out: str, w
         for o, s in ((p, "P"), (n, "N")):
             if load == "paper":        # paper 001 Fig. 8 load: L = 2 nH, C_L1 = 0.2 pF, C_L2 = 2.0 pF per output
                 L += [f"CL1{tag}{s} {o} 0 0.2p", f"LL{tag}{s} {o} F{tag}{s} 2n", f"CL2{tag}{s} F{tag}{s} 0 2p"]
-            else:                      # 50 ohm line, 1 ns, per output
-                L += [f"T{tag}{s} {o} 0 F{tag}{s} 0 Z0=50 TD=1n"]
+            else:                      # 50 ohm line, 1 ns, per output: 20 LC sections (2.5 nH, 1 pF; ngspice's
+                nodes = [o] + [f"N{tag}{s}{k}" for k in range(1, NSEC)] + [f"F{tag}{s}"]   # lossless T stopped
+                for k in range(NSEC):    # with "timestep too small" on the R+C netlists)
+                    L += [f"LT{tag}{s}{k} {nodes[k]} {nodes[k + 1]} {2.5e-9:g}", f"CT{tag}{s}{k} {nodes[k + 1]} 0 1p"]
         L.append(f"RF{tag} F{tag}P F{tag}N {R_L:g}")
     L += [".control", f"tran {ui / 50:.4g} {tstop:.6g}",
           f"wrdata {out} v(FUP)-v(FUN) v(FDP)-v(FDN)" + (" v(FAP)-v(FAN)" if with_a else ""), ".endc", ".end"]
@@ -328,8 +334,11 @@ def eye_metrics(t, v, ui, bits, delay_max=3e-9):
                 (ones if bits[k] else zeros).append(np.interp(tt, t, v))
             hs.append(min(ones) - max(zeros) if ones and zeros else -9)
         hs = np.asarray(hs)
-        if hs.max() > best[0]:
-            best = (hs.max(), float((hs > 0).mean()), off)
+        cand = (hs.max(), float((hs > 0).mean()), off)
+        # the offset whose UI window holds the whole opening: widest first, then highest (a window that straddles
+        # the crossing has the same peak height but a cut width)
+        if (cand[1], cand[0]) > (best[1], best[0]):
+            best = cand
     return dict(height=best[0], width=best[1], offset=best[2])
 
 
@@ -367,8 +376,9 @@ def eye(b: Path, corner: str, ui: float, load: str, vio: float, png: Path = None
             ax[i].set_xlabel("UI")
             ax[i].grid(alpha=0.3)
         ax[0].set_ylabel("far-end differential voltage (mV)")
-        lname = "paper load L 2 nH, C_L1 0.2 pF, C_L2 2 pF" if load == "paper" else "50 ohm line pair (1 ns), 100 ohm"
-        f.suptitle(f"{1e-9 / ui:g} Gb/s per port, {lname}, {corner}, VDDIO {vio:g} V, Magic R+C netlists", fontsize=10)
+        lname = "paper load L 2 nH, C_L1 0.2 pF, C_L2 2 pF" if load == "paper" else "50 ohm line pair (1 ns, 20 LC sections), 100 ohm"
+        kind = "Magic R+C" if PEX == "magic_rc" else "Magic C (no R)"
+        f.suptitle(f"{1e-9 / ui:g} Gb/s per port, {lname}, {corner}, VDDIO {vio:g} V, {kind} netlists", fontsize=10)
         f.tight_layout()
         f.savefig(png, dpi=90)
         plt.close(f)
@@ -387,8 +397,16 @@ def main(argv=None):
     ap.add_argument("--png", default="", help="folder for eye PNGs (docs/)")
     ap.add_argument("--no-a", action="store_true", help="eyes of C only (driver A left out: faster)")
     ap.add_argument("-j", "--jobs", type=int, default=3)
+    ap.add_argument("--pex", choices=("rc", "c"), default="rc", help="Magic R+C (default) or C-only netlists")
     a = ap.parse_args(argv)
     b = Path(a.build_dir)
+    global PEX
+    PEX = "magic_rc" if a.pex == "rc" else "magic_c"
+    if a.pex == "c":
+        from asdrvck.pex import extract
+        for c in CELLS if not a.no_a else ("lvds_c", "bias"):
+            if not netlist(b, c).exists():
+                extract(c, "magic", b, mode="c")
     if a.prepare:
         prepare(b)
     corners = a.corners.split(",")
