@@ -5,6 +5,9 @@
 *   icm_lo / icm_hi: the lowest / highest VCM (0.05 V steps, 0.05..VDDIO) at which V_ID = +-50 mV gives OUT
 *   within 10 % of the rails on both signs.
 .include setup.inc
+* 1 Tohm from every node to ground: on the extracted pad cell the DC operating point with OUT high did not converge
+* without it (Magic leaves capacitor-only fragments; gmin and source stepping failed)
+.options rshunt=1e12
 .options klu
 .param vcm=1.2 vid=0.1
 VIO VDDIO 0 {vio}
