@@ -343,10 +343,14 @@ def histogram(bench: str, key: str, series: dict, png: Path, budget=None):
         v = [x * sc for x in vals if not math.isnan(x)]
         if v:
             ax.hist(v, bins=30, alpha=0.6, label=f"{mode} (N={len(v)})")
-    if budget:
+    allv = [abs(x) for vals in series.values() for x in vals if not math.isnan(x)]
+    note = ""
+    if budget and allv and max(allv) > 0.5 * budget:       # budget lines only where they do not hide the data
         for b in (-budget * sc, budget * sc):
             ax.axvline(b, color="r", ls="--", lw=1)
-    ax.set_xlabel(f"{key} [{unit}]")
+    elif budget:
+        note = f" (budget +-{budget * sc:.0f} {unit}, off scale)"
+    ax.set_xlabel(f"{key} [{unit}]{note}")
     ax.set_ylabel("samples")
     ax.set_title(f"{bench}: {LABEL[key.split('_')[-1]]}", fontsize=9)
     ax.legend(fontsize=7)
