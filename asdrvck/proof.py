@@ -370,6 +370,15 @@ def parse_log(res: dict, log: str, run: Path):
     if B.get("eye") and (run / "eye.txt").exists():
         bits = [1, 0] * (EYE_LEAD // 2) + prbs7()
         res["bits"] = bits
+        # an eye only from a transient that reached its end (ngspice may stop early, "timestep too small", and
+        # still write what it has: a few bits would give a flattering eye)
+        tstop = len(bits) * EYE[res["bench"]]["ui"]
+        lines = (run / "eye.txt").read_text().split("\n")
+        last = next((ln for ln in reversed(lines) if ln.strip()), "")
+        t_end = float(last.split()[0]) if last else 0.0
+        if t_end < 0.99 * tstop:
+            res["error"] = f"transient stopped at {t_end * 1e9:.0f} ns of {tstop * 1e9:.0f} ns (see ngspice.log)"
+            return res
         res.update(eye_metrics(run / "eye.txt", EYE[res["bench"]]["ui"], bits))
     return res
 

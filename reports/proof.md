@@ -218,7 +218,9 @@ amplifier's ~0.2 mA -- I_B less what the mirror diode M5 takes at high output cu
 small-signal crossover. Now **1.44 pF on GN (2 x 20 x 24 um) and 1.80 pF on GP (2 x 25 x 24 um)**, the smallest pair
 that keeps PM >= 45 deg on the Magic R+C netlists: the P loop with the open load is the limit (1.44 pF on GP gave 40.5
 deg extracted, tt). Schematic eye at 100 Mb/s 0.55 V / 0.51 UI (125 Mb/s is not open at >= 0.5 UI; measured
-alternatives in cells/vm_slice.py). vm_slice: kit DRC 0, kit LVS match, netgen match (`python -m asdrvck.signoff --drc
+alternatives in cells/vm_slice.py). The eye on the extracted lane is NOT measured: the transient on the (reduced)
+Magic R+C vm_driver stopped at 182 ns of 1350 ns ("timestep too small"); the harness now rejects a truncated eye
+(an earlier collect had reported 0.70 V / 0.88 UI from those ~10 bits, and wrote docs/eye_vm.png from them: removed). vm_slice: kit DRC 0, kit LVS match, netgen match (`python -m asdrvck.signoff --drc
 --lvs --netgen --decks vm_slice`, build/p6full, 2026-12-16); xschem/vm_slice.sch and lef/vm_slice.lef updated. The
 lanes vm_driver / hybrid_tx contain vm_slice as a subcell (their LEF OBS follow on `make cells`; not re-signed here).
 
@@ -317,7 +319,7 @@ lower I_B at the same I_q (beta doubled, cells/vm_ea.py) would trade the eye for
 ## Driver measures against the papers' equations (issue 6 section 3)
 
 Benches `sim/proof_*.spice` run by `asdrvck/proof.py` (`make proof`, or `.venv/bin/python -m asdrvck.proof`) on three netlists of each cell: **sch** = build/<cell>.spice (asdrvck build), **magic** = Magic R+C, **kpex** = klayout-pex 2.5D C (asdrvck.pex.extract). Corners: cornerMOShv/lv mos_tt/ss/ff/sf/fs, cornerRES res_typ/bcs/wcs, VDDIO 3.3 V +-10 %, -40/27/125 C, one factor at a time from tt/typ/3.3 V/27 C plus ss/wcs/2.97 V/125 C and ff/bcs/3.63 V/-40 C, on the axes each bench depends on (asdrvck/proof.py BENCHES). Prediction = the equation with quantities read from the cell files (or the kit cell in the same bench); the papers' own figures are context only. Worst = the corner (any netlist) with the least margin to the band.
-Runs: 94 ngspice decks, 1 without result; wall time 4920 s on 8 cores (a shared machine, load from other jobs). SCOPE OF THIS RUN (2026-12-16, 11:16-12:38 UTC, load average 30-60 on 8 shared cores): NOT the full sweep, and not through 'make proof' itself (which first runs 'make pex' on every cell into the shared build/): the same code on a private folder, cells built by 'asdrvck build' into build/p6full, 'python -m asdrvck.pex --build-dir build/p6full' (Magic + kpex; the lanes vm_driver / hybrid_tx: Magic only, 1257 s / 761 s; their kpex did not finish in 900 s, so no kpex column for the lanes), then 'python -m asdrvck.proof BENCHES --build-dir build/p6full' in batches (--reduced: tt/typ/3.3 V/27 C and the two combined extremes; eyes at tt) and this report by '--collect'. The one-factor corners shown come from a first full-sweep batch (rterm, isrc_dc, lvdsc_im) stopped at 26 min with 44 of 207 decks done: at that rate the full sweep (about 280 decks, extracted lanes included) would take 2-3 h on this machine; its runtime was not measured. Runs listed 'without result' were stopped. Wall time below = 11:16-12:38.
+Runs: 94 ngspice decks, 4 without result; wall time 5280 s on 8 cores (a shared machine, load from other jobs). SCOPE OF THIS RUN (2026-12-16, 11:16-12:44 UTC, load average 30-60 on 8 shared cores): NOT the full sweep, and not through 'make proof' itself (which first runs 'make pex' on every cell into the shared build/): the same code on a private folder, cells built by 'asdrvck build' into build/p6full, 'python -m asdrvck.pex --build-dir build/p6full' (Magic + kpex; the lanes vm_driver / hybrid_tx: Magic only, 1257 s / 761 s; their kpex did not finish in 900 s, so no kpex column for the lanes), then 'python -m asdrvck.proof BENCHES --build-dir build/p6full' in batches (--reduced: tt/typ/3.3 V/27 C and the two combined extremes; eyes at tt) and this report by '--collect'. The one-factor corners shown come from a first full-sweep batch (rterm, isrc_dc, lvdsc_im) stopped at 26 min with 44 of 207 decks done: at that rate the full sweep (about 280 decks with the extracted lanes) would take 2-3 h here; its runtime was not measured. Eyes: the vm and hyb transients on the extracted lanes stopped at ~185 ns of 1350 ns (ngspice 'timestep too small'), the schematic vm eye hit the 1800 s timeout and the schematic hyb eye was stopped: not measured in this run (the schematic vm eye at 100 Mb/s of the C_C choice, a complete 1.35 us run, is in cells/vm_slice.py: 0.55 V / 0.51 UI). Runs 'without result' = stopped or truncated. Wall time = 11:16-12:44.
 
 
 ### Measure 1
@@ -407,25 +409,26 @@ Runs: 94 ngspice decks, 1 without result; wall time 4920 s on 8 cores (a shared 
 | *band reason* | | | | | | | | as above |
 | lvds_rx delay, worse edge (s) | ns | tt_typ_3.3V_27C | - | 0.6969 | 1.194 | - | 0 .. 1.25 | yes/yes/- |
 | *band reason* | | | | | | | | half a UI at 400 Mb/s (the common LVDS rate; TIA/EIA-644 allows up to 655 Mb/s) |
-| lvds_rx input offset (V) | mV | tt_typ_3.3V_27C | 0 | 0.75 | 0.75 | - | -10 .. 10 | yes/yes/- |
+| lvds_rx input offset (V) | mV | tt_typ_3.3V_27C | 0 | 0.75 | 0.7498 | - | -10 .. 10 | yes/yes/- |
 | lvds_rx input offset (V) | mV | ss_typ_2.97V_125C (worst) | 0 | 4.75 | - | - | -10 .. 10 | yes/-/- |
 | *band reason* | | | | | | | | 10 % of the +-100 mV receiver threshold of TIA/EIA-644 (systematic offset only: no mismatch here) |
-| lvds_rx common-mode range low end (V) | V | tt_typ_3.3V_27C | 0.05 | 0.05 | - | - | 0 .. 0.05 | yes/NO/- |
+| lvds_rx common-mode range low end (V) | V | tt_typ_3.3V_27C | 0.05 | 0.05 | 0.05 | - | 0 .. 0.05 | yes/yes/- |
 | *band reason* | | | | | | | | TIA/EIA-644 receiver input range 0.05 .. 2.35 V |
-| lvds_rx common-mode range high end (V) | V | tt_typ_3.3V_27C | 2.35 | 3.2 | - | - | 2.35 .. 99 | yes/NO/- |
+| lvds_rx common-mode range high end (V) | V | tt_typ_3.3V_27C | 2.35 | 3.2 | 3.2 | - | 2.35 .. 99 | yes/yes/- |
+| lvds_rx common-mode range high end (V) | V | ss_typ_2.97V_125C (worst) | 2.35 | 2.9 | - | - | 2.35 .. 99 | yes/-/- |
 | *band reason* | | | | | | | | as above |
 
 ### Measure 9
 
 | quantity | unit | corner | prediction | sch | magic | kpex | band | in band |
 |---|---|---|---|---|---|---|---|---|
-| vm eye height (V), UI see table | V | tt_typ_3.3V_27C | - | - | 0.7039 | - | 0 .. 99 | NO/yes/- |
+| vm eye height (V), UI see table | V | tt_typ_3.3V_27C | - | - | - | - | 0 .. 99 | NO/NO/- |
 | *band reason* | | | | | | | | an open eye at the stated rate (height > 0) |
-| vm eye width (UI) | UI | tt_typ_3.3V_27C | - | - | 0.88 | - | 0.5 .. 1 | NO/yes/- |
+| vm eye width (UI) | UI | tt_typ_3.3V_27C | - | - | - | - | 0.5 .. 1 | NO/NO/- |
 | *band reason* | | | | | | | | at least half a UI open (a receiver's sampling window with margin for jitter) |
-| hyb eye height (V), UI see table | V | tt_typ_3.3V_27C | - | 1.599 | 1.467 | - | 0 .. 99 | yes/yes/- |
+| hyb eye height (V), UI see table | V | tt_typ_3.3V_27C | - | - | - | - | 0 .. 99 | NO/NO/- |
 | *band reason* | | | | | | | | an open eye at the stated rate (height > 0) |
-| hyb eye width (UI) | UI | tt_typ_3.3V_27C | - | 1 | 0.63 | - | 0.5 .. 1 | yes/yes/- |
+| hyb eye width (UI) | UI | tt_typ_3.3V_27C | - | - | - | - | 0.5 .. 1 | NO/NO/- |
 | *band reason* | | | | | | | | at least half a UI open (a receiver's sampling window with margin for jitter) |
 | lvds eye height (V), UI see table | V | tt_typ_3.3V_27C | - | 0.7022 | 0.3517 | 0.3517 | 0 .. 99 | yes/yes/yes |
 | *band reason* | | | | | | | | an open eye at the stated rate (height > 0) |
@@ -453,12 +456,12 @@ Holds after extraction (every corner run, magic and kpex):
 - 7 lshift energy per transition 10 fF (J) / kit LevelUp: DOES NOT hold on the 6 extracted run(s) made (out of band: kpex@ff_typ_3.63V_m40C, kpex@ss_typ_2.97V_125C, kpex@tt_typ_3.3V_27C, magic@ff_typ_3.63V_m40C, magic@ss_typ_2.97V_125C, magic@tt_typ_3.3V_27C ...)
 - 7 lvds_rx delay, worse edge (s): holds on the 1 extracted run(s) made
 - 7 lvds_rx input offset (V): holds on the 1 extracted run(s) made
-- 7 lvds_rx common-mode range low end (V): no extracted run finished
-- 7 lvds_rx common-mode range high end (V): no extracted run finished
-- 9 vm eye height (V), UI see table: holds on the 1 extracted run(s) made
-- 9 vm eye width (UI): holds on the 1 extracted run(s) made
-- 9 hyb eye height (V), UI see table: holds on the 1 extracted run(s) made
-- 9 hyb eye width (UI): holds on the 1 extracted run(s) made
+- 7 lvds_rx common-mode range low end (V): holds on the 1 extracted run(s) made
+- 7 lvds_rx common-mode range high end (V): holds on the 1 extracted run(s) made
+- 9 vm eye height (V), UI see table: no extracted run finished
+- 9 vm eye width (UI): no extracted run finished
+- 9 hyb eye height (V), UI see table: no extracted run finished
+- 9 hyb eye width (UI): no extracted run finished
 - 9 lvds eye height (V), UI see table: holds on the 2 extracted run(s) made
 - 9 lvds eye width (UI): holds on the 2 extracted run(s) made
 
@@ -471,12 +474,9 @@ Statements (Magic netlist, tt / res_typ / 3.3 V / 27 C):
 
 Eyes (PRBS7, lossless 50 ohm line pair 1 ns, 100 ohm far-end termination; PNG in docs/; on the magic netlist with resistors < 1 ohm shorted, sim/vm_loop.py reduce_rc):
 
-- eye_hyb magic: 100 Mb/s, height 1.467 V, width 0.63 UI, far-end swing 1.841 V
-- eye_hyb sch: 100 Mb/s, height 1.599 V, width 1.00 UI, far-end swing 1.848 V
 - eye_lvds kpex: 1000 Mb/s, height 0.352 V, width 0.93 UI, far-end swing 0.615 V
 - eye_lvds magic: 1000 Mb/s, height 0.352 V, width 0.95 UI, far-end swing 0.581 V
 - eye_lvds sch: 1000 Mb/s, height 0.702 V, width 0.66 UI, far-end swing 0.972 V
-- eye_vm magic: 100 Mb/s, height 0.704 V, width 0.88 UI, far-end swing 1.448 V
 <!-- proof:end -->
 
 ## lvds_c: two-port current-reuse driver C beside driver A (issue 10 section 1)
