@@ -318,10 +318,13 @@ def eye_deck(b: Path, corner: str, ui: float, load: str, vio: float, out: str, w
     return "\n".join(L) + "\n", bits
 
 
+EYE_H_MIN = 0.200   # V: +-100 mV, an LVDS receiver's input threshold (TIA/EIA-644, a standard value)
+
+
 def eye_metrics(t, v, ui, bits, delay_max=3e-9):
     """inner eye height (V) and width (UI fraction) of the differential far-end voltage over the PRBS period: at each
-    phase of the UI (100 steps) height = min over 1 bits - max over 0 bits; the phase offset maximising the height is
-    searched over 0..delay_max (line and driver delay)"""
+    phase of the UI (100 steps) height = min over 1 bits - max over 0 bits; width = the fraction of the UI where the
+    height is >= EYE_H_MIN; the phase offset (line and driver delay) is searched over 0..delay_max"""
     best = (-9.0, 0.0, 0.0)
     for off in np.arange(0, delay_max, ui / 20):
         hs = []
@@ -334,7 +337,7 @@ def eye_metrics(t, v, ui, bits, delay_max=3e-9):
                 (ones if bits[k] else zeros).append(np.interp(tt, t, v))
             hs.append(min(ones) - max(zeros) if ones and zeros else -9)
         hs = np.asarray(hs)
-        cand = (hs.max(), float((hs > 0).mean()), off)
+        cand = (hs.max(), float((hs >= EYE_H_MIN).mean()), off)
         # the offset whose UI window holds the whole opening: widest first, then highest (a window that straddles
         # the crossing has the same peak height but a cut width)
         if (cand[1], cand[0]) > (best[1], best[0]):

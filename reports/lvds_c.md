@@ -103,15 +103,27 @@ D above 68 % over V_DD 1.4–2.6 V; P_Normal of D 5.3 at 1.8 V and 200 mV, 70 % 
 PRBS7 (127 bits after an 8-bit 1010 lead-in), DP/DN rail to rail at VDDIO with edges of min(UI/5, 100 ps), tt,
 res_typ, VDDIO 3.3 V, far-end differential voltage per port. Loads per output: the paper's (Fig. 8: C_L1 = 0.2 pF at
 the pin, L = 2 nH, C_L2 = 2.0 pF at the far end) or an ideal 50 Ω line of 1 ns; 100 Ω across the far ends.
-Eye height = the largest over sampling phases of (lowest 1 − highest 0); width = the fraction of the UI with a
-positive height. "Reaches" = height ≥ 200 mV (±100 mV, an LVDS receiver's threshold, TIA/EIA-644, a standard value)
-and width ≥ 0.5 UI.
-Command: `python sim/lvds_c_bench.py --build-dir build/lvdsc eye --rates 1,2 --loads paper --png docs` (C and A in
-one deck, Magic R+C netlists: 38 min per run on this loaded machine), and for C alone
-`python sim/lvds_c_bench.py --build-dir build/lvdsc eye --no-a --rates ... --loads ...`.
+Eye height = the largest over sampling phases of (lowest 1 − highest 0); width = the fraction of the UI where that
+height is ≥ 200 mV (±100 mV, an LVDS receiver's input threshold, TIA/EIA-644, a standard value). "Reaches" = an eye
+with width ≥ 0.5 UI by that measure, on both ports.
+Commands: C and A together on Magic R+C netlists (`python sim/lvds_c_bench.py --build-dir build/lvdsc eye --rates 1,2
+--loads paper --png docs`; 38 min per 1 Gb/s run on this loaded machine, load average ~45 on 8 cores); C alone on
+Magic C-only netlists (`asdrvck.pex.extract(cell, 'magic', mode='c')`, no R network, ~1 min per run):
+`python sim/lvds_c_bench.py --build-dir build/lvdsc eye --no-a --pex c -j 4 --rates 1,2,4,6 --loads paper,line
+--png docs`. The 50 Ω line is 20 LC sections (2.5 nH, 1 pF: Z0 50 Ω, 1 ns): ngspice's lossless T element stopped with
+"timestep too small" on the R+C netlists (measured, 2 Gb/s at 59 ns and 1 Gb/s at 14 ns).
 
-| Gb/s per port | load | netlists | U height mV / width UI | D height mV / width UI | A height mV / width UI | PNG |
+| Gb/s per port | load | netlists | U height mV / width UI | D height mV / width UI | A height mV | PNG |
 |---|---|---|---|---|---|---|
-| 1 | paper | Magic R+C, C and A | 493 / 0.84 | 506 / 0.95 | 537 / 0.83 | docs/eye_lvds_c_paper_1g.png |
-| 2 | paper | Magic R+C, C and A | 465 / 0.69 | 494 / 0.80 | 484 / 0.95 | docs/eye_lvds_c_paper_2g.png |
-EYEROWS
+| 1 | paper | Magic R+C, C and A | 493 / – | 506 / – | 537 | – |
+| 2 | paper | Magic R+C, C and A | 465 / – | 494 / – | 484 | – |
+| 1 | paper | Magic C (no R), C only | 491 / 0.96 | 505 / 0.95 | – | docs/eye_lvds_c_paper_1g.png |
+| 1 | line | Magic C (no R), C only | 486 / 0.92 | 502 / 0.92 | – | docs/eye_lvds_c_line_1g.png |
+| 2 | paper | Magic C (no R), C only | 469 / 0.90 | 498 / 0.90 | – | docs/eye_lvds_c_paper_2g.png |
+| 2 | line | Magic C (no R), C only | 476 / 0.80 | 489 / 0.80 | – | docs/eye_lvds_c_line_2g.png |
+| 4 | paper | Magic C (no R), C only | 395 / 0.76 | 401 / 0.74 | – | docs/eye_lvds_c_paper_4g.png |
+
+Highest rate tried that both ports reach (width >= 0.5 UI at >= 200 mV), per load: paper 4 Gb/s per port, line 2 Gb/s per port (rates tried: 1, 2, 4 Gb/s; the paper: 1 Gb/s per port, 2 Gb/s over two ports, driver D at 1.7 V / 70 C / SS, Fig. 8).
+
+The R+C runs' widths are not listed: they were measured with an earlier width definition (height > 0, in a UI window
+that could straddle the crossing), not comparable with the rows below; their heights are.
