@@ -123,7 +123,8 @@ Magic C-only netlists (`asdrvck.pex.extract(cell, 'magic', mode='c')`, no R netw
 | 2 | line | Magic C (no R), C only | 476 / 0.80 | 489 / 0.80 | – | docs/eye_lvds_c_line_2g.png |
 | 4 | paper | Magic C (no R), C only | 395 / 0.76 | 401 / 0.74 | – | docs/eye_lvds_c_paper_4g.png |
 
-Highest rate tried that both ports reach (width >= 0.5 UI at >= 200 mV), per load: paper 4 Gb/s per port, line 2 Gb/s per port (rates tried: 1, 2, 4 Gb/s; the paper: 1 Gb/s per port, 2 Gb/s over two ports, driver D at 1.7 V / 70 C / SS, Fig. 8).
+Highest rate tried that both ports reach (width >= 0.5 UI at >= 200 mV), per load: paper 4 Gb/s per port (6 Gb/s not finished), line 2 Gb/s per port (the 4 and 6 Gb/s line runs did not finish
+before the deadline: the real limit is not measured); the paper: 1 Gb/s per port, 2 Gb/s over two ports, driver D at 1.7 V / 70 C / SS, Fig. 8).
 
 The R+C runs' widths are not listed: they were measured with an earlier width definition (height > 0, in a UI window
 that could straddle the crossing), not comparable with the rows below; their heights are.
