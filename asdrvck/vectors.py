@@ -167,16 +167,14 @@ BENCHES = {
                "IREF VBP 0 3.5m\nXREF VBP VBP VDDIO VDDIO sg13_hv_pmos w=240u l=0.5u ng=12\n"
                f"BCM VBNX 0 V=1.0 + 20*((V(OUTP)+V(OUTN))/2 - {VCM})\nRCM VBNX VBN 1k\nCCM VBN 0 1n\n")),
     "lvds_c": Bench(
-        ports=["VDDIO", "VSSIO", "VDD", "VSS", "OUTUP", "OUTDP", "OUTUN", "OUTDN", "DN", "DP", "VBN", "VCM", "VBP"],
+        # both common-mode loops are inside the cell (cells/lvds_c.py): VBP from a bias mirror is its only bias
+        ports=["VDDIO", "VSSIO", "VDD", "VSS", "OUTUP", "OUTUN", "OUTDP", "OUTDN", "DN", "DP", "VBP"],
         supplies={"VDDIO": "vio", "VSSIO": "0", "VDD": "vd", "VSS": "0"},
         drive={"DP": ("0", "vio"), "DN": ("0", "vio")},
         outs=[("diff", "OUTUP", "OUTUN", VOD_C_MIN, VOD_MAX), ("diff", "OUTDP", "OUTDN", VOD_C_MIN, VOD_MAX)],
         extra=("RLU OUTUP OUTUN 100\nRLD OUTDP OUTDN 100\n"
                "C1 OUTUP 0 1p\nC2 OUTUN 0 1p\nC3 OUTDP 0 1p\nC4 OUTDN 0 1p\n"
-               "VREF VDDR 0 {vio}\nIBP VBP 0 2.5m\nXRP VBP VBP VDDR VDDR sg13_hv_pmos w=240u l=0.5u ng=12\n"
-               "IBN VDDR VBN {1.06*2.5m/40}\nXRN VBN VBN 0 0 sg13_hv_nmos w=4u l=0.8u ng=1\n"
-               "BCM VCMX 0 V=2.8 - 10*((V(OUTUP)+V(OUTUN)+V(OUTDP)+V(OUTDN))/4 - {vio}/2)\n"
-               "RCM VCMX VCM 1k\nCCM VCM 0 1n\n")),
+               "IBP VBP 0 100u\nXRP VBP VBP VDDIO VDDIO sg13_hv_pmos w=6.86u l=0.5u ng=2\n")),
     "lvds_rx": Bench(
         ports=["VDDIO", "VSSIO", "VDD", "VSS", "OUT", "INP", "INN", "VBP"],
         supplies={"VDDIO": "vio", "VSSIO": "0", "VDD": "vd", "VSS": "0"},
@@ -212,6 +210,8 @@ def deck(cell: str, table: Table, subckt: str, corner: str) -> tuple:
     vecs = [(i, v) for i, v in enumerate(table.vectors) if all(x in "01" for x in v[0])]
     lines = [f"* {cell}: Verilog vectors of tests/cases/tb_{cell}.v on the Magic RC netlist, {corner}",
              f".lib cornerMOSlv.lib {corner}", f".lib cornerMOShv.lib {corner}",
+             ".lib cornerRES.lib res_typ",        # lvds_c's reference ladder is rppd (kit subckt)
+             ".options rshunt=1e12",              # the edge guard-ring strips float in a stand-alone cell
              f".param vd={vd} vio={vio}", subckt]
     for port, lvl in b.supplies.items():
         lines.append(f"V{port} {port} 0 {{{lvl}}}" if lvl != "0" else f"V{port} {port} 0 0")
