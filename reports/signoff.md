@@ -4,15 +4,20 @@ Measured by `python -m asdrvck.signoff --drc --lvs --netgen --decks CELL...` (`m
 
 | cell | DRC markers | DRC rules hit | LVS (kit, deep) | netgen | domains | pins | sym |
 |---|---|---|---|---|---|---|---|
-| bias | 0 | - | no schematic | no schematic | 0 | 0 | – |
-| hyb_isrc | 0 | - | no schematic | no schematic | 0 | 0 | 0 |
+| bias | 0 | - | match | match | 0 | 0 | – |
+| bias_aux | 0 | - | match | match | 0 | 0 | – |
+| hyb_isrc | 0 | - | match | match | 0 | 0 | 0 |
+| hybrid_tx | 0 | - | match | match | 0 | 0 | – |
+| ls_dn | 0 | - | match | match | 0 | 0 | – |
+| ls_up | 0 | - | match | match | 0 | 0 | – |
 | lshift | 0 | - | match | match | 0 | 0 | – |
-| lvds_c | 0 | - | match | match | 0 | 0 | 0 |
-| lvds_rx | 0 | - | no schematic | no schematic | 0 | 0 | – |
+| lvds_c | 0 | - | match | match | 0 | 0 | – |
+| lvds_cmfb | 0 | - | match | match | 0 | 0 | – |
+| lvds_rx | 0 | - | match | match | 0 | 0 | – |
 | lvds_tx | 0 | - | match | match | 0 | 0 | 0 |
 | rterm_rppd | 0 | - | match | match | 0 | 0 | 0 |
 | rterm_rsil | 0 | - | match | match | 0 | 0 | 0 |
-| vm_driver | 0 | - | no schematic | no schematic | 0 | 0 | – |
-| vm_ea | 0 | - | no schematic | no schematic | 0 | 0 | – |
-| vm_ea_p | 0 | - | no schematic | no schematic | 0 | 0 | – |
-| vm_slice | 0 | - | no schematic | no schematic | 0 | 0 | – |
+| vm_driver | 0 | - | match | match | 0 | 0 | – |
+| vm_ea | 0 | - | match | match | 0 | 0 | – |
+| vm_ea_p | 0 | - | match | match | 0 | 0 | – |
+| vm_slice | 0 | - | match | match | 0 | 0 | – |
