@@ -32,9 +32,17 @@ def test_lane_instances_its_slot_cells(built_cells, lane):
         counts[inst.cell.name] = counts.get(inst.cell.name, 0) + 1
     for sub, n in LANES[lane].items():
         assert counts.get(sub) == n, (sub, counts)
-    # no flattened copy: the top cell itself holds no device layer, only routing, pins and labels
-    for layer in ("Activ", "GatPoly", "Cont", "PolyRes"):
+    # no flattened copy: the top cell itself holds no device layer, only routing, pins, labels and, at its two
+    # outer edges, the strips that continue the kit pads' guard rings (Activ within EDGE_RING_W of the edge)
+    for layer in ("GatPoly", "Cont", "PolyRes"):
         assert top.shapes(ly.layer(*tech.layer(layer))).is_empty(), f"{layer} drawn in the {lane} top cell"
+    sys.path.insert(0, str(CELLS))
+    import template as T
+    w = top.dbbox().width()
+    for sh in top.shapes(ly.layer(*tech.layer("Activ"))).each():
+        b = sh.dbbox()
+        assert b.right <= T.EDGE_RING_W + 1e-6 or b.left >= w - T.EDGE_RING_W - 1e-6, \
+            f"Activ drawn in the {lane} top cell away from its edges: {b}"
     # the instanced cell is the slot cell as built on its own (same device count on Activ x GatPoly)
     for sub in LANES[lane]:
         if sub.startswith("vm_fb"):
@@ -63,7 +71,8 @@ def test_lane_netlists_are_hierarchical(built_cells, lane):
 def test_lane_lef_is_n_slots(built_cells):
     sys.path.insert(0, str(CELLS))
     import template as T
-    for lane, n in (("vm_driver", 8), ("hybrid_tx", 9)):
+    # vm_driver: 8 driver slots + the two bond-pad slots vm_pad (PADP, PADN: pad pins and kit ESD); hybrid_tx: 9
+    for lane, n in (("vm_driver", 10), ("hybrid_tx", 9)):
         text = built_cells[lane]["lef"].read_text()
         assert f"SIZE {n * T.WIDTH:g} BY {T.HEIGHT:g} ;" in text
 
