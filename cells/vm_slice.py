@@ -98,7 +98,7 @@ def define(c):
     yb_p = sum(c.rail_band("VDDIO", "Metal4", 0)) / 2            # 78.75: lower VDDIO band, C_P
     for band in (c.rail_band("VSSIO", "Metal4", 0), c.rail_band("VDDIO", "Metal4", 0)):
         open_straps(c, *band)
-    out_x = (W - 24.0, W - 16.0)                                 # under the OUT trunk
+    out_x = (W - 24.25, W - 15.75)                               # under the OUT trunk
     zn = miller(c, "N", "GN", yb_n, (1.5, 5.0), out_x)
     gap = (c.rail_band("VSSIO", "Metal4", 1)[1], c.rail_band("VDDIO", "Metal4", 0)[0])   # 60 .. 66
     tm1_sp = tech.rule("TM1_b")                                  # TopMetal1 spacing to the straps
@@ -131,7 +131,7 @@ def define(c):
     mp = c.mos("P", at=(W / 2, yp), d="OUT", g="GP", s="VDDIO", b="VDDIO", **PMOS)
     mn = c.mos("N", at=(W / 2, yn), d="OUT", g="GN", s="VSSIO", b="VSSIO", **NMOS)
 
-    out_x1, out_x2 = W - 24.0, W - 16.0                          # OUT trunk, Metal2, 8 um (16 mA)
+    out_x1, out_x2 = W - 24.25, W - 15.75                        # OUT trunk, Metal2, 8.5 um (17 mA >= 16.5 mA; asdrvck density)
     for dev, src_up in ((mp, True), (mn, False)):
         lo, hi = dev.strips["S"][0].bottom, dev.strips["S"][0].top
         mid = (lo + hi) / 2

@@ -213,7 +213,7 @@ MACRO vm_slice
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 56.000 178.000 64.000 180.000 ;
+        RECT 55.750 178.000 64.250 180.000 ;
     END
   END OUT
   PIN GP
@@ -345,32 +345,32 @@ MACRO vm_slice
       RECT 26.860 57.200 27.860 178.000 ;
       RECT 34.150 116.325 45.850 116.615 ;
       RECT 39.340 116.615 40.340 178.000 ;
-      RECT 56.000 1.500 64.000 178.000 ;
+      RECT 55.750 1.500 64.250 178.000 ;
     LAYER Metal3 ;
       RECT 12.000 1.500 16.000 5.000 ;
-      RECT 56.000 1.500 64.000 5.000 ;
+      RECT 55.750 1.500 64.250 5.000 ;
       RECT 10.360 18.250 12.860 21.250 ;
       RECT 36.580 38.010 43.420 46.750 ;
       RECT 33.590 45.750 36.090 48.750 ;
-      RECT 36.580 47.750 64.000 56.490 ;
+      RECT 36.580 47.750 64.250 56.490 ;
       RECT 12.000 61.640 16.000 64.360 ;
-      RECT 56.000 61.640 64.000 64.360 ;
-      RECT 34.050 96.385 64.000 105.750 ;
+      RECT 55.750 61.640 64.250 64.360 ;
+      RECT 34.050 96.385 64.250 105.750 ;
       RECT 31.060 104.750 33.560 107.750 ;
       RECT 34.050 106.750 45.950 116.115 ;
       RECT 10.360 128.500 12.860 131.500 ;
       RECT 13.500 136.000 40.500 137.000 ;
     LAYER Metal4 ;
       RECT 12.000 1.500 16.000 5.000 ;
-      RECT 56.000 1.500 64.000 5.000 ;
+      RECT 55.750 1.500 64.250 5.000 ;
       RECT 12.000 61.640 16.000 64.360 ;
-      RECT 56.000 61.640 64.000 64.360 ;
+      RECT 55.750 61.640 64.250 64.360 ;
     LAYER Metal5 ;
       RECT 12.000 1.500 16.000 5.000 ;
-      RECT 56.000 1.500 64.000 7.150 ;
+      RECT 55.750 1.500 64.250 7.150 ;
       RECT 13.300 7.150 66.700 32.350 ;
       RECT 12.000 61.640 16.000 64.360 ;
-      RECT 56.000 61.640 64.000 66.150 ;
+      RECT 55.750 61.640 64.250 66.150 ;
       RECT 10.800 66.150 69.200 91.350 ;
     LAYER TopMetal1 ;
       RECT 12.000 1.500 16.000 7.950 ;

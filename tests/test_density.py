@@ -150,25 +150,25 @@ def test_clean_cells_at_bench_currents(built):
         assert {r.net for r in res} == set(cur)
 
 
-def test_vm_slice_out_trunk_finding(built):
-    """A measured finding on the shipped vm_slice: its OUT trunk is Metal2 8 um wide (cells/vm_slice.py, 'OUT trunk,
-    Metal2, 8 um (16 mA)') and nothing runs beside it between the drain straps and the pin: 16.0 mA under the
-    spec's 2 mA/um, below the driver's 16.5 mA. The deck marks the trunk, nowhere else."""
+def test_vm_slice_out_trunk(built):
+    """vm_slice's OUT trunk: Metal2 8.5 um (cells/vm_slice.py; was 8 um = 16.0 mA, this deck's finding) and nothing
+    runs beside it between the drain straps and the pin, so it carries 17.0 mA at the spec's 2 mA/um: the driver's
+    16.5 mA passes, 17.5 mA is marked on the trunk and nowhere else."""
     gds = built["vm_slice"]["gds"]
-    db, res = analyse(gds, currents={"OUT": 16.5})
+    assert counts(check_density(gds, currents={"OUT": 16.5})).get("over_limit", 0) == 0
+    db, res = analyse(gds, currents={"OUT": 17.5})
     by = {r.group: r for r in res}
     assert set(by) == {"nmos", "pmos"}
-    # the PMOS is reached over the trunk alone (wherever the pin is); a group that fails carries the trunk's 16 mA
-    assert by["pmos"].flow == pytest.approx(16.0)
-    assert all(r.flow == pytest.approx(16.0) for r in res if r.cuts)
+    # the PMOS is reached over the trunk alone (wherever the pin is); a group that fails carries the trunk's 17 mA
+    assert by["pmos"].flow == pytest.approx(17.0)
+    assert all(r.flow == pytest.approx(17.0) for r in res if r.cuts)
     ms = [m for m in markers(db) if m[0] == "over_limit"]
     assert ms
     for _, t, g in ms:
-        assert "Metal2 section 8.00 um wide, limit 16.00 mA" in t
+        assert "Metal2 section 8.50 um wide, limit 17.00 mA" in t
         for v in g:
             b = _bb(v)
-            assert b.left >= 56.0 - 1e-6 and b.right <= 64.0 + 1e-6
-    assert counts(check_density(gds, currents={"OUT": 16.0})).get("over_limit", 0) == 0
+            assert b.left >= 55.75 - 1e-6 and b.right <= 64.25 + 1e-6
 
 
 def test_kit_pad_4ma():

@@ -53,10 +53,12 @@ def damaged(build: Path, name: str, edit) -> Path:
 
 
 def short_termination(text: str) -> str:
-    # the terminations are the only w=18u rppd of the lane (cells/rterm_rppd.py)
+    # the terminations are the only rppd of the lane with the width of cells/rterm_rppd.py (WIDTH_UM)
+    w = re.search(r"^WIDTH_UM = ([0-9.]+)", (ROOT / "cells" / "rterm_rppd.py").read_text(), re.M).group(1)
+
     def f(m):
         return m.group(0).replace(f"l={m.group(1)}u", f"l={float(m.group(1)) * 0.6:.4g}u")
-    return re.sub(r"^X\S+ .* rppd l=([\d.]+)u w=18u.*$", f, text, flags=re.M)
+    return re.sub(rf"^X\S+ .* rppd l=([\d.]+)u w={float(w):g}u.*$", f, text, flags=re.M)
 
 
 def broken_bias(text: str) -> str:

@@ -56,6 +56,10 @@ VSSIO clean. 0.2 % over at tt; the cell docstring measured 25.2–25.5 mA over c
 ≥ 12.8 µm. (tests/test_density.py::test_currents_from_extracted_operating_point: the deck fires on X exactly
 when the bench current exceeds 25.20 mA.) Left to the cell's owner.
 
+**Mended: `vm_slice` OUT** — the trunk is now 8.5 µm (17.0 mA): `asdrvck density build/vm_slice.gds --current
+OUT=16.5` exits 0; at 17.5 mA it marks the trunk (tests/test_density.py::test_vm_slice_out_trunk). vm_slice,
+vm_driver and hybrid_tx re-signed: kit DRC 0, kit LVS and netgen match.
+
 **Finding on `rterm_rppd` / `rterm_rsil`** (the 45 Ω series terminations, in series with the driver's output,
 so at the same 16.5 mA): `asdrvck density build/rterm_rppd.gds --current PADP=16.5 --current DP=16.5 --current
 PADN=16.5 --current DN=16.5` exits 1 (1.7 s; rterm_rsil the same): each resistor head is one row of 53 contacts,
