@@ -110,8 +110,10 @@ faults and the damage suite, the views agreement checks (LEF = rebuilt LEF, LEF 
 in LEF / Verilog / schematic / Liberty), the Verilog testbenches and the same vectors on Magic-extracted netlists at
 mos_tt and mos_ss, the tt extracted benches of `make proof`, the loop-stability and termination benches, a
 re-simulated Liberty arc per characterised cell, and the row-cell level shifters between kit stdcells.
-Measured on a clean clone, this machine, 8 cores (`time bash .ci/run`, 2026-12-16, partly shared with other jobs): 30 min 16 s (pytest 28 min 44 s, 511 tests).
-On 2 cores: not measured yet.
-
-Work not on main yet: `wip/ring/` holds the pad-ring patch series (Metal3 edge rails at the kit pad heights, pad
-pins, `CLASS PAD`, abutment tests); see its README.
+It also runs the density deck's planted faults, the 20-sample Monte Carlo, lvds_c's two-port operating point and
+the abutment connectivity tests (rails and guard rings one net across every boundary). Not in it: the kit DRC of the
+abutment windows (`ASDRVCK_ABUT_DRC=1`, ~20 min), `make chip` (~1 h), the full `make proof` / `make mc` sweeps.
+Time, 8 cores (`/usr/bin/time bash .ci/run` on a clean clone, `CI=true`): the landed CI of the previous stop took
+1191 s; a clean clone of 5290008 (2026-12-16 12:46, a `make signoff` beside it for its first 9 min) took 1506 s,
+but its test_proof fixture failed early (mended in 9234cda), so the proof's extraction of the lanes is not in that
+figure. On 2 cores: not measured (the machine was shared by the whole session).
