@@ -82,7 +82,9 @@ sim: cells sim-pex
 # Netlists under build/pex/<cell>/, table in reports/pex.md. python3.12 may be a pyenv shim that is not
 # active; then the installed pyenv 3.12 is used.
 PEX_VENV := .venv-pex
-PEX_ARGS ?=
+# Magic reads the GDS with the subcells' labels stripped (asdrvck.pex.extract top_labels_only): with them it shorts
+# the wiring between a lane pin and its slot cells' pins
+PEX_ARGS ?= --top-labels-only
 $(PEX_VENV)/.done:
 	py=$(PY312); $$py -c '' 2>/dev/null || py=$$(ls -d $$(pyenv root 2>/dev/null)/versions/3.12*/bin/python3.12 2>/dev/null | tail -1); \
 	  [ -n "$$py" ] || { echo "python3.12 not found (needed by klayout-pex)"; exit 1; }; \
