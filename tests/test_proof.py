@@ -130,7 +130,8 @@ def test_magic_tt_in_band(results, name):
     "lshift energy per transition 10 fF (J) / kit LevelUp",
     # with the subcells' labels stripped (the extraction that does not short the lane's wiring) the lane's pad sees
     # 47.2 ohm: in the lane the pad slot bridges to the bottom of rterm's PADP trunk (y 0), the stand-alone cell is
-    # sized (45.0 ohm) to its PADP pin at the core edge, ~2.6 ohm of trunk further; R_out = Z_pad - R_term(stand-alone)
+    # sized (45.0 ohm) to its PADP pin at the core edge, further up the trunk (inferred: 45.0 + ~4.9 R_out - 47.2 =
+    # ~2.7 ohm, not measured apart); R_out = Z_pad - R_term(stand-alone)
     # reads 2.0 ohm for the same reason. To mend: size rterm for the pad-edge connection the lane uses.
     "R_out (ohm) = Z_pad - R_term",
     "R_out + R_term at the pad (ohm)",
