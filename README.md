@@ -113,7 +113,6 @@ re-simulated Liberty arc per characterised cell, and the row-cell level shifters
 It also runs the density deck's planted faults, the 20-sample Monte Carlo, lvds_c's two-port operating point and
 the abutment connectivity tests (rails and guard rings one net across every boundary). Not in it: the kit DRC of the
 abutment windows (`ASDRVCK_ABUT_DRC=1`, ~20 min), `make chip` (~1 h), the full `make proof` / `make mc` sweeps.
-Time, 8 cores (`/usr/bin/time bash .ci/run` on a clean clone, `CI=true`): the landed CI of the previous stop took
-1191 s; a clean clone of 5290008 (2026-12-16 12:46, a `make signoff` beside it for its first 9 min) took 1506 s,
-but its test_proof fixture failed early (mended in 9234cda), so the proof's extraction of the lanes is not in that
-figure. On 2 cores: not measured (the machine was shared by the whole session).
+Time, 8 cores (`/usr/bin/time bash .ci/run` on a clean clone of d054d70, `CI=true`, machine otherwise idle,
+2026-12-16 13:37): 1537 s = 25 min 37 s (pytest 24 min 30 s: 571 passed, 7 skipped, 1 xfailed).
+On 2 cores: not measured (the machine was shared by the whole session).
