@@ -60,16 +60,21 @@ def _magic_cache_dir() -> Path:
     return Path(os.environ.get("ASDRVCK_CACHE", Path.home() / ".cache" / "asdrvck" / "magic"))
 
 
+def _cached_gds(model: str, key_text: str) -> Path:
+    """The cache path of a generated device GDS, keyed by its model and `key_text` (parameters, generator mtime)."""
+    key = hashlib.sha1(f"{model} {key_text}".encode()).hexdigest()[:16]
+    cache = _magic_cache_dir()
+    cache.mkdir(parents=True, exist_ok=True)
+    return cache / f"{model}_{key}.gds"
+
+
 def generate_device(model: str, params: dict) -> Path:
     """GDS of one device from the kit's Magic generator, cached by its parameters."""
     args = " ".join(f"{k} {v}" for k, v in params.items())
     magicrc = tech.kit_path(tech.MAGICRC)
-    key = hashlib.sha1(f"{model} {args} {magicrc.stat().st_mtime}".encode()).hexdigest()[:16]
-    cache = _magic_cache_dir()
-    out = cache / f"{model}_{key}.gds"
+    out = _cached_gds(model, f"{args} {magicrc.stat().st_mtime}")
     if out.exists():
         return out
-    cache.mkdir(parents=True, exist_ok=True)
     if shutil.which("magic") is None:
         raise BuildError("magic not found on PATH (needed for the kit's device generators)")
     # an empty scratch folder per run: stale .mag files with the same generated name are reloaded by Magic
@@ -114,12 +119,9 @@ def generate_esd(model: str) -> Path:
     if model not in ESD_MODELS:
         raise BuildError(f"unknown ESD device '{model}' (kit ESD models: {', '.join(ESD_MODELS)})")
     src = tech.kit_path(ESD_PYCELL)
-    key = hashlib.sha1(f"{model} {src.stat().st_mtime}".encode()).hexdigest()[:16]
-    cache = _magic_cache_dir()
-    out = cache / f"{model}_{key}.gds"
+    out = _cached_gds(model, f"{src.stat().st_mtime}")
     if out.exists():
         return out
-    cache.mkdir(parents=True, exist_ok=True)
     if shutil.which("klayout") is None:
         raise BuildError("klayout not found on PATH (needed for the kit's ESD pycell)")
     with tempfile.TemporaryDirectory(prefix="asdrvck-esd-") as scratch:
