@@ -1,7 +1,7 @@
 """Shared layout of the two series-termination cells (rppd and rsil): P half on the left, N half its mirror image.
 
-Pins on the core edge (top), Metal2 tracks: DP/DN from the driver, PADP/PADN to the pads; the PADP/PADN trunks
-also run down to the pad edge (y 0). Not pad cells (no CLASS PAD, no pad pin, no ESD of their own): a termination
+Pins on Metal2 tracks: DP/DN from the driver on the core edge (top), PADP/PADN to the pads on the pad edge (y 0),
+where a lane's bond-pad slot meets them; the PADP/PADN trunks also run up to the core edge for hybrid_tx. Not pad cells (no CLASS PAD, no pad pin, no ESD of their own): a termination
 has two pad nets in one 80 um slot and sits in a lane between the driver and the pads, so in vm_driver the pad pins
 and the kit ESD of PADP/PADN are in the two pad slots beside it (pad_slot below: one bond pad each, bridged to the
 trunks along the pad edge). Stand-alone they are lane slots, built to be placed. The resistor length
@@ -17,6 +17,15 @@ adds only the metal; klayout-pex RC also adds lateral poly-head resistance from 
 ~8.6 ohm on a bare 18 um rppd that the model already counts. So the cell is sized on the Magic figure.
 """
 from asdrvck import tech
+
+# The value a termination is sized to (DP -> pad-edge pin, extracted): the lane's pad must see the line's 50 ohm
+# (paper shared/seeds/000_6409ff71bce2458b.txt: ~5 ohm driver + 45 ohm termination = 50 ohm, eq. 8 and the text
+# after it). Our lane's closed-loop output resistance at the pad, R_out = Z_pad - R_term, measured on vm_driver's
+# Magic R+C extraction (subcell labels stripped) at tt / res_typ / 3.3 V: 3.17 ohm (proof measure 3, `make proof`;
+# it holds the pad slot's bridge too). The paper's 5 ohm would leave the pad at 47.4 ohm, outside 50 +/- 5 %.
+Z0_OHM = 50.0
+R_OUT_LANE = 3.17
+R_TERM_OHM = round(Z0_OHM - R_OUT_LANE, 2)
 
 TRUNK_W = 9.0       # Metal2 trunks: 2 mA/um (tech LEF DCCURRENTDENSITY) x 9 um = 18 mA >= 16.5 mA
 
@@ -60,13 +69,16 @@ def termination(c, model, r_ohm, w_um, route_ohm=0.0, y_centre=46.0):
         # pad side: down from the bottom terminal, out to a trunk beside the resistor, up to the core edge
         outer = 1.5 if sign < 0 else W - 1.5
         trunk_x = outer + (-sign) * TRUNK_W / 2       # trunk centre, inside the cell
-        pin2 = c.edge_pin(f"PAD{side}", trunk_x, TRUNK_W, symmetric=True)
+        # the pad-side pin at the pad edge (y 0), where a lane's bond-pad slot meets the trunk (vm_driver's
+        # pad_bridges): the termination is sized DP -> this pin, the path the pad sees
+        pin2 = c.edge_pin(f"PAD{side}", trunk_x, TRUNK_W, edge="bottom", symmetric=True)
         leg_y2 = bot_bar.top
         leg_y1 = r.box.bottom - 1.0 - TRUNK_W
         c.rect("Metal2", bot_bar.left, leg_y1, bot_bar.right, leg_y2)
         c.rect("Metal2", min(pin2.left, bot_bar.left), leg_y1, max(pin2.right, bot_bar.right), leg_y1 + TRUNK_W)
-        # the trunk runs on down to the pad edge (y 0): in a lane the pad slot beside it (pad_slot) bridges to it
-        c.rect("Metal2", pin2.left, 0.0, pin2.right, pin2.top)
+        # the trunk runs from the pad edge (y 0, the pin, where vm_driver's pad slot bridges to it) up to the core
+        # edge, where hybrid_tx meets it (hyb_isrc's X across the slot edge, PADN's Metal3 row in y 150..176)
+        c.rect("Metal2", pin2.left, 0.0, pin2.right, c.t.HEIGHT)
         # substrate tie to VSSIO on Metal4: through the generator's guard ring where it draws one (rppd), else a
         # substrate tap of our own beside the resistor (rsil: the generator's ring trips EXTB.c)
         y1, y2 = c.rail_band("VSSIO", "Metal4", 1)

@@ -10,18 +10,19 @@ um), so the heads, not the body, set the width: w = 20 um (`asdrvck density buil
 PADP=16.5 --current DP=16.5 --current PADN=16.5 --current DN=16.5` exits 0; at 18 um the heads carried 15.9 mA).
 l follows from the kit model (_rterm.py).
 
-R_OHM is the *extracted* value DP->PADP: the resistor is drawn to R_OHM - ROUTE_OHM. ROUTE_OHM = extracted minus
-model device resistance, measured with the Magic R+C extraction with the subcells' labels stripped (`python -m
-asdrvck.pex --tools magic --top-labels-only rterm_rppd`, then sim/rterm_r.spice from build/; with the generator's
-labels left in, Magic ties them to the pin and reports only ~1.3 ohm of wiring): 45.03 ohm extracted with a
-40.83 ohm device (w 20) -> 4.2 ohm of Metal1/Via1/Metal2 wiring. With the driver's closed-loop R_out of 4.93 ohm
-(vm_ea_p, README) the lane sees 49.96 ohm; tests/test_rterm.py asserts the extracted value.
+R_OHM is the *extracted* value DP -> PADP, PADP being the pin at the pad edge (y 0), where vm_driver's bond-pad
+slot meets the trunk. It is Z_0 - R_OUT_LANE (cells/_rterm.py): 50 ohm (the paper's line) minus the lane's own
+output resistance at the pad, so that the pad sees 50 ohm. The resistor is drawn to R_OHM - ROUTE_OHM; ROUTE_OHM =
+extracted minus model device resistance, measured with the Magic R+C extraction with the subcells' labels stripped
+(`python -m asdrvck.pex --tools magic --top-labels-only rterm_rppd`, then sim/rterm_r.spice from build/; with the
+generator's labels left in, Magic ties them to the pin and leaves the head wiring out). tests/test_rterm.py asserts
+the extracted value, tests/test_proof.py the lane's sum at the pad.
 """
-from _rterm import termination
+from _rterm import R_TERM_OHM, termination
 
-R_OHM = 45.0        # paper: 5 ohm driver + 45 ohm series termination = 50 ohm per side
+R_OHM = R_TERM_OHM   # 50 ohm - the lane's R_out at the pad (cells/_rterm.py)
 WIDTH_UM = 20.0     # >= 16.5 mA: one contact row per head (~2.9 contacts/um x 0.3 mA, kit spec 2.15); 1.2 mA/um body
-ROUTE_OHM = 4.17    # measured wiring resistance pin -> contacts, Magic R+C, subcell labels stripped (see above)
+ROUTE_OHM = 3.25    # measured wiring resistance pin -> contacts, Magic R+C, subcell labels stripped (see above)
 
 
 # P and N halves are mirror images about the vertical centre line: `asdrvck sym --axis y` checks it

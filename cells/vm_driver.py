@@ -236,8 +236,6 @@ def lane(c, with_isrc=False):
     # lane pins on the subcells' own risers, on the Metal2 track inside each
     pin_on(c, "INP", I["eap_A"], "VA", "INPUT")
     pin_on(c, "INN", I["eap_B"], "VA", "INPUT")
-    pin_on(c, "PADP", rt, "PADP", "OUTPUT")
-    pin_on(c, "PADN", rt, "PADN", "OUTPUT")
     for net, slot in PAD_SLOTS.items():
         c.pad_pin(net, slot)
     bias_pins(c, I)

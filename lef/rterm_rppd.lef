@@ -205,7 +205,7 @@ MACRO rterm_rppd
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.260 178.000 10.260 180.000 ;
+        RECT 1.260 0.000 10.260 2.000 ;
     END
   END PADP
   PIN DN
@@ -221,7 +221,7 @@ MACRO rterm_rppd
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 69.420 178.000 78.420 180.000 ;
+        RECT 69.420 0.000 78.420 2.000 ;
     END
   END PADN
   OBS
@@ -255,11 +255,11 @@ MACRO rterm_rppd
     LAYER Metal2 ;
       RECT 32.640 45.750 35.140 48.750 ;
       RECT 44.860 45.750 47.360 48.750 ;
-      RECT 1.260 0.000 10.740 33.395 ;
+      RECT 10.260 0.000 10.740 2.000 ;
+      RECT 1.260 2.000 10.740 33.395 ;
       RECT 1.260 33.395 31.930 42.395 ;
       RECT 12.070 42.395 31.930 44.510 ;
-      RECT 1.260 42.395 10.740 178.000 ;
-      RECT 10.260 178.000 10.740 180.000 ;
+      RECT 1.260 42.395 10.740 180.000 ;
       RECT 12.070 47.490 31.930 56.860 ;
       RECT 17.260 56.860 26.740 178.000 ;
       RECT 17.260 178.000 17.580 180.000 ;
@@ -268,12 +268,12 @@ MACRO rterm_rppd
       RECT 53.260 56.860 62.740 178.000 ;
       RECT 53.260 178.000 53.580 180.000 ;
       RECT 62.580 178.000 62.740 180.000 ;
-      RECT 69.260 0.000 78.740 33.395 ;
+      RECT 69.260 0.000 69.420 2.000 ;
+      RECT 78.420 0.000 78.740 2.000 ;
+      RECT 69.260 2.000 78.740 33.395 ;
       RECT 48.070 33.395 78.740 42.395 ;
       RECT 48.070 42.395 67.930 44.510 ;
-      RECT 69.260 42.395 78.740 178.000 ;
-      RECT 69.260 178.000 69.420 180.000 ;
-      RECT 78.420 178.000 78.740 180.000 ;
+      RECT 69.260 42.395 78.740 180.000 ;
     LAYER Metal3 ;
       RECT 32.640 45.750 35.140 48.750 ;
       RECT 44.860 45.750 47.360 48.750 ;

@@ -205,7 +205,7 @@ MACRO rterm_rsil
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.260 178.000 10.260 180.000 ;
+        RECT 1.260 0.000 10.260 2.000 ;
     END
   END PADP
   PIN DN
@@ -221,7 +221,7 @@ MACRO rterm_rsil
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 69.420 178.000 78.420 180.000 ;
+        RECT 69.420 0.000 78.420 2.000 ;
     END
   END PADN
   OBS
@@ -245,11 +245,11 @@ MACRO rterm_rsil
     LAYER Metal2 ;
       RECT 33.180 45.750 35.180 48.750 ;
       RECT 44.820 45.750 46.820 48.750 ;
-      RECT 1.260 0.000 10.740 23.200 ;
+      RECT 10.260 0.000 10.740 2.000 ;
+      RECT 1.260 2.000 10.740 23.200 ;
       RECT 1.260 23.200 31.930 32.200 ;
       RECT 12.070 32.200 31.930 33.675 ;
-      RECT 1.260 32.200 10.740 178.000 ;
-      RECT 10.260 178.000 10.740 180.000 ;
+      RECT 1.260 32.200 10.740 180.000 ;
       RECT 12.070 150.325 31.930 159.615 ;
       RECT 17.260 159.615 26.740 178.000 ;
       RECT 17.260 178.000 17.580 180.000 ;
@@ -258,12 +258,12 @@ MACRO rterm_rsil
       RECT 53.260 159.615 62.740 178.000 ;
       RECT 53.260 178.000 53.580 180.000 ;
       RECT 62.580 178.000 62.740 180.000 ;
-      RECT 69.260 0.000 78.740 23.200 ;
+      RECT 69.260 0.000 69.420 2.000 ;
+      RECT 78.420 0.000 78.740 2.000 ;
+      RECT 69.260 2.000 78.740 23.200 ;
       RECT 48.070 23.200 78.740 32.200 ;
       RECT 48.070 32.200 67.930 33.675 ;
-      RECT 69.260 32.200 78.740 178.000 ;
-      RECT 69.260 178.000 69.420 180.000 ;
-      RECT 78.420 178.000 78.740 180.000 ;
+      RECT 69.260 32.200 78.740 180.000 ;
     LAYER Metal3 ;
       RECT 33.180 45.750 35.180 48.750 ;
       RECT 44.820 45.750 46.820 48.750 ;

@@ -117,6 +117,10 @@ def test_benches_ran(results):
     "lvds_rx input offset (V)",
     "lvds_rx common-mode range low end (V)",
     "lvds_rx common-mode range high end (V)",
+    # the termination is sized DP -> its pad-edge pin to 50 ohm minus the lane's R_out (cells/_rterm.py): before,
+    # it was sized to a core-edge pin the lane does not use and the pad saw 47.2 ohm
+    "R_out (ohm) = Z_pad - R_term",
+    "R_out + R_term at the pad (ohm)",
 ])
 def test_magic_tt_in_band(results, name):
     c = _cell(results[0], name)
@@ -128,13 +132,6 @@ def test_magic_tt_in_band(results, name):
     "lshift delay 10 fF, worse edge (s) / kit LevelUp",
     "lshift energy per transition 50 fF (J) / kit LevelUp",
     "lshift energy per transition 10 fF (J) / kit LevelUp",
-    # with the subcells' labels stripped (the extraction that does not short the lane's wiring) the lane's pad sees
-    # 47.2 ohm: in the lane the pad slot bridges to the bottom of rterm's PADP trunk (y 0), the stand-alone cell is
-    # sized (45.0 ohm) to its PADP pin at the core edge, further up the trunk (inferred: 45.0 + ~4.9 R_out - 47.2 =
-    # ~2.7 ohm, not measured apart); R_out = Z_pad - R_term(stand-alone)
-    # reads 2.0 ohm for the same reason. To mend: size rterm for the pad-edge connection the lane uses.
-    "R_out (ohm) = Z_pad - R_term",
-    "R_out + R_term at the pad (ohm)",
 ])
 def test_magic_tt_known_out_of_band(results, name):
     """Measures out of band at tt on the Magic netlist (reports/proof.md, measured 2026-12-16): they must stay

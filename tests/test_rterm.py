@@ -1,11 +1,9 @@
 """The series terminations after extraction: Magic R+C netlist of each rterm cell, sim/rterm_r.spice at res_typ.
 
-Band, fixed before the bench was run: DP->PADP and DN->PADN each 45 ohm +/- 5 % (42.75 ... 47.25 ohm).
-Reason: the lane must present 50 ohm +/- 5 % (issue 11's acceptance) = driver output resistance + termination.
-The driver's R_out is ~5 ohm (paper shared/seeds/000_6409ff71bce2458b.txt, eq. 8 and the paragraph after it: "designed
-to be about 5 ohm ... termination 45 ohm"), measured 4.93 ohm closed loop on our cells (README, vm_ea_p), so the
-termination is 50 - 5 = 45 ohm; the 5 % band is the lane's tolerance applied to the termination alone (the sum
-49.93 +/- 2.25 ohm then stays inside 50 +/- 2.5).
+Band: DP->PADP and DN->PADN each R_TERM_OHM +/- 5 % (cells/_rterm.py: 50 ohm minus the lane's R_out at the pad,
+3.17 ohm measured on the extracted vm_driver, so ~46.8 ohm). Reason: the lane must present 50 ohm +/- 5 % (issue 11's
+acceptance) = driver output resistance + termination; the 5 % band is the lane's tolerance applied to the
+termination alone. PADP/PADN are the pad-edge pins (y 0), where vm_driver's bond-pad slot meets the trunks.
 A damaged copy (rterm_rppd drawn for 30 ohm, from a derived cell file in tmp) must fall out of the band.
 """
 import shutil
@@ -18,7 +16,16 @@ import pytest
 
 from conftest import ROOT, pdk
 
-R_NOM, TOL = 45.0, 0.05
+def _r_term() -> float:
+    sys.path.insert(0, str(ROOT / "cells"))
+    try:
+        import _rterm
+        return _rterm.R_TERM_OHM
+    finally:
+        sys.path.remove(str(ROOT / "cells"))
+
+
+R_NOM, TOL = _r_term(), 0.05
 BAND = (R_NOM * (1 - TOL), R_NOM * (1 + TOL))
 CELLS = ("rterm_rppd", "rterm_rsil")
 
@@ -76,12 +83,12 @@ def test_extracted_termination_in_band(extracted, cell):
 def damaged(work: Path, good: Path) -> tuple:
     """R DP->PADP, DN->PADN at res_typ of rterm_rppd drawn for 30 ohm (derived cell file in `work`)."""
     src = (ROOT / "cells" / "rterm_rppd.py").read_text()
-    assert "R_OHM = 45.0" in src
+    import re
     cells = work / "cells"
     cells.mkdir(parents=True)
     # derived cell: same file, resistor drawn for 30 ohm; template and _rterm from the project's cells/
     (cells / "rterm_rppd.py").write_text(f"import sys\nsys.path.append({str(ROOT / 'cells')!r})\n"
-                                         + src.replace("R_OHM = 45.0", "R_OHM = 30.0"))
+                                         + re.sub(r"^R_OHM = .*$", "R_OHM = 30.0", src, count=1, flags=re.M))
     b = work / "build"
     build_and_extract(cells / "rterm_rppd.py", b)
     # the bench includes both cells: the good rsil netlist beside the damaged rppd
@@ -103,12 +110,15 @@ def proof_table(build_dir: Path) -> str:
     with ThreadPoolExecutor(2) as ex:
         list(ex.map(lambda c: build_and_extract(ROOT / "cells" / f"{c}.py", build_dir), CELLS))
     res = {corner: bench(build_dir, corner) for corner in ("res_typ", "res_bcs", "res_wcs")}
-    rows = ["| cell | side | res_typ | res_bcs | res_wcs | + R_out 4.93 at res_typ | in 45 ohm +/- 5 % at res_typ |",
+    import importlib
+    sys.path.insert(0, str(ROOT / "cells"))
+    r_out = importlib.import_module("_rterm").R_OUT_LANE
+    rows = [f"| cell | side | res_typ | res_bcs | res_wcs | + R_out {r_out:g} at res_typ | in {R_NOM:g} ohm +/- 5 % at res_typ |",
             "|---|---|---|---|---|---|---|"]
     for cell in CELLS:
         for i, side in enumerate(("DP->PADP", "DN->PADN")):
             v = [res[c][cell][i] for c in ("res_typ", "res_bcs", "res_wcs")]
-            rows.append(f"| {cell} | {side} | {v[0]:.2f} | {v[1]:.2f} | {v[2]:.2f} | {v[0] + 4.93:.2f} | "
+            rows.append(f"| {cell} | {side} | {v[0]:.2f} | {v[1]:.2f} | {v[2]:.2f} | {v[0] + r_out:.2f} | "
                         f"{'yes' if BAND[0] <= v[0] <= BAND[1] else 'NO'} |")
     d = build_dir / "damaged"
     shutil.rmtree(d, ignore_errors=True)

@@ -102,8 +102,8 @@ def test_halved_pulldowns_in_cell_file_fail_lvs(tmp_path):
 
 @pytest.mark.skipif(not (XSCHEM / "rterm_rppd.sch").exists(), reason="xschem/rterm_rppd.sch not drawn yet")
 def test_shortened_resistor_in_cell_file_fails_lvs(tmp_path):
-    """rterm_rppd built for 30 ohm instead of 45 ohm (shorter resistor) against the unchanged schematic."""
-    f = _derived_cell(tmp_path, "rterm_rppd", r"^R_OHM = 45\.0", "R_OHM = 30.0")
+    """rterm_rppd built for 30 ohm instead of its ~47 ohm (shorter resistor) against the unchanged schematic."""
+    f = _derived_cell(tmp_path, "rterm_rppd", r"^R_OHM = .*$", "R_OHM = 30.0")
     b = build(f, tmp_path / "build")
     v = schematic.views("rterm_rppd", XSCHEM, tmp_path / "views")
     assert run_lvs(b["gds"], v["cdl"], "rterm_rppd", tmp_path / "lvs")["result"] == "mismatch"
