@@ -3,7 +3,7 @@ vertical centre line).
 
 Value: the driver's output impedance plus this termination is 50 ohm per side; the paper's voltage-mode driver
 has about 5 ohm output impedance and a 45 ohm termination (shared/seeds/000_6409ff71bce2458b.txt, eq. 8 and the
-paragraph after it), so R = 45 ohm. Width: the voltage-mode driver drives at most VDD/(4*Z0) = 16.5 mA (same
+paragraph after it): R = 50 ohm minus the driver's R_out (46.83 ohm for our lane's 3.17 ohm, see below). Width: the voltage-mode driver drives at most VDD/(4*Z0) = 16.5 mA (same
 paper, section on the hybrid driver). The kit's limits (process spec section 2.15, asdrvck/data/jmax.csv): rppd
 body 1.2 mA per um of width, 0.3 mA per contact; the generator puts one contact row on each head (~2.9 contacts per
 um), so the heads, not the body, set the width: w = 20 um (`asdrvck density build/rterm_rppd.gds --current

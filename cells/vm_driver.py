@@ -2,12 +2,13 @@
 
 Paper: shared/seeds/000_6409ff71bce2458b.txt (Park, Lee, Jeong), section III, Fig. 4: per output half an
 NMOS-side loop (error amplifier A_N, output NMOS M_N, feedback resistor R) and a PMOS-side loop (A_P, M_P, R) hold
-the input node V_A at V_C = VDD/2, so V_O = V_C - I_in R; a 45 ohm series termination follows the ~5 ohm driver.
+the input node V_A at V_C = VDD/2, so V_O = V_C - I_in R; a series termination follows the driver (46.83 ohm: 50 ohm minus the lane's
+R_out at the pad, cells/_rterm.py; the paper has 45 + ~5 ohm).
 
 Ten pad-pitch slots (80 um each, cells/template.py, 800 um), every one a subcell INSTANCE of its own cell file
 (`Cell.place`, asdrvck/build.py), P half on the left, N half its mirror image on the right:
 
-    slot 0 vm_ea_p  A_P  (P half)        slot 5 rterm_rppd  45 ohm terminations DP->PADP, DN->PADN
+    slot 0 vm_ea_p  A_P  (P half)        slot 5 rterm_rppd  terminations DP->PADP, DN->PADN
     slot 1 vm_ea    A_N  (P half)        slot 6 vm_pad      bond pad + ESD of PADN (mirrored)
     slot 2 vm_slice M_P/M_N (P half)     slot 7 vm_slice    M_P/M_N (N half, mirrored)
     slot 3 vm_fb    R x 2 + V_C divider  slot 8 vm_ea       A_N  (N half, mirrored)

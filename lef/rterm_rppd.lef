@@ -226,22 +226,22 @@ MACRO rterm_rppd
   END PADN
   OBS
     LAYER Metal1 ;
-      RECT 12.020 44.180 31.980 44.470 ;
-      RECT 48.020 44.180 67.980 44.470 ;
-      RECT 12.020 47.530 31.980 47.820 ;
-      RECT 48.020 47.530 67.980 47.820 ;
-      RECT 11.360 43.495 32.640 43.655 ;
-      RECT 32.480 43.655 32.640 45.750 ;
-      RECT 11.360 43.655 11.520 48.345 ;
-      RECT 32.480 45.750 35.140 48.345 ;
-      RECT 11.360 48.345 35.140 48.505 ;
-      RECT 32.640 48.505 35.140 48.750 ;
-      RECT 47.360 43.495 68.640 43.655 ;
-      RECT 47.360 43.655 47.520 45.750 ;
-      RECT 44.860 45.750 47.520 48.345 ;
-      RECT 68.480 43.655 68.640 48.345 ;
-      RECT 44.860 48.345 68.640 48.505 ;
-      RECT 44.860 48.505 47.360 48.750 ;
+      RECT 12.020 44.075 31.980 44.365 ;
+      RECT 48.020 44.075 67.980 44.365 ;
+      RECT 12.020 47.635 31.980 47.925 ;
+      RECT 48.020 47.635 67.980 47.925 ;
+      RECT 11.360 43.390 32.640 43.550 ;
+      RECT 32.480 43.550 32.640 45.750 ;
+      RECT 11.360 43.550 11.520 48.450 ;
+      RECT 32.480 45.750 35.140 48.450 ;
+      RECT 11.360 48.450 35.140 48.610 ;
+      RECT 32.640 48.610 35.140 48.750 ;
+      RECT 47.360 43.390 68.640 43.550 ;
+      RECT 47.360 43.550 47.520 45.750 ;
+      RECT 44.860 45.750 47.520 48.450 ;
+      RECT 68.480 43.550 68.640 48.450 ;
+      RECT 44.860 48.450 68.640 48.610 ;
+      RECT 44.860 48.610 47.360 48.750 ;
       RECT 0.000 6.000 1.620 61.000 ;
       RECT 78.380 6.000 80.000 61.000 ;
       RECT 0.000 65.000 1.620 140.170 ;
@@ -256,24 +256,24 @@ MACRO rterm_rppd
       RECT 32.640 45.750 35.140 48.750 ;
       RECT 44.860 45.750 47.360 48.750 ;
       RECT 10.260 0.000 10.740 2.000 ;
-      RECT 1.260 2.000 10.740 33.395 ;
-      RECT 1.260 33.395 31.930 42.395 ;
-      RECT 12.070 42.395 31.930 44.510 ;
-      RECT 1.260 42.395 10.740 180.000 ;
-      RECT 12.070 47.490 31.930 56.860 ;
-      RECT 17.260 56.860 26.740 178.000 ;
+      RECT 1.260 2.000 10.740 33.290 ;
+      RECT 1.260 33.290 31.930 42.290 ;
+      RECT 12.070 42.290 31.930 44.405 ;
+      RECT 1.260 42.290 10.740 180.000 ;
+      RECT 12.070 47.595 31.930 56.965 ;
+      RECT 17.260 56.965 26.740 178.000 ;
       RECT 17.260 178.000 17.580 180.000 ;
       RECT 26.580 178.000 26.740 180.000 ;
-      RECT 48.070 47.490 67.930 56.860 ;
-      RECT 53.260 56.860 62.740 178.000 ;
+      RECT 48.070 47.595 67.930 56.965 ;
+      RECT 53.260 56.965 62.740 178.000 ;
       RECT 53.260 178.000 53.580 180.000 ;
       RECT 62.580 178.000 62.740 180.000 ;
       RECT 69.260 0.000 69.420 2.000 ;
       RECT 78.420 0.000 78.740 2.000 ;
-      RECT 69.260 2.000 78.740 33.395 ;
-      RECT 48.070 33.395 78.740 42.395 ;
-      RECT 48.070 42.395 67.930 44.510 ;
-      RECT 69.260 42.395 78.740 180.000 ;
+      RECT 69.260 2.000 78.740 33.290 ;
+      RECT 48.070 33.290 78.740 42.290 ;
+      RECT 48.070 42.290 67.930 44.405 ;
+      RECT 69.260 42.290 78.740 180.000 ;
     LAYER Metal3 ;
       RECT 32.640 45.750 35.140 48.750 ;
       RECT 44.860 45.750 47.360 48.750 ;

@@ -226,8 +226,8 @@ MACRO rterm_rsil
   END PADN
   OBS
     LAYER Metal1 ;
-      RECT 12.020 33.425 31.980 33.635 ;
-      RECT 48.020 33.425 67.980 33.635 ;
+      RECT 12.020 29.135 31.980 29.345 ;
+      RECT 48.020 29.135 67.980 29.345 ;
       RECT 33.180 45.750 35.180 48.750 ;
       RECT 44.820 45.750 46.820 48.750 ;
       RECT 0.000 6.000 1.620 61.000 ;
@@ -236,8 +236,8 @@ MACRO rterm_rsil
       RECT 78.380 65.000 80.000 140.170 ;
       RECT 0.000 148.420 1.620 148.580 ;
       RECT 78.380 148.420 80.000 148.580 ;
-      RECT 12.020 150.365 31.980 150.575 ;
-      RECT 48.020 150.365 67.980 150.575 ;
+      RECT 12.020 154.655 31.980 154.865 ;
+      RECT 48.020 154.655 67.980 154.865 ;
       RECT 0.000 156.920 1.620 157.080 ;
       RECT 78.380 156.920 80.000 157.080 ;
       RECT 0.000 166.920 1.620 167.080 ;
@@ -246,24 +246,24 @@ MACRO rterm_rsil
       RECT 33.180 45.750 35.180 48.750 ;
       RECT 44.820 45.750 46.820 48.750 ;
       RECT 10.260 0.000 10.740 2.000 ;
-      RECT 1.260 2.000 10.740 23.200 ;
-      RECT 1.260 23.200 31.930 32.200 ;
-      RECT 12.070 32.200 31.930 33.675 ;
-      RECT 1.260 32.200 10.740 180.000 ;
-      RECT 12.070 150.325 31.930 159.615 ;
-      RECT 17.260 159.615 26.740 178.000 ;
+      RECT 1.260 2.000 10.740 18.910 ;
+      RECT 1.260 18.910 31.930 27.910 ;
+      RECT 12.070 27.910 31.930 29.385 ;
+      RECT 1.260 27.910 10.740 180.000 ;
+      RECT 12.070 154.615 31.930 163.905 ;
+      RECT 17.260 163.905 26.740 178.000 ;
       RECT 17.260 178.000 17.580 180.000 ;
       RECT 26.580 178.000 26.740 180.000 ;
-      RECT 48.070 150.325 67.930 159.615 ;
-      RECT 53.260 159.615 62.740 178.000 ;
+      RECT 48.070 154.615 67.930 163.905 ;
+      RECT 53.260 163.905 62.740 178.000 ;
       RECT 53.260 178.000 53.580 180.000 ;
       RECT 62.580 178.000 62.740 180.000 ;
       RECT 69.260 0.000 69.420 2.000 ;
       RECT 78.420 0.000 78.740 2.000 ;
-      RECT 69.260 2.000 78.740 23.200 ;
-      RECT 48.070 23.200 78.740 32.200 ;
-      RECT 48.070 32.200 67.930 33.675 ;
-      RECT 69.260 32.200 78.740 180.000 ;
+      RECT 69.260 2.000 78.740 18.910 ;
+      RECT 48.070 18.910 78.740 27.910 ;
+      RECT 48.070 27.910 67.930 29.385 ;
+      RECT 69.260 27.910 78.740 180.000 ;
     LAYER Metal3 ;
       RECT 33.180 45.750 35.180 48.750 ;
       RECT 44.820 45.750 46.820 48.750 ;

@@ -2,8 +2,8 @@
 * Includes are relative to this deck (../build/pex/<cell>/<cell>.magic_rc.spice from make pex or make sim), kit .spiceinit
 * in the working folder. Corner: res_typ here; tests/test_rterm.py and reports/proof.md swap in res_bcs / res_wcs.
 * Method: 1 mA DC into DP (DN) with PADP (PADN) at 0 V, R = V/I; the rails held at their supplies.
-* Pass band (tests/test_rterm.py): 45 ohm +/- 5 % = 50 ohm minus the driver's R_out, 4.93 ohm measured closed loop
-* (README, vm_ea_p; paper 000 eq. 8 gives ~5 ohm).
+* Pass band (tests/test_rterm.py): R_TERM_OHM +/- 5 % (cells/_rterm.py: 50 ohm minus the lane's R_out at the pad,
+* 3.17 ohm measured on the extracted vm_driver; paper 000 eq. 8). PADP/PADN are the pad-edge pins.
 .lib cornerRES.lib res_typ
 .include ../build/pex/rterm_rppd/rterm_rppd.magic_rc.spice
 .include ../build/pex/rterm_rsil/rterm_rsil.magic_rc.spice

@@ -79,8 +79,8 @@ narrowest cross-section or fewest cuts that cannot carry it. `make density`, fin
 | cell | what | status |
 |---|---|---|
 | `vm_slice` | voltage-mode driver output slice, hv PMOS 300/0.40 + hv NMOS 150/0.45, Miller compensation OUT→gate (cmim 1.44 pF on GN, 1.80 pF on GP, + rppd ~590 Ω each; loop stability in reports/proof.md) | DRC/LVS clean |
-| `rterm_rppd` | 45 Ω differential series termination, rppd 20 µm wide (one contact row per head carries 16.5 mA, `asdrvck density`): 45.03 Ω per side after Magic R+C extraction at res_typ, subcell labels stripped (tests/test_rterm.py, reports/proof.md) | DRC/LVS clean |
-| `rterm_rsil` | 45 Ω differential series termination, rsil 20 µm wide: 44.97 Ω per side after Magic R+C extraction at res_typ, subcell labels stripped (tests/test_rterm.py, reports/proof.md) | DRC/LVS clean |
+| `rterm_rppd` | differential series termination, 46.83 Ω = 50 Ω minus the lane's own R_out at the pad (3.17 Ω extracted), rppd 20 µm wide (one contact row per head carries 16.5 mA, `asdrvck density`): 46.80 Ω per side DP → pad-edge PADP after Magic R+C extraction at res_typ, subcell labels stripped; vm_driver's pad sees 50.14 Ω (tests/test_rterm.py, tests/test_proof.py, reports/proof.md) | DRC/LVS clean |
+| `rterm_rsil` | differential series termination, 46.83 Ω as rterm_rppd, rsil 20 µm wide: 46.76 Ω per side after Magic R+C extraction at res_typ, subcell labels stripped (tests/test_rterm.py, reports/proof.md) | DRC/LVS clean |
 | `vm_ea` | NMOS-side error amplifier of the voltage-mode driver (eq. 5–8; α = 0.1, β = 75): A = 9.3, I_q = 1.29 mA, R_out 10.7 Ω for this half (simulated) | DRC/LVS clean |
 | `vm_ea_p` | PMOS-side error amplifier (complement of `vm_ea`, I_q balanced at 1.29 mA); both amps around `vm_slice`: R_out 4.93 Ω closed loop (paper ~5 Ω) | DRC/LVS clean |
 | `lvds_tx` | conventional LVDS driver (A): hv current source, H-bridge, sink; VBP/VBN on own bias straps; pad cell (2 slots, 160 µm, CLASS PAD OUTPUT): OUTP/OUTN pad pins with the kit ESD (`diodevss_4kv` + `diodevdd_4kv`, Cell.esd) | DRC/LVS clean, mirror-symmetric |

@@ -55,6 +55,22 @@ Liberty delay halved: the arc re-simulation check and its halved-delay copy are 
 
 28 damaged copies, 28 caught; wall time of the checks 213 s on this machine (8 threads, shared with other jobs).
 
+## Fault 5: a termination resistor shortened below its schematic value
+
+Not a layout deck's job (the drawn resistor is DRC-clean and symmetric whatever its length): caught by LVS against
+the independent schematic and by the termination benches, each a test.
+
+| damaged copy | check | clean | damaged | caught by |
+|---|---|---|---|---|
+| rterm_rppd cell file drawn for 30 ohm (`R_OHM = 30.0`, derived cell file) | kit LVS (deep) against `xschem/rterm_rppd.sch` | match | mismatch (rppd l differs) | `tests/test_schematics.py::test_shortened_resistor_in_cell_file_fails_lvs` |
+| the same copy, Magic R+C extracted | `sim/rterm_r.spice`, DP->PADP at res_typ, band 46.83 ohm +/- 5 % | 46.80 ohm | 30.12 ohm | `tests/test_rterm.py::test_shortened_resistor_falls_out` |
+| vm_driver's extracted netlist with the terminations' rppd l x 0.6 | `sim/proof_vm_dc.spice`, R_out + R_term at the pad, band 47.5 .. 52.5 ohm | 50.14 ohm | 34.13 ohm | `tests/test_proof.py::test_wrong_termination_leaves_band` |
+| rterm_rppd's CDL with the resistor length changed (3.5 um) | kit LVS against the built GDS | match | mismatch | `tests/test_signoff.py::test_wrong_netlist_fails_lvs` |
+
+Measured 2026-12-16 on the cells of this commit (`cd tests && ../.venv/bin/python test_rterm.py`; the lane figures
+by `asdrvck.proof` on `build/pex/vm_driver/vm_driver.magic_rc.spice` and its copy edited by
+`tests/test_proof.py::short_termination`).
+
 ## Fault 4, second half: the glitch in ngspice on the extracted hybrid_tx
 
 `.venv/bin/python tests/cases/fault_skew_detour.py --glitch build build/faults/glitch` (`make fault-glitch`; about
@@ -91,8 +107,9 @@ and an earlier run of this bench (on the lane before the ring merge, without rsh
 at most 0.14 mA in i_cm, mid-crossing shift 0.3 ps. `top_labels_only=True` reads a copy of the GDS
 in which only the top cell keeps its texts. The same effect on a leaf cell: rterm_rppd's wiring from pin DP to
 the resistor is 0.71 ohm with the generator's labels and 2.13 ohm without (PADP 0.72 / 2.32 ohm), so the
-ROUTE_OHM = 1.26 ohm of cells/rterm_rppd.py and its extracted 45.0 ohm (default extraction, labels kept) leave part
-of the route out (not changed here; the owner of the termination should re-measure). Resistances: effective resistance over the net's extracted R network, port to
+ROUTE_OHM = 1.26 ohm of cells/rterm_rppd.py at the time (default extraction, labels kept) left part of the route out.
+Since then the terminations are sized on the label-stripped extraction (cells/rterm_rppd.py ROUTE_OHM, and the lane's
+sum at the pad in tests/test_proof.py). Resistances: effective resistance over the net's extracted R network, port to
 device terminal, `python tests/cases/fault_skew_detour.py --resistance NETLIST NET` on the netlists of
 `asdrvck.pex.extract(cell, 'magic', build_dir, top_labels_only=False / True)`.
 

@@ -9,29 +9,37 @@ Resistance each series termination presents, DP->PADP and DN->PADN, on the **Mag
 bench `sim/rterm_r.spice` (1 mA DC, R = V/I, run from the build folder). Measured by
 `cd tests && ../.venv/bin/python test_rterm.py` (build, extract, three corners, and the damaged copy), ohm.
 
-Band (written in tests/test_rterm.py before it ran): 45 ohm +/- 5 % at res_typ. Reason: the lane must be 50 ohm
-+/- 5 % = driver R_out + termination; the driver's R_out is ~5 ohm by the paper's design (shared/seeds/000_*, eq. 8
-and the paragraph after it: "designed to be about 5 ohm ... termination 45 ohm"), 4.93 ohm measured closed loop on our
-cells (README, vm_ea_p). pytest: `tests/test_rterm.py` (res_typ, both cells, and the damaged copy out of band).
+Band (tests/test_rterm.py): R_TERM_OHM +/- 5 % at res_typ, R_TERM_OHM = 50 - R_OUT_LANE = 46.83 ohm (cells/_rterm.py).
+Reason: the lane's pad must be 50 ohm +/- 5 % = the driver's R_out + termination (paper shared/seeds/000_*, eq. 8 and
+the paragraph after it: "designed to be about 5 ohm ... termination 45 ohm"). Our lane's own R_out at the pad,
+Z_pad - R_term on the Magic R+C vm_driver (subcell labels stripped, tt / res_typ / 3.3 V / 27 C, proof measure 3),
+is 3.17 ohm, not the paper's 5 (nor the 4.93 of one driver on its schematic), so the termination is 46.83 ohm.
+PADP/PADN are measured at the termination's pad-edge pins (y 0), where vm_driver's bond-pad slot meets its trunks.
+pytest: `tests/test_rterm.py` (res_typ, both cells, and the damaged copy out of band).
 
-| cell | side | res_typ | res_bcs | res_wcs | + R_out 4.93 at res_typ | in 45 ohm +/- 5 % at res_typ |
+| cell | side | res_typ | res_bcs | res_wcs | + R_out 3.17 at res_typ | in 46.83 ohm +/- 5 % at res_typ |
 |---|---|---|---|---|---|---|
-| rterm_rppd | DP->PADP | 45.00 | 41.03 | 48.97 | 49.93 | yes |
-| rterm_rppd | DN->PADN | 45.00 | 41.03 | 48.97 | 49.93 | yes |
-| rterm_rsil | DP->PADP | 45.00 | 39.00 | 51.00 | 49.93 | yes |
-| rterm_rsil | DN->PADN | 45.00 | 39.00 | 51.00 | 49.93 | yes |
-| rterm_rppd drawn for 30 ohm (damaged copy) | DP->PADP / DN->PADN | 30.25 / 30.25 | | | | NO |
+| rterm_rppd | DP->PADP | 46.80 | 42.81 | 50.79 | 49.97 | yes |
+| rterm_rppd | DN->PADN | 46.80 | 42.81 | 50.79 | 49.97 | yes |
+| rterm_rsil | DP->PADP | 46.76 | 40.63 | 52.89 | 49.93 | yes |
+| rterm_rsil | DN->PADN | 46.76 | 40.63 | 52.89 | 49.93 | yes |
+| rterm_rppd drawn for 30 ohm (damaged copy) | DP->PADP / DN->PADN | 30.12 / 30.12 | | | | NO |
 
-(100 s: build, Magic R+C extraction, ngspice at three corners)
+(`cd tests && ../.venv/bin/python test_rterm.py`, 2026-12-16, 10 s.)
 
+In the lane (the issue 11 acceptance, `tests/test_proof.py::test_magic_tt_in_band`, Magic R+C of vm_driver with the
+subcells' labels stripped, `sim/proof_vm_dc.spice` at tt / res_typ / 3.3 V / 27 C): **R_out + R_term at the pad
+50.14 ohm** (band 47.5 .. 52.5), R_out = Z_pad - R_term 3.17 ohm. Before this change the termination's PADP/PADN
+pins sat on the core edge (y 180) and the cell was sized to 45 ohm there; the lane's pad slot meets the trunk at its
+bottom, 0.95 ohm nearer the resistor (44.08 ohm DP -> trunk bottom, measured by moving the labels), and with R_out
+3.17 ohm the pad saw 47.2-47.4 ohm: out of band. Now the pins are at the pad edge and the value is the pad's.
 
-- Holds after extraction at res_typ: both cells 45.00 ohm, lane 49.93 ohm (50 ohm - 0.1 %).
+- Holds after extraction at res_typ: both cells 46.8 ohm, the lane's pad 50.14 ohm (50 ohm + 0.3 %).
 - The corners are the kit's sheet-resistance spread (rppd 234/286 ohm/sq, rsil 6.02/7.98 ohm/sq against 260 and 7,
-  cornerRES.lib): rppd -8.8/+8.8 %, rsil -13.3/+13.3 %; neither cell holds 45 ohm +/- 5 % over process without trim.
+  cornerRES.lib): rppd -8.5/+8.5 %, rsil -13.1/+13.1 %; neither cell holds 50 ohm +/- 5 % over process without trim.
   rppd is the tighter of the two (its end resistance rzspec does not scale with the corner).
 - Extractor choice (reports/pex.md, "Resistor heads"): klayout-pex RC adds ~8.6 ohm of poly-head resistance that
-  the kit's rppd model already counts in rzspec, so the cells are sized on Magic. Before this sizing
-  (device drawn to 45 ohm, routing not counted) Magic gave 46.29 (rppd) / 46.63 (rsil) ohm.
+  the kit's rppd model already counts in rzspec, so the cells are sized on Magic.
 
 ## LVDS bias and common mode
 
