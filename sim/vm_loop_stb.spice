@@ -8,8 +8,8 @@
 * transistor is a plain current source), so each loop is seen alone.  Whole loop: both halves active, the probe
 * between OUT and the feedback resistor R (where the two loops join).  Loads on OUT (one driver; a differential lane's differential mode is the
 * centre-tapped case per side, its common mode into a floating 100 ohm is the open case):
-*   none : nothing on OUT;   open : 45 ohm series termination + 1 pF pad/ESD, open end;
-*   ct   : 45 ohm + 50 ohm to V_C (half of 100 ohm differential, centre-tapped);  rl: 45 ohm + 50 ohm to V_C, no pad C
+*   none : nothing on OUT;   open : 46.83 ohm series termination (cells/_rterm.py R_TERM_OHM) + 1 pF pad/ESD, open end;
+*   ct   : 46.83 ohm + 50 ohm to V_C (half of 100 ohm differential, centre-tapped);  rl: 46.83 ohm + 50 ohm to V_C, no pad C
 * Input: ideal current source (DC 0) with 100 fF (stands in for the current DAC's output capacitance).
 * Pass band (issue 11): phase margin >= 45 deg on every loop and load; reason: PM 45 deg bounds a second-order
 * loop's step overshoot near 20 % and its closed-loop peaking near 1.3; the transient bench holds the 10 % limit.
@@ -21,7 +21,7 @@
 .include ../build/vm_ea.spice
 .include ../build/vm_ea_p.spice
 .include ../build/vm_slice.spice
-.param vio=3.3 ibn=372u ibp=400u rf=1k cin=100f cpad=1p rs=45 rt=50
+.param vio=3.3 ibn=372u ibp=400u rf=1k cin=100f cpad=1p rs=46.83 rt=50
 VDD VDDIO 0 {vio}
 VDL VDD 0 1.2
 VC VC 0 {vio/2}

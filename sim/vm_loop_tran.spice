@@ -1,9 +1,9 @@
 * vm_loop_tran: transients of one voltage-mode lane (paper 000 Fig. 4): two drivers A / B, each vm_ea + vm_ea_p
 * around a vm_slice with feedback R = 1 k from OUT to VA and V_C = VDDIO / 2; differential input current
 * I_in(A) = -I_in(B) (ideal current sources with 100 fF, the DAC's output capacitance).  Four lanes, one per load:
-*   none  : OUT A / B bare;   open : 45 ohm series termination + 1 pF pad each, open ends;
-*   float : 45 ohm + 1 pF each, 100 ohm between the pads (common mode unloaded);
-*   ct    : 45 ohm + 1 pF each, 50 ohm from each pad to V_C (centre-tapped 100 ohm).
+*   none  : OUT A / B bare;   open : 46.83 ohm series termination (cells/_rterm.py R_TERM_OHM) + 1 pF pad each, open ends;
+*   float : 46.83 ohm + 1 pF each, 100 ohm between the pads (common mode unloaded);
+*   ct    : 46.83 ohm + 1 pF each, 50 ohm from each pad to V_C (centre-tapped 100 ohm).
 * Input: I_in = 0 for 20 ns (no input: does the lane oscillate? a 20 uA common-mode kick at 2 ns starts it), a
 * step to +400 uA at 20 ns and to -400 uA at 40 ns (0.5 ns edges), end 60 ns.  Measured on the driver outputs (the regulated nodes) of each lane:
 *   ripple peak-to-peak of the differential v(oa)-v(ob) and of the common mode (v(oa)+v(ob))/2 over the last 5 ns
@@ -20,7 +20,7 @@
 .include ../build/vm_ea.spice
 .include ../build/vm_ea_p.spice
 .include ../build/vm_slice.spice
-.param vio=3.3 ibn=372u ibp=400u rf=1k cin=100f cpad=1p rs=45 rt=50 i0=400u
+.param vio=3.3 ibn=372u ibp=400u rf=1k cin=100f cpad=1p rs=46.83 rt=50 i0=400u
 VDD VDDIO 0 {vio}
 VDL VDD 0 1.2
 VC VC 0 {vio/2}

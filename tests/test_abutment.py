@@ -20,6 +20,7 @@ Run as a script (`python tests/test_abutment.py OUTDIR`) to write the GDS and pr
 from __future__ import annotations
 
 import os
+import re
 import subprocess
 import sys
 import time
@@ -141,12 +142,18 @@ def kit_drc(gds: Path, top: str, run_dir: Path):
     """Markers [(rule, DBox)] of the kit DRC (--no_density) on a GDS."""
     import klayout.rdb as rdb
     from asdrvck import tech
-    from asdrvck.signoff import _env
+    from asdrvck.signoff import DRC_THREADS, _env
     run_dir.mkdir(parents=True, exist_ok=True)
+    # one KLayout thread per deck, as asdrvck.signoff.run_drc (threaded deep mode gave false markers and crashes:
+    # reports/faults.md "Kit DRC flake"); a crashed deck is never counted as clean
     r = subprocess.run([sys.executable, str(tech.kit_path(tech.RUN_DRC)), f"--path={gds}", f"--topcell={top}",
-                        f"--run_dir={run_dir}", "--no_density", "--mp=8"],
+                        f"--run_dir={run_dir}", "--no_density", f"--density_thr={DRC_THREADS}",
+                        f"--mp={max(1, len(os.sched_getaffinity(0)) // 2)}"],   # deck parts in processes, 2 runs at once
                        capture_output=True, text=True, env=_env(), timeout=3600)
-    (run_dir / "run_drc.log").write_text(r.stdout + r.stderr)
+    log = r.stdout + r.stderr
+    (run_dir / "run_drc.log").write_text(log)
+    crash = re.search(r"generated an exception|Signal number|Traceback|Segmentation fault", log)
+    assert not crash, f"kit DRC did not complete ({crash.group(0)!r}; {run_dir}/run_drc.log)"
     dbs = sorted(run_dir.glob("*.lyrdb"))
     assert dbs, f"kit DRC wrote no marker database ({run_dir}/run_drc.log)"
     out = []
@@ -190,8 +197,12 @@ def attributable(gds: dict, out: Path):
     assert boundsk == bounds
     kpath = out / "abut_windows_kit_only.gds"
     windows(sk, topk, bounds, kpath)
-    ours = boundary_markers(kit_drc(wpath, wname, out / "drc"), bounds)
-    kit = boundary_markers(kit_drc(kpath, wname, out / "drc_kit"), bounds)
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(2) as ex:           # the two windows files are independent runs
+        f_ours = ex.submit(kit_drc, wpath, wname, out / "drc")
+        f_kit = ex.submit(kit_drc, kpath, wname, out / "drc_kit")
+        ours = boundary_markers(f_ours.result(), bounds)
+        kit = boundary_markers(f_kit.result(), bounds)
     left = {k: n - kit.get(k, 0) for k, n in ours.items() if n > kit.get(k, 0)}
     return left, bounds, time.time() - t0, ours, kit
 
@@ -358,9 +369,8 @@ def test_ring_probe_sees_a_missing_strip(ring_gds, tmp_path):
 
 
 @pytest.mark.slow
-@pytest.mark.skipif(not os.environ.get("ASDRVCK_ABUT_DRC"),
-                    reason="kit DRC of the 83 boundary windows (with and without our cells) takes ~20 min on this "
-                           "machine, over the make test budget: set ASDRVCK_ABUT_DRC=1 (CI / make abut-drc)")
+@pytest.mark.skipif(os.environ.get("ASDRVCK_ABUT_DRC") == "0",
+                    reason="ASDRVCK_ABUT_DRC=0: kit DRC of the boundary windows skipped (228 s on 6 cores)")
 def test_kit_drc_at_every_boundary_is_the_kit_cells_own(ring_gds, tmp_path):
     left, bounds, secs, ours, kit = attributable(ring_gds, tmp_path)
     detail = {f"{bounds[k][2]} @x={bounds[k][0]:g},y={bounds[k][1]:g}: {rule}": n for (k, rule), n in left.items()}
