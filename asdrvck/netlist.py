@@ -193,7 +193,7 @@ def _extract_new(layout_or_path, cell, pin_labels, threads) -> Netlist:
 
     it = kdb.RecursiveShapeIterator(ly, top, [])
     l2n = kdb.LayoutToNetlist(it)
-    l2n.threads = threads or min(4, os.cpu_count() or 1)
+    l2n.threads = threads or min(4, len(os.sched_getaffinity(0)))
     # the kit's `CHIP = extent('*')`: the top cell's box on a scratch layer (removed again below)
     tmp_li = ly.insert_layer(kdb.LayerInfo())
     top.shapes(tmp_li).insert(top.bbox().enlarged(1000))

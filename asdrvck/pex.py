@@ -509,7 +509,7 @@ def main(argv=None) -> int:
     ap.add_argument("--tools", default="magic,kpex")
     ap.add_argument("--heads", action="store_true", help="cells = MODEL W L: the resistor-head check (head_check)")
     ap.add_argument("--timeout", type=float, default=900, help="seconds per cell and tool")
-    ap.add_argument("-j", "--jobs", type=int, default=max(1, min(8, os.cpu_count() or 1)))
+    ap.add_argument("-j", "--jobs", type=int, default=max(1, min(8, len(os.sched_getaffinity(0)))))
     ap.add_argument("--top-labels-only", action="store_true",
                     help="Magic: strip the subcells' labels first (see extract(); the terminations' wiring)")
     a = ap.parse_args(argv)

@@ -416,7 +416,7 @@ def run(benches, variants=VARIANTS, full=False, build="build", jobs=None) -> lis
     js = jobs_for(benches, variants, full, build, D)
     # longest first (eyes, extracted lanes), so the pool ends together
     js.sort(key=lambda j: (not BENCHES[j[0]].get("eye"), j[1] == "sch"))
-    with ThreadPoolExecutor(jobs or os.cpu_count()) as ex:
+    with ThreadPoolExecutor(jobs or len(os.sched_getaffinity(0))) as ex:
         return list(ex.map(run_one, js))
 
 

@@ -203,7 +203,7 @@ def main(argv=None) -> int:
     ap.add_argument("--decks", action="store_true", help="also run asdrvck domains, pins and sym on each cell")
     ap.add_argument("--build-dir", default="build")
     ap.add_argument("--report", default="reports/signoff.md")
-    ap.add_argument("-j", "--jobs", type=int, default=max(1, min(4, os.cpu_count() or 1)))
+    ap.add_argument("-j", "--jobs", type=int, default=max(1, min(4, len(os.sched_getaffinity(0)))))
     a = ap.parse_args(argv)
     b = Path(a.build_dir)
 

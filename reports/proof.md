@@ -237,7 +237,7 @@ Benches (ngspice 45, kit .spiceinit, `cornerMOShv` mos_tt/ss/ff, `cornerRES` res
   is undisturbed; T = (Tv Ti - 1)/(Tv + Ti + 2), checked on an ideal loop of gain 5). N loop broken at GN (GP held by
   1 F: MP a current source), P loop at GP (GN held), whole loop between OUT and R. Loads on OUT: none; open (45 ohm +
   1 pF pad); ct (45 ohm + 1 pF + 50 ohm to V_C = the differential half of 100 ohm); rl (45 + 50 ohm, no pad C).
-- `sim/vm_loop_tran.spice`: one lane (two drivers, I_in(A) = -I_in(B)) per load: none, open (45 ohm + 1 pF), 100 ohm
+- `sim/vm_loop_tran.spice`: one lane (two drivers, I_in(A) = -I_in(B)) per load: none, open (R_term + 1 pF), 100 ohm
   floating, 100 ohm centre-tapped; 20 ns with no input (20 uA common-mode kick at 2 ns), then +-400 uA steps at 20 and
   40 ns; overshoot of the differential output in % of the step, ripple p-p (differential and common mode) over the
   last 5 ns of each segment.
@@ -281,6 +281,27 @@ sch ss: PM n/none 79.9, n/open 73.6, n/ct 92.2, n/rl 92.6, p/none 74.5, p/open 6
 sch ss: overshoot % none 0.01, open 0.01, 100 ohm floating 0.01, 100 ohm centre-tapped 0.01; ripple mV none 0.254, open 0.257, 100 ohm floating 0.608, 100 ohm centre-tapped 0.620
 sch ff: PM n/none 79.2, n/open 72.8, n/ct 91.3, n/rl 91.8, p/none 73.5, p/open 64.5, p/ct 90.5, p/rl 91.0, w/none 82.8, w/open 76.7, w/ct 89.0, w/rl 89.5
 sch ff: overshoot % none 0.01, open 0.01, 100 ohm floating 0.00, 100 ohm centre-tapped 0.00; ripple mV none 0.242, open 0.244, 100 ohm floating 0.332, 100 ohm centre-tapped 0.350
+```
+
+Re-run with the 46.83 ohm termination (cells/_rterm.py; the loads above had 45 ohm), magic_rc only, 2026-12-16:
+`taskset -c 0-5 .venv/bin/python sim/vm_loop.py --corners tt ss ff --netlists magic_rc --build-dir build`, 350 s on
+6 cores:
+
+| netlist | corner | PM N loop (min over loads) | PM P loop | PM whole loop | f_c whole, no load | overshoot max (load) | ripple max p-p |
+|---|---|---|---|---|---|---|---|
+| magic_rc | tt | 58.3 deg | 49.3 deg | 62.8 deg | 206 MHz | 3.41 % (open) | 0.217 mV |
+| magic_rc | ss | 58.5 deg | 49.7 deg | 63.2 deg | 202 MHz | 3.15 % (open) | 0.241 mV |
+| magic_rc | ff | 58.0 deg | 48.9 deg | 62.4 deg | 210 MHz | 3.71 % (open) | 0.211 mV |
+
+Per loop and load:
+
+```
+magic_rc tt: PM n/none 63.9, n/open 58.3, n/ct 84.2, n/rl 84.6, p/none 56.5, p/open 49.3, p/ct 83.6, p/rl 84.0, w/none 68.4, w/open 62.8, w/ct 79.8, w/rl 80.3
+magic_rc tt: overshoot % none 1.83, open 3.41, 100 ohm floating 0.09, 100 ohm centre-tapped 0.01; ripple mV none 0.215, open 0.217, 100 ohm floating 0.158, 100 ohm centre-tapped 0.201
+magic_rc ss: PM n/none 64.1, n/open 58.5, n/ct 84.7, n/rl 85.1, p/none 56.8, p/open 49.7, p/ct 84.1, p/rl 84.5, w/none 68.8, w/open 63.2, w/ct 80.3, w/rl 80.7
+magic_rc ss: overshoot % none 1.71, open 3.15, 100 ohm floating 0.02, 100 ohm centre-tapped 0.01; ripple mV none 0.218, open 0.220, 100 ohm floating 0.173, 100 ohm centre-tapped 0.241
+magic_rc ff: PM n/none 63.7, n/open 58.0, n/ct 83.6, n/rl 84.0, p/none 56.2, p/open 48.9, p/ct 83.0, p/rl 83.5, w/none 68.0, w/open 62.4, w/ct 79.2, w/rl 79.7
+magic_rc ff: overshoot % none 1.96, open 3.71, 100 ohm floating 0.21, 100 ohm centre-tapped 0.01; ripple mV none 0.209, open 0.211, 100 ohm floating 0.138, 100 ohm centre-tapped 0.169
 ```
 
 Holds after extraction (R+C, tt/ss/ff): yes -- PM >= 48.9 deg on every loop and load (limit: P loop, open load, ff),
