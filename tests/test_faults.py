@@ -34,7 +34,7 @@ def run_deck(mod, path, out):
 def test_there_are_faults_for_every_deck():
     decks = [_mod(n).DECK for n in FAULTS]
     for deck in ("sym", "domains", "pins", "skew"):
-        assert decks.count(deck) >= 2, (deck, decks)
+        assert decks.count(deck) >= 3, (deck, decks)      # the fault and at least two more
 
 
 @pytest.mark.parametrize("name", FAULTS)
