@@ -111,8 +111,8 @@ in LEF / Verilog / schematic / Liberty), the Verilog testbenches and the same ve
 mos_tt and mos_ss, the tt extracted benches of `make proof`, the loop-stability and termination benches, a
 re-simulated Liberty arc per characterised cell, and the row-cell level shifters between kit stdcells.
 It also runs the density deck's planted faults, the 20-sample Monte Carlo, lvds_c's two-port operating point and
-the abutment connectivity tests (rails and guard rings one net across every boundary). Not in it: the kit DRC of the
-abutment windows (`ASDRVCK_ABUT_DRC=1`, ~20 min), `make chip` (~1 h), the full `make proof` / `make mc` sweeps.
-Time, 8 cores (`/usr/bin/time bash .ci/run` on a clean clone of d054d70, `CI=true`, machine otherwise idle,
-2026-12-16 13:37): 1537 s = 25 min 37 s (pytest 24 min 30 s: 571 passed, 7 skipped, 1 xfailed).
-On 2 cores: not measured (the machine was shared by the whole session).
+the abutment connectivity tests (rails and guard rings one net across every boundary), and the kit DRC
+(`--no_density`) of the abutment windows: every boundary of our ring cells side by side, mirrored and between kit
+pads and fillers, less the kit cells' own markers (`ASDRVCK_ABUT_DRC=0` skips it). Not in it: `make chip` (~1 h),
+the full `make proof` / `make mc` sweeps.
+CI_TIMES_PLACEHOLDER
