@@ -115,4 +115,7 @@ the abutment connectivity tests (rails and guard rings one net across every boun
 (`--no_density`) of the abutment windows: every boundary of our ring cells side by side, mirrored and between kit
 pads and fillers, less the kit cells' own markers (`ASDRVCK_ABUT_DRC=0` skips it). Not in it: `make chip` (~1 h),
 the full `make proof` / `make mc` sweeps.
-CI_TIMES_PLACEHOLDER
+Time (`/usr/bin/time bash .ci/run` on a clean clone, `CI=true`): 8 cores, d054d70 (before the abutment-window DRC
+joined), machine otherwise idle: 1537 s = 25 min 37 s. 2 cores (`taskset -c 6,7`, the other 6 cores busy with other
+work), 7c6d84c (before the abutment-window DRC joined): 3527 s = 58 min 47 s (571 passed, 7 skipped, 1 xfailed).
+The abutment-window DRC alone: 228 s on 6 cores.
