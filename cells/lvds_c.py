@@ -70,14 +70,23 @@ Layout (4 slots = 320 x 180 um; pad pins OUTUP, OUTUN, OUTDP, OUTDN in slots 0..
 - Gates: each switch row has one Metal2 column per side (row 1 / 4 at -+24, row 2 / 3 at -+14, a column of the
   inner row passes the outer row's device); they meet on two Metal4 lines, DN y 120-121 and DP y 123-124 (gap
   119-126); DN and DP pins at the core edge at x 56 and 104.
-- OTAs and the VBN mirror: columns k0..k10 at x 125 + 7.2 k between the blocks (PMOS row y 79, NMOS row y 47),
-  each column a PMOS over an NMOS joined by a Metal3 drain line; VCMU and VCMD leave on Metal4 (y 61-61.8) to MPF
-  and MSF; MCU under the U block (100, 47), MCD at (168.2, 20); VBN to MSK on Metal4 y 33.15-33.85.
+- OTAs and the VBN mirror: columns k0..k10 at x 125 + 7.2 k between the blocks (PMOS row y 106 under VDDIO band 1,
+  NMOS row y 79 under VDDIO band 0: the VSSIO bands below are the ESD's in slots 1 and 2), each column an NMOS
+  under a PMOS joined by a Metal3 drain line. The NMOS are on VSSIO without the Metal4 over them (VDDIO): their
+  VSSIO sources are bridged on Metal1 to their own guard rings, the rings tied by Metal1 tongues to a Metal1 bus
+  (y 71-72, above the ESD columns' top at 70.5) that drops into VSSIO band 1 at x 160 (between the slot 1 and slot 2
+  ESD); MUT's middle source goes up the empty k4 PMOS column on Metal3 into VSSIO band 2. VCMU and VCMD leave their
+  drain lines on Metal4 in the gap between the VDDIO bands (y 92.15-92.85): VCMU left to a Metal2 column at x 100
+  (MCU's gate; Metal4 y 61-61.8 on to MPF), VCMD right to a Metal2 column at x 244 (MSF's gate; Metal4 y 62.05-62.85
+  on to MCD). MCU (100, 47) and MCD (60, 47) under the U block, mirror images about x 80; VBN to MSK on Metal4
+  y 33.15-33.85.
 - Resistors stand above the VSSIO band at y 126-134 (rings tied down into it): RSU1 x 48, RSU2 x 120, ladder
   x 136-154.5, RSD1 x 208, RSD2 x 272; CSU / CSD / VRD on Metal3, down to the OTAs on Metal2 columns.
 - VBP: bias slot 3 (TopMetal2, y 137, slot 0) drops at x 75 onto MCS and runs on Metal4 (y 136-138) to the middle.
-- ESD: not drawn (another engineer adds it). Free room next to the pad pins: y 3-7 over all four slots (nothing but
-  the trunks), and x 6-36 / 284-314 below y 60 (slots 0 and 3 outside the blocks).
+- ESD (Cell.esd, issues 8 and 10 section 1): the kit's diodevss_4kv + diodevdd_4kv beside each pad pin, on the
+  outer side of its block: slot 0 x 5.9-39.8 and slot 2 x 165.9-199.8 (as drawn), slot 1 x 120.2-154.1 and slot 3
+  x 280.2-314.1 (mirrored), y 4.5-41.6, with their Metal2 supply columns up to y 70.5 (VDDIO band 0). The trunks
+  (slot x 44 / 36) pass beside them.
 """
 import klayout.db as kdb
 
@@ -112,7 +121,12 @@ GATE_W = 0.5
 TIE = 2.5
 K0, KP = 125.0, 7.2           # OTA columns (7.2: ThickGateOx of neighbours TGO.e)
 Y_DN, Y_DP = (120.0, 121.0), (123.0, 124.0)     # Metal4 gate lines
-Y_CM = (61.0, 61.8)           # Metal4 VCMU / VCMD lines
+Y_CM = (61.0, 61.8)           # Metal4 VCMU line (MPF, MCU)
+Y_CMD = (62.05, 62.85)        # Metal4 VCMD line (MSF, MCD)
+Y_GAP = (92.15, 92.85)        # Metal4 in the gap between the two VDDIO bands: the OTA outputs VCMU / VCMD
+Y_NBUS = (71.0, 72.0)         # Metal1 VSSIO bus under the OTA NMOS row (clear of the ESD columns, top 70.5)
+X_NTAP = 160.0                # the bus down into VSSIO band 1 (between the slot 1 and slot 2 ESD)
+X_MCD = 60.0                  # MCD mirrors MCU (x 100) about the U block centre
 Y_MIDD = (63.5, 65.3)         # Metal4 MIDD line
 Y_VBN = (33.15, 33.85)        # Metal4 VBN line
 Y_RES = 158.0
@@ -302,6 +316,9 @@ def define(c):
             c.cuts("Via2", trunk & b)
         c.rect("Metal2", min(x, hp.left), hp.bottom, max(x, hp.right), hp.top)   # onto the resistor's head
         c.pad_pin(net, slot)
+        # kit ESD (diodevss_4kv + diodevdd_4kv) beside the pad pin, on the outer side of each block: slots 0 / 2 as
+        # drawn (x 6-40 of the slot), slots 1 / 3 mirrored (x 40-74), clear of the trunks at slot x 44 / 36
+        c.esd(net, slot, mirror=slot % 2 == 1)
     for r in rsu + rsd:
         _res_tie(c, r, vss2[0] + 1.0, vss2[1] - 1.0)
 
@@ -322,68 +339,84 @@ def define(c):
         pin = c.edge_pin(net, x, 1.0, direction="INPUT")
         c.rect("Metal2", min(pin.left, x - GATE_W / 2), Y_DN[0], max(pin.right, x + GATE_W / 2), pin.bottom)
 
-    # ================= OTAs and VBN: columns k0..k10 (PMOS row y2, NMOS row y3)
+    # ================= OTAs and VBN: columns k0..k10 (PMOS row y1 under VDDIO band 1, NMOS row y2 under VDDIO band 0:
+    # the VSSIO bands 0 and 1 below are the ESD's in slots 1 and 2; the NMOS reach VSSIO through a Metal1 bus)
     kx = [K0 + KP * k for k in range(11)]
     ps = dict(b="VDDIO", outer="S")
     ns = dict(b="VSSIO", outer="S")
     P, N = {}, {}
-    P[0] = c.mos("UPA", at=(kx[0], y2), d="UA", g="UA", s="VDDIO", **ps, **PLOAD)
-    P[1] = c.mos("UPC", at=(kx[1], y2), d="UC", g="UA", s="VDDIO", **ps, **PLOAD)
-    P[2] = c.mos("UPD", at=(kx[2], y2), d="VCMU", g="UB", s="VDDIO", **ps, **PLOAD)
-    P[3] = c.mos("UPB", at=(kx[3], y2), d="UB", g="UB", s="VDDIO", **ps, **PLOAD)
-    P[5] = c.mos("B", at=(kx[5], y2), d="VBN", g="VBP", s="VDDIO", **ps, **MB)
-    P[6] = c.mos("DT", at=(kx[6], y2), d="DT", g="VBP", s="VDDIO", b="VDDIO", outer="D", **MDT)
-    P[7] = c.mos("D1", at=(kx[7], y2), d="DA", g="CSD", s="DT", model="sg13_hv_pmos", **ps, **PAIR)
-    P[8] = c.mos("D2", at=(kx[8], y2), d="DB", g="VRD", s="DT", model="sg13_hv_pmos", **ps, **PAIR)
-    P[9] = c.mos("DPC", at=(kx[9], y2), d="DC", g="DC", s="VDDIO", **ps, **PLOAD)
-    P[10] = c.mos("DPD", at=(kx[10], y2), d="VCMD", g="DC", s="VDDIO", **ps, **PLOAD)
-    N[0] = c.mos("U1", at=(kx[0], y3), d="UA", g="CSU", s="UT", model="sg13_hv_nmos", **ns, **PAIR)
-    N[1] = c.mos("UNC", at=(kx[1], y3), d="UC", g="UC", s="VSSIO", **ns, **NLOAD)
-    N[2] = c.mos("UND", at=(kx[2], y3), d="VCMU", g="UC", s="VSSIO", **ns, **NLOAD)
-    N[3] = c.mos("U2", at=(kx[3], y3), d="UB", g="VRU", s="UT", model="sg13_hv_nmos", **ns, **PAIR)
-    N[4] = c.mos("UT", at=(kx[4], y3), d="UT", g="VBN", s="VSSIO", b="VSSIO", outer="D", **MNB)
-    N[5] = c.mos("NB", at=(kx[5], y3), d="VBN", g="VBN", s="VSSIO", **ns, **MNB)
-    N[7] = c.mos("DNA", at=(kx[7], y3), d="DA", g="DA", s="VSSIO", **ns, **NLOAD)
-    N[8] = c.mos("DNB", at=(kx[8], y3), d="DB", g="DB", s="VSSIO", **ns, **NLOAD)
-    N[9] = c.mos("DNC", at=(kx[9], y3), d="DC", g="DA", s="VSSIO", **ns, **NLOAD)
-    N[10] = c.mos("DND", at=(kx[10], y3), d="VCMD", g="DB", s="VSSIO", **ns, **NLOAD)
+    P[0] = c.mos("UPA", at=(kx[0], y1), d="UA", g="UA", s="VDDIO", **ps, **PLOAD)
+    P[1] = c.mos("UPC", at=(kx[1], y1), d="UC", g="UA", s="VDDIO", **ps, **PLOAD)
+    P[2] = c.mos("UPD", at=(kx[2], y1), d="VCMU", g="UB", s="VDDIO", **ps, **PLOAD)
+    P[3] = c.mos("UPB", at=(kx[3], y1), d="UB", g="UB", s="VDDIO", **ps, **PLOAD)
+    P[5] = c.mos("B", at=(kx[5], y1), d="VBN", g="VBP", s="VDDIO", **ps, **MB)
+    P[6] = c.mos("DT", at=(kx[6], y1), d="DT", g="VBP", s="VDDIO", b="VDDIO", outer="D", **MDT)
+    P[7] = c.mos("D1", at=(kx[7], y1), d="DA", g="CSD", s="DT", model="sg13_hv_pmos", **ps, **PAIR)
+    P[8] = c.mos("D2", at=(kx[8], y1), d="DB", g="VRD", s="DT", model="sg13_hv_pmos", **ps, **PAIR)
+    P[9] = c.mos("DPC", at=(kx[9], y1), d="DC", g="DC", s="VDDIO", **ps, **PLOAD)
+    P[10] = c.mos("DPD", at=(kx[10], y1), d="VCMD", g="DC", s="VDDIO", **ps, **PLOAD)
+    N[0] = c.mos("U1", at=(kx[0], y2), d="UA", g="CSU", s="UT", model="sg13_hv_nmos", **ns, **PAIR)
+    N[1] = c.mos("UNC", at=(kx[1], y2), d="UC", g="UC", s="VSSIO", **ns, **NLOAD)
+    N[2] = c.mos("UND", at=(kx[2], y2), d="VCMU", g="UC", s="VSSIO", **ns, **NLOAD)
+    N[3] = c.mos("U2", at=(kx[3], y2), d="UB", g="VRU", s="UT", model="sg13_hv_nmos", **ns, **PAIR)
+    N[4] = c.mos("UT", at=(kx[4], y2), d="UT", g="VBN", s="VSSIO", b="VSSIO", outer="D", **MNB)
+    N[5] = c.mos("NB", at=(kx[5], y2), d="VBN", g="VBN", s="VSSIO", **ns, **MNB)
+    N[7] = c.mos("DNA", at=(kx[7], y2), d="DA", g="DA", s="VSSIO", **ns, **NLOAD)
+    N[8] = c.mos("DNB", at=(kx[8], y2), d="DB", g="DB", s="VSSIO", **ns, **NLOAD)
+    N[9] = c.mos("DNC", at=(kx[9], y2), d="DC", g="DA", s="VSSIO", **ns, **NLOAD)
+    N[10] = c.mos("DND", at=(kx[10], y2), d="VCMD", g="DB", s="VSSIO", **ns, **NLOAD)
 
     # drain lines NMOS middle strip (upper half) -> PMOS middle strip (lower half)
     dline = {}
     for k in (0, 1, 2, 3, 5, 7, 8, 9, 10):
         sn, sp = N[k].strips["D"][0], P[k].strips["D"][0]
-        ya = y3 + 0.5
-        yb = y2 - 0.5
+        ya = y2 + 0.5
+        yb = y1 - 0.5
         c.via_column("Via2", sn.center().x, ya + VEC, sn.top - VEC)
         c.via_column("Via2", sp.center().x, sp.bottom + VEC, yb - VEC)
         x = sn.center().x
         dline[k] = c.rect("Metal3", x - 0.15, ya, x + 0.15, yb)
-    # sources: PMOS VDDIO outer strips, upper half; NMOS VSSIO outer strips, upper half (lower halves keep bars)
+    # sources: PMOS VDDIO outer strips, upper half, into VDDIO band 1. NMOS VSSIO outer strips: Metal1 bridges onto
+    # their own guard ring (the ring is VSSIO, tied to the bus below); the Metal4 over the NMOS row is VDDIO
     for k in (0, 1, 2, 3, 5, 9, 10):
         for st in P[k].strips["S"]:
-            _pad(c, st, y2 + 0.5, st.top, ("Via2", "Via3"))
+            _pad(c, st, y1 + 0.5, st.top, ("Via2", "Via3"))
     for k in (1, 2, 5, 7, 8, 9, 10):
+        r = N[k].ring
         for st in N[k].strips["S"]:
-            _pad(c, st, y3 + 0.5, st.top, ("Via2", "Via3"))
-    _pad(c, P[6].strips["S"][0], P[6].strips["S"][0].bottom, y2 - 0.5, ("Via2", "Via3"))    # MDT source (middle)
-    _pad(c, N[4].strips["S"][0], y3 + 0.5, N[4].strips["S"][0].top, ("Via2", "Via3"))       # MUT source (middle)
+            x1, x2 = (r.left, st.right) if st.center().x < r.center().x else (st.left, r.right)
+            c.rect("Metal1", x1, y2 - 0.4, x2, y2 + 0.4)
+    _pad(c, P[6].strips["S"][0], P[6].strips["S"][0].bottom, y1 - 0.5, ("Via2", "Via3"))    # MDT source (middle)
+    # MUT source (middle strip, VSSIO): upper half onto Metal3, straight up the empty k4 PMOS column into VSSIO band 2
+    # (onto the ladder R1's ring tie there)
+    st = N[4].strips["S"][0]
+    _pad(c, st, y2 + 0.5, st.top, ("Via2",))
+    xm4 = st.center().x
+    c.rect("Metal3", xm4 - 0.3, y2 + 0.5, xm4 + 0.3, vss2[0] + 2.0)     # into R1's tie stack (its Via3 to the band)
     # UT bar: lower half across MU1 (S), MUT (D outer), MU2 (S)
     lo = max(s.bottom for k in (0, 3, 4) for s in N[k].strips["S" if k != 4 else "D"])
     ux1, ux2 = _xspan(N[0])[0], _xspan(N[4])[1]
-    c.strap(N[0], "S", lo, y3 - 0.5, x1=ux1, x2=ux2)
-    c.strap(N[3], "S", lo, y3 - 0.5, x1=ux1, x2=ux2)
-    c.strap(N[4], "D", lo, y3 - 0.5, x1=ux1, x2=ux2)
+    c.strap(N[0], "S", lo, y2 - 0.5, x1=ux1, x2=ux2)
+    c.strap(N[3], "S", lo, y2 - 0.5, x1=ux1, x2=ux2)
+    c.strap(N[4], "D", lo, y2 - 0.5, x1=ux1, x2=ux2)
     # DT bar: upper half across MDT (D outer), MD1 (S), MD2 (S)
     hi = min(s.top for k in (6, 7, 8) for s in P[k].strips["S" if k != 6 else "D"])
     dx1, dx2 = _xspan(P[6])[0], _xspan(P[8])[1]
-    c.strap(P[6], "D", y2 + 0.5, hi, x1=dx1, x2=dx2)
-    c.strap(P[7], "S", y2 + 0.5, hi, x1=dx1, x2=dx2)
-    c.strap(P[8], "S", y2 + 0.5, hi, x1=dx1, x2=dx2)
-    # guard rings: PMOS above the ring, NMOS below
+    c.strap(P[6], "D", y1 + 0.5, hi, x1=dx1, x2=dx2)
+    c.strap(P[7], "S", y1 + 0.5, hi, x1=dx1, x2=dx2)
+    c.strap(P[8], "S", y1 + 0.5, hi, x1=dx1, x2=dx2)
+    # guard rings: PMOS above the ring into VDDIO band 1; NMOS: a narrow Metal1 tongue from the ring's bottom down to
+    # the Metal1 VSSIO bus, which drops into VSSIO band 1 at X_NTAP between the ESD of slots 1 and 2
     for dev in P.values():
         _tie_y(c, dev, "top")
     for dev in N.values():
-        _tie_y(c, dev, "bottom")
+        xc = dev.ring.center().x
+        c.rect("Metal1", xc - 0.14, Y_NBUS[1] - 0.05, xc + 0.14, dev.ring.bottom + 0.05)
+    nx1 = min(d.ring.left for d in N.values())
+    nx2 = max(d.ring.right for d in N.values())
+    c.rect("Metal1", nx1, Y_NBUS[0], nx2, Y_NBUS[1])
+    c.rect("Metal1", X_NTAP - 1.0, vss1_top - 3.5, X_NTAP + 1.0, Y_NBUS[1])
+    c.via_stack("Metal1", "Metal4", X_NTAP - 1.0, vss1_top - 3.5, X_NTAP + 1.0, vss1_top - 0.5)
 
     def diode(dev, bar=0):
         s, g = dev.strips["D"][0], dev.gates[bar]
@@ -422,31 +455,38 @@ def define(c):
     _stack24(c, xs, Y_VBN[0], Y_VBN[1], w=1.0)
     c.rect("Metal2", xs - GATE_W / 2, msk.gates[0].bottom, xs + GATE_W / 2, Y_VBN[1])
 
-    # VCMU: k2's drain line onto the Metal4 line, to MPF's bottom gate bar and MCU; VCMD: k10 -> MSF, MCD
+    # VCMU: k2's drain line onto Metal4 in the gap between the VDDIO bands (Y_GAP), left to a Metal2 column at x 100
+    # down to MCU's gate, and through the Y_CM Metal4 line to MPF's bottom gate bar.
+    # VCMD: k10's drain line onto Y_GAP, right to a Metal2 column at xsf down past MSF's bottom gate bar to the
+    # Y_CMD Metal4 line, and along it left to MCD (x 60, the mirror of MCU about the U block centre)
     mcu = c.mos("CU", at=(100.0, y3), d="VSSIO", g="VCMU", s="VSSIO", b="VSSIO", **MCAP)
-    mcd = c.mos("CD", at=(kx[6], y4), d="VSSIO", g="VCMD", s="VSSIO", b="VSSIO", **MCAP)
+    mcd = c.mos("CD", at=(X_MCD, y3), d="VSSIO", g="VCMD", s="VSSIO", b="VSSIO", **MCAP)
     for cap in (mcu, mcd):
         c.supply_strips(cap, "S")
         c.supply_strips(cap, "D")
         _tie_y(c, cap, "bottom")
     for k in (2, 10):
         dl = dline[k]
-        pad = c.rect("Metal3", dl.left - 0.2, Y_CM[0], dl.right + 0.2, Y_CM[1])
+        pad = c.rect("Metal3", dl.left - 0.2, Y_GAP[0], dl.right + 0.2, Y_GAP[1])
         c.cuts("Via3", pad)
     xpf = XU + 2.5
-    c.rect("Metal4", xpf - 0.6, Y_CM[0], dline[2].right + 0.2, Y_CM[1])
+    c.rect("Metal4", 100.0 - 0.6, Y_GAP[0], dline[2].right + 0.2, Y_GAP[1])
+    _stack24(c, 100.0, Y_GAP[0], Y_GAP[1])
+    c.rect("Metal4", xpf - 0.6, Y_CM[0], 100.0 + 0.6, Y_CM[1])
     _stack24(c, xpf, Y_CM[0], Y_CM[1])
     c.rect("Metal2", xpf - GATE_W / 2, Y_CM[0], xpf + GATE_W / 2, mpf.gates[1].top)
     _stack24(c, 100.0, Y_CM[0], Y_CM[1])
-    c.rect("Metal2", 100.0 - GATE_W / 2, mcu.gates[0].bottom, 100.0 + GATE_W / 2, Y_CM[1])
+    c.rect("Metal2", 100.0 - GATE_W / 2, mcu.gates[0].bottom, 100.0 + GATE_W / 2, Y_GAP[1])
     xsf = XD + 4.0
-    c.rect("Metal4", kx[6] - 0.6, Y_CM[0], xsf + 0.6, Y_CM[1])
-    _stack24(c, xsf, Y_CM[0], Y_CM[1])
+    c.rect("Metal4", dline[10].left - 0.2, Y_GAP[0], xsf + 0.6, Y_GAP[1])
+    _stack24(c, xsf, Y_GAP[0], Y_GAP[1])
     gb = msf.gates[1]
-    c.rect("Metal2", xsf - GATE_W / 2, Y_CM[0], xsf + GATE_W / 2, gb.top)
+    c.rect("Metal2", xsf - GATE_W / 2, Y_CMD[0], xsf + GATE_W / 2, Y_GAP[1])
     c.rect("Metal2", gb.left, gb.bottom, xsf + GATE_W / 2, gb.top)
-    _stack24(c, kx[6], Y_CM[0], Y_CM[1])
-    c.rect("Metal2", kx[6] - GATE_W / 2, mcd.gates[0].bottom, kx[6] + GATE_W / 2, Y_CM[1])
+    _stack24(c, xsf, Y_CMD[0], Y_CMD[1])
+    c.rect("Metal4", X_MCD - 0.6, Y_CMD[0], xsf + 0.6, Y_CMD[1])
+    _stack24(c, X_MCD, Y_CMD[0], Y_CMD[1])
+    c.rect("Metal2", X_MCD - GATE_W / 2, mcd.gates[0].bottom, X_MCD + GATE_W / 2, Y_CMD[1])
 
     # ================= ladder and sense: heads, CSU / CSD / VRU / VRD / VBP wires
     lad = [c.res(f"R{i + 1}", at=(x, Y_RES), p=p, n=n, b="VSSIO", **RES)

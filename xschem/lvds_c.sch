@@ -218,3 +218,37 @@ C {lab_pin.sym} 900 1030 0 0 {name=l150 lab=CSD}
 C {sg13g2_pr/rppd.sym} 1050 1000 0 0 {name=RSD2 w=0.6u l=27u model=rppd body=VSSIO spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1050 970 0 0 {name=l151 lab=OUTDN}
 C {lab_pin.sym} 1050 1030 0 0 {name=l152 lab=CSD}
+T {ESD, one pair per pad net beside its pad pin (cells/lvds_c.py, asdrvck/build.py Cell.esd): kit diodevss_4kv (pad -> VSSIO) and diodevdd_4kv (pad -> VDDIO),
+each two emitter fingers of 1.26 x 27.78 um = the kit pads' own sg13g2_DCNDiode / sg13g2_DCPDiode (sg13g2_io.cdl: 2 x dantenna / dpantenna w=1.26u l=27.78u).} -400 1200 0 0 0.3 0.3 {}
+C {sg13g2_pr/diodevss_4kv.sym} 0 1350 0 0 {name=DESD_OUTUP_N model=diodevss_4kv m=1 spiceprefix=X}
+C {lab_pin.sym} -30 1350 0 0 {name=l153 lab=VDDIO}
+C {lab_pin.sym} 0 1320 0 0 {name=l154 lab=OUTUP}
+C {lab_pin.sym} 0 1380 0 0 {name=l155 lab=VSSIO}
+C {sg13g2_pr/diodevdd_4kv.sym} 150 1350 0 0 {name=DESD_OUTUP_P model=diodevdd_4kv m=1 spiceprefix=X}
+C {lab_pin.sym} 150 1320 0 0 {name=l156 lab=VDDIO}
+C {lab_pin.sym} 150 1380 0 0 {name=l157 lab=OUTUP}
+C {lab_pin.sym} 120 1350 0 0 {name=l158 lab=VSSIO}
+C {sg13g2_pr/diodevss_4kv.sym} 300 1350 0 0 {name=DESD_OUTUN_N model=diodevss_4kv m=1 spiceprefix=X}
+C {lab_pin.sym} 270 1350 0 0 {name=l159 lab=VDDIO}
+C {lab_pin.sym} 300 1320 0 0 {name=l160 lab=OUTUN}
+C {lab_pin.sym} 300 1380 0 0 {name=l161 lab=VSSIO}
+C {sg13g2_pr/diodevdd_4kv.sym} 450 1350 0 0 {name=DESD_OUTUN_P model=diodevdd_4kv m=1 spiceprefix=X}
+C {lab_pin.sym} 450 1320 0 0 {name=l162 lab=VDDIO}
+C {lab_pin.sym} 450 1380 0 0 {name=l163 lab=OUTUN}
+C {lab_pin.sym} 420 1350 0 0 {name=l164 lab=VSSIO}
+C {sg13g2_pr/diodevss_4kv.sym} 600 1350 0 0 {name=DESD_OUTDP_N model=diodevss_4kv m=1 spiceprefix=X}
+C {lab_pin.sym} 570 1350 0 0 {name=l165 lab=VDDIO}
+C {lab_pin.sym} 600 1320 0 0 {name=l166 lab=OUTDP}
+C {lab_pin.sym} 600 1380 0 0 {name=l167 lab=VSSIO}
+C {sg13g2_pr/diodevdd_4kv.sym} 750 1350 0 0 {name=DESD_OUTDP_P model=diodevdd_4kv m=1 spiceprefix=X}
+C {lab_pin.sym} 750 1320 0 0 {name=l168 lab=VDDIO}
+C {lab_pin.sym} 750 1380 0 0 {name=l169 lab=OUTDP}
+C {lab_pin.sym} 720 1350 0 0 {name=l170 lab=VSSIO}
+C {sg13g2_pr/diodevss_4kv.sym} 900 1350 0 0 {name=DESD_OUTDN_N model=diodevss_4kv m=1 spiceprefix=X}
+C {lab_pin.sym} 870 1350 0 0 {name=l171 lab=VDDIO}
+C {lab_pin.sym} 900 1320 0 0 {name=l172 lab=OUTDN}
+C {lab_pin.sym} 900 1380 0 0 {name=l173 lab=VSSIO}
+C {sg13g2_pr/diodevdd_4kv.sym} 1050 1350 0 0 {name=DESD_OUTDN_P model=diodevdd_4kv m=1 spiceprefix=X}
+C {lab_pin.sym} 1050 1320 0 0 {name=l174 lab=VDDIO}
+C {lab_pin.sym} 1050 1380 0 0 {name=l175 lab=OUTDN}
+C {lab_pin.sym} 1020 1350 0 0 {name=l176 lab=VSSIO}
