@@ -181,9 +181,9 @@ def test_esd_devices_are_the_kit_pads_protection():
         assert _emitters(model) == [(w, l)] * n, (model, sub, kit[sub])
 
 
-# lvds_c (another engineer's 4-pad cell, issue 8) has its pad pins but no Cell.esd() yet: a strict xfail, so the test
-# turns red the day it gets them and the mark must go
-_ESD_PENDING = {"lvds_c"}
+# pad cells with pad pins but no Cell.esd() yet (a strict xfail: the test turns red the day they get it and the mark
+# must go). Empty since lvds_c got its eight diodes (issues 8 and 10, section 1).
+_ESD_PENDING = set()
 
 
 @pytest.mark.parametrize("name", [

@@ -12,8 +12,8 @@ Cell: `cells/lvds_c.py` (reading of the paper, sizing), schematic `xschem/lvds_c
   capacitors for the dominant poles. The only bias input is VBP from the `bias` cell (IREF 100 µA).
 - Pad cell: 4 × 80 µm = 320 × 180 µm, LEF CLASS PAD OUTPUT, SITE sg13g2_ioSite, pad pins OUTUP / OUTUN / OUTDP /
   OUTDN at the kit position in slots 0–3. Pins (stable): VDDIO VSSIO VDD VSS OUTUP OUTUN OUTDP OUTDN DN DP VBP.
-- ESD is not drawn (another engineer adds it). Free room near the pad pins: y 3–7 µm over all four slots (only the
-  output trunks cross it) and x 6–36 / 284–314 µm below y 60 µm.
+- ESD: the kit's diodevss_4kv + diodevdd_4kv on each pad net (Cell.esd), beside each pad pin — see "ESD in place"
+  below (2026-12-16).
 
 ## Sign-off
 `.venv/bin/python -m asdrvck.signoff --drc --lvs --netgen --decks --report '' --build-dir build/lvdsc_dev/so lvds_c`
@@ -128,3 +128,36 @@ before the deadline: the real limit is not measured); the paper: 1 Gb/s per port
 
 The R+C runs' widths are not listed: they were measured with an earlier width definition (height > 0, in a UI window
 that could straddle the crossing), not comparable with the rows below; their heights are.
+
+## ESD in place (2026-12-16, issues 8 and 10 section 1)
+Commit 8c081f8: `Cell.esd` on all four pad nets (slots 0 / 2 as drawn, x 5.9–39.8 / 165.9–199.8 µm; slots 1 / 3
+mirrored, x 120.2–154.1 / 280.2–314.1 µm; y 4.5–41.6 µm, supply columns to y 70.5 µm). To clear slots 1 and 2 the
+OTA / VBN columns moved up one band (PMOS row y 106, NMOS row y 79 under VDDIO band 0; NMOS sources and rings on a
+Metal1 VSSIO bus down into VSSIO band 1 at x 160), MCD went from (168.2, 20) to (60, 47) (mirror of MCU), VCMU and
+VCMD run on Metal4 in the 91.5–93.5 µm gap between the VDDIO bands. Circuit, device sizes, pins, pad pins, U and D
+blocks unchanged; `xschem/lvds_c.sch` gained the eight diodes (DESD_<net>_N / _P).
+- Sign-off: `python -m asdrvck.signoff --drc --lvs --netgen --decks --build-dir build/hA --report '' lvds_c` after
+  `asdrvck build cells/lvds_c.py -o build/hA`: kit DRC 0 markers (76 s), kit LVS (deep) match, netgen match, domains
+  0, pins 0.
+- Two-port operating point (the bench of tests/test_lvds_c.py: `lvds_c_bench.op`, mos_tt, res_typ, VDDIO 3.3 V, DP
+  high, 100 Ω per port, VBP from bias's schematic netlist), before (1f3b013) → after (8c081f8), measured with
+  /tmp scripts calling `bench.op` on builds of each revision:
+
+  | netlist | \|V_OD\| U / D mV | V_CM U / D V | V_cmd.err U / D % | I_total mA | η_R % |
+  |---|---|---|---|---|---|
+  | schematic, before | 249.27 / 258.85 | 2.4779 / 0.8271 | 0.12 / 0.26 | 3.0857 | 82.33 |
+  | schematic + ESD, after | 249.27 / 258.85 | 2.4779 / 0.8271 | 0.12 / 0.26 | 3.0857 | 82.33 |
+  | Magic R+C, before | 248.99 / 258.48 | 2.4774 / 0.8276 | 0.10 / 0.32 | 3.0833 | 82.29 |
+  | Magic R+C, after | 248.99 / 258.11 | 2.4774 / 0.8277 | 0.10 / 0.32 | 3.0802 | 82.32 |
+
+  The diodes are reverse biased at these pad voltages: the schematic figures agree to the printed digits (one
+  ESD pair leaks 1.4–1.9 pA at 0.70–2.60 V, ngspice op on `sg13g2_esd.lib`). The Magic R+C change (D port −0.37 mV,
+  I_total −3 µA) is the moved OTA wiring; Magic does not extract the kit ESD devices (0 diodes in
+  `lvds_c.magic_rc.spice`), so neither the junction capacitance nor the leakage is in the extracted netlist.
+- Capacitance the ESD adds per output: 87–89 fF (diodevss_4kv + diodevdd_4kv, ngspice AC at 1 MHz, pad at
+  0.70 / 0.96 / 2.35 / 2.60 V, VDDIO 3.3 V). Not in the eye table above (it predates the ESD; the eyes run on the Magic
+  netlists, which lack the diodes).
+- Open: `sim/lvds_c_bench.py` does not include `sg13g2_esd.lib` in its decks, so the schematic operating point of
+  tests/test_lvds_c.py (`[sch]` and both broken copies) now stops with "unknown subckt … diodevss_4kv". With that
+  include added (the figures above), the schematic op passes the paper's limits and both broken copies still fail
+  them (V_cmd.err D 23.9 %, U 14.0 %).
