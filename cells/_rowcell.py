@@ -1,4 +1,6 @@
 """Helpers for the core-row cells (ls_up, ls_dn): vias with landing pads, wires, rails and row taps."""
+import math
+
 from asdrvck import tech
 
 V = tech.rule("Vn_a")     # Via1/Via2 size
@@ -72,12 +74,15 @@ def row_tap(c, kind, x1, x2, y):
     c.rect("Activ", x1, y - h, x2, y + h)
     if kind == "p":
         c.rect("pSD", x1 - 0.03 if x1 > 0 else x1 - 0.07, y - 0.18, x2 + (0.03 if x2 < c.width else 0.07), y + 0.18)
-    size = tech.rule("Cnt_a")
-    n = int((x2 - x1 - size - 2 * tech.rule("Cnt_c")) // 0.48) + 1
-    x0 = (x1 + x2) / 2 - (n - 1) * 0.48 / 2
-    for i in range(n):
-        xc = x0 + i * 0.48
+    # contacts at the site centres (0.24 + k 0.48 from the cell edge), as every kit stdcell puts its tap contacts:
+    # a kit cell in the row above or below shares this rail and its tap, and a contact of ours 0.07 off one of
+    # its contacts merged with it into a 0.23 x 0.16 bar (kit CntB.a1 / CntB.b in a routed block, reports/rowblock.md)
+    size, enc, site = tech.rule("Cnt_a"), tech.rule("Cnt_c"), c.t.SITE_WIDTH
+    k = math.ceil(round((x1 + enc + size / 2 - site / 2) / site, 6))
+    while site / 2 + k * site + size / 2 + enc <= x2 + 1e-9:
+        xc = round(site / 2 + k * site, 4)
         c.rect("Cont", xc - size / 2, y - size / 2, xc + size / 2, y + size / 2)
+        k += 1
 
 
 def join_rails(c, net, x):

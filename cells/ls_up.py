@@ -40,6 +40,10 @@ Y_PI = 2.74
 X_LV, X_N1, X_N2 = 1.2, 3.8, 6.0
 ISL = (7.6, 14.8)                  # VDDIO NWell island x range
 X_P1, X_P2, X_PO = 9.55, 12.9, 9.3
+# MPO row-2 y (above the VDD rail): its NWell (0.62 over its Activ, kit NW.c1) ends at y 7.17, 0.24 (kit NW.f) below
+# the substrate tie that a kit cell in the row above puts under the shared VSS rail (Activ from y H - 0.15);
+# at 1.89 the island ended at 7.29 and a routed block had NW.f there (reports/rowblock.md)
+Y_PO = 1.77
 
 
 def define(c):
@@ -55,7 +59,7 @@ def define(c):
     mno = c.mos_bare("MNO", at=(X_N1, H - 1.25), d="X", g="XB", s="VSS", b="VSS", **ON)
     mp1 = c.mos_bare("MP1", at=(X_P1, 2.0), d="XB", g="XH", s="VDDIO", b="VDDIO", **LD)
     mp2 = c.mos_bare("MP2", at=(X_P2, 2.0), d="XH", g="XB", s="VDDIO", b="VDDIO", **LD)
-    mpo = c.mos_bare("MPO", at=(X_PO, RH + 1.89), d="X", g="XB", s="VDDIO", b="VDDIO", **OP)
+    mpo = c.mos_bare("MPO", at=(X_PO, RH + Y_PO), d="X", g="XB", s="VDDIO", b="VDDIO", **OP)
 
     # ---- wells, ThickGateOx, taps
     c.rect("NWell", -0.24, 1.75, 2.1, H - 1.75)                    # VDD well, the kit stdcell pattern
@@ -133,8 +137,13 @@ def define(c):
     R.via2(c, xg2, y_xb)
     R.hw(c, y_xb, X_N1, xg2, layer="Metal3")
     xgo = X_PO - 0.25
-    R.vw(c, xgo, y_xb, mpo.gates[1].center().y, layer="Metal3")
-    R.via12(c, xgo, mpo.gates[1].center().y, m1=(R.PAD, 0.21))
+    R.vw(c, xgo, y_xb, mpo.gates[1].center().y + 0.005, layer="Metal3")
+    # Via1 + Via2 on MPO's bottom gate bar, 0.005 above its centre, the Metal2 (M2.d area) extended upwards:
+    # 0.21 (kit M2.b) above the VDDIO bar, its Metal1 pad 0.18 (M1.b) below the MPO drain strips
+    yg = mpo.gates[1].center().y + 0.005
+    R.via1(c, xgo, yg, m1=(R.PAD, 0.21))
+    R.via2(c, xgo, yg)
+    c.rect("Metal2", xgo - R.PAD / 2, yg - R.PAD / 2, xgo + R.PAD / 2, yg - R.PAD / 2 + 0.5)
 
     # ---- XH: MN2 drain, MP2 drain, MP1 bottom bar (Metal3 at y 1.2)
     y_xh = 1.2

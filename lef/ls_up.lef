@@ -94,20 +94,20 @@ MACRO ls_up
       RECT 1.070 2.510 1.330 2.970 ;
       RECT 1.580 2.510 1.840 2.970 ;
       RECT 0.690 3.180 1.710 3.340 ;
-      RECT 8.905 4.345 9.195 4.370 ;
-      RECT 8.520 4.370 10.080 4.530 ;
-      RECT 8.905 4.530 9.195 4.555 ;
+      RECT 8.905 4.230 9.195 4.250 ;
+      RECT 8.520 4.250 10.080 4.410 ;
+      RECT 8.905 4.410 9.195 4.440 ;
       RECT 3.655 5.485 3.945 5.510 ;
       RECT 2.970 5.510 4.630 5.670 ;
       RECT 3.655 5.670 3.945 5.695 ;
-      RECT 8.390 4.740 8.650 6.600 ;
-      RECT 9.170 4.740 9.430 6.600 ;
-      RECT 9.950 4.740 10.210 6.600 ;
-      RECT 13.780 4.380 14.180 6.670 ;
+      RECT 8.390 4.620 8.650 6.480 ;
+      RECT 9.170 4.620 9.430 6.480 ;
+      RECT 9.950 4.620 10.210 6.480 ;
+      RECT 13.780 4.380 14.180 6.550 ;
       RECT 2.840 5.880 3.100 6.740 ;
       RECT 3.670 5.880 3.930 6.740 ;
       RECT 4.500 5.880 4.760 6.740 ;
-      RECT 8.520 6.810 10.080 6.970 ;
+      RECT 8.520 6.690 10.080 6.850 ;
       RECT 2.970 6.950 4.630 7.110 ;
     LAYER Metal2 ;
       RECT 2.825 -0.145 3.115 1.145 ;
@@ -138,7 +138,7 @@ MACRO ls_up
       RECT 1.565 2.595 1.855 3.925 ;
       RECT 13.935 1.855 14.225 3.580 ;
       RECT 14.160 3.580 14.225 3.925 ;
-      RECT 8.905 4.200 9.195 4.700 ;
+      RECT 8.905 4.190 9.195 4.690 ;
       RECT 8.375 3.980 8.665 5.125 ;
       RECT 9.935 3.980 10.225 5.125 ;
       RECT 3.655 1.655 3.945 5.735 ;
@@ -171,7 +171,7 @@ MACRO ls_up
       RECT 3.655 2.950 3.945 2.995 ;
       RECT 9.405 2.950 9.695 2.995 ;
       RECT 13.255 2.950 13.545 2.995 ;
-      RECT 8.905 2.950 9.195 4.595 ;
+      RECT 8.905 2.950 9.195 4.480 ;
       RECT 3.655 6.305 3.945 6.350 ;
       RECT 6.575 6.305 6.865 6.350 ;
       RECT 9.155 6.005 9.445 6.350 ;
