@@ -92,6 +92,7 @@ def header(b: Path, corner: str, cells=CELLS) -> str:
 .lib cornerMOShv.lib {corner}
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.include sg13g2_esd.lib
 {inc}
 .options klu rshunt=1e10 method=gear
 """
@@ -238,6 +239,7 @@ def op_deck(b: Path, corner: str, vio: float, netlists: dict) -> str:
     return f"""* written by sim/lvds_c_bench.py (op)
 .lib cornerMOShv.lib {corner}
 .lib cornerRES.lib res_typ
+.include sg13g2_esd.lib
 {nl}
 .options klu rshunt=1e10
 VDD VDDIO 0 {vio:g}
