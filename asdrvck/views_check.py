@@ -3,7 +3,7 @@ GDS, and every view of a cell names the same pins.
 
     python -m asdrvck.views_check [CELL...] [--build-dir build/views]      (make views-check)
 
-Three checks per cell; each finding is one line naming the cell, the view and the place:
+Four checks per cell; each finding is one line naming the cell, the view and the place:
 
 1. regen   lef/<cell>.lef equals the LEF that `asdrvck build cells/<cell>.py` writes now, byte for byte (the build
            writes no date or tool version into the LEF, so no normalisation is applied).
@@ -18,6 +18,9 @@ Three checks per cell; each finding is one line naming the cell, the view and th
            area). Every view that exists must equal the LEF pins. A missing LEF, Verilog module or schematic is a
            finding (the caller may excuse schematics still being drawn); Liberty covers only the cells it
            characterises, so a cell absent from lib/ is listed, not a finding.
+4. covers  the LEF shows a router every GDS shape on the layers it routes and cuts through (Metal1..TopMetal2,
+           Via1..TopVia2): each lies under an OBS rect or a PIN rect of its own net on the same layer
+           (lef_covers_gds; reports/rowblock.md: what a router does near shapes its LEF view lacks).
 
 Exit 0 when every check is clean, 1 with findings, 2 on bad input.
 """
@@ -176,6 +179,54 @@ def lef_vs_gds(gds: Path, lef: Path, cell: str) -> list[str]:
     return out
 
 
+def lef_covers_gds(gds: Path, lef: Path, cell: str, layers=tuple(METAL_STACK)) -> list[str]:
+    """Findings of check 4 (empty when the LEF shows a router every shape of the cell on `layers`).
+
+    Every GDS shape of the cell (top cell and subcells, flat) on a routing or cut layer a router uses (Metal1 ...
+    TopMetal2, Via1 ... TopVia2) must lie under LEF rectangles of the same layer: an OBS, or a PIN whose name is
+    the net of that shape. A shape outside both is invisible to a router, which may put its own wire or via on or
+    beside it (a short, or a spacing/via-size fault in the merged GDS); a PIN over metal of another net lets the
+    router connect that net to the pin."""
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cell)
+    if top is None:
+        return [f"{gds}: no cell {cell}"]
+    macro = read_lef(lef).macros.get(cell)
+    if macro is None:
+        return [f"{lef}: no MACRO {cell}"]
+    con = Connectivity(ly, top)
+    out = []
+    for layer in layers:
+        drawn = kdb.Region(top.begin_shapes_rec(_li(ly, layer))).merged()
+        if drawn.is_empty():
+            continue
+        cover = kdb.Region()
+        for lay, x1, y1, x2, y2 in macro.obs:
+            if lay == layer:
+                cover.insert(kdb.DBox(x1, y1, x2, y2).to_itype(DBU))
+        for pin in macro.pins.values():
+            for lay, x1, y1, x2, y2 in pin.rects:
+                if lay != layer:
+                    continue
+                box = kdb.DBox(x1, y1, x2, y2)
+                cover.insert(box.to_itype(DBU))
+                # every drawn piece under the pin rect must be on the pin's net
+                for piece in (drawn & kdb.Region(box.to_itype(DBU))).each():
+                    p = piece.bbox().center().to_dtype(DBU)
+                    if not piece.inside(piece.bbox().center()):
+                        p = next(piece.each_point_hull()).to_dtype(DBU)
+                    names = con.names(con.net_at(layer, p))
+                    if pin.name not in names:
+                        out.append(f"LEF pin {pin.name} {layer} {_fmt_box(box)} lies over GDS {layer} of net "
+                                   f"{'/'.join(sorted(names)) if names else '(no label)'} at "
+                                   f"{_fmt_box(piece.bbox().to_dtype(DBU))}")
+        for piece in (drawn - cover.merged()).each():
+            out.append(f"GDS {layer} {_fmt_box(piece.bbox().to_dtype(DBU))} is under no LEF rect on {layer} "
+                       f"(neither a PIN nor an OBS)")
+    return out
+
+
 # ------------------------------------------------------------------------------------------ 3. pin names per view
 
 def _preprocess_power(text: str) -> str:
@@ -306,7 +357,7 @@ def shipped_cells(root: Path = ROOT) -> list[str]:
 
 
 def check_cell(cell: str, build_dir: Path, root: Path = ROOT, excuse_schematic=False, built=None) -> CellViews:
-    """All three checks on one cell; `built` is the build() result (else the cell is built into build_dir)."""
+    """All four checks on one cell; `built` is the build() result (else the cell is built into build_dir)."""
     from .build import build
     if built is None:
         built = build(root / "cells" / f"{cell}.py", build_dir)
@@ -315,6 +366,8 @@ def check_cell(cell: str, build_dir: Path, root: Path = ROOT, excuse_schematic=F
         cv.add("regen", f"{cell}: {f}")
     for f in lef_vs_gds(Path(built["gds"]), Path(built["lef"]), cell):
         cv.add("lefgds", f"{cell} (built): {f}")
+    for f in lef_covers_gds(Path(built["gds"]), Path(built["lef"]), cell):
+        cv.add("covers", f"{cell} (built): {f}")
     committed = root / "lef" / f"{cell}.lef"
     if committed.exists():
         try:

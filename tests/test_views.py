@@ -1,5 +1,6 @@
 """Views agree (issue 7 section 4), asdrvck/views_check.py: committed LEF = rebuilt LEF, LEF pins on their metal in
-the GDS and every GDS pin in the LEF, and the same pin names in LEF, Verilog, schematic and Liberty, per cell."""
+the GDS and every GDS pin in the LEF, the same pin names in LEF, Verilog, schematic and Liberty, and every GDS shape
+on a routing or cut layer under a LEF OBS or a PIN of its own net (issue 8, reports/rowblock.md), per cell."""
 from __future__ import annotations
 
 import re
@@ -7,6 +8,7 @@ import re
 import pytest
 
 from asdrvck import views_check as vc
+from asdrvck.build import METAL_STACK, METALS
 from conftest import ROOT, SIGNOFF_CELLS
 from test_schematics import SCHEMATICS_PENDING
 
@@ -41,6 +43,25 @@ def test_pins_agree_across_views(name):
     Verilog module or schematic (unless in SCHEMATICS_PENDING) fails."""
     cv = vc.check_ports(name, ROOT, excuse_schematic=name in SCHEMATICS_PENDING)
     assert cv.findings == [], cv.views
+
+
+CUTS = tuple(l for l in METAL_STACK if l not in METALS)
+
+
+@pytest.mark.parametrize("name", SIGNOFF_CELLS)
+def test_lef_covers_every_gds_metal(built_cells, name):
+    """A router sees every Metal1..TopMetal2 shape of the cell: under an OBS, or a PIN of the shape's own net."""
+    b = built_cells[name]
+    assert vc.lef_covers_gds(b["gds"], b["lef"], name, layers=METALS) == []
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="asdrvck/build.py lef_text writes OBS for the metals only, no Via1..TopVia2 "
+                   "OBS: the change is outside the rowblock task (reports/rowblock.md); strict, so it fails once fixed")
+@pytest.mark.parametrize("name", SIGNOFF_CELLS)
+def test_lef_covers_every_gds_cut(built_cells, name):
+    """A router sees every Via1..TopVia2 cut of the cell (an OBS on the cut layer, or a PIN of its net)."""
+    b = built_cells[name]
+    assert vc.lef_covers_gds(b["gds"], b["lef"], name, layers=CUTS) == []
 
 
 def test_every_liberty_cell_is_a_shipped_cell():
@@ -112,3 +133,33 @@ def test_liberty_reader_and_area(tmp_path):
     text = "\n".join(t for _, t in cv.findings)
     assert "liberty:x.lib pins differ from LEF: only in liberty:x.lib ['EXTRA']" in text
     assert "area 1000.0 is not the LEF SIZE area 14400" in text
+
+
+def test_lef_obs_rect_removed_is_found(built_cells, tmp_path):
+    """A copy of ls_up's LEF with its first Metal2 OBS rect removed: that metal is reported, nothing else."""
+    b = built_cells["ls_up"]
+    text = b["lef"].read_text()
+    m = re.search(r"^  OBS\n.*?^    LAYER Metal2 ;\n(\s+RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;\n)", text,
+                  re.M | re.S)
+    assert m, "ls_up's LEF has no Metal2 OBS"
+    bad = tmp_path / "ls_up.lef"
+    bad.write_text(text[:m.start(1)] + text[m.end(1):])
+    x1, y1, x2, y2 = (float(m.group(i)) for i in range(2, 6))
+    f = vc.lef_covers_gds(b["gds"], bad, "ls_up", layers=METALS)
+    assert f == [f"GDS Metal2 ({x1:.3f},{y1:.3f};{x2:.3f},{y2:.3f}) is under no LEF rect on Metal2 "
+                 "(neither a PIN nor an OBS)"], f
+    assert vc.lef_covers_gds(b["gds"], b["lef"], "ls_up", layers=METALS) == []
+
+
+def test_lef_pin_over_another_net_is_found(built_cells, tmp_path):
+    """A copy of ls_up's LEF with the names of pins A and X swapped: each pin lies over the other net's Metal2."""
+    b = built_cells["ls_up"]
+    text = b["lef"].read_text()
+    swapped = re.sub(r"^(  (?:PIN|END) )(A|X)$", lambda m: m.group(1) + {"A": "X", "X": "A"}[m.group(2)], text,
+                     flags=re.M)
+    assert swapped != text
+    bad = tmp_path / "ls_up.lef"
+    bad.write_text(swapped)
+    f = vc.lef_covers_gds(b["gds"], bad, "ls_up", layers=METALS)
+    assert any(s.startswith("LEF pin A Metal2") and "of net X at" in s for s in f), f
+    assert any(s.startswith("LEF pin X Metal2") and "of net A at" in s for s in f), f
