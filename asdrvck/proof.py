@@ -245,7 +245,16 @@ def prbs7(n=127, seed=0x7F) -> list[int]:
 # 1.8 Vpp: context). hybrid_tx: the same slices, 10 ns (the paper's hybrid waveform, Fig. 9, is 20 MHz).
 # lvds_tx: 1 Gb/s. Faster rates were not searched.
 EYE = dict(eye_vm=dict(ui=10e-9), eye_hyb=dict(ui=10e-9), eye_lvds=dict(ui=1e-9))
+EYE_STATED = {b: dict(e) for b, e in EYE.items()}   # the rates the report states (--eye-ui overrides EYE for a run)
 EYE_LEAD = 8      # bits before the PRBS period (settling), not folded into the eye
+
+
+def run_name(bench: str) -> str:
+    """The run folder of a bench: <bench>, or <bench>@<rate>Mbps for an eye at another rate than the stated one
+    (--eye-ui: a rate search; collect() reads only the stated-rate folders)."""
+    if bench in EYE and EYE[bench]["ui"] != EYE_STATED[bench]["ui"]:
+        return f"{bench}@{1 / EYE[bench]['ui'] / 1e6:g}Mbps"
+    return bench
 
 
 def prbs_inc(ui: float, edge: float) -> str:
@@ -266,7 +275,7 @@ def run_one(job) -> dict:
     bench, variant, corner, build, D = job
     B = BENCHES[bench]
     net = netlist(build, B["cell"], variant)
-    run = build / "proof" / "runs" / bench / f"{variant}_{corner_name(corner)}"
+    run = build / "proof" / "runs" / run_name(bench) / f"{variant}_{corner_name(corner)}"
     if run.exists():
         shutil.rmtree(run)
     run.mkdir(parents=True)
@@ -791,7 +800,22 @@ def main(argv=None):
     ap.add_argument("--note", default="", help="a line for the report header (e.g. the scope of this sweep)")
     ap.add_argument("--collect", type=float, default=None, metavar="SECONDS",
                     help="no runs: re-read the run folders of an earlier sweep (give its wall time) and report")
+    ap.add_argument("--eye-ui", action="append", default=[], metavar="BENCH=SECONDS",
+                    help="run an eye bench at another UI than EYE states (a rate search; with --report '' only; "
+                         "runs in <build>/proof/runs/<bench>@<rate>Mbps)")
+    ap.add_argument("--eye-png", action="store_true",
+                    help="write docs/eye_<lane>.png of this run's eyes also with --report '' (the report block is "
+                         "then left as it is: e.g. when only some rows are re-measured)")
     a = ap.parse_args(argv)
+    if a.eye_png and a.eye_ui:
+        ap.error("--eye-png: the PNGs show the stated rates only (no --eye-ui)")
+    for kv in a.eye_ui:
+        b, _, ui = kv.partition("=")
+        if b not in EYE or not ui:
+            ap.error(f"--eye-ui {kv}: BENCH=SECONDS with BENCH one of {sorted(EYE)}")
+        if a.report or a.collect is not None:
+            ap.error("--eye-ui: a rate search writes no report (give --report '') and has no --collect")
+        EYE[b]["ui"] = float(ui)
     t0 = time.time()
     if a.collect is not None:
         res, dt = collect(a.build_dir), a.collect
@@ -804,6 +828,7 @@ def main(argv=None):
     print(text)
     if a.report:
         splice(Path(a.report), text)
+    if a.report or a.eye_png:
         eye_png(res, ROOT / "docs")
     return 0 if all(r.get("ok", True) for r in rows) else 1
 
