@@ -29,6 +29,31 @@ Measured, IN -> OUT rise / fall (50 %-50 %), OUTB in brackets:
   VDDIO charge per cycle (tt): 0.97 pC (3.2 pJ), of which 0.33 pC charges the two 50 fF loads; the rest is the
   latch contention and internal nodes. Static VDDIO current 5-80 pA (tt to ff).
 
+Measure 7 after extraction (reports/proof.md; re-measured 2026-12-16, `python -m asdrvck.proof lshift --build-dir
+build/hF --variants sch,magic,kpex --reduced --report ''`): OUT OF BAND, and not mendable by resizing in this layout.
+  tt worse-edge delay sch / Magic R+C / kpex C: 0.430 / 0.822 / 0.769 ns at 10 fF (band: kit LevelUp 0.632),
+  0.473 / 0.863 / 0.811 at 50 fF (kit 0.753); energy per transition 1.202 / 2.401 / 2.199 pJ at 10 fF (band
+  2 x kit = 0.798), 1.623 / 2.822 / 2.616 pJ at 50 fF (1.144). ss and ff: out the same way (the proof table).
+  Where it goes: Magic node C (all C on the net, build/hF/pex/lshift/lshift.magic_rc.spice) X 24.7, XB 23.4,
+  Y 16.1, YB 16.3, OUT 33.9, OUTB 33.9, INB 26.4 fF - the tall columns (nmos row y 47, pmos row y 79, OUT up to
+  the core edge at y 180) under the Metal4 rail bands. sim/lshift_sizing.py (this netlist with lumped node C;
+  with the Magic figures it gives 0.810 ns / 2.676 pJ at 50 fF against Magic's 0.863 / 2.822) splits the energy
+  per VDDIO stage, 50 fF, pJ per transition: schematic: outputs 0.681 (the two loads alone 0.545), latch 0.559,
+  buffers 0.352, VDD 0.031; with the node C: outputs 1.082, latch 0.981, buffers 0.563, VDD 0.050. The band
+  leaves 1.144 - 0.545 = 0.60 pJ for everything but the loads; the schematic alone spends 1.08.
+  What limits it (sim/lshift_sizing.py, tt): with devices this builder can draw (Cell.mos: nf >= 2, every finger
+  >= 1.0 um) even the leanest kit-style cell without the buffers (`--topo direct --wpd 8 --wld 2 --lld 0.6 --won 2
+  --wop 2`) and NO wiring C is out on energy: 0.512 / 0.594 ns, 0.802 / 1.212 pJ at 10 / 50 fF; longer loads
+  (2 x 1.0 / 2.0) only add gate C (1.452 / 1.599 ns, 1.573 pJ with 7 fF per node). A point inside every band at
+  tt, ss and ff exists only with single narrow fingers and a compact layout: `--topo direct --wpd 8 --wld 0.5
+  --ngld 1 --lld 0.45 --won 1.5 --wop 1.5 --ngo 1 --wpi 4.75 --wni 2.75` (loads 0.5 / 0.45, output inverters
+  1.5 / 1.5 um, one finger each, as the kit's LevelUp) with at most 7 fF on X/XB, 8 fF on OUT/OUTB, 6 fF on INB:
+  tt 0.616 / 0.748 ns, 0.640 / 1.064 pJ; ss 0.960 / 1.160 ns, 0.511 / 0.855 pJ; ff 0.425 / 0.521 ns,
+  0.793 / 1.299 pJ (bands tt 0.632 / 0.753, 0.798 / 1.144; ss 0.991 / 1.179, 0.595 / 0.883; ff 0.440 / 0.527,
+  1.042 / 1.443). At 10 / 12 / 10 fF it is out again (0.706 / 0.841 ns, 1.164 pJ at 50 fF); with today's node C
+  1.127 / 1.266 ns, 1.657 pJ. So a redraw needs ls_up-style bare devices with own taps (Cell.mos_bare) and all
+  hv devices within a few um of the core-edge pins; not done here.
+
 Layout: hv nmos in a row under the middle VSSIO band, hv pmos in a row under the lower VDDIO band, one column per
 nmos/pmos pair (x: OUT 12, Y 23.2, X 34.4, XB 45.6, YB 56.8, OUTB 68); the lv inverter under the VDD (pmos) and VSS (nmos)
 Metal4 bands at x = 28.8. Every device has one terminal on a supply: its two outer diffusion strips go straight up

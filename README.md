@@ -90,7 +90,7 @@ narrowest cross-section or fewest cuts that cannot carry it. `make density`, fin
 | `bias` | IREF (100 µA) → VBP/VBN for `lvds_tx` on the same bias slots; its VBN is the open-loop option (V_OS 1.56–1.79 V); with `lvds_cmfb` the common mode is regulated | DRC/LVS clean |
 | `lvds_cmfb` | common-mode feedback beside `lvds_tx`: rppd sense pair on OUTP/OUTN, own 1.25 V reference (IREF copy × rppd), PMOS pair → lvds_tx's VBN; V_OS 1.240–1.286 V, \|V_OD\| 339–357 mV after Magic R+C extraction over MOS corners × VDDIO 3.0–3.6 V (reports/proof.md, tests/test_lvds_bias.py) | DRC/LVS clean |
 | `bias_aux` | from bias's VBP: VBNEA for `vm_ea_p` (1:4 replica of its tail, 344–366 µA of the 372 µA asked) and VCM for `lvds_c` (open-loop replica follower over a divider) | DRC/LVS clean |
-| `lshift` | 1.2 V → 3.3 V level shifter (lv inverter, hv latch, buffers, OUT/OUTB), pad pitch; `ls_up` does the same job in a core row in 131 µm² | DRC/LVS clean |
+| `lshift` | 1.2 V → 3.3 V level shifter (lv inverter, hv latch, buffers, OUT/OUTB), pad pitch; `ls_up` does the same job in a core row in 131 µm². Against the kit's LevelUp (proof Measure 7) out of band after extraction: tt Magic R+C worse edge 0.82 / 0.86 ns at 10 / 50 fF (kit 0.63 / 0.75), 2.40 / 2.82 pJ per transition (band 2 × kit: 0.80 / 1.14); the limit (wiring C of the tall columns, ≥ 1 µm fingers) and a sizing that fits: cells/lshift.py, `sim/lshift_sizing.py` | DRC/LVS clean; Measure 7 out of band |
 | `ls_up` | 1.2 V → 3.3 V level shifter, core row cell (CoreSite, double height 7.56 µm, 17.28 µm wide), VDDIO on an in-cell Metal2 bar; tt 10 fF 0.33/0.61 ns vs kit LevelUp 0.53/0.62 ns (schematic netlist, reports/ls_row.md) | DRC clean alone and in a row between kit stdcells, LVS clean |
 | `ls_dn` | 3.3 V → 1.2 V level shifter, core row cell (6.24 × 7.56 µm), hv inverter then lv inverter on VDD | DRC clean alone and in a row, LVS clean |
 | `vm_driver` | lane (cell of cells, 10 slots = 800 µm, CLASS PAD OUTPUT): paper Fig. 4 voltage-mode driver from instances of `vm_ea_p`, `vm_ea`, `vm_slice` ×2 each, `rterm_rppd`, `vm_fb` and two `vm_pad` (PADP/PADN pad pins with the kit ESD) (R = 1 kΩ ×2, V_C = VDDIO/2 divider 2 × 10 kΩ), Metal3 routing over y 150–176 | DRC clean, kit LVS + netgen match vs its hierarchical schematic |
