@@ -44,14 +44,16 @@ build/hF --variants sch,magic,kpex --reduced --report ''`): OUT OF BAND, and not
   What limits it (sim/lshift_sizing.py, tt): with devices this builder can draw (Cell.mos: nf >= 2, every finger
   >= 1.0 um) even the leanest kit-style cell without the buffers (`--topo direct --wpd 8 --wld 2 --lld 0.6 --won 2
   --wop 2`) and NO wiring C is out on energy: 0.512 / 0.594 ns, 0.802 / 1.212 pJ at 10 / 50 fF; longer loads
-  (2 x 1.0 / 2.0) only add gate C (1.452 / 1.599 ns, 1.573 pJ with 7 fF per node). A point inside every band at
-  tt, ss and ff exists only with single narrow fingers and a compact layout: `--topo direct --wpd 8 --wld 0.5
-  --ngld 1 --lld 0.45 --won 1.5 --wop 1.5 --ngo 1 --wpi 4.75 --wni 2.75` (loads 0.5 / 0.45, output inverters
-  1.5 / 1.5 um, one finger each, as the kit's LevelUp) with at most 7 fF on X/XB, 8 fF on OUT/OUTB, 6 fF on INB:
-  tt 0.616 / 0.748 ns, 0.640 / 1.064 pJ; ss 0.960 / 1.160 ns, 0.511 / 0.855 pJ; ff 0.425 / 0.521 ns,
-  0.793 / 1.299 pJ (bands tt 0.632 / 0.753, 0.798 / 1.144; ss 0.991 / 1.179, 0.595 / 0.883; ff 0.440 / 0.527,
-  1.042 / 1.443). At 10 / 12 / 10 fF it is out again (0.706 / 0.841 ns, 1.164 pJ at 50 fF); with today's node C
-  1.127 / 1.266 ns, 1.657 pJ. So a redraw needs ls_up-style bare devices with own taps (Cell.mos_bare) and all
+  (2 x 1.0 / 2.0) only add gate C (1.452 / 1.599 ns, 1.573 pJ with 7 fF per node). A point inside every band
+  exists only with single narrow fingers and a compact layout: `--topo direct --wpd 8 --wld 0.6 --ngld 1 --lld 0.45
+  --won 1.5 --wop 1.5 --ngo 1 --wpi 4.75 --wni 2.75 --cx 7 --co 8 --cinb 6` (loads 0.6 / 0.45 and output
+  inverters 1.5 / 1.5 um, one finger each, as the kit's LevelUp; pull-downs 2 x 4.0 / 0.45; lv inverter 4.75 /
+  2.75 um) is in band at all 11 corners of the proof sweep (one run per `--corner` tt ss ff mos_ss mos_ff mos_sf
+  mos_fs vio_2.97 vio_3.63 temp_m40 temp_125): tt 0.577 / 0.702 ns, 0.649 / 1.075 pJ at 10 / 50 fF; tightest margins
+  1.1 % on energy (VDDIO 2.97 V, 50 fF: 0.865 vs 0.875 pJ) and 3.5 % on delay (-40 C, 50 fF: 0.611 vs 0.633 ns).
+  That needs at most 7 fF on X and XB, 8 fF on OUT and OUTB, 6 fF on INB: at 10 / 12 / 10 fF it is out again
+  (tt 0.660 / 0.787 ns, 1.176 pJ at 50 fF), with today's node C far out (the 0.5 um-load variant: 1.127 /
+  1.266 ns, 1.657 pJ). So a redraw needs ls_up-style bare devices with own taps (Cell.mos_bare) and all
   hv devices within a few um of the core-edge pins; not done here.
 
 Layout: hv nmos in a row under the middle VSSIO band, hv pmos in a row under the lower VDDIO band, one column per

@@ -29,7 +29,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from asdrvck import proof  # noqa: E402
 
-CORNERS = {"tt": ("tt", 3.3, 27), "ss": ("ss", 2.97, 125), "ff": ("ff", 3.63, -40)}
+# the corners of asdrvck.proof's lshift bench (mos, VDDIO, temperature): nominal, the two combined extremes (named
+# ss / ff here), and one factor at a time
+CORNERS = {"tt": ("tt", 3.3, 27), "ss": ("ss", 2.97, 125), "ff": ("ff", 3.63, -40),
+           "mos_ss": ("ss", 3.3, 27), "mos_ff": ("ff", 3.3, 27), "mos_sf": ("sf", 3.3, 27), "mos_fs": ("fs", 3.3, 27),
+           "vio_2.97": ("tt", 2.97, 27), "vio_3.63": ("tt", 3.63, 27), "temp_m40": ("tt", 3.3, -40),
+           "temp_125": ("tt", 3.3, 125)}
 
 
 def dev(name, d, g, s, b, model, w, l, ng):
