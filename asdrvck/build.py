@@ -5,9 +5,11 @@ draws pins. The devices it places are the one source of truth for the reference 
 """
 from __future__ import annotations
 
+import functools
 import hashlib
 import importlib.util
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -855,8 +857,38 @@ def spice_netlist(cell: Cell) -> str:
     return _netlist(cell, "spice")
 
 
+def _cut_obs(drawn: kdb.Region, cut: str) -> kdb.Region:
+    """The OBS of a cut layer: every drawn cut, the gaps inside an array closed (one rectangle per array).
+
+    A gap is closed when it is at most the tech LEF's largest SPACING of the layer (the array spacing: Via1..Via4
+    0.29, TopVia1 0.42, TopVia2 1.06): a router's own cut in such a gap would need the cut width plus twice the
+    spacing, so the closed gaps hide no legal via position. The closing (grow, merge, shrink) keeps every cut."""
+    if drawn.is_empty():
+        return drawn
+    d = int(round(_cut_array_gap(cut) / DBU)) // 2
+    return (drawn.sized(d).merged().sized(-d) | drawn).merged()
+
+
+def _cut_array_gap(cut: str) -> float:
+    """The largest SPACING of cut layer `cut` in the kit's tech LEF (the spacing of a cut array)."""
+    return max(_cut_spacings(cut))
+
+
+@functools.lru_cache(None)
+def _cut_spacings(cut: str) -> tuple:
+    """Every SPACING value of cut layer `cut` in the kit's tech LEF (plain and ADJACENTCUTS), in file order."""
+    text = re.sub(r"#[^\n]*", "", tech.kit_path(tech.TECH_LEF).read_text())
+    m = re.search(rf"^\s*LAYER\s+{cut}\s*\n(.*?)^\s*END\s+{cut}\b", text, re.M | re.S)
+    if m is None or "CUT" not in re.findall(r"\bTYPE\s+(\w+)", m.group(1)):
+        raise BuildError(f"the tech LEF has no cut layer {cut}")
+    spacings = tuple(float(v) for v in re.findall(r"\bSPACING\s+([\d.]+)", m.group(1)))
+    if not spacings:
+        raise BuildError(f"the tech LEF gives no SPACING for cut layer {cut}")
+    return spacings
+
+
 def lef_text(cell: Cell) -> str:
-    """MACRO CLASS BLOCK with SIZE from the template, pins as drawn, OBS for all other metal."""
+    """MACRO CLASS BLOCK with SIZE from the template, pins as drawn, OBS for all other metal and every cut."""
     W, H = cell.width, cell.t.HEIGHT
     cls, sym, site = getattr(cell.t, 'LEF_CLASS', 'BLOCK'), "X Y", getattr(cell.t, "SITE", None)
     if cell.pad_nets:                          # a pad-ring IO cell: as the kit's signal pads
@@ -882,9 +914,12 @@ def lef_text(cell: Cell) -> str:
             pin_regions.setdefault(layer, kdb.Region()).insert(box.to_itype(DBU))
         out.append(f"  END {net}")
     out.append("  OBS")
-    for layer in METALS:
+    for layer in METAL_STACK:
         drawn = kdb.Region(cell.top.begin_shapes_rec(cell.li(layer))).merged()
-        obs = drawn - pin_regions.get(layer, kdb.Region())
+        if layer in METALS:
+            obs = drawn - pin_regions.get(layer, kdb.Region())
+        else:
+            obs = _cut_obs(drawn, layer)
         if obs.is_empty():
             continue
         out.append(f"    LAYER {layer} ;")

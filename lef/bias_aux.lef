@@ -288,6 +288,45 @@ MACRO bias_aux
       RECT 78.380 156.920 80.000 157.080 ;
       RECT 0.000 166.920 1.620 167.080 ;
       RECT 78.380 166.920 80.000 167.080 ;
+    LAYER Via1 ;
+      RECT 67.905 10.165 68.095 10.355 ;
+      RECT 59.905 12.415 60.095 12.605 ;
+      RECT 56.805 18.705 58.915 21.295 ;
+      RECT 69.085 18.705 71.195 21.295 ;
+      RECT 59.905 27.395 60.095 27.585 ;
+      RECT 67.905 29.645 68.095 29.835 ;
+      RECT 19.215 44.435 19.405 44.625 ;
+      RECT 20.595 44.435 20.785 44.625 ;
+      RECT 39.490 44.435 39.680 44.625 ;
+      RECT 40.320 44.435 40.510 44.625 ;
+      RECT 15.725 45.955 17.835 48.545 ;
+      RECT 36.275 45.955 38.385 48.545 ;
+      RECT 18.525 44.995 18.715 49.505 ;
+      RECT 19.905 44.995 20.095 49.505 ;
+      RECT 21.285 44.995 21.475 49.505 ;
+      RECT 39.075 44.995 39.265 49.505 ;
+      RECT 39.905 44.995 40.095 49.505 ;
+      RECT 40.735 44.995 40.925 49.505 ;
+      RECT 19.215 49.875 19.405 50.065 ;
+      RECT 20.595 49.875 20.785 50.065 ;
+      RECT 39.490 49.875 39.680 50.065 ;
+      RECT 40.320 49.875 40.510 50.065 ;
+      RECT 19.465 76.995 19.655 77.185 ;
+      RECT 20.345 76.995 20.535 77.185 ;
+      RECT 39.465 77.575 39.655 77.765 ;
+      RECT 40.345 77.575 40.535 77.765 ;
+      RECT 39.025 78.175 39.215 79.325 ;
+      RECT 39.905 78.175 40.095 79.325 ;
+      RECT 40.785 78.175 40.975 79.325 ;
+      RECT 19.025 77.695 19.215 79.805 ;
+      RECT 19.905 77.695 20.095 79.805 ;
+      RECT 20.785 77.695 20.975 79.805 ;
+      RECT 39.465 79.735 39.655 79.925 ;
+      RECT 40.345 79.735 40.535 79.925 ;
+      RECT 16.225 77.455 18.335 80.045 ;
+      RECT 41.665 77.455 43.775 80.045 ;
+      RECT 19.465 80.315 19.655 80.505 ;
+      RECT 20.345 80.315 20.535 80.505 ;
     LAYER Metal2 ;
       RECT 69.190 7.500 71.390 10.075 ;
       RECT 67.820 10.075 71.390 10.445 ;
@@ -326,6 +365,30 @@ MACRO bias_aux
       RECT 40.380 79.975 40.880 80.265 ;
       RECT 19.120 80.265 40.880 80.555 ;
       RECT 29.260 80.555 30.260 178.000 ;
+    LAYER Via2 ;
+      RECT 69.475 7.680 71.105 10.270 ;
+      RECT 63.905 18.185 64.095 19.815 ;
+      RECT 56.805 18.705 58.915 21.295 ;
+      RECT 69.085 18.705 71.195 21.295 ;
+      RECT 39.075 45.050 39.265 45.720 ;
+      RECT 40.735 45.050 40.925 45.720 ;
+      RECT 15.725 45.955 17.835 48.545 ;
+      RECT 36.275 45.955 38.385 48.545 ;
+      RECT 39.905 46.365 40.095 49.435 ;
+      RECT 18.525 44.995 18.715 49.505 ;
+      RECT 19.905 44.995 20.095 49.505 ;
+      RECT 21.285 44.995 21.475 49.505 ;
+      RECT 18.705 62.185 21.295 63.815 ;
+      RECT 58.945 66.695 61.055 68.805 ;
+      RECT 39.025 78.175 39.215 79.325 ;
+      RECT 39.905 78.175 40.095 79.325 ;
+      RECT 40.785 78.175 40.975 79.325 ;
+      RECT 19.025 77.695 19.215 79.805 ;
+      RECT 19.905 77.695 20.095 79.805 ;
+      RECT 20.785 77.695 20.975 79.805 ;
+      RECT 16.225 77.455 18.335 80.045 ;
+      RECT 41.665 77.455 43.775 80.045 ;
+      RECT 38.705 121.685 41.295 123.315 ;
     LAYER Metal3 ;
       RECT 69.190 7.500 71.390 10.445 ;
       RECT 56.610 18.500 59.110 21.500 ;
@@ -348,15 +411,112 @@ MACRO bias_aux
       RECT 41.470 77.250 43.970 80.250 ;
       RECT 39.850 46.185 40.150 121.500 ;
       RECT 38.500 121.500 41.500 123.500 ;
+    LAYER Via3 ;
+      RECT 69.475 7.680 71.105 10.270 ;
+      RECT 56.805 18.705 58.915 21.295 ;
+      RECT 69.085 18.705 71.195 21.295 ;
+      RECT 0.360 7.175 4.390 32.325 ;
+      RECT 75.610 7.175 79.640 32.325 ;
+      RECT 15.725 45.955 17.835 48.545 ;
+      RECT 36.275 45.955 38.385 48.545 ;
+      RECT 18.525 44.995 18.715 49.505 ;
+      RECT 21.285 44.995 21.475 49.505 ;
+      RECT 0.360 34.675 4.390 59.825 ;
+      RECT 75.610 34.675 79.640 59.825 ;
+      RECT 18.705 62.185 21.295 63.815 ;
+      RECT 58.945 66.695 61.055 68.805 ;
+      RECT 39.025 78.175 39.215 79.325 ;
+      RECT 40.785 78.175 40.975 79.325 ;
+      RECT 19.025 77.695 19.215 79.805 ;
+      RECT 20.785 77.695 20.975 79.805 ;
+      RECT 16.225 77.455 18.335 80.045 ;
+      RECT 41.665 77.455 43.775 80.045 ;
+      RECT 0.410 66.175 2.040 91.325 ;
+      RECT 77.960 66.175 79.590 91.325 ;
+      RECT 0.410 93.675 2.040 118.825 ;
+      RECT 77.960 93.675 79.590 118.825 ;
+      RECT 38.705 121.685 41.295 123.315 ;
+      RECT 0.360 126.065 4.390 133.935 ;
+      RECT 75.610 126.065 79.640 133.935 ;
+      RECT 3.175 140.125 4.325 155.675 ;
+      RECT 75.675 140.125 76.825 155.675 ;
+      RECT 0.410 156.625 2.040 157.775 ;
+      RECT 77.960 156.625 79.590 157.775 ;
     LAYER Metal4 ;
       RECT 18.500 62.000 21.500 64.000 ;
       RECT 38.500 121.500 41.500 123.500 ;
+    LAYER Via4 ;
+      RECT 2.185 7.655 3.815 31.845 ;
+      RECT 39.185 7.655 40.815 31.845 ;
+      RECT 76.185 7.655 77.815 31.845 ;
+      RECT 2.185 35.155 3.815 59.345 ;
+      RECT 39.185 35.155 40.815 59.345 ;
+      RECT 76.185 35.155 77.815 59.345 ;
+      RECT 18.705 62.185 21.295 63.815 ;
+      RECT 2.185 66.655 3.815 90.845 ;
+      RECT 39.185 66.655 40.815 90.845 ;
+      RECT 76.185 66.655 77.815 90.845 ;
+      RECT 2.185 94.155 3.815 118.345 ;
+      RECT 39.185 94.155 40.815 118.345 ;
+      RECT 76.185 94.155 77.815 118.345 ;
+      RECT 38.705 121.685 41.295 123.315 ;
+      RECT 2.185 126.785 3.815 133.215 ;
+      RECT 39.185 126.785 40.815 133.215 ;
+      RECT 76.185 126.785 77.815 133.215 ;
+      RECT 2.185 140.605 3.815 155.195 ;
+      RECT 39.185 140.605 40.815 155.195 ;
+      RECT 76.185 140.605 77.815 155.195 ;
+      RECT 2.185 162.805 3.815 177.395 ;
+      RECT 39.185 162.805 40.815 177.395 ;
+      RECT 76.185 162.805 77.815 177.395 ;
     LAYER Metal5 ;
       RECT 18.500 62.000 21.500 64.000 ;
       RECT 38.500 121.500 41.500 123.500 ;
+    LAYER TopVia1 ;
+      RECT 2.790 8.200 3.210 31.300 ;
+      RECT 39.790 8.200 40.210 31.300 ;
+      RECT 76.790 8.200 77.210 31.300 ;
+      RECT 2.790 35.700 3.210 58.800 ;
+      RECT 39.790 35.700 40.210 58.800 ;
+      RECT 76.790 35.700 77.210 58.800 ;
+      RECT 18.950 62.790 21.050 63.210 ;
+      RECT 2.790 67.200 3.210 90.300 ;
+      RECT 39.790 67.200 40.210 90.300 ;
+      RECT 76.790 67.200 77.210 90.300 ;
+      RECT 2.790 94.700 3.210 117.800 ;
+      RECT 39.790 94.700 40.210 117.800 ;
+      RECT 76.790 94.700 77.210 117.800 ;
+      RECT 38.950 122.290 41.050 122.710 ;
+      RECT 2.790 127.270 3.210 132.730 ;
+      RECT 39.790 127.270 40.210 132.730 ;
+      RECT 76.790 127.270 77.210 132.730 ;
+      RECT 2.790 141.230 3.210 156.770 ;
+      RECT 39.790 141.230 40.210 156.770 ;
+      RECT 76.790 141.230 77.210 156.770 ;
+      RECT 2.790 161.230 3.210 176.770 ;
+      RECT 39.790 161.230 40.210 176.770 ;
+      RECT 76.790 161.230 77.210 176.770 ;
     LAYER TopMetal1 ;
       RECT 18.500 62.000 21.500 64.000 ;
       RECT 38.500 121.500 41.500 123.500 ;
+    LAYER TopVia2 ;
+      RECT 2.550 10.480 3.450 29.020 ;
+      RECT 39.550 10.480 40.450 29.020 ;
+      RECT 76.550 10.480 77.450 29.020 ;
+      RECT 2.550 37.980 3.450 56.520 ;
+      RECT 39.550 37.980 40.450 56.520 ;
+      RECT 76.550 37.980 77.450 56.520 ;
+      RECT 19.550 62.550 20.450 63.450 ;
+      RECT 2.550 69.480 3.450 88.020 ;
+      RECT 39.550 69.480 40.450 88.020 ;
+      RECT 76.550 69.480 77.450 88.020 ;
+      RECT 2.550 96.980 3.450 115.520 ;
+      RECT 39.550 96.980 40.450 115.520 ;
+      RECT 76.550 96.980 77.450 115.520 ;
+      RECT 39.550 122.050 40.450 122.950 ;
+      RECT 2.550 128.570 3.450 131.430 ;
+      RECT 39.550 128.570 40.450 131.430 ;
+      RECT 76.550 128.570 77.450 131.430 ;
   END
 END bias_aux
 

@@ -333,6 +333,194 @@ MACRO hyb_isrc
       RECT 78.380 156.920 80.000 157.080 ;
       RECT 0.000 166.920 1.620 167.080 ;
       RECT 78.380 166.920 80.000 167.080 ;
+    LAYER Via1 ;
+      RECT 39.905 10.055 40.095 29.445 ;
+      RECT 47.720 40.935 47.910 41.125 ;
+      RECT 48.550 40.935 48.740 41.125 ;
+      RECT 49.380 40.935 49.570 41.125 ;
+      RECT 50.210 40.935 50.400 41.125 ;
+      RECT 51.040 40.935 51.230 41.125 ;
+      RECT 51.870 40.935 52.060 41.125 ;
+      RECT 52.700 40.935 52.890 41.125 ;
+      RECT 53.530 40.935 53.720 41.125 ;
+      RECT 54.360 40.935 54.550 41.125 ;
+      RECT 55.190 40.935 55.380 41.125 ;
+      RECT 56.020 40.935 56.210 41.125 ;
+      RECT 56.850 40.935 57.040 41.125 ;
+      RECT 57.680 40.935 57.870 41.125 ;
+      RECT 58.510 40.935 58.700 41.125 ;
+      RECT 59.340 40.935 59.530 41.125 ;
+      RECT 60.170 40.935 60.360 41.125 ;
+      RECT 61.000 40.935 61.190 41.125 ;
+      RECT 61.830 40.935 62.020 41.125 ;
+      RECT 62.660 40.935 62.850 41.125 ;
+      RECT 63.490 40.935 63.680 41.125 ;
+      RECT 44.505 48.455 46.615 51.045 ;
+      RECT 47.305 41.635 47.495 52.865 ;
+      RECT 48.135 41.635 48.325 52.865 ;
+      RECT 48.965 41.635 49.155 52.865 ;
+      RECT 49.795 41.635 49.985 52.865 ;
+      RECT 50.625 41.635 50.815 52.865 ;
+      RECT 51.455 41.635 51.645 52.865 ;
+      RECT 52.285 41.635 52.475 52.865 ;
+      RECT 53.115 41.635 53.305 52.865 ;
+      RECT 53.945 41.635 54.135 52.865 ;
+      RECT 54.775 41.635 54.965 52.865 ;
+      RECT 55.605 41.635 55.795 52.865 ;
+      RECT 56.435 41.635 56.625 52.865 ;
+      RECT 57.265 41.635 57.455 52.865 ;
+      RECT 58.095 41.635 58.285 52.865 ;
+      RECT 58.925 41.635 59.115 52.865 ;
+      RECT 59.755 41.635 59.945 52.865 ;
+      RECT 60.585 41.635 60.775 52.865 ;
+      RECT 61.415 41.635 61.605 52.865 ;
+      RECT 62.245 41.635 62.435 52.865 ;
+      RECT 63.075 41.635 63.265 52.865 ;
+      RECT 63.905 41.635 64.095 52.865 ;
+      RECT 47.720 53.375 47.910 53.565 ;
+      RECT 48.550 53.375 48.740 53.565 ;
+      RECT 49.380 53.375 49.570 53.565 ;
+      RECT 50.210 53.375 50.400 53.565 ;
+      RECT 51.040 53.375 51.230 53.565 ;
+      RECT 51.870 53.375 52.060 53.565 ;
+      RECT 52.700 53.375 52.890 53.565 ;
+      RECT 53.530 53.375 53.720 53.565 ;
+      RECT 54.360 53.375 54.550 53.565 ;
+      RECT 55.190 53.375 55.380 53.565 ;
+      RECT 56.020 53.375 56.210 53.565 ;
+      RECT 56.850 53.375 57.040 53.565 ;
+      RECT 57.680 53.375 57.870 53.565 ;
+      RECT 58.510 53.375 58.700 53.565 ;
+      RECT 59.340 53.375 59.530 53.565 ;
+      RECT 60.170 53.375 60.360 53.565 ;
+      RECT 61.000 53.375 61.190 53.565 ;
+      RECT 61.830 53.375 62.020 53.565 ;
+      RECT 62.660 53.375 62.850 53.565 ;
+      RECT 63.490 53.375 63.680 53.565 ;
+      RECT 32.505 41.635 32.695 52.865 ;
+      RECT 17.150 40.935 17.340 41.125 ;
+      RECT 17.980 40.935 18.170 41.125 ;
+      RECT 18.810 40.935 19.000 41.125 ;
+      RECT 19.640 40.935 19.830 41.125 ;
+      RECT 20.470 40.935 20.660 41.125 ;
+      RECT 21.300 40.935 21.490 41.125 ;
+      RECT 22.130 40.935 22.320 41.125 ;
+      RECT 22.960 40.935 23.150 41.125 ;
+      RECT 23.790 40.935 23.980 41.125 ;
+      RECT 24.620 40.935 24.810 41.125 ;
+      RECT 25.450 40.935 25.640 41.125 ;
+      RECT 26.280 40.935 26.470 41.125 ;
+      RECT 27.110 40.935 27.300 41.125 ;
+      RECT 27.940 40.935 28.130 41.125 ;
+      RECT 28.770 40.935 28.960 41.125 ;
+      RECT 29.600 40.935 29.790 41.125 ;
+      RECT 30.430 40.935 30.620 41.125 ;
+      RECT 31.260 40.935 31.450 41.125 ;
+      RECT 32.090 40.935 32.280 41.125 ;
+      RECT 33.385 48.455 35.495 51.045 ;
+      RECT 16.320 40.935 16.510 41.125 ;
+      RECT 16.320 53.375 16.510 53.565 ;
+      RECT 17.150 53.375 17.340 53.565 ;
+      RECT 17.980 53.375 18.170 53.565 ;
+      RECT 18.810 53.375 19.000 53.565 ;
+      RECT 19.640 53.375 19.830 53.565 ;
+      RECT 20.470 53.375 20.660 53.565 ;
+      RECT 21.300 53.375 21.490 53.565 ;
+      RECT 22.130 53.375 22.320 53.565 ;
+      RECT 22.960 53.375 23.150 53.565 ;
+      RECT 23.790 53.375 23.980 53.565 ;
+      RECT 24.620 53.375 24.810 53.565 ;
+      RECT 25.450 53.375 25.640 53.565 ;
+      RECT 26.280 53.375 26.470 53.565 ;
+      RECT 27.110 53.375 27.300 53.565 ;
+      RECT 27.940 53.375 28.130 53.565 ;
+      RECT 28.770 53.375 28.960 53.565 ;
+      RECT 29.600 53.375 29.790 53.565 ;
+      RECT 30.430 53.375 30.620 53.565 ;
+      RECT 31.260 53.375 31.450 53.565 ;
+      RECT 32.090 53.375 32.280 53.565 ;
+      RECT 15.905 41.635 16.095 52.865 ;
+      RECT 16.735 41.635 16.925 52.865 ;
+      RECT 17.565 41.635 17.755 52.865 ;
+      RECT 18.395 41.635 18.585 52.865 ;
+      RECT 19.225 41.635 19.415 52.865 ;
+      RECT 20.055 41.635 20.245 52.865 ;
+      RECT 20.885 41.635 21.075 52.865 ;
+      RECT 21.715 41.635 21.905 52.865 ;
+      RECT 22.545 41.635 22.735 52.865 ;
+      RECT 23.375 41.635 23.565 52.865 ;
+      RECT 24.205 41.635 24.395 52.865 ;
+      RECT 25.035 41.635 25.225 52.865 ;
+      RECT 25.865 41.635 26.055 52.865 ;
+      RECT 26.695 41.635 26.885 52.865 ;
+      RECT 27.525 41.635 27.715 52.865 ;
+      RECT 28.355 41.635 28.545 52.865 ;
+      RECT 29.185 41.635 29.375 52.865 ;
+      RECT 30.015 41.635 30.205 52.865 ;
+      RECT 30.845 41.635 31.035 52.865 ;
+      RECT 31.675 41.635 31.865 52.865 ;
+      RECT 30.725 9.435 30.915 9.625 ;
+      RECT 31.805 9.435 31.995 9.625 ;
+      RECT 32.885 9.435 33.075 9.625 ;
+      RECT 33.965 9.435 34.155 9.625 ;
+      RECT 35.045 9.435 35.235 9.625 ;
+      RECT 36.125 9.435 36.315 9.625 ;
+      RECT 37.205 9.435 37.395 9.625 ;
+      RECT 38.285 9.435 38.475 9.625 ;
+      RECT 39.365 9.435 39.555 9.625 ;
+      RECT 26.305 14.955 28.415 17.545 ;
+      RECT 29.105 10.055 29.295 29.445 ;
+      RECT 30.185 10.055 30.375 29.445 ;
+      RECT 31.265 10.055 31.455 29.445 ;
+      RECT 32.345 10.055 32.535 29.445 ;
+      RECT 33.425 10.055 33.615 29.445 ;
+      RECT 34.505 10.055 34.695 29.445 ;
+      RECT 35.585 10.055 35.775 29.445 ;
+      RECT 36.665 10.055 36.855 29.445 ;
+      RECT 37.745 10.055 37.935 29.445 ;
+      RECT 38.825 10.055 39.015 29.445 ;
+      RECT 29.645 9.435 29.835 9.625 ;
+      RECT 29.645 29.875 29.835 30.065 ;
+      RECT 30.725 29.875 30.915 30.065 ;
+      RECT 31.805 29.875 31.995 30.065 ;
+      RECT 32.885 29.875 33.075 30.065 ;
+      RECT 33.965 29.875 34.155 30.065 ;
+      RECT 35.045 29.875 35.235 30.065 ;
+      RECT 36.125 29.875 36.315 30.065 ;
+      RECT 37.205 29.875 37.395 30.065 ;
+      RECT 38.285 29.875 38.475 30.065 ;
+      RECT 39.365 29.875 39.555 30.065 ;
+      RECT 51.585 14.955 53.695 17.545 ;
+      RECT 40.985 10.055 41.175 29.445 ;
+      RECT 42.065 10.055 42.255 29.445 ;
+      RECT 43.145 10.055 43.335 29.445 ;
+      RECT 44.225 10.055 44.415 29.445 ;
+      RECT 45.305 10.055 45.495 29.445 ;
+      RECT 46.385 10.055 46.575 29.445 ;
+      RECT 47.465 10.055 47.655 29.445 ;
+      RECT 48.545 10.055 48.735 29.445 ;
+      RECT 49.625 10.055 49.815 29.445 ;
+      RECT 50.705 10.055 50.895 29.445 ;
+      RECT 41.525 9.435 41.715 9.625 ;
+      RECT 42.605 9.435 42.795 9.625 ;
+      RECT 43.685 9.435 43.875 9.625 ;
+      RECT 44.765 9.435 44.955 9.625 ;
+      RECT 45.845 9.435 46.035 9.625 ;
+      RECT 46.925 9.435 47.115 9.625 ;
+      RECT 48.005 9.435 48.195 9.625 ;
+      RECT 49.085 9.435 49.275 9.625 ;
+      RECT 50.165 9.435 50.355 9.625 ;
+      RECT 40.445 9.435 40.635 9.625 ;
+      RECT 40.445 29.875 40.635 30.065 ;
+      RECT 41.525 29.875 41.715 30.065 ;
+      RECT 42.605 29.875 42.795 30.065 ;
+      RECT 43.685 29.875 43.875 30.065 ;
+      RECT 44.765 29.875 44.955 30.065 ;
+      RECT 45.845 29.875 46.035 30.065 ;
+      RECT 46.925 29.875 47.115 30.065 ;
+      RECT 48.005 29.875 48.195 30.065 ;
+      RECT 49.085 29.875 49.275 30.065 ;
+      RECT 50.165 29.875 50.355 30.065 ;
     LAYER Metal2 ;
       RECT 38.500 2.500 41.500 4.500 ;
       RECT 39.500 4.500 40.500 9.385 ;
@@ -421,6 +609,77 @@ MACRO hyb_isrc
       RECT 65.960 178.000 66.180 180.000 ;
       RECT 66.200 47.750 78.800 178.000 ;
       RECT 78.780 178.000 79.040 180.000 ;
+    LAYER Via2 ;
+      RECT 38.705 2.685 41.295 4.315 ;
+      RECT 26.305 14.955 28.415 17.545 ;
+      RECT 51.585 14.955 53.695 17.545 ;
+      RECT 29.105 10.150 29.295 18.980 ;
+      RECT 31.265 10.150 31.455 18.980 ;
+      RECT 33.425 10.150 33.615 18.980 ;
+      RECT 35.585 10.150 35.775 18.980 ;
+      RECT 37.745 10.150 37.935 18.980 ;
+      RECT 39.905 10.150 40.095 18.980 ;
+      RECT 42.065 10.150 42.255 18.980 ;
+      RECT 44.225 10.150 44.415 18.980 ;
+      RECT 46.385 10.150 46.575 18.980 ;
+      RECT 48.545 10.150 48.735 18.980 ;
+      RECT 50.705 10.150 50.895 18.980 ;
+      RECT 30.185 20.520 30.375 29.350 ;
+      RECT 32.345 20.520 32.535 29.350 ;
+      RECT 34.505 20.520 34.695 29.350 ;
+      RECT 36.665 20.520 36.855 29.350 ;
+      RECT 38.825 20.520 39.015 29.350 ;
+      RECT 40.985 20.520 41.175 29.350 ;
+      RECT 43.145 20.520 43.335 29.350 ;
+      RECT 45.305 20.520 45.495 29.350 ;
+      RECT 47.465 20.520 47.655 29.350 ;
+      RECT 49.625 20.520 49.815 29.350 ;
+      RECT 16.735 41.570 16.925 46.560 ;
+      RECT 18.395 41.570 18.585 46.560 ;
+      RECT 20.055 41.570 20.245 46.560 ;
+      RECT 21.715 41.570 21.905 46.560 ;
+      RECT 23.375 41.570 23.565 46.560 ;
+      RECT 25.035 41.570 25.225 46.560 ;
+      RECT 26.695 41.570 26.885 46.560 ;
+      RECT 28.355 41.570 28.545 46.560 ;
+      RECT 30.015 41.570 30.205 46.560 ;
+      RECT 31.675 41.570 31.865 46.560 ;
+      RECT 48.135 41.570 48.325 46.560 ;
+      RECT 49.795 41.570 49.985 46.560 ;
+      RECT 51.455 41.570 51.645 46.560 ;
+      RECT 53.115 41.570 53.305 46.560 ;
+      RECT 54.775 41.570 54.965 46.560 ;
+      RECT 56.435 41.570 56.625 46.560 ;
+      RECT 58.095 41.570 58.285 46.560 ;
+      RECT 59.755 41.570 59.945 46.560 ;
+      RECT 61.415 41.570 61.605 46.560 ;
+      RECT 63.075 41.570 63.265 46.560 ;
+      RECT 33.385 48.455 35.495 51.045 ;
+      RECT 44.505 48.455 46.615 51.045 ;
+      RECT 15.905 47.940 16.095 52.930 ;
+      RECT 17.565 47.940 17.755 52.930 ;
+      RECT 19.225 47.940 19.415 52.930 ;
+      RECT 20.885 47.940 21.075 52.930 ;
+      RECT 22.545 47.940 22.735 52.930 ;
+      RECT 24.205 47.940 24.395 52.930 ;
+      RECT 25.865 47.940 26.055 52.930 ;
+      RECT 27.525 47.940 27.715 52.930 ;
+      RECT 29.185 47.940 29.375 52.930 ;
+      RECT 30.845 47.940 31.035 52.930 ;
+      RECT 32.505 47.940 32.695 52.930 ;
+      RECT 47.305 47.940 47.495 52.930 ;
+      RECT 48.965 47.940 49.155 52.930 ;
+      RECT 50.625 47.940 50.815 52.930 ;
+      RECT 52.285 47.940 52.475 52.930 ;
+      RECT 53.945 47.940 54.135 52.930 ;
+      RECT 55.605 47.940 55.795 52.930 ;
+      RECT 57.265 47.940 57.455 52.930 ;
+      RECT 58.925 47.940 59.115 52.930 ;
+      RECT 60.585 47.940 60.775 52.930 ;
+      RECT 62.245 47.940 62.435 52.930 ;
+      RECT 63.905 47.940 64.095 52.930 ;
+      RECT 5.325 47.915 13.675 60.585 ;
+      RECT 66.325 47.915 74.675 60.585 ;
     LAYER Metal3 ;
       RECT 38.500 2.500 41.500 4.500 ;
       RECT 26.110 14.750 28.610 17.750 ;
@@ -431,12 +690,96 @@ MACRO hyb_isrc
       RECT 44.310 48.250 46.810 51.250 ;
       RECT 5.200 47.750 32.700 60.750 ;
       RECT 47.300 47.750 74.800 60.750 ;
+    LAYER Via3 ;
+      RECT 38.705 2.685 41.295 4.315 ;
+      RECT 26.305 14.955 28.415 17.545 ;
+      RECT 51.585 14.955 53.695 17.545 ;
+      RECT 29.345 10.150 50.655 18.980 ;
+      RECT 0.360 7.175 4.390 32.325 ;
+      RECT 75.610 7.175 79.640 32.325 ;
+      RECT 33.385 48.455 35.495 51.045 ;
+      RECT 44.505 48.455 46.615 51.045 ;
+      RECT 0.360 34.675 4.390 59.825 ;
+      RECT 75.610 34.675 79.640 59.825 ;
+      RECT 0.410 66.175 2.040 91.325 ;
+      RECT 77.960 66.175 79.590 91.325 ;
+      RECT 0.410 93.675 2.040 118.825 ;
+      RECT 77.960 93.675 79.590 118.825 ;
+      RECT 0.360 126.065 4.390 133.935 ;
+      RECT 75.610 126.065 79.640 133.935 ;
+      RECT 3.175 140.125 4.325 155.675 ;
+      RECT 75.675 140.125 76.825 155.675 ;
+      RECT 0.410 156.625 2.040 157.775 ;
+      RECT 77.960 156.625 79.590 157.775 ;
     LAYER Metal4 ;
       RECT 38.500 2.500 41.500 4.500 ;
+    LAYER Via4 ;
+      RECT 38.705 2.685 41.295 4.315 ;
+      RECT 2.185 7.655 3.815 31.845 ;
+      RECT 39.185 7.655 40.815 31.845 ;
+      RECT 76.185 7.655 77.815 31.845 ;
+      RECT 2.185 35.155 3.815 59.345 ;
+      RECT 39.185 35.155 40.815 59.345 ;
+      RECT 76.185 35.155 77.815 59.345 ;
+      RECT 2.185 66.655 3.815 90.845 ;
+      RECT 39.185 66.655 40.815 90.845 ;
+      RECT 76.185 66.655 77.815 90.845 ;
+      RECT 2.185 94.155 3.815 118.345 ;
+      RECT 39.185 94.155 40.815 118.345 ;
+      RECT 76.185 94.155 77.815 118.345 ;
+      RECT 2.185 126.785 3.815 133.215 ;
+      RECT 39.185 126.785 40.815 133.215 ;
+      RECT 76.185 126.785 77.815 133.215 ;
+      RECT 2.185 140.605 3.815 155.195 ;
+      RECT 39.185 140.605 40.815 155.195 ;
+      RECT 76.185 140.605 77.815 155.195 ;
+      RECT 2.185 162.805 3.815 177.395 ;
+      RECT 39.185 162.805 40.815 177.395 ;
+      RECT 76.185 162.805 77.815 177.395 ;
     LAYER Metal5 ;
       RECT 38.500 2.500 41.500 4.500 ;
+    LAYER TopVia1 ;
+      RECT 38.950 3.290 41.050 3.710 ;
+      RECT 2.790 8.200 3.210 31.300 ;
+      RECT 39.790 8.200 40.210 31.300 ;
+      RECT 76.790 8.200 77.210 31.300 ;
+      RECT 2.790 35.700 3.210 58.800 ;
+      RECT 39.790 35.700 40.210 58.800 ;
+      RECT 76.790 35.700 77.210 58.800 ;
+      RECT 2.790 67.200 3.210 90.300 ;
+      RECT 39.790 67.200 40.210 90.300 ;
+      RECT 76.790 67.200 77.210 90.300 ;
+      RECT 2.790 94.700 3.210 117.800 ;
+      RECT 39.790 94.700 40.210 117.800 ;
+      RECT 76.790 94.700 77.210 117.800 ;
+      RECT 2.790 127.270 3.210 132.730 ;
+      RECT 39.790 127.270 40.210 132.730 ;
+      RECT 76.790 127.270 77.210 132.730 ;
+      RECT 2.790 141.230 3.210 156.770 ;
+      RECT 39.790 141.230 40.210 156.770 ;
+      RECT 76.790 141.230 77.210 156.770 ;
+      RECT 2.790 161.230 3.210 176.770 ;
+      RECT 39.790 161.230 40.210 176.770 ;
+      RECT 76.790 161.230 77.210 176.770 ;
     LAYER TopMetal1 ;
       RECT 38.500 2.500 41.500 4.500 ;
+    LAYER TopVia2 ;
+      RECT 39.550 3.050 40.450 3.950 ;
+      RECT 2.550 10.480 3.450 29.020 ;
+      RECT 39.550 10.480 40.450 29.020 ;
+      RECT 76.550 10.480 77.450 29.020 ;
+      RECT 2.550 37.980 3.450 56.520 ;
+      RECT 39.550 37.980 40.450 56.520 ;
+      RECT 76.550 37.980 77.450 56.520 ;
+      RECT 2.550 69.480 3.450 88.020 ;
+      RECT 39.550 69.480 40.450 88.020 ;
+      RECT 76.550 69.480 77.450 88.020 ;
+      RECT 2.550 96.980 3.450 115.520 ;
+      RECT 39.550 96.980 40.450 115.520 ;
+      RECT 76.550 96.980 77.450 115.520 ;
+      RECT 2.550 128.570 3.450 131.430 ;
+      RECT 39.550 128.570 40.450 131.430 ;
+      RECT 76.550 128.570 77.450 131.430 ;
   END
 END hyb_isrc
 

@@ -72,6 +72,31 @@ MACRO ls_dn
       RECT 3.920 4.620 4.180 5.980 ;
       RECT 4.700 4.620 4.960 5.980 ;
       RECT 3.270 6.190 4.830 6.350 ;
+    LAYER Via1 ;
+      RECT 0.835 -0.095 1.025 0.095 ;
+      RECT 1.855 -0.095 2.045 0.095 ;
+      RECT 3.125 -0.095 3.315 0.095 ;
+      RECT 4.785 -0.095 4.975 0.095 ;
+      RECT 5.665 -0.095 5.855 0.095 ;
+      RECT 0.835 1.055 1.025 1.245 ;
+      RECT 1.345 1.055 1.535 1.245 ;
+      RECT 1.855 1.055 2.045 1.245 ;
+      RECT 3.125 1.105 3.315 1.295 ;
+      RECT 4.785 1.105 4.975 1.295 ;
+      RECT 3.955 1.305 4.145 1.495 ;
+      RECT 1.825 1.825 2.015 2.015 ;
+      RECT 4.705 2.025 4.895 2.215 ;
+      RECT 0.835 2.645 1.025 2.835 ;
+      RECT 1.345 2.645 1.535 2.835 ;
+      RECT 1.855 2.645 2.045 2.835 ;
+      RECT 0.835 3.685 1.025 3.875 ;
+      RECT 1.855 3.685 2.045 3.875 ;
+      RECT 3.175 3.685 3.365 3.875 ;
+      RECT 4.705 4.235 4.895 4.425 ;
+      RECT 3.955 4.905 4.145 5.095 ;
+      RECT 3.175 5.505 3.365 5.695 ;
+      RECT 4.735 5.505 4.925 5.695 ;
+      RECT 5.665 7.465 5.855 7.655 ;
     LAYER Metal2 ;
       RECT 0.785 -0.145 1.075 1.295 ;
       RECT 1.295 1.005 1.585 1.150 ;

@@ -109,6 +109,53 @@ MACRO ls_up
       RECT 4.500 5.880 4.760 6.740 ;
       RECT 8.520 6.690 10.080 6.850 ;
       RECT 2.970 6.950 4.630 7.110 ;
+    LAYER Via1 ;
+      RECT 0.595 -0.095 0.785 0.095 ;
+      RECT 1.615 -0.095 1.805 0.095 ;
+      RECT 2.875 -0.095 3.065 0.095 ;
+      RECT 4.535 -0.095 4.725 0.095 ;
+      RECT 5.075 -0.095 5.265 0.095 ;
+      RECT 6.735 -0.095 6.925 0.095 ;
+      RECT 15.745 -0.095 15.935 0.095 ;
+      RECT 2.875 0.905 3.065 1.095 ;
+      RECT 4.535 0.905 4.725 1.095 ;
+      RECT 5.075 0.905 5.265 1.095 ;
+      RECT 6.735 0.905 6.925 1.095 ;
+      RECT 0.595 1.055 0.785 1.245 ;
+      RECT 1.105 1.055 1.295 1.245 ;
+      RECT 1.615 1.055 1.805 1.245 ;
+      RECT 5.905 1.105 6.095 1.295 ;
+      RECT 10.105 1.485 10.295 1.675 ;
+      RECT 3.705 1.705 3.895 1.895 ;
+      RECT 1.585 1.825 1.775 2.015 ;
+      RECT 8.275 1.905 8.465 2.095 ;
+      RECT 9.455 1.905 9.645 2.095 ;
+      RECT 10.635 1.905 10.825 2.095 ;
+      RECT 11.625 1.905 11.815 2.095 ;
+      RECT 12.805 1.905 12.995 2.095 ;
+      RECT 13.985 1.905 14.175 2.095 ;
+      RECT 13.305 2.325 13.495 2.515 ;
+      RECT 0.595 2.645 0.785 2.835 ;
+      RECT 1.105 2.645 1.295 2.835 ;
+      RECT 1.615 2.645 1.805 2.835 ;
+      RECT 3.005 2.685 3.195 2.875 ;
+      RECT 5.505 2.685 5.695 2.875 ;
+      RECT 0.595 3.685 0.785 3.875 ;
+      RECT 1.615 3.685 1.805 3.875 ;
+      RECT 8.955 4.240 9.145 4.430 ;
+      RECT 13.885 4.585 14.075 4.775 ;
+      RECT 8.425 4.885 8.615 5.075 ;
+      RECT 9.985 4.885 10.175 5.075 ;
+      RECT 13.885 5.085 14.075 5.275 ;
+      RECT 3.705 5.495 3.895 5.685 ;
+      RECT 13.885 5.585 14.075 5.775 ;
+      RECT 9.205 6.055 9.395 6.245 ;
+      RECT 3.705 6.355 3.895 6.545 ;
+      RECT 2.875 6.415 3.065 6.605 ;
+      RECT 4.535 6.415 4.725 6.605 ;
+      RECT 2.875 7.465 3.065 7.655 ;
+      RECT 4.535 7.465 4.725 7.655 ;
+      RECT 15.745 7.465 15.935 7.655 ;
     LAYER Metal2 ;
       RECT 2.825 -0.145 3.115 1.145 ;
       RECT 4.485 -0.145 4.775 1.145 ;
@@ -150,6 +197,19 @@ MACRO ls_up
       RECT 2.825 6.365 3.115 7.705 ;
       RECT 4.485 6.365 4.775 7.705 ;
       RECT 15.695 -0.145 15.985 7.705 ;
+    LAYER Via2 ;
+      RECT 5.905 1.105 6.095 1.295 ;
+      RECT 10.105 1.105 10.295 1.295 ;
+      RECT 12.805 1.105 12.995 1.295 ;
+      RECT 1.105 2.645 1.295 2.835 ;
+      RECT 3.705 2.755 3.895 2.945 ;
+      RECT 9.455 2.755 9.645 2.945 ;
+      RECT 13.305 2.755 13.495 2.945 ;
+      RECT 5.505 3.255 5.695 3.445 ;
+      RECT 8.955 4.240 9.145 4.430 ;
+      RECT 9.205 6.055 9.395 6.245 ;
+      RECT 3.705 6.355 3.895 6.545 ;
+      RECT 6.625 6.355 6.815 6.545 ;
     LAYER Metal3 ;
       RECT 5.855 1.055 6.145 1.100 ;
       RECT 10.055 1.055 10.345 1.100 ;

@@ -318,6 +318,68 @@ MACRO lvds_cmfb
       RECT 61.770 171.885 62.230 172.410 ;
       RECT 62.780 143.590 62.940 172.410 ;
       RECT 61.060 172.410 62.940 172.570 ;
+    LAYER Via1 ;
+      RECT 46.315 46.200 46.505 46.390 ;
+      RECT 47.495 46.200 47.685 46.390 ;
+      RECT 45.725 46.915 45.915 47.585 ;
+      RECT 46.905 46.915 47.095 47.585 ;
+      RECT 48.085 46.915 48.275 47.585 ;
+      RECT 46.315 48.110 46.505 48.300 ;
+      RECT 47.495 48.110 47.685 48.300 ;
+      RECT 48.965 45.955 51.075 48.545 ;
+      RECT 22.585 100.935 22.775 101.125 ;
+      RECT 23.465 100.935 23.655 101.125 ;
+      RECT 24.345 100.935 24.535 101.125 ;
+      RECT 25.225 100.935 25.415 101.125 ;
+      RECT 54.585 100.935 54.775 101.125 ;
+      RECT 55.465 100.935 55.655 101.125 ;
+      RECT 56.345 100.935 56.535 101.125 ;
+      RECT 57.225 100.935 57.415 101.125 ;
+      RECT 39.465 102.505 39.655 102.695 ;
+      RECT 40.345 102.505 40.535 102.695 ;
+      RECT 71.465 104.220 71.655 104.410 ;
+      RECT 72.345 104.220 72.535 104.410 ;
+      RECT 68.225 104.455 70.335 107.045 ;
+      RECT 71.025 104.955 71.215 107.545 ;
+      RECT 71.905 104.955 72.095 107.545 ;
+      RECT 72.785 104.955 72.975 107.545 ;
+      RECT 71.465 108.090 71.655 108.280 ;
+      RECT 72.345 108.090 72.535 108.280 ;
+      RECT 39.025 103.035 39.215 109.465 ;
+      RECT 39.905 103.035 40.095 109.465 ;
+      RECT 40.785 103.035 40.975 109.465 ;
+      RECT 39.465 109.805 39.655 109.995 ;
+      RECT 40.345 109.805 40.535 109.995 ;
+      RECT 22.145 101.595 22.335 110.905 ;
+      RECT 23.025 101.595 23.215 110.905 ;
+      RECT 23.905 101.595 24.095 110.905 ;
+      RECT 24.785 101.595 24.975 110.905 ;
+      RECT 25.665 101.595 25.855 110.905 ;
+      RECT 54.145 101.595 54.335 110.905 ;
+      RECT 55.025 101.595 55.215 110.905 ;
+      RECT 55.905 101.595 56.095 110.905 ;
+      RECT 56.785 101.595 56.975 110.905 ;
+      RECT 57.665 101.595 57.855 110.905 ;
+      RECT 26.545 108.455 28.655 111.045 ;
+      RECT 36.225 108.455 38.335 111.045 ;
+      RECT 58.545 108.455 60.655 111.045 ;
+      RECT 22.585 111.375 22.775 111.565 ;
+      RECT 23.465 111.375 23.655 111.565 ;
+      RECT 24.345 111.375 24.535 111.565 ;
+      RECT 25.225 111.375 25.415 111.565 ;
+      RECT 54.585 111.375 54.775 111.565 ;
+      RECT 55.465 111.375 55.655 111.565 ;
+      RECT 56.345 111.375 56.535 111.565 ;
+      RECT 57.225 111.375 57.415 111.565 ;
+      RECT 6.945 127.265 9.055 132.735 ;
+      RECT 13.945 127.265 16.055 132.735 ;
+      RECT 60.945 127.265 63.055 132.735 ;
+      RECT 7.905 144.165 8.095 144.355 ;
+      RECT 14.905 144.165 15.095 144.355 ;
+      RECT 61.905 144.165 62.095 144.355 ;
+      RECT 7.905 171.645 8.095 171.835 ;
+      RECT 14.905 171.645 15.095 171.835 ;
+      RECT 61.905 171.645 62.095 171.835 ;
     LAYER Metal2 ;
       RECT 45.820 46.150 48.180 46.440 ;
       RECT 45.720 46.650 45.920 47.850 ;
@@ -370,6 +432,38 @@ MACRO lvds_cmfb
       RECT 61.770 171.555 62.230 171.925 ;
       RECT 7.660 171.555 8.660 178.000 ;
       RECT 14.380 171.555 15.380 178.000 ;
+    LAYER Via2 ;
+      RECT 45.725 46.915 45.915 47.585 ;
+      RECT 48.085 46.915 48.275 47.585 ;
+      RECT 48.965 45.955 51.075 48.545 ;
+      RECT 45.705 62.185 48.295 63.815 ;
+      RECT 22.145 103.055 22.335 105.645 ;
+      RECT 23.905 103.055 24.095 105.645 ;
+      RECT 25.665 103.055 25.855 105.645 ;
+      RECT 39.905 103.055 40.095 105.645 ;
+      RECT 54.145 103.055 54.335 105.645 ;
+      RECT 55.905 103.055 56.095 105.645 ;
+      RECT 57.665 103.055 57.855 105.645 ;
+      RECT 68.225 104.455 70.335 107.045 ;
+      RECT 71.025 104.955 71.215 107.545 ;
+      RECT 71.905 104.955 72.095 107.545 ;
+      RECT 72.785 104.955 72.975 107.545 ;
+      RECT 23.025 106.850 23.215 109.440 ;
+      RECT 24.785 106.850 24.975 109.440 ;
+      RECT 39.025 106.850 39.215 109.440 ;
+      RECT 40.785 106.850 40.975 109.440 ;
+      RECT 46.665 106.850 47.335 109.440 ;
+      RECT 55.025 106.850 55.215 109.440 ;
+      RECT 56.785 106.850 56.975 109.440 ;
+      RECT 26.545 108.455 28.655 111.045 ;
+      RECT 36.225 108.455 38.335 111.045 ;
+      RECT 58.545 108.455 60.655 111.045 ;
+      RECT 55.905 119.665 56.095 120.335 ;
+      RECT 6.945 127.265 9.055 132.735 ;
+      RECT 13.945 127.265 16.055 132.735 ;
+      RECT 60.945 127.265 63.055 132.735 ;
+      RECT 38.705 136.185 41.295 137.815 ;
+      RECT 70.705 136.185 73.295 137.815 ;
     LAYER Metal3 ;
       RECT 45.720 46.650 45.920 47.850 ;
       RECT 48.080 46.650 48.280 47.850 ;
@@ -392,18 +486,119 @@ MACRO lvds_cmfb
       RECT 22.140 106.750 25.860 133.500 ;
       RECT 38.500 136.000 41.500 138.000 ;
       RECT 70.500 136.000 73.500 138.000 ;
+    LAYER Via3 ;
+      RECT 0.360 7.175 4.390 32.325 ;
+      RECT 75.610 7.175 79.640 32.325 ;
+      RECT 45.725 46.915 45.915 47.585 ;
+      RECT 48.085 46.915 48.275 47.585 ;
+      RECT 48.965 45.955 51.075 48.545 ;
+      RECT 0.360 34.675 4.390 59.825 ;
+      RECT 75.610 34.675 79.640 59.825 ;
+      RECT 45.705 62.185 48.295 63.815 ;
+      RECT 0.410 66.175 2.040 91.325 ;
+      RECT 77.960 66.175 79.590 91.325 ;
+      RECT 68.225 104.455 70.335 107.045 ;
+      RECT 71.025 104.955 71.215 107.545 ;
+      RECT 72.785 104.955 72.975 107.545 ;
+      RECT 39.185 106.850 40.815 109.440 ;
+      RECT 26.545 108.455 28.655 111.045 ;
+      RECT 36.225 108.455 38.335 111.045 ;
+      RECT 58.545 108.455 60.655 111.045 ;
+      RECT 0.410 93.675 2.040 118.825 ;
+      RECT 77.960 93.675 79.590 118.825 ;
+      RECT 6.945 127.265 9.055 132.735 ;
+      RECT 13.945 127.265 16.055 132.735 ;
+      RECT 60.945 127.265 63.055 132.735 ;
+      RECT 22.225 126.785 25.775 133.215 ;
+      RECT 0.360 126.065 4.390 133.935 ;
+      RECT 75.610 126.065 79.640 133.935 ;
+      RECT 38.705 136.185 41.295 137.815 ;
+      RECT 70.705 136.185 73.295 137.815 ;
+      RECT 3.175 140.125 4.325 155.675 ;
+      RECT 75.675 140.125 76.825 155.675 ;
+      RECT 0.410 156.625 2.040 157.775 ;
+      RECT 77.960 156.625 79.590 157.775 ;
     LAYER Metal4 ;
       RECT 45.500 62.000 48.500 64.000 ;
       RECT 38.500 136.000 41.500 138.000 ;
       RECT 70.500 136.000 73.500 138.000 ;
+    LAYER Via4 ;
+      RECT 2.185 7.655 3.815 31.845 ;
+      RECT 39.185 7.655 40.815 31.845 ;
+      RECT 76.185 7.655 77.815 31.845 ;
+      RECT 2.185 35.155 3.815 59.345 ;
+      RECT 39.185 35.155 40.815 59.345 ;
+      RECT 76.185 35.155 77.815 59.345 ;
+      RECT 45.705 62.185 48.295 63.815 ;
+      RECT 2.185 66.655 3.815 90.845 ;
+      RECT 39.185 66.655 40.815 90.845 ;
+      RECT 76.185 66.655 77.815 90.845 ;
+      RECT 2.185 94.155 3.815 118.345 ;
+      RECT 39.185 94.155 40.815 118.345 ;
+      RECT 76.185 94.155 77.815 118.345 ;
+      RECT 2.185 126.785 3.815 133.215 ;
+      RECT 39.185 126.785 40.815 133.215 ;
+      RECT 76.185 126.785 77.815 133.215 ;
+      RECT 38.705 136.185 41.295 137.815 ;
+      RECT 70.705 136.185 73.295 137.815 ;
+      RECT 2.185 140.605 3.815 155.195 ;
+      RECT 39.185 140.605 40.815 155.195 ;
+      RECT 76.185 140.605 77.815 155.195 ;
+      RECT 2.185 162.805 3.815 177.395 ;
+      RECT 39.185 162.805 40.815 177.395 ;
+      RECT 76.185 162.805 77.815 177.395 ;
     LAYER Metal5 ;
       RECT 45.500 62.000 48.500 64.000 ;
       RECT 38.500 136.000 41.500 138.000 ;
       RECT 70.500 136.000 73.500 138.000 ;
+    LAYER TopVia1 ;
+      RECT 2.790 8.200 3.210 31.300 ;
+      RECT 39.790 8.200 40.210 31.300 ;
+      RECT 76.790 8.200 77.210 31.300 ;
+      RECT 2.790 35.700 3.210 58.800 ;
+      RECT 39.790 35.700 40.210 58.800 ;
+      RECT 76.790 35.700 77.210 58.800 ;
+      RECT 45.950 62.790 48.050 63.210 ;
+      RECT 2.790 67.200 3.210 90.300 ;
+      RECT 39.790 67.200 40.210 90.300 ;
+      RECT 76.790 67.200 77.210 90.300 ;
+      RECT 2.790 94.700 3.210 117.800 ;
+      RECT 39.790 94.700 40.210 117.800 ;
+      RECT 76.790 94.700 77.210 117.800 ;
+      RECT 2.790 127.270 3.210 132.730 ;
+      RECT 39.790 127.270 40.210 132.730 ;
+      RECT 76.790 127.270 77.210 132.730 ;
+      RECT 38.950 136.790 41.050 137.210 ;
+      RECT 70.950 136.790 73.050 137.210 ;
+      RECT 2.790 141.230 3.210 156.770 ;
+      RECT 39.790 141.230 40.210 156.770 ;
+      RECT 76.790 141.230 77.210 156.770 ;
+      RECT 2.790 161.230 3.210 176.770 ;
+      RECT 39.790 161.230 40.210 176.770 ;
+      RECT 76.790 161.230 77.210 176.770 ;
     LAYER TopMetal1 ;
       RECT 45.500 62.000 48.500 64.000 ;
       RECT 38.500 136.000 41.500 138.000 ;
       RECT 70.500 136.000 73.500 138.000 ;
+    LAYER TopVia2 ;
+      RECT 2.550 10.480 3.450 29.020 ;
+      RECT 39.550 10.480 40.450 29.020 ;
+      RECT 76.550 10.480 77.450 29.020 ;
+      RECT 2.550 37.980 3.450 56.520 ;
+      RECT 39.550 37.980 40.450 56.520 ;
+      RECT 76.550 37.980 77.450 56.520 ;
+      RECT 46.550 62.550 47.450 63.450 ;
+      RECT 2.550 69.480 3.450 88.020 ;
+      RECT 39.550 69.480 40.450 88.020 ;
+      RECT 76.550 69.480 77.450 88.020 ;
+      RECT 2.550 96.980 3.450 115.520 ;
+      RECT 39.550 96.980 40.450 115.520 ;
+      RECT 76.550 96.980 77.450 115.520 ;
+      RECT 2.550 128.570 3.450 131.430 ;
+      RECT 39.550 128.570 40.450 131.430 ;
+      RECT 76.550 128.570 77.450 131.430 ;
+      RECT 39.550 136.550 40.450 137.450 ;
+      RECT 71.550 136.550 72.450 137.450 ;
   END
 END lvds_cmfb
 

@@ -484,6 +484,213 @@ MACRO lvds_rx
       RECT 149.580 7.800 151.140 38.250 ;
       RECT 140.510 38.250 151.140 39.660 ;
       RECT 88.440 83.865 91.560 84.075 ;
+    LAYER Via1 ;
+      RECT 79.905 74.095 80.095 83.405 ;
+      RECT 97.835 100.935 98.025 101.125 ;
+      RECT 99.215 100.935 99.405 101.125 ;
+      RECT 100.595 100.935 100.785 101.125 ;
+      RECT 101.975 100.935 102.165 101.125 ;
+      RECT 97.145 101.595 97.335 110.905 ;
+      RECT 98.525 101.595 98.715 110.905 ;
+      RECT 99.905 101.595 100.095 110.905 ;
+      RECT 101.285 101.595 101.475 110.905 ;
+      RECT 102.665 101.595 102.855 110.905 ;
+      RECT 94.345 108.455 96.455 111.045 ;
+      RECT 103.545 108.455 105.655 111.045 ;
+      RECT 97.835 111.375 98.025 111.565 ;
+      RECT 99.215 111.375 99.405 111.565 ;
+      RECT 100.595 111.375 100.785 111.565 ;
+      RECT 101.975 111.375 102.165 111.565 ;
+      RECT 109.515 145.685 109.705 145.875 ;
+      RECT 110.295 145.685 110.485 145.875 ;
+      RECT 99.650 146.685 99.840 146.875 ;
+      RECT 100.160 146.685 100.350 146.875 ;
+      RECT 99.395 147.425 99.585 148.575 ;
+      RECT 99.905 147.425 100.095 148.575 ;
+      RECT 100.415 147.425 100.605 148.575 ;
+      RECT 101.295 146.705 103.405 149.295 ;
+      RECT 111.565 146.705 113.675 149.295 ;
+      RECT 99.650 149.125 99.840 149.315 ;
+      RECT 100.160 149.125 100.350 149.315 ;
+      RECT 109.125 146.225 109.315 149.775 ;
+      RECT 109.905 146.225 110.095 149.775 ;
+      RECT 110.685 146.225 110.875 149.775 ;
+      RECT 109.515 150.125 109.705 150.315 ;
+      RECT 110.295 150.125 110.485 150.315 ;
+      RECT 109.490 168.685 109.680 168.875 ;
+      RECT 110.320 168.685 110.510 168.875 ;
+      RECT 99.650 169.185 99.840 169.375 ;
+      RECT 100.160 169.185 100.350 169.375 ;
+      RECT 99.395 169.905 99.585 170.095 ;
+      RECT 99.905 169.905 100.095 170.095 ;
+      RECT 100.415 169.905 100.605 170.095 ;
+      RECT 109.075 169.425 109.265 170.575 ;
+      RECT 109.905 169.425 110.095 170.575 ;
+      RECT 110.735 169.425 110.925 170.575 ;
+      RECT 99.650 170.625 99.840 170.815 ;
+      RECT 100.160 170.625 100.350 170.815 ;
+      RECT 96.595 168.705 98.705 171.295 ;
+      RECT 106.275 168.705 108.385 171.295 ;
+      RECT 109.490 171.125 109.680 171.315 ;
+      RECT 110.320 171.125 110.510 171.315 ;
+      RECT 70.295 73.435 70.485 73.625 ;
+      RECT 71.075 73.435 71.265 73.625 ;
+      RECT 77.835 73.435 78.025 73.625 ;
+      RECT 79.215 73.435 79.405 73.625 ;
+      RECT 74.345 73.955 76.455 76.545 ;
+      RECT 68.345 74.095 68.535 83.405 ;
+      RECT 69.125 74.095 69.315 83.405 ;
+      RECT 69.905 74.095 70.095 83.405 ;
+      RECT 70.685 74.095 70.875 83.405 ;
+      RECT 71.465 74.095 71.655 83.405 ;
+      RECT 77.145 74.095 77.335 83.405 ;
+      RECT 78.525 74.095 78.715 83.405 ;
+      RECT 26.325 8.220 27.475 10.810 ;
+      RECT 65.545 80.955 67.655 83.545 ;
+      RECT 68.735 83.875 68.925 84.065 ;
+      RECT 69.515 83.875 69.705 84.065 ;
+      RECT 70.295 83.875 70.485 84.065 ;
+      RECT 71.075 83.875 71.265 84.065 ;
+      RECT 77.835 83.875 78.025 84.065 ;
+      RECT 79.215 83.875 79.405 84.065 ;
+      RECT 30.885 8.220 32.035 10.810 ;
+      RECT 35.445 8.220 36.595 10.810 ;
+      RECT 9.040 8.230 10.190 10.820 ;
+      RECT 13.600 8.230 14.750 10.820 ;
+      RECT 18.160 8.230 19.310 10.820 ;
+      RECT 11.355 12.165 12.505 15.715 ;
+      RECT 15.885 12.165 17.035 15.715 ;
+      RECT 28.625 12.180 29.775 15.730 ;
+      RECT 33.155 12.180 34.305 15.730 ;
+      RECT 26.325 17.220 27.475 19.810 ;
+      RECT 30.885 17.220 32.035 19.810 ;
+      RECT 35.445 17.220 36.595 19.810 ;
+      RECT 9.040 17.230 10.190 19.820 ;
+      RECT 13.600 17.230 14.750 19.820 ;
+      RECT 18.160 17.230 19.310 19.820 ;
+      RECT 11.355 21.165 12.505 24.715 ;
+      RECT 15.885 21.165 17.035 24.715 ;
+      RECT 28.625 21.180 29.775 24.730 ;
+      RECT 33.155 21.180 34.305 24.730 ;
+      RECT 26.325 26.220 27.475 28.810 ;
+      RECT 30.885 26.220 32.035 28.810 ;
+      RECT 35.445 26.220 36.595 28.810 ;
+      RECT 9.040 26.230 10.190 28.820 ;
+      RECT 13.600 26.230 14.750 28.820 ;
+      RECT 18.160 26.230 19.310 28.820 ;
+      RECT 11.355 30.165 12.505 33.715 ;
+      RECT 15.885 30.165 17.035 33.715 ;
+      RECT 28.625 30.180 29.775 33.730 ;
+      RECT 33.155 30.180 34.305 33.730 ;
+      RECT 26.325 35.220 27.475 37.810 ;
+      RECT 30.885 35.220 32.035 37.810 ;
+      RECT 35.445 35.220 36.595 37.810 ;
+      RECT 9.040 35.230 10.190 37.820 ;
+      RECT 13.600 35.230 14.750 37.820 ;
+      RECT 18.160 35.230 19.310 37.820 ;
+      RECT 11.265 40.300 16.735 41.450 ;
+      RECT 25.585 40.300 34.415 41.450 ;
+      RECT 69.490 45.935 69.680 46.125 ;
+      RECT 70.320 45.935 70.510 46.125 ;
+      RECT 69.075 46.435 69.265 48.065 ;
+      RECT 69.905 46.435 70.095 48.065 ;
+      RECT 70.735 46.435 70.925 48.065 ;
+      RECT 66.275 45.955 68.385 48.545 ;
+      RECT 69.490 48.375 69.680 48.565 ;
+      RECT 70.320 48.375 70.510 48.565 ;
+      RECT 68.735 73.435 68.925 73.625 ;
+      RECT 69.515 73.435 69.705 73.625 ;
+      RECT 81.975 73.435 82.165 73.625 ;
+      RECT 88.735 73.435 88.925 73.625 ;
+      RECT 89.515 73.435 89.705 73.625 ;
+      RECT 90.295 73.435 90.485 73.625 ;
+      RECT 91.075 73.435 91.265 73.625 ;
+      RECT 127.965 8.220 129.115 10.810 ;
+      RECT 83.545 73.955 85.655 76.545 ;
+      RECT 109.515 77.435 109.705 77.625 ;
+      RECT 110.295 77.435 110.485 77.625 ;
+      RECT 109.125 78.175 109.315 79.325 ;
+      RECT 109.905 78.175 110.095 79.325 ;
+      RECT 110.685 78.175 110.875 79.325 ;
+      RECT 106.325 77.455 108.435 80.045 ;
+      RECT 109.515 79.875 109.705 80.065 ;
+      RECT 110.295 79.875 110.485 80.065 ;
+      RECT 142.965 12.165 144.115 15.715 ;
+      RECT 142.965 30.165 144.115 33.715 ;
+      RECT 147.495 30.165 148.645 33.715 ;
+      RECT 147.495 12.165 148.645 15.715 ;
+      RECT 140.690 17.230 141.840 19.820 ;
+      RECT 125.695 30.180 126.845 33.730 ;
+      RECT 130.225 30.180 131.375 33.730 ;
+      RECT 145.250 17.230 146.400 19.820 ;
+      RECT 81.285 74.095 81.475 83.405 ;
+      RECT 82.665 74.095 82.855 83.405 ;
+      RECT 88.345 74.095 88.535 83.405 ;
+      RECT 89.125 74.095 89.315 83.405 ;
+      RECT 89.905 74.095 90.095 83.405 ;
+      RECT 90.685 74.095 90.875 83.405 ;
+      RECT 91.465 74.095 91.655 83.405 ;
+      RECT 149.810 17.230 150.960 19.820 ;
+      RECT 92.345 80.955 94.455 83.545 ;
+      RECT 132.525 8.220 133.675 10.810 ;
+      RECT 123.405 35.220 124.555 37.810 ;
+      RECT 127.965 35.220 129.115 37.810 ;
+      RECT 132.525 35.220 133.675 37.810 ;
+      RECT 140.690 8.230 141.840 10.820 ;
+      RECT 142.965 21.165 144.115 24.715 ;
+      RECT 80.595 83.875 80.785 84.065 ;
+      RECT 81.975 83.875 82.165 84.065 ;
+      RECT 88.735 83.875 88.925 84.065 ;
+      RECT 89.515 83.875 89.705 84.065 ;
+      RECT 90.295 83.875 90.485 84.065 ;
+      RECT 91.075 83.875 91.265 84.065 ;
+      RECT 147.495 21.165 148.645 24.715 ;
+      RECT 140.690 35.230 141.840 37.820 ;
+      RECT 145.250 35.230 146.400 37.820 ;
+      RECT 149.810 35.230 150.960 37.820 ;
+      RECT 125.695 12.180 126.845 15.730 ;
+      RECT 130.225 12.180 131.375 15.730 ;
+      RECT 125.585 40.300 134.415 41.450 ;
+      RECT 143.265 40.300 148.735 41.450 ;
+      RECT 99.490 44.935 99.680 45.125 ;
+      RECT 100.320 44.935 100.510 45.125 ;
+      RECT 125.695 21.180 126.845 24.730 ;
+      RECT 130.225 21.180 131.375 24.730 ;
+      RECT 89.490 45.935 89.680 46.125 ;
+      RECT 90.320 45.935 90.510 46.125 ;
+      RECT 109.490 46.435 109.680 46.625 ;
+      RECT 110.320 46.435 110.510 46.625 ;
+      RECT 109.075 47.155 109.265 47.345 ;
+      RECT 109.905 47.155 110.095 47.345 ;
+      RECT 110.735 47.155 110.925 47.345 ;
+      RECT 145.250 8.230 146.400 10.820 ;
+      RECT 149.810 8.230 150.960 10.820 ;
+      RECT 123.405 8.220 124.555 10.810 ;
+      RECT 89.075 46.435 89.265 48.065 ;
+      RECT 89.905 46.435 90.095 48.065 ;
+      RECT 90.735 46.435 90.925 48.065 ;
+      RECT 109.490 47.875 109.680 48.065 ;
+      RECT 110.320 47.875 110.510 48.065 ;
+      RECT 123.405 26.220 124.555 28.810 ;
+      RECT 91.615 45.955 93.725 48.545 ;
+      RECT 96.275 45.955 98.385 48.545 ;
+      RECT 111.615 45.955 113.725 48.545 ;
+      RECT 127.965 26.220 129.115 28.810 ;
+      RECT 132.525 26.220 133.675 28.810 ;
+      RECT 89.490 48.375 89.680 48.565 ;
+      RECT 90.320 48.375 90.510 48.565 ;
+      RECT 99.075 45.475 99.265 49.025 ;
+      RECT 99.905 45.475 100.095 49.025 ;
+      RECT 100.735 45.475 100.925 49.025 ;
+      RECT 99.490 49.375 99.680 49.565 ;
+      RECT 100.320 49.375 100.510 49.565 ;
+      RECT 123.405 17.220 124.555 19.810 ;
+      RECT 127.965 17.220 129.115 19.810 ;
+      RECT 132.525 17.220 133.675 19.810 ;
+      RECT 140.690 26.230 141.840 28.820 ;
+      RECT 145.250 26.230 146.400 28.820 ;
+      RECT 149.810 26.230 150.960 28.820 ;
+      RECT 80.595 73.435 80.785 73.625 ;
     LAYER Metal2 ;
       RECT 69.170 45.885 90.830 46.175 ;
       RECT 77.240 73.385 82.760 73.675 ;
@@ -707,6 +914,93 @@ MACRO lvds_rx
       RECT 99.750 63.800 110.200 64.200 ;
       RECT 99.750 64.200 100.250 64.250 ;
       RECT 109.800 64.200 110.200 77.385 ;
+    LAYER Via2 ;
+      RECT 5.105 0.205 74.895 2.795 ;
+      RECT 85.105 0.205 154.895 2.795 ;
+      RECT 6.145 8.745 9.215 31.975 ;
+      RECT 150.785 8.745 153.855 31.975 ;
+      RECT 6.145 34.870 9.215 37.460 ;
+      RECT 150.785 34.870 153.855 37.460 ;
+      RECT 25.585 40.300 34.415 41.450 ;
+      RECT 125.585 40.300 134.415 41.450 ;
+      RECT 109.075 47.155 109.265 47.345 ;
+      RECT 109.905 47.155 110.095 47.345 ;
+      RECT 110.735 47.155 110.925 47.345 ;
+      RECT 69.075 46.435 69.265 48.065 ;
+      RECT 69.905 46.435 70.095 48.065 ;
+      RECT 70.735 46.435 70.925 48.065 ;
+      RECT 89.075 46.435 89.265 48.065 ;
+      RECT 89.905 46.435 90.095 48.065 ;
+      RECT 90.735 46.435 90.925 48.065 ;
+      RECT 66.275 45.955 68.385 48.545 ;
+      RECT 91.615 45.955 93.725 48.545 ;
+      RECT 96.275 45.955 98.385 48.545 ;
+      RECT 111.615 45.955 113.725 48.545 ;
+      RECT 69.905 48.480 70.095 48.670 ;
+      RECT 99.075 45.475 99.265 49.025 ;
+      RECT 99.905 45.475 100.095 49.025 ;
+      RECT 100.735 45.475 100.925 49.025 ;
+      RECT 89.905 50.920 90.095 51.110 ;
+      RECT 99.905 63.905 100.095 64.095 ;
+      RECT 11.265 66.725 16.735 70.275 ;
+      RECT 36.410 66.725 39.000 70.275 ;
+      RECT 121.000 66.725 123.590 70.275 ;
+      RECT 143.265 66.725 148.735 70.275 ;
+      RECT 74.345 73.955 76.455 76.545 ;
+      RECT 83.545 73.955 85.655 76.545 ;
+      RECT 69.125 74.050 69.315 78.080 ;
+      RECT 70.685 74.050 70.875 78.080 ;
+      RECT 77.145 74.050 77.335 78.080 ;
+      RECT 79.905 74.050 80.095 78.080 ;
+      RECT 82.665 74.050 82.855 78.080 ;
+      RECT 89.125 74.050 89.315 78.080 ;
+      RECT 90.685 74.050 90.875 78.080 ;
+      RECT 109.125 78.175 109.315 79.325 ;
+      RECT 109.905 78.175 110.095 79.325 ;
+      RECT 110.685 78.175 110.875 79.325 ;
+      RECT 106.325 77.455 108.435 80.045 ;
+      RECT 68.345 79.420 68.535 83.450 ;
+      RECT 69.905 79.420 70.095 83.450 ;
+      RECT 71.465 79.420 71.655 83.450 ;
+      RECT 78.525 79.420 78.715 83.450 ;
+      RECT 81.285 79.420 81.475 83.450 ;
+      RECT 88.345 79.420 88.535 83.450 ;
+      RECT 89.905 79.420 90.095 83.450 ;
+      RECT 91.465 79.420 91.655 83.450 ;
+      RECT 65.545 80.955 67.655 83.545 ;
+      RECT 92.345 80.955 94.455 83.545 ;
+      RECT 98.525 101.550 98.715 105.580 ;
+      RECT 101.285 101.550 101.475 105.580 ;
+      RECT 97.145 106.920 97.335 110.950 ;
+      RECT 99.905 106.920 100.095 110.950 ;
+      RECT 102.665 106.920 102.855 110.950 ;
+      RECT 94.345 108.455 96.455 111.045 ;
+      RECT 103.545 108.455 105.655 111.045 ;
+      RECT 78.705 121.685 81.295 123.315 ;
+      RECT 98.705 121.685 101.295 123.315 ;
+      RECT 96.595 128.705 98.705 131.295 ;
+      RECT 106.275 128.705 108.385 131.295 ;
+      RECT 42.685 136.185 44.315 137.815 ;
+      RECT 69.185 136.185 70.815 137.815 ;
+      RECT 89.185 136.185 90.815 137.815 ;
+      RECT 115.685 136.185 117.315 137.815 ;
+      RECT 109.905 143.545 110.095 143.735 ;
+      RECT 99.395 147.425 99.585 148.575 ;
+      RECT 99.905 147.425 100.095 148.575 ;
+      RECT 100.415 147.425 100.605 148.575 ;
+      RECT 101.295 146.705 103.405 149.295 ;
+      RECT 111.565 146.705 113.675 149.295 ;
+      RECT 109.125 146.225 109.315 149.775 ;
+      RECT 109.905 146.225 110.095 149.775 ;
+      RECT 110.685 146.225 110.875 149.775 ;
+      RECT 102.405 159.405 102.595 159.595 ;
+      RECT 99.395 169.905 99.585 170.095 ;
+      RECT 99.905 169.905 100.095 170.095 ;
+      RECT 100.415 169.905 100.605 170.095 ;
+      RECT 109.075 169.425 109.265 170.575 ;
+      RECT 109.905 169.425 110.095 170.575 ;
+      RECT 110.735 169.425 110.925 170.575 ;
+      RECT 99.905 177.405 100.095 177.595 ;
     LAYER Metal3 ;
       RECT 5.860 8.520 9.500 32.200 ;
       RECT 150.500 8.520 154.140 32.200 ;
@@ -789,6 +1083,84 @@ MACRO lvds_rx
       RECT 110.730 169.135 110.930 170.865 ;
       RECT 99.850 147.135 100.150 177.250 ;
       RECT 99.750 177.250 100.250 177.750 ;
+    LAYER Via3 ;
+      RECT 5.105 0.205 74.895 2.795 ;
+      RECT 85.105 0.205 154.895 2.795 ;
+      RECT 6.145 8.745 9.215 31.975 ;
+      RECT 150.785 8.745 153.855 31.975 ;
+      RECT 0.360 7.175 4.390 32.325 ;
+      RECT 40.360 7.175 44.390 32.325 ;
+      RECT 115.610 7.175 119.640 32.325 ;
+      RECT 155.610 7.175 159.640 32.325 ;
+      RECT 6.145 34.870 9.215 37.460 ;
+      RECT 150.785 34.870 153.855 37.460 ;
+      RECT 25.585 40.300 34.415 41.450 ;
+      RECT 125.585 40.300 134.415 41.450 ;
+      RECT 109.075 47.155 109.265 47.345 ;
+      RECT 110.735 47.155 110.925 47.345 ;
+      RECT 69.075 46.435 69.265 48.065 ;
+      RECT 70.735 46.435 70.925 48.065 ;
+      RECT 89.075 46.435 89.265 48.065 ;
+      RECT 90.735 46.435 90.925 48.065 ;
+      RECT 66.275 45.955 68.385 48.545 ;
+      RECT 91.615 45.955 93.725 48.545 ;
+      RECT 96.275 45.955 98.385 48.545 ;
+      RECT 111.615 45.955 113.725 48.545 ;
+      RECT 99.075 45.475 99.265 49.025 ;
+      RECT 100.735 45.475 100.925 49.025 ;
+      RECT 0.360 34.675 4.390 59.825 ;
+      RECT 40.360 34.675 44.390 59.825 ;
+      RECT 115.610 34.675 119.640 59.825 ;
+      RECT 155.610 34.675 159.640 59.825 ;
+      RECT 11.265 66.725 16.735 70.275 ;
+      RECT 36.410 66.725 39.000 70.275 ;
+      RECT 121.000 66.725 123.590 70.275 ;
+      RECT 143.265 66.725 148.735 70.275 ;
+      RECT 74.345 73.955 76.455 76.545 ;
+      RECT 83.545 73.955 85.655 76.545 ;
+      RECT 77.265 74.050 82.735 78.080 ;
+      RECT 109.125 78.175 109.315 79.325 ;
+      RECT 110.685 78.175 110.875 79.325 ;
+      RECT 106.325 77.455 108.435 80.045 ;
+      RECT 65.545 80.955 67.655 83.545 ;
+      RECT 92.345 80.955 94.455 83.545 ;
+      RECT 0.410 66.175 2.040 91.325 ;
+      RECT 40.410 66.175 42.040 91.325 ;
+      RECT 117.960 66.175 119.590 91.325 ;
+      RECT 157.960 66.175 159.590 91.325 ;
+      RECT 97.265 106.920 102.735 110.950 ;
+      RECT 94.345 108.455 96.455 111.045 ;
+      RECT 103.545 108.455 105.655 111.045 ;
+      RECT 0.410 93.675 2.040 118.825 ;
+      RECT 40.410 93.675 42.040 118.825 ;
+      RECT 117.960 93.675 119.590 118.825 ;
+      RECT 157.960 93.675 159.590 118.825 ;
+      RECT 78.705 121.685 81.295 123.315 ;
+      RECT 98.705 121.685 101.295 123.315 ;
+      RECT 96.595 128.705 98.705 131.295 ;
+      RECT 106.275 128.705 108.385 131.295 ;
+      RECT 0.360 126.065 4.390 133.935 ;
+      RECT 40.360 126.065 44.390 133.935 ;
+      RECT 115.610 126.065 119.640 133.935 ;
+      RECT 155.610 126.065 159.640 133.935 ;
+      RECT 42.685 136.185 44.315 137.815 ;
+      RECT 69.185 136.185 70.815 137.815 ;
+      RECT 89.185 136.185 90.815 137.815 ;
+      RECT 115.685 136.185 117.315 137.815 ;
+      RECT 99.395 147.425 99.585 148.575 ;
+      RECT 100.415 147.425 100.605 148.575 ;
+      RECT 101.295 146.705 103.405 149.295 ;
+      RECT 111.565 146.705 113.675 149.295 ;
+      RECT 109.125 146.225 109.315 149.775 ;
+      RECT 110.685 146.225 110.875 149.775 ;
+      RECT 3.175 140.125 4.325 155.675 ;
+      RECT 155.675 140.125 156.825 155.675 ;
+      RECT 0.410 156.625 2.040 157.775 ;
+      RECT 157.960 156.625 159.590 157.775 ;
+      RECT 99.395 169.905 99.585 170.095 ;
+      RECT 100.415 169.905 100.605 170.095 ;
+      RECT 109.075 169.425 109.265 170.575 ;
+      RECT 110.735 169.425 110.925 170.575 ;
     LAYER Metal4 ;
       RECT 78.500 121.500 81.500 123.500 ;
       RECT 98.500 121.500 101.500 123.500 ;
@@ -802,12 +1174,122 @@ MACRO lvds_rx
       RECT 89.000 136.500 117.500 137.500 ;
       RECT 89.000 137.500 91.000 138.000 ;
       RECT 115.500 137.500 117.500 138.000 ;
+    LAYER Via4 ;
+      RECT 5.105 0.205 74.895 2.795 ;
+      RECT 85.105 0.205 154.895 2.795 ;
+      RECT 2.185 7.655 3.815 31.845 ;
+      RECT 42.185 7.655 43.815 31.845 ;
+      RECT 79.185 7.655 80.815 31.845 ;
+      RECT 116.185 7.655 117.815 31.845 ;
+      RECT 156.185 7.655 157.815 31.845 ;
+      RECT 2.185 35.155 3.815 59.345 ;
+      RECT 42.185 35.155 43.815 59.345 ;
+      RECT 79.185 35.155 80.815 59.345 ;
+      RECT 116.185 35.155 117.815 59.345 ;
+      RECT 156.185 35.155 157.815 59.345 ;
+      RECT 2.185 66.655 3.815 90.845 ;
+      RECT 42.185 66.655 43.815 90.845 ;
+      RECT 79.185 66.655 80.815 90.845 ;
+      RECT 116.185 66.655 117.815 90.845 ;
+      RECT 156.185 66.655 157.815 90.845 ;
+      RECT 2.185 94.155 3.815 118.345 ;
+      RECT 42.185 94.155 43.815 118.345 ;
+      RECT 79.185 94.155 80.815 118.345 ;
+      RECT 116.185 94.155 117.815 118.345 ;
+      RECT 156.185 94.155 157.815 118.345 ;
+      RECT 78.705 121.685 81.295 123.315 ;
+      RECT 98.705 121.685 101.295 123.315 ;
+      RECT 2.185 126.785 3.815 133.215 ;
+      RECT 42.185 126.785 43.815 133.215 ;
+      RECT 79.185 126.785 80.815 133.215 ;
+      RECT 116.185 126.785 117.815 133.215 ;
+      RECT 156.185 126.785 157.815 133.215 ;
+      RECT 2.185 140.605 3.815 155.195 ;
+      RECT 42.185 140.605 43.815 155.195 ;
+      RECT 79.185 140.605 80.815 155.195 ;
+      RECT 116.185 140.605 117.815 155.195 ;
+      RECT 156.185 140.605 157.815 155.195 ;
+      RECT 2.185 162.805 3.815 177.395 ;
+      RECT 42.185 162.805 43.815 177.395 ;
+      RECT 79.185 162.805 80.815 177.395 ;
+      RECT 116.185 162.805 117.815 177.395 ;
+      RECT 156.185 162.805 157.815 177.395 ;
     LAYER Metal5 ;
       RECT 78.500 121.500 81.500 123.500 ;
       RECT 98.500 121.500 101.500 123.500 ;
+    LAYER TopVia1 ;
+      RECT 5.770 0.450 74.230 2.550 ;
+      RECT 85.770 0.450 154.230 2.550 ;
+      RECT 2.790 8.200 3.210 31.300 ;
+      RECT 42.790 8.200 43.210 31.300 ;
+      RECT 79.790 8.200 80.210 31.300 ;
+      RECT 116.790 8.200 117.210 31.300 ;
+      RECT 156.790 8.200 157.210 31.300 ;
+      RECT 2.790 35.700 3.210 58.800 ;
+      RECT 42.790 35.700 43.210 58.800 ;
+      RECT 79.790 35.700 80.210 58.800 ;
+      RECT 116.790 35.700 117.210 58.800 ;
+      RECT 156.790 35.700 157.210 58.800 ;
+      RECT 2.790 67.200 3.210 90.300 ;
+      RECT 42.790 67.200 43.210 90.300 ;
+      RECT 79.790 67.200 80.210 90.300 ;
+      RECT 116.790 67.200 117.210 90.300 ;
+      RECT 156.790 67.200 157.210 90.300 ;
+      RECT 2.790 94.700 3.210 117.800 ;
+      RECT 42.790 94.700 43.210 117.800 ;
+      RECT 79.790 94.700 80.210 117.800 ;
+      RECT 116.790 94.700 117.210 117.800 ;
+      RECT 156.790 94.700 157.210 117.800 ;
+      RECT 78.950 122.290 81.050 122.710 ;
+      RECT 98.950 122.290 101.050 122.710 ;
+      RECT 2.790 127.270 3.210 132.730 ;
+      RECT 42.790 127.270 43.210 132.730 ;
+      RECT 79.790 127.270 80.210 132.730 ;
+      RECT 116.790 127.270 117.210 132.730 ;
+      RECT 156.790 127.270 157.210 132.730 ;
+      RECT 2.790 141.230 3.210 156.770 ;
+      RECT 42.790 141.230 43.210 156.770 ;
+      RECT 79.790 141.230 80.210 156.770 ;
+      RECT 116.790 141.230 117.210 156.770 ;
+      RECT 156.790 141.230 157.210 156.770 ;
+      RECT 2.790 161.230 3.210 176.770 ;
+      RECT 42.790 161.230 43.210 176.770 ;
+      RECT 79.790 161.230 80.210 176.770 ;
+      RECT 116.790 161.230 117.210 176.770 ;
+      RECT 156.790 161.230 157.210 176.770 ;
     LAYER TopMetal1 ;
       RECT 78.500 121.500 81.500 123.500 ;
       RECT 98.500 121.500 101.500 123.500 ;
+    LAYER TopVia2 ;
+      RECT 6.230 1.050 73.770 1.950 ;
+      RECT 86.230 1.050 153.770 1.950 ;
+      RECT 2.550 10.480 3.450 29.020 ;
+      RECT 42.550 10.480 43.450 29.020 ;
+      RECT 79.550 10.480 80.450 29.020 ;
+      RECT 116.550 10.480 117.450 29.020 ;
+      RECT 156.550 10.480 157.450 29.020 ;
+      RECT 2.550 37.980 3.450 56.520 ;
+      RECT 42.550 37.980 43.450 56.520 ;
+      RECT 79.550 37.980 80.450 56.520 ;
+      RECT 116.550 37.980 117.450 56.520 ;
+      RECT 156.550 37.980 157.450 56.520 ;
+      RECT 2.550 69.480 3.450 88.020 ;
+      RECT 42.550 69.480 43.450 88.020 ;
+      RECT 79.550 69.480 80.450 88.020 ;
+      RECT 116.550 69.480 117.450 88.020 ;
+      RECT 156.550 69.480 157.450 88.020 ;
+      RECT 2.550 96.980 3.450 115.520 ;
+      RECT 42.550 96.980 43.450 115.520 ;
+      RECT 79.550 96.980 80.450 115.520 ;
+      RECT 116.550 96.980 117.450 115.520 ;
+      RECT 156.550 96.980 157.450 115.520 ;
+      RECT 79.550 122.050 80.450 122.950 ;
+      RECT 99.550 122.050 100.450 122.950 ;
+      RECT 2.550 128.570 3.450 131.430 ;
+      RECT 42.550 128.570 43.450 131.430 ;
+      RECT 79.550 128.570 80.450 131.430 ;
+      RECT 116.550 128.570 117.450 131.430 ;
+      RECT 156.550 128.570 157.450 131.430 ;
   END
 END lvds_rx
 

@@ -242,6 +242,13 @@ MACRO rterm_rsil
       RECT 78.380 156.920 80.000 157.080 ;
       RECT 0.000 166.920 1.620 167.080 ;
       RECT 78.380 166.920 80.000 167.080 ;
+    LAYER Via1 ;
+      RECT 12.270 29.145 31.730 29.335 ;
+      RECT 48.270 29.145 67.730 29.335 ;
+      RECT 33.365 45.955 34.995 48.545 ;
+      RECT 45.005 45.955 46.635 48.545 ;
+      RECT 12.270 154.665 31.730 154.855 ;
+      RECT 48.270 154.665 67.730 154.855 ;
     LAYER Metal2 ;
       RECT 33.180 45.750 35.180 48.750 ;
       RECT 44.820 45.750 46.820 48.750 ;
@@ -264,9 +271,89 @@ MACRO rterm_rsil
       RECT 48.070 18.910 78.740 27.910 ;
       RECT 48.070 27.910 67.930 29.385 ;
       RECT 69.260 27.910 78.740 180.000 ;
+    LAYER Via2 ;
+      RECT 33.365 45.955 34.995 48.545 ;
+      RECT 45.005 45.955 46.635 48.545 ;
     LAYER Metal3 ;
       RECT 33.180 45.750 35.180 48.750 ;
       RECT 44.820 45.750 46.820 48.750 ;
+    LAYER Via3 ;
+      RECT 0.360 7.175 4.390 32.325 ;
+      RECT 75.610 7.175 79.640 32.325 ;
+      RECT 33.365 45.955 34.995 48.545 ;
+      RECT 45.005 45.955 46.635 48.545 ;
+      RECT 0.360 34.675 4.390 59.825 ;
+      RECT 75.610 34.675 79.640 59.825 ;
+      RECT 0.410 66.175 2.040 91.325 ;
+      RECT 77.960 66.175 79.590 91.325 ;
+      RECT 0.410 93.675 2.040 118.825 ;
+      RECT 77.960 93.675 79.590 118.825 ;
+      RECT 0.360 126.065 4.390 133.935 ;
+      RECT 75.610 126.065 79.640 133.935 ;
+      RECT 3.175 140.125 4.325 155.675 ;
+      RECT 75.675 140.125 76.825 155.675 ;
+      RECT 0.410 156.625 2.040 157.775 ;
+      RECT 77.960 156.625 79.590 157.775 ;
+    LAYER Via4 ;
+      RECT 2.185 7.655 3.815 31.845 ;
+      RECT 39.185 7.655 40.815 31.845 ;
+      RECT 76.185 7.655 77.815 31.845 ;
+      RECT 2.185 35.155 3.815 59.345 ;
+      RECT 39.185 35.155 40.815 59.345 ;
+      RECT 76.185 35.155 77.815 59.345 ;
+      RECT 2.185 66.655 3.815 90.845 ;
+      RECT 39.185 66.655 40.815 90.845 ;
+      RECT 76.185 66.655 77.815 90.845 ;
+      RECT 2.185 94.155 3.815 118.345 ;
+      RECT 39.185 94.155 40.815 118.345 ;
+      RECT 76.185 94.155 77.815 118.345 ;
+      RECT 2.185 126.785 3.815 133.215 ;
+      RECT 39.185 126.785 40.815 133.215 ;
+      RECT 76.185 126.785 77.815 133.215 ;
+      RECT 2.185 140.605 3.815 155.195 ;
+      RECT 39.185 140.605 40.815 155.195 ;
+      RECT 76.185 140.605 77.815 155.195 ;
+      RECT 2.185 162.805 3.815 177.395 ;
+      RECT 39.185 162.805 40.815 177.395 ;
+      RECT 76.185 162.805 77.815 177.395 ;
+    LAYER TopVia1 ;
+      RECT 2.790 8.200 3.210 31.300 ;
+      RECT 39.790 8.200 40.210 31.300 ;
+      RECT 76.790 8.200 77.210 31.300 ;
+      RECT 2.790 35.700 3.210 58.800 ;
+      RECT 39.790 35.700 40.210 58.800 ;
+      RECT 76.790 35.700 77.210 58.800 ;
+      RECT 2.790 67.200 3.210 90.300 ;
+      RECT 39.790 67.200 40.210 90.300 ;
+      RECT 76.790 67.200 77.210 90.300 ;
+      RECT 2.790 94.700 3.210 117.800 ;
+      RECT 39.790 94.700 40.210 117.800 ;
+      RECT 76.790 94.700 77.210 117.800 ;
+      RECT 2.790 127.270 3.210 132.730 ;
+      RECT 39.790 127.270 40.210 132.730 ;
+      RECT 76.790 127.270 77.210 132.730 ;
+      RECT 2.790 141.230 3.210 156.770 ;
+      RECT 39.790 141.230 40.210 156.770 ;
+      RECT 76.790 141.230 77.210 156.770 ;
+      RECT 2.790 161.230 3.210 176.770 ;
+      RECT 39.790 161.230 40.210 176.770 ;
+      RECT 76.790 161.230 77.210 176.770 ;
+    LAYER TopVia2 ;
+      RECT 2.550 10.480 3.450 29.020 ;
+      RECT 39.550 10.480 40.450 29.020 ;
+      RECT 76.550 10.480 77.450 29.020 ;
+      RECT 2.550 37.980 3.450 56.520 ;
+      RECT 39.550 37.980 40.450 56.520 ;
+      RECT 76.550 37.980 77.450 56.520 ;
+      RECT 2.550 69.480 3.450 88.020 ;
+      RECT 39.550 69.480 40.450 88.020 ;
+      RECT 76.550 69.480 77.450 88.020 ;
+      RECT 2.550 96.980 3.450 115.520 ;
+      RECT 39.550 96.980 40.450 115.520 ;
+      RECT 76.550 96.980 77.450 115.520 ;
+      RECT 2.550 128.570 3.450 131.430 ;
+      RECT 39.550 128.570 40.450 131.430 ;
+      RECT 76.550 128.570 77.450 131.430 ;
   END
 END rterm_rsil
 

@@ -357,6 +357,224 @@ MACRO vm_ea
       RECT 59.850 46.820 60.110 47.680 ;
       RECT 60.680 46.820 60.940 47.680 ;
       RECT 61.510 46.820 61.770 47.680 ;
+    LAYER Via1 ;
+      RECT 44.635 47.110 46.745 48.260 ;
+      RECT 51.395 68.435 51.585 68.625 ;
+      RECT 52.175 68.435 52.365 68.625 ;
+      RECT 52.955 68.435 53.145 68.625 ;
+      RECT 53.735 68.435 53.925 68.625 ;
+      RECT 54.515 68.435 54.705 68.625 ;
+      RECT 55.295 68.435 55.485 68.625 ;
+      RECT 56.075 68.435 56.265 68.625 ;
+      RECT 56.855 68.435 57.045 68.625 ;
+      RECT 57.635 68.435 57.825 68.625 ;
+      RECT 58.415 68.435 58.605 68.625 ;
+      RECT 46.305 73.955 48.415 76.545 ;
+      RECT 59.685 80.955 61.795 83.545 ;
+      RECT 45.425 69.055 45.615 88.445 ;
+      RECT 51.005 69.055 51.195 88.445 ;
+      RECT 51.785 69.055 51.975 88.445 ;
+      RECT 52.565 69.055 52.755 88.445 ;
+      RECT 53.345 69.055 53.535 88.445 ;
+      RECT 54.125 69.055 54.315 88.445 ;
+      RECT 54.905 69.055 55.095 88.445 ;
+      RECT 55.685 69.055 55.875 88.445 ;
+      RECT 56.465 69.055 56.655 88.445 ;
+      RECT 57.245 69.055 57.435 88.445 ;
+      RECT 58.025 69.055 58.215 88.445 ;
+      RECT 58.805 69.055 58.995 88.445 ;
+      RECT 51.395 88.875 51.585 89.065 ;
+      RECT 52.175 88.875 52.365 89.065 ;
+      RECT 52.955 88.875 53.145 89.065 ;
+      RECT 53.735 88.875 53.925 89.065 ;
+      RECT 54.515 88.875 54.705 89.065 ;
+      RECT 55.295 88.875 55.485 89.065 ;
+      RECT 56.075 88.875 56.265 89.065 ;
+      RECT 56.855 88.875 57.045 89.065 ;
+      RECT 57.635 88.875 57.825 89.065 ;
+      RECT 58.415 88.875 58.605 89.065 ;
+      RECT 22.565 69.055 22.755 88.445 ;
+      RECT 23.345 69.055 23.535 88.445 ;
+      RECT 24.125 69.055 24.315 88.445 ;
+      RECT 24.905 69.055 25.095 88.445 ;
+      RECT 25.685 69.055 25.875 88.445 ;
+      RECT 26.465 69.055 26.655 88.445 ;
+      RECT 27.245 69.055 27.435 88.445 ;
+      RECT 28.025 69.055 28.215 88.445 ;
+      RECT 28.805 69.055 28.995 88.445 ;
+      RECT 34.385 69.055 34.575 88.445 ;
+      RECT 35.765 69.055 35.955 88.445 ;
+      RECT 37.145 69.055 37.335 88.445 ;
+      RECT 38.525 69.055 38.715 88.445 ;
+      RECT 39.905 69.055 40.095 88.445 ;
+      RECT 41.285 69.055 41.475 88.445 ;
+      RECT 42.665 69.055 42.855 88.445 ;
+      RECT 44.045 69.055 44.235 88.445 ;
+      RECT 37.835 68.435 38.025 68.625 ;
+      RECT 39.215 68.435 39.405 68.625 ;
+      RECT 40.595 68.435 40.785 68.625 ;
+      RECT 41.975 68.435 42.165 68.625 ;
+      RECT 43.355 68.435 43.545 68.625 ;
+      RECT 44.735 68.435 44.925 68.625 ;
+      RECT 21.395 68.435 21.585 68.625 ;
+      RECT 22.175 68.435 22.365 68.625 ;
+      RECT 22.955 68.435 23.145 68.625 ;
+      RECT 23.735 68.435 23.925 68.625 ;
+      RECT 24.515 68.435 24.705 68.625 ;
+      RECT 25.295 68.435 25.485 68.625 ;
+      RECT 21.395 88.875 21.585 89.065 ;
+      RECT 22.175 88.875 22.365 89.065 ;
+      RECT 22.955 88.875 23.145 89.065 ;
+      RECT 23.735 88.875 23.925 89.065 ;
+      RECT 24.515 88.875 24.705 89.065 ;
+      RECT 25.295 88.875 25.485 89.065 ;
+      RECT 26.075 88.875 26.265 89.065 ;
+      RECT 26.855 88.875 27.045 89.065 ;
+      RECT 27.635 88.875 27.825 89.065 ;
+      RECT 28.415 88.875 28.605 89.065 ;
+      RECT 35.075 88.875 35.265 89.065 ;
+      RECT 36.455 88.875 36.645 89.065 ;
+      RECT 37.835 88.875 38.025 89.065 ;
+      RECT 39.215 88.875 39.405 89.065 ;
+      RECT 40.595 88.875 40.785 89.065 ;
+      RECT 41.975 88.875 42.165 89.065 ;
+      RECT 43.355 88.875 43.545 89.065 ;
+      RECT 44.735 88.875 44.925 89.065 ;
+      RECT 26.075 68.435 26.265 68.625 ;
+      RECT 26.855 68.435 27.045 68.625 ;
+      RECT 27.635 68.435 27.825 68.625 ;
+      RECT 28.415 68.435 28.605 68.625 ;
+      RECT 31.585 73.955 33.695 76.545 ;
+      RECT 35.075 68.435 35.265 68.625 ;
+      RECT 18.205 80.955 20.315 83.545 ;
+      RECT 36.455 68.435 36.645 68.625 ;
+      RECT 21.005 69.055 21.195 88.445 ;
+      RECT 21.785 69.055 21.975 88.445 ;
+      RECT 24.905 47.155 25.095 47.345 ;
+      RECT 25.735 47.155 25.925 47.345 ;
+      RECT 26.565 47.155 26.755 47.345 ;
+      RECT 27.395 47.155 27.585 47.345 ;
+      RECT 28.225 47.155 28.415 47.345 ;
+      RECT 29.055 47.155 29.245 47.345 ;
+      RECT 29.885 47.155 30.075 47.345 ;
+      RECT 30.715 47.155 30.905 47.345 ;
+      RECT 31.545 47.155 31.735 47.345 ;
+      RECT 32.375 47.155 32.565 47.345 ;
+      RECT 33.205 47.155 33.395 47.345 ;
+      RECT 17.020 47.875 17.210 48.065 ;
+      RECT 17.850 47.875 18.040 48.065 ;
+      RECT 18.680 47.875 18.870 48.065 ;
+      RECT 19.510 47.875 19.700 48.065 ;
+      RECT 20.340 47.875 20.530 48.065 ;
+      RECT 21.170 47.875 21.360 48.065 ;
+      RECT 22.000 47.875 22.190 48.065 ;
+      RECT 22.830 47.875 23.020 48.065 ;
+      RECT 23.660 47.875 23.850 48.065 ;
+      RECT 24.490 47.875 24.680 48.065 ;
+      RECT 25.320 47.875 25.510 48.065 ;
+      RECT 26.150 47.875 26.340 48.065 ;
+      RECT 26.980 47.875 27.170 48.065 ;
+      RECT 27.810 47.875 28.000 48.065 ;
+      RECT 28.640 47.875 28.830 48.065 ;
+      RECT 29.470 47.875 29.660 48.065 ;
+      RECT 30.300 47.875 30.490 48.065 ;
+      RECT 31.130 47.875 31.320 48.065 ;
+      RECT 31.960 47.875 32.150 48.065 ;
+      RECT 32.790 47.875 32.980 48.065 ;
+      RECT 34.085 47.110 36.195 48.260 ;
+      RECT 17.020 46.435 17.210 46.625 ;
+      RECT 17.850 46.435 18.040 46.625 ;
+      RECT 18.680 46.435 18.870 46.625 ;
+      RECT 19.510 46.435 19.700 46.625 ;
+      RECT 20.340 46.435 20.530 46.625 ;
+      RECT 21.170 46.435 21.360 46.625 ;
+      RECT 22.000 46.435 22.190 46.625 ;
+      RECT 22.830 46.435 23.020 46.625 ;
+      RECT 23.660 46.435 23.850 46.625 ;
+      RECT 24.490 46.435 24.680 46.625 ;
+      RECT 25.320 46.435 25.510 46.625 ;
+      RECT 26.150 46.435 26.340 46.625 ;
+      RECT 26.980 46.435 27.170 46.625 ;
+      RECT 27.810 46.435 28.000 46.625 ;
+      RECT 28.640 46.435 28.830 46.625 ;
+      RECT 29.470 46.435 29.660 46.625 ;
+      RECT 30.300 46.435 30.490 46.625 ;
+      RECT 31.130 46.435 31.320 46.625 ;
+      RECT 31.960 46.435 32.150 46.625 ;
+      RECT 32.790 46.435 32.980 46.625 ;
+      RECT 16.605 47.155 16.795 47.345 ;
+      RECT 17.435 47.155 17.625 47.345 ;
+      RECT 18.265 47.155 18.455 47.345 ;
+      RECT 19.095 47.155 19.285 47.345 ;
+      RECT 19.925 47.155 20.115 47.345 ;
+      RECT 20.755 47.155 20.945 47.345 ;
+      RECT 21.585 47.155 21.775 47.345 ;
+      RECT 22.415 47.155 22.605 47.345 ;
+      RECT 23.245 47.155 23.435 47.345 ;
+      RECT 24.075 47.155 24.265 47.345 ;
+      RECT 55.320 46.435 55.510 46.625 ;
+      RECT 56.150 46.435 56.340 46.625 ;
+      RECT 56.980 46.435 57.170 46.625 ;
+      RECT 57.810 46.435 58.000 46.625 ;
+      RECT 58.640 46.435 58.830 46.625 ;
+      RECT 59.470 46.435 59.660 46.625 ;
+      RECT 60.300 46.435 60.490 46.625 ;
+      RECT 61.130 46.435 61.320 46.625 ;
+      RECT 61.960 46.435 62.150 46.625 ;
+      RECT 69.490 46.435 69.680 46.625 ;
+      RECT 70.320 46.435 70.510 46.625 ;
+      RECT 47.850 46.435 48.040 46.625 ;
+      RECT 47.850 47.875 48.040 48.065 ;
+      RECT 48.680 47.875 48.870 48.065 ;
+      RECT 49.510 47.875 49.700 48.065 ;
+      RECT 50.340 47.875 50.530 48.065 ;
+      RECT 51.170 47.875 51.360 48.065 ;
+      RECT 52.000 47.875 52.190 48.065 ;
+      RECT 52.830 47.875 53.020 48.065 ;
+      RECT 53.660 47.875 53.850 48.065 ;
+      RECT 54.490 47.875 54.680 48.065 ;
+      RECT 55.320 47.875 55.510 48.065 ;
+      RECT 56.150 47.875 56.340 48.065 ;
+      RECT 56.980 47.875 57.170 48.065 ;
+      RECT 57.810 47.875 58.000 48.065 ;
+      RECT 58.640 47.875 58.830 48.065 ;
+      RECT 59.470 47.875 59.660 48.065 ;
+      RECT 60.300 47.875 60.490 48.065 ;
+      RECT 61.130 47.875 61.320 48.065 ;
+      RECT 61.960 47.875 62.150 48.065 ;
+      RECT 69.490 47.875 69.680 48.065 ;
+      RECT 70.320 47.875 70.510 48.065 ;
+      RECT 47.435 47.155 47.625 47.345 ;
+      RECT 48.265 47.155 48.455 47.345 ;
+      RECT 71.615 47.110 73.725 48.260 ;
+      RECT 49.095 47.155 49.285 47.345 ;
+      RECT 49.925 47.155 50.115 47.345 ;
+      RECT 50.755 47.155 50.945 47.345 ;
+      RECT 51.585 47.155 51.775 47.345 ;
+      RECT 52.415 47.155 52.605 47.345 ;
+      RECT 53.245 47.155 53.435 47.345 ;
+      RECT 54.075 47.155 54.265 47.345 ;
+      RECT 54.905 47.155 55.095 47.345 ;
+      RECT 55.735 47.155 55.925 47.345 ;
+      RECT 56.565 47.155 56.755 47.345 ;
+      RECT 57.395 47.155 57.585 47.345 ;
+      RECT 58.225 47.155 58.415 47.345 ;
+      RECT 59.055 47.155 59.245 47.345 ;
+      RECT 59.885 47.155 60.075 47.345 ;
+      RECT 60.715 47.155 60.905 47.345 ;
+      RECT 61.545 47.155 61.735 47.345 ;
+      RECT 62.375 47.155 62.565 47.345 ;
+      RECT 69.075 47.155 69.265 47.345 ;
+      RECT 69.905 47.155 70.095 47.345 ;
+      RECT 70.735 47.155 70.925 47.345 ;
+      RECT 48.680 46.435 48.870 46.625 ;
+      RECT 49.510 46.435 49.700 46.625 ;
+      RECT 50.340 46.435 50.530 46.625 ;
+      RECT 51.170 46.435 51.360 46.625 ;
+      RECT 52.000 46.435 52.190 46.625 ;
+      RECT 52.830 46.435 53.020 46.625 ;
+      RECT 53.660 46.435 53.850 46.625 ;
+      RECT 54.490 46.435 54.680 46.625 ;
     LAYER Metal2 ;
       RECT 16.700 46.385 62.470 46.675 ;
       RECT 34.480 68.385 45.520 68.675 ;
@@ -461,6 +679,104 @@ MACRO vm_ea
       RECT 50.750 46.885 50.950 47.615 ;
       RECT 51.580 46.885 51.780 47.615 ;
       RECT 59.490 80.750 61.990 83.750 ;
+    LAYER Via2 ;
+      RECT 16.605 47.155 16.795 47.345 ;
+      RECT 17.435 47.155 17.625 47.345 ;
+      RECT 18.265 47.155 18.455 47.345 ;
+      RECT 19.095 47.155 19.285 47.345 ;
+      RECT 19.925 47.155 20.115 47.345 ;
+      RECT 20.755 47.155 20.945 47.345 ;
+      RECT 21.585 47.155 21.775 47.345 ;
+      RECT 22.415 47.155 22.605 47.345 ;
+      RECT 23.245 47.155 23.435 47.345 ;
+      RECT 24.075 47.155 24.265 47.345 ;
+      RECT 24.905 47.155 25.095 47.345 ;
+      RECT 25.735 47.155 25.925 47.345 ;
+      RECT 26.565 47.155 26.755 47.345 ;
+      RECT 27.395 47.155 27.585 47.345 ;
+      RECT 28.225 47.155 28.415 47.345 ;
+      RECT 29.055 47.155 29.245 47.345 ;
+      RECT 29.885 47.155 30.075 47.345 ;
+      RECT 30.715 47.155 30.905 47.345 ;
+      RECT 31.545 47.155 31.735 47.345 ;
+      RECT 32.375 47.155 32.565 47.345 ;
+      RECT 33.205 47.155 33.395 47.345 ;
+      RECT 47.435 47.155 47.625 47.345 ;
+      RECT 48.265 47.155 48.455 47.345 ;
+      RECT 49.095 47.155 49.285 47.345 ;
+      RECT 49.925 47.155 50.115 47.345 ;
+      RECT 50.755 47.155 50.945 47.345 ;
+      RECT 51.585 47.155 51.775 47.345 ;
+      RECT 52.415 47.155 52.605 47.345 ;
+      RECT 53.245 47.155 53.435 47.345 ;
+      RECT 54.075 47.155 54.265 47.345 ;
+      RECT 54.905 47.155 55.095 47.345 ;
+      RECT 55.735 47.155 55.925 47.345 ;
+      RECT 56.565 47.155 56.755 47.345 ;
+      RECT 57.395 47.155 57.585 47.345 ;
+      RECT 58.225 47.155 58.415 47.345 ;
+      RECT 59.055 47.155 59.245 47.345 ;
+      RECT 59.885 47.155 60.075 47.345 ;
+      RECT 60.715 47.155 60.905 47.345 ;
+      RECT 61.545 47.155 61.735 47.345 ;
+      RECT 62.375 47.155 62.565 47.345 ;
+      RECT 69.075 47.155 69.265 47.345 ;
+      RECT 69.905 47.155 70.095 47.345 ;
+      RECT 70.735 47.155 70.925 47.345 ;
+      RECT 17.435 47.875 17.625 48.065 ;
+      RECT 19.095 47.875 19.285 48.065 ;
+      RECT 20.755 47.875 20.945 48.065 ;
+      RECT 22.415 47.875 22.605 48.065 ;
+      RECT 24.075 47.875 24.265 48.065 ;
+      RECT 25.735 47.875 25.925 48.065 ;
+      RECT 27.395 47.875 27.585 48.065 ;
+      RECT 29.055 47.875 29.245 48.065 ;
+      RECT 30.715 47.875 30.905 48.065 ;
+      RECT 32.375 47.875 32.565 48.065 ;
+      RECT 69.905 47.875 70.095 48.065 ;
+      RECT 34.085 47.110 36.195 48.260 ;
+      RECT 44.635 47.110 46.745 48.260 ;
+      RECT 71.615 47.110 73.725 48.260 ;
+      RECT 13.585 49.355 14.255 49.545 ;
+      RECT 65.745 49.355 66.415 49.545 ;
+      RECT 31.585 73.955 33.695 76.545 ;
+      RECT 46.305 73.955 48.415 76.545 ;
+      RECT 13.585 69.150 14.255 77.980 ;
+      RECT 21.785 69.150 21.975 77.980 ;
+      RECT 23.345 69.150 23.535 77.980 ;
+      RECT 24.905 69.150 25.095 77.980 ;
+      RECT 26.465 69.150 26.655 77.980 ;
+      RECT 28.025 69.150 28.215 77.980 ;
+      RECT 34.385 69.150 34.575 77.980 ;
+      RECT 37.145 69.150 37.335 77.980 ;
+      RECT 39.905 69.150 40.095 77.980 ;
+      RECT 42.665 69.150 42.855 77.980 ;
+      RECT 45.425 69.150 45.615 77.980 ;
+      RECT 51.785 69.150 51.975 77.980 ;
+      RECT 53.345 69.150 53.535 77.980 ;
+      RECT 54.905 69.150 55.095 77.980 ;
+      RECT 56.465 69.150 56.655 77.980 ;
+      RECT 58.025 69.150 58.215 77.980 ;
+      RECT 65.745 69.150 66.415 77.980 ;
+      RECT 18.205 80.955 20.315 83.545 ;
+      RECT 59.685 80.955 61.795 83.545 ;
+      RECT 21.005 79.520 21.195 88.350 ;
+      RECT 22.565 79.520 22.755 88.350 ;
+      RECT 24.125 79.520 24.315 88.350 ;
+      RECT 25.685 79.520 25.875 88.350 ;
+      RECT 27.245 79.520 27.435 88.350 ;
+      RECT 28.805 79.520 28.995 88.350 ;
+      RECT 35.765 79.520 35.955 88.350 ;
+      RECT 38.525 79.520 38.715 88.350 ;
+      RECT 41.285 79.520 41.475 88.350 ;
+      RECT 44.045 79.520 44.235 88.350 ;
+      RECT 51.005 79.520 51.195 88.350 ;
+      RECT 52.565 79.520 52.755 88.350 ;
+      RECT 54.125 79.520 54.315 88.350 ;
+      RECT 55.685 79.520 55.875 88.350 ;
+      RECT 57.245 79.520 57.435 88.350 ;
+      RECT 58.805 79.520 58.995 88.350 ;
+      RECT 38.705 121.685 41.295 123.315 ;
     LAYER Metal3 ;
       RECT 16.550 46.885 16.850 47.615 ;
       RECT 18.210 46.885 18.510 47.615 ;
@@ -519,12 +835,122 @@ MACRO vm_ea
       RECT 59.490 80.750 61.990 83.750 ;
       RECT 21.000 79.250 59.000 88.615 ;
       RECT 38.500 121.500 41.500 123.500 ;
+    LAYER Via3 ;
+      RECT 0.360 7.175 4.390 32.325 ;
+      RECT 75.610 7.175 79.640 32.325 ;
+      RECT 16.605 47.155 16.795 47.345 ;
+      RECT 18.265 47.155 18.455 47.345 ;
+      RECT 19.925 47.155 20.115 47.345 ;
+      RECT 21.585 47.155 21.775 47.345 ;
+      RECT 23.245 47.155 23.435 47.345 ;
+      RECT 24.905 47.155 25.095 47.345 ;
+      RECT 26.565 47.155 26.755 47.345 ;
+      RECT 28.225 47.155 28.415 47.345 ;
+      RECT 29.885 47.155 30.075 47.345 ;
+      RECT 31.545 47.155 31.735 47.345 ;
+      RECT 33.205 47.155 33.395 47.345 ;
+      RECT 47.435 47.155 47.625 47.345 ;
+      RECT 49.095 47.155 49.285 47.345 ;
+      RECT 50.755 47.155 50.945 47.345 ;
+      RECT 52.415 47.155 52.605 47.345 ;
+      RECT 54.075 47.155 54.265 47.345 ;
+      RECT 55.735 47.155 55.925 47.345 ;
+      RECT 57.395 47.155 57.585 47.345 ;
+      RECT 59.055 47.155 59.245 47.345 ;
+      RECT 60.715 47.155 60.905 47.345 ;
+      RECT 62.375 47.155 62.565 47.345 ;
+      RECT 69.075 47.155 69.265 47.345 ;
+      RECT 70.735 47.155 70.925 47.345 ;
+      RECT 34.085 47.110 36.195 48.260 ;
+      RECT 44.635 47.110 46.745 48.260 ;
+      RECT 71.615 47.110 73.725 48.260 ;
+      RECT 0.360 34.675 4.390 59.825 ;
+      RECT 75.610 34.675 79.640 59.825 ;
+      RECT 31.585 73.955 33.695 76.545 ;
+      RECT 46.305 73.955 48.415 76.545 ;
+      RECT 34.625 69.150 45.375 77.980 ;
+      RECT 18.205 80.955 20.315 83.545 ;
+      RECT 59.685 80.955 61.795 83.545 ;
+      RECT 0.410 66.175 2.040 91.325 ;
+      RECT 77.960 66.175 79.590 91.325 ;
+      RECT 0.410 93.675 2.040 118.825 ;
+      RECT 77.960 93.675 79.590 118.825 ;
+      RECT 38.705 121.685 41.295 123.315 ;
+      RECT 0.360 126.065 4.390 133.935 ;
+      RECT 75.610 126.065 79.640 133.935 ;
+      RECT 3.175 140.125 4.325 155.675 ;
+      RECT 75.675 140.125 76.825 155.675 ;
+      RECT 0.410 156.625 2.040 157.775 ;
+      RECT 77.960 156.625 79.590 157.775 ;
     LAYER Metal4 ;
       RECT 38.500 121.500 41.500 123.500 ;
+    LAYER Via4 ;
+      RECT 2.185 7.655 3.815 31.845 ;
+      RECT 39.185 7.655 40.815 31.845 ;
+      RECT 76.185 7.655 77.815 31.845 ;
+      RECT 2.185 35.155 3.815 59.345 ;
+      RECT 39.185 35.155 40.815 59.345 ;
+      RECT 76.185 35.155 77.815 59.345 ;
+      RECT 2.185 66.655 3.815 90.845 ;
+      RECT 39.185 66.655 40.815 90.845 ;
+      RECT 76.185 66.655 77.815 90.845 ;
+      RECT 2.185 94.155 3.815 118.345 ;
+      RECT 39.185 94.155 40.815 118.345 ;
+      RECT 76.185 94.155 77.815 118.345 ;
+      RECT 38.705 121.685 41.295 123.315 ;
+      RECT 2.185 126.785 3.815 133.215 ;
+      RECT 39.185 126.785 40.815 133.215 ;
+      RECT 76.185 126.785 77.815 133.215 ;
+      RECT 2.185 140.605 3.815 155.195 ;
+      RECT 39.185 140.605 40.815 155.195 ;
+      RECT 76.185 140.605 77.815 155.195 ;
+      RECT 2.185 162.805 3.815 177.395 ;
+      RECT 39.185 162.805 40.815 177.395 ;
+      RECT 76.185 162.805 77.815 177.395 ;
     LAYER Metal5 ;
       RECT 38.500 121.500 41.500 123.500 ;
+    LAYER TopVia1 ;
+      RECT 2.790 8.200 3.210 31.300 ;
+      RECT 39.790 8.200 40.210 31.300 ;
+      RECT 76.790 8.200 77.210 31.300 ;
+      RECT 2.790 35.700 3.210 58.800 ;
+      RECT 39.790 35.700 40.210 58.800 ;
+      RECT 76.790 35.700 77.210 58.800 ;
+      RECT 2.790 67.200 3.210 90.300 ;
+      RECT 39.790 67.200 40.210 90.300 ;
+      RECT 76.790 67.200 77.210 90.300 ;
+      RECT 2.790 94.700 3.210 117.800 ;
+      RECT 39.790 94.700 40.210 117.800 ;
+      RECT 76.790 94.700 77.210 117.800 ;
+      RECT 38.950 122.290 41.050 122.710 ;
+      RECT 2.790 127.270 3.210 132.730 ;
+      RECT 39.790 127.270 40.210 132.730 ;
+      RECT 76.790 127.270 77.210 132.730 ;
+      RECT 2.790 141.230 3.210 156.770 ;
+      RECT 39.790 141.230 40.210 156.770 ;
+      RECT 76.790 141.230 77.210 156.770 ;
+      RECT 2.790 161.230 3.210 176.770 ;
+      RECT 39.790 161.230 40.210 176.770 ;
+      RECT 76.790 161.230 77.210 176.770 ;
     LAYER TopMetal1 ;
       RECT 38.500 121.500 41.500 123.500 ;
+    LAYER TopVia2 ;
+      RECT 2.550 10.480 3.450 29.020 ;
+      RECT 39.550 10.480 40.450 29.020 ;
+      RECT 76.550 10.480 77.450 29.020 ;
+      RECT 2.550 37.980 3.450 56.520 ;
+      RECT 39.550 37.980 40.450 56.520 ;
+      RECT 76.550 37.980 77.450 56.520 ;
+      RECT 2.550 69.480 3.450 88.020 ;
+      RECT 39.550 69.480 40.450 88.020 ;
+      RECT 76.550 69.480 77.450 88.020 ;
+      RECT 2.550 96.980 3.450 115.520 ;
+      RECT 39.550 96.980 40.450 115.520 ;
+      RECT 76.550 96.980 77.450 115.520 ;
+      RECT 39.550 122.050 40.450 122.950 ;
+      RECT 2.550 128.570 3.450 131.430 ;
+      RECT 39.550 128.570 40.450 131.430 ;
+      RECT 76.550 128.570 77.450 131.430 ;
   END
 END vm_ea
 

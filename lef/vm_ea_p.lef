@@ -353,6 +353,212 @@ MACRO vm_ea_p
       RECT 57.360 39.820 57.620 54.680 ;
       RECT 58.190 39.820 58.450 54.680 ;
       RECT 59.020 39.820 59.280 54.680 ;
+    LAYER Via1 ;
+      RECT 43.545 49.455 45.655 52.045 ;
+      RECT 48.275 77.435 48.465 77.625 ;
+      RECT 49.055 77.435 49.245 77.625 ;
+      RECT 49.835 77.435 50.025 77.625 ;
+      RECT 50.615 77.435 50.805 77.625 ;
+      RECT 51.395 77.435 51.585 77.625 ;
+      RECT 52.175 77.435 52.365 77.625 ;
+      RECT 52.955 77.435 53.145 77.625 ;
+      RECT 53.735 77.435 53.925 77.625 ;
+      RECT 54.515 77.435 54.705 77.625 ;
+      RECT 55.295 77.435 55.485 77.625 ;
+      RECT 56.075 77.435 56.265 77.625 ;
+      RECT 56.855 77.435 57.045 77.625 ;
+      RECT 57.635 77.435 57.825 77.625 ;
+      RECT 58.415 77.435 58.605 77.625 ;
+      RECT 59.195 77.435 59.385 77.625 ;
+      RECT 59.975 77.435 60.165 77.625 ;
+      RECT 60.755 77.435 60.945 77.625 ;
+      RECT 61.535 77.435 61.725 77.625 ;
+      RECT 67.515 77.435 67.705 77.625 ;
+      RECT 68.295 77.435 68.485 77.625 ;
+      RECT 45.085 77.250 47.195 78.880 ;
+      RECT 69.565 77.250 71.675 78.880 ;
+      RECT 47.885 78.175 48.075 79.325 ;
+      RECT 48.665 78.175 48.855 79.325 ;
+      RECT 49.445 78.175 49.635 79.325 ;
+      RECT 50.225 78.175 50.415 79.325 ;
+      RECT 51.005 78.175 51.195 79.325 ;
+      RECT 51.785 78.175 51.975 79.325 ;
+      RECT 52.565 78.175 52.755 79.325 ;
+      RECT 53.345 78.175 53.535 79.325 ;
+      RECT 54.125 78.175 54.315 79.325 ;
+      RECT 54.905 78.175 55.095 79.325 ;
+      RECT 55.685 78.175 55.875 79.325 ;
+      RECT 56.465 78.175 56.655 79.325 ;
+      RECT 57.245 78.175 57.435 79.325 ;
+      RECT 58.025 78.175 58.215 79.325 ;
+      RECT 58.805 78.175 58.995 79.325 ;
+      RECT 59.585 78.175 59.775 79.325 ;
+      RECT 60.365 78.175 60.555 79.325 ;
+      RECT 61.145 78.175 61.335 79.325 ;
+      RECT 61.925 78.175 62.115 79.325 ;
+      RECT 67.125 78.175 67.315 79.325 ;
+      RECT 67.905 78.175 68.095 79.325 ;
+      RECT 68.685 78.175 68.875 79.325 ;
+      RECT 48.275 79.875 48.465 80.065 ;
+      RECT 49.055 79.875 49.245 80.065 ;
+      RECT 49.835 79.875 50.025 80.065 ;
+      RECT 50.615 79.875 50.805 80.065 ;
+      RECT 51.395 79.875 51.585 80.065 ;
+      RECT 52.175 79.875 52.365 80.065 ;
+      RECT 52.955 79.875 53.145 80.065 ;
+      RECT 53.735 79.875 53.925 80.065 ;
+      RECT 54.515 79.875 54.705 80.065 ;
+      RECT 55.295 79.875 55.485 80.065 ;
+      RECT 56.075 79.875 56.265 80.065 ;
+      RECT 56.855 79.875 57.045 80.065 ;
+      RECT 57.635 79.875 57.825 80.065 ;
+      RECT 58.415 79.875 58.605 80.065 ;
+      RECT 59.195 79.875 59.385 80.065 ;
+      RECT 59.975 79.875 60.165 80.065 ;
+      RECT 60.755 79.875 60.945 80.065 ;
+      RECT 61.535 79.875 61.725 80.065 ;
+      RECT 67.515 79.875 67.705 80.065 ;
+      RECT 68.295 79.875 68.485 80.065 ;
+      RECT 19.055 77.435 19.245 77.625 ;
+      RECT 19.835 77.435 20.025 77.625 ;
+      RECT 20.615 77.435 20.805 77.625 ;
+      RECT 21.395 77.435 21.585 77.625 ;
+      RECT 22.175 77.435 22.365 77.625 ;
+      RECT 22.955 77.435 23.145 77.625 ;
+      RECT 23.735 77.435 23.925 77.625 ;
+      RECT 24.515 77.435 24.705 77.625 ;
+      RECT 25.295 77.435 25.485 77.625 ;
+      RECT 26.075 77.435 26.265 77.625 ;
+      RECT 26.855 77.435 27.045 77.625 ;
+      RECT 27.635 77.435 27.825 77.625 ;
+      RECT 28.415 77.435 28.605 77.625 ;
+      RECT 29.195 77.435 29.385 77.625 ;
+      RECT 29.975 77.435 30.165 77.625 ;
+      RECT 30.755 77.435 30.945 77.625 ;
+      RECT 31.535 77.435 31.725 77.625 ;
+      RECT 32.315 77.435 32.505 77.625 ;
+      RECT 33.585 77.250 35.695 78.880 ;
+      RECT 17.495 77.435 17.685 77.625 ;
+      RECT 18.275 77.435 18.465 77.625 ;
+      RECT 17.105 78.175 17.295 79.325 ;
+      RECT 17.495 79.875 17.685 80.065 ;
+      RECT 18.275 79.875 18.465 80.065 ;
+      RECT 19.055 79.875 19.245 80.065 ;
+      RECT 19.835 79.875 20.025 80.065 ;
+      RECT 20.615 79.875 20.805 80.065 ;
+      RECT 21.395 79.875 21.585 80.065 ;
+      RECT 22.175 79.875 22.365 80.065 ;
+      RECT 22.955 79.875 23.145 80.065 ;
+      RECT 23.735 79.875 23.925 80.065 ;
+      RECT 24.515 79.875 24.705 80.065 ;
+      RECT 25.295 79.875 25.485 80.065 ;
+      RECT 26.075 79.875 26.265 80.065 ;
+      RECT 26.855 79.875 27.045 80.065 ;
+      RECT 27.635 79.875 27.825 80.065 ;
+      RECT 28.415 79.875 28.605 80.065 ;
+      RECT 29.195 79.875 29.385 80.065 ;
+      RECT 29.975 79.875 30.165 80.065 ;
+      RECT 30.755 79.875 30.945 80.065 ;
+      RECT 31.535 79.875 31.725 80.065 ;
+      RECT 32.315 79.875 32.505 80.065 ;
+      RECT 17.885 78.175 18.075 79.325 ;
+      RECT 18.665 78.175 18.855 79.325 ;
+      RECT 19.445 78.175 19.635 79.325 ;
+      RECT 20.225 78.175 20.415 79.325 ;
+      RECT 21.005 78.175 21.195 79.325 ;
+      RECT 21.785 78.175 21.975 79.325 ;
+      RECT 22.565 78.175 22.755 79.325 ;
+      RECT 23.345 78.175 23.535 79.325 ;
+      RECT 24.125 78.175 24.315 79.325 ;
+      RECT 24.905 78.175 25.095 79.325 ;
+      RECT 25.685 78.175 25.875 79.325 ;
+      RECT 26.465 78.175 26.655 79.325 ;
+      RECT 27.245 78.175 27.435 79.325 ;
+      RECT 28.025 78.175 28.215 79.325 ;
+      RECT 28.805 78.175 28.995 79.325 ;
+      RECT 29.585 78.175 29.775 79.325 ;
+      RECT 30.365 78.175 30.555 79.325 ;
+      RECT 31.145 78.175 31.335 79.325 ;
+      RECT 31.925 78.175 32.115 79.325 ;
+      RECT 32.705 78.175 32.895 79.325 ;
+      RECT 28.225 39.955 28.415 54.545 ;
+      RECT 29.055 39.955 29.245 54.545 ;
+      RECT 21.170 54.875 21.360 55.065 ;
+      RECT 22.000 54.875 22.190 55.065 ;
+      RECT 22.830 54.875 23.020 55.065 ;
+      RECT 23.660 54.875 23.850 55.065 ;
+      RECT 24.490 54.875 24.680 55.065 ;
+      RECT 25.320 54.875 25.510 55.065 ;
+      RECT 26.150 54.875 26.340 55.065 ;
+      RECT 26.980 54.875 27.170 55.065 ;
+      RECT 27.810 54.875 28.000 55.065 ;
+      RECT 28.640 54.875 28.830 55.065 ;
+      RECT 22.000 39.435 22.190 39.625 ;
+      RECT 22.830 39.435 23.020 39.625 ;
+      RECT 23.660 39.435 23.850 39.625 ;
+      RECT 24.490 39.435 24.680 39.625 ;
+      RECT 25.320 39.435 25.510 39.625 ;
+      RECT 26.150 39.435 26.340 39.625 ;
+      RECT 26.980 39.435 27.170 39.625 ;
+      RECT 27.810 39.435 28.000 39.625 ;
+      RECT 28.640 39.435 28.830 39.625 ;
+      RECT 37.835 41.935 38.025 42.125 ;
+      RECT 39.215 41.935 39.405 42.125 ;
+      RECT 40.595 41.935 40.785 42.125 ;
+      RECT 41.975 41.935 42.165 42.125 ;
+      RECT 17.955 42.455 20.065 45.045 ;
+      RECT 37.145 42.595 37.335 51.905 ;
+      RECT 38.525 42.595 38.715 51.905 ;
+      RECT 39.905 42.595 40.095 51.905 ;
+      RECT 41.285 42.595 41.475 51.905 ;
+      RECT 42.665 42.595 42.855 51.905 ;
+      RECT 34.345 49.455 36.455 52.045 ;
+      RECT 21.170 39.435 21.360 39.625 ;
+      RECT 37.835 52.375 38.025 52.565 ;
+      RECT 39.215 52.375 39.405 52.565 ;
+      RECT 40.595 52.375 40.785 52.565 ;
+      RECT 41.975 52.375 42.165 52.565 ;
+      RECT 20.755 39.955 20.945 54.545 ;
+      RECT 21.585 39.955 21.775 54.545 ;
+      RECT 22.415 39.955 22.605 54.545 ;
+      RECT 23.245 39.955 23.435 54.545 ;
+      RECT 24.075 39.955 24.265 54.545 ;
+      RECT 24.905 39.955 25.095 54.545 ;
+      RECT 25.735 39.955 25.925 54.545 ;
+      RECT 26.565 39.955 26.755 54.545 ;
+      RECT 27.395 39.955 27.585 54.545 ;
+      RECT 57.810 54.875 58.000 55.065 ;
+      RECT 58.640 54.875 58.830 55.065 ;
+      RECT 59.935 42.455 62.045 45.045 ;
+      RECT 50.755 39.955 50.945 54.545 ;
+      RECT 51.585 39.955 51.775 54.545 ;
+      RECT 52.415 39.955 52.605 54.545 ;
+      RECT 53.245 39.955 53.435 54.545 ;
+      RECT 54.075 39.955 54.265 54.545 ;
+      RECT 54.905 39.955 55.095 54.545 ;
+      RECT 55.735 39.955 55.925 54.545 ;
+      RECT 56.565 39.955 56.755 54.545 ;
+      RECT 57.395 39.955 57.585 54.545 ;
+      RECT 58.225 39.955 58.415 54.545 ;
+      RECT 59.055 39.955 59.245 54.545 ;
+      RECT 55.320 39.435 55.510 39.625 ;
+      RECT 56.150 39.435 56.340 39.625 ;
+      RECT 56.980 39.435 57.170 39.625 ;
+      RECT 57.810 39.435 58.000 39.625 ;
+      RECT 58.640 39.435 58.830 39.625 ;
+      RECT 51.170 39.435 51.360 39.625 ;
+      RECT 52.000 39.435 52.190 39.625 ;
+      RECT 52.830 39.435 53.020 39.625 ;
+      RECT 53.660 39.435 53.850 39.625 ;
+      RECT 54.490 39.435 54.680 39.625 ;
+      RECT 51.170 54.875 51.360 55.065 ;
+      RECT 52.000 54.875 52.190 55.065 ;
+      RECT 52.830 54.875 53.020 55.065 ;
+      RECT 53.660 54.875 53.850 55.065 ;
+      RECT 54.490 54.875 54.680 55.065 ;
+      RECT 55.320 54.875 55.510 55.065 ;
+      RECT 56.150 54.875 56.340 55.065 ;
+      RECT 56.980 54.875 57.170 55.065 ;
     LAYER Metal2 ;
       RECT 20.850 39.385 29.150 39.675 ;
       RECT 50.850 39.385 59.150 39.675 ;
@@ -450,6 +656,97 @@ MACRO vm_ea_p
       RECT 50.850 54.825 74.500 55.325 ;
       RECT 73.500 55.325 74.500 178.000 ;
       RECT 74.420 178.000 74.740 180.000 ;
+    LAYER Via2 ;
+      RECT 17.955 42.455 20.065 45.045 ;
+      RECT 59.935 42.455 62.045 45.045 ;
+      RECT 20.755 42.550 20.945 46.580 ;
+      RECT 22.415 42.550 22.605 46.580 ;
+      RECT 24.075 42.550 24.265 46.580 ;
+      RECT 25.735 42.550 25.925 46.580 ;
+      RECT 27.395 42.550 27.585 46.580 ;
+      RECT 29.055 42.550 29.245 46.580 ;
+      RECT 38.525 42.550 38.715 46.580 ;
+      RECT 41.285 42.550 41.475 46.580 ;
+      RECT 50.755 42.550 50.945 46.580 ;
+      RECT 52.415 42.550 52.605 46.580 ;
+      RECT 54.075 42.550 54.265 46.580 ;
+      RECT 55.735 42.550 55.925 46.580 ;
+      RECT 57.395 42.550 57.585 46.580 ;
+      RECT 59.055 42.550 59.245 46.580 ;
+      RECT 21.585 47.920 21.775 51.950 ;
+      RECT 23.245 47.920 23.435 51.950 ;
+      RECT 24.905 47.920 25.095 51.950 ;
+      RECT 26.565 47.920 26.755 51.950 ;
+      RECT 28.225 47.920 28.415 51.950 ;
+      RECT 37.145 47.920 37.335 51.950 ;
+      RECT 39.905 47.920 40.095 51.950 ;
+      RECT 42.665 47.920 42.855 51.950 ;
+      RECT 51.585 47.920 51.775 51.950 ;
+      RECT 53.245 47.920 53.435 51.950 ;
+      RECT 54.905 47.920 55.095 51.950 ;
+      RECT 56.565 47.920 56.755 51.950 ;
+      RECT 58.225 47.920 58.415 51.950 ;
+      RECT 34.345 49.455 36.455 52.045 ;
+      RECT 43.545 49.455 45.655 52.045 ;
+      RECT 38.705 62.185 41.295 63.815 ;
+      RECT 63.985 76.455 64.655 76.645 ;
+      RECT 17.885 77.435 18.075 77.625 ;
+      RECT 19.445 77.435 19.635 77.625 ;
+      RECT 21.005 77.435 21.195 77.625 ;
+      RECT 22.565 77.435 22.755 77.625 ;
+      RECT 24.125 77.435 24.315 77.625 ;
+      RECT 25.685 77.435 25.875 77.625 ;
+      RECT 27.245 77.435 27.435 77.625 ;
+      RECT 28.805 77.435 28.995 77.625 ;
+      RECT 30.365 77.435 30.555 77.625 ;
+      RECT 31.925 77.435 32.115 77.625 ;
+      RECT 67.905 77.435 68.095 77.625 ;
+      RECT 33.585 77.250 35.695 78.880 ;
+      RECT 45.085 77.250 47.195 78.880 ;
+      RECT 69.565 77.250 71.675 78.880 ;
+      RECT 17.105 78.175 17.295 79.325 ;
+      RECT 17.885 78.175 18.075 79.325 ;
+      RECT 18.665 78.175 18.855 79.325 ;
+      RECT 19.445 78.175 19.635 79.325 ;
+      RECT 20.225 78.175 20.415 79.325 ;
+      RECT 21.005 78.175 21.195 79.325 ;
+      RECT 21.785 78.175 21.975 79.325 ;
+      RECT 22.565 78.175 22.755 79.325 ;
+      RECT 23.345 78.175 23.535 79.325 ;
+      RECT 24.125 78.175 24.315 79.325 ;
+      RECT 24.905 78.175 25.095 79.325 ;
+      RECT 25.685 78.175 25.875 79.325 ;
+      RECT 26.465 78.175 26.655 79.325 ;
+      RECT 27.245 78.175 27.435 79.325 ;
+      RECT 28.025 78.175 28.215 79.325 ;
+      RECT 28.805 78.175 28.995 79.325 ;
+      RECT 29.585 78.175 29.775 79.325 ;
+      RECT 30.365 78.175 30.555 79.325 ;
+      RECT 31.145 78.175 31.335 79.325 ;
+      RECT 31.925 78.175 32.115 79.325 ;
+      RECT 32.705 78.175 32.895 79.325 ;
+      RECT 47.885 78.175 48.075 79.325 ;
+      RECT 48.665 78.175 48.855 79.325 ;
+      RECT 49.445 78.175 49.635 79.325 ;
+      RECT 50.225 78.175 50.415 79.325 ;
+      RECT 51.005 78.175 51.195 79.325 ;
+      RECT 51.785 78.175 51.975 79.325 ;
+      RECT 52.565 78.175 52.755 79.325 ;
+      RECT 53.345 78.175 53.535 79.325 ;
+      RECT 54.125 78.175 54.315 79.325 ;
+      RECT 54.905 78.175 55.095 79.325 ;
+      RECT 55.685 78.175 55.875 79.325 ;
+      RECT 56.465 78.175 56.655 79.325 ;
+      RECT 57.245 78.175 57.435 79.325 ;
+      RECT 58.025 78.175 58.215 79.325 ;
+      RECT 58.805 78.175 58.995 79.325 ;
+      RECT 59.585 78.175 59.775 79.325 ;
+      RECT 60.365 78.175 60.555 79.325 ;
+      RECT 61.145 78.175 61.335 79.325 ;
+      RECT 61.925 78.175 62.115 79.325 ;
+      RECT 67.125 78.175 67.315 79.325 ;
+      RECT 67.905 78.175 68.095 79.325 ;
+      RECT 68.685 78.175 68.875 79.325 ;
     LAYER Metal3 ;
       RECT 17.760 42.250 20.260 45.250 ;
       RECT 59.740 42.250 62.240 45.250 ;
@@ -510,12 +807,122 @@ MACRO vm_ea_p
       RECT 61.090 76.750 61.390 79.615 ;
       RECT 67.850 76.750 68.150 79.615 ;
       RECT 68.630 77.885 68.930 79.615 ;
+    LAYER Via3 ;
+      RECT 0.360 7.175 4.390 32.325 ;
+      RECT 75.610 7.175 79.640 32.325 ;
+      RECT 17.955 42.455 20.065 45.045 ;
+      RECT 59.935 42.455 62.045 45.045 ;
+      RECT 37.265 47.920 42.735 51.950 ;
+      RECT 34.345 49.455 36.455 52.045 ;
+      RECT 43.545 49.455 45.655 52.045 ;
+      RECT 0.360 34.675 4.390 59.825 ;
+      RECT 75.610 34.675 79.640 59.825 ;
+      RECT 38.705 62.185 41.295 63.815 ;
+      RECT 33.585 77.250 35.695 78.880 ;
+      RECT 45.085 77.250 47.195 78.880 ;
+      RECT 69.565 77.250 71.675 78.880 ;
+      RECT 17.105 78.175 17.295 79.325 ;
+      RECT 18.665 78.175 18.855 79.325 ;
+      RECT 20.225 78.175 20.415 79.325 ;
+      RECT 21.785 78.175 21.975 79.325 ;
+      RECT 23.345 78.175 23.535 79.325 ;
+      RECT 24.905 78.175 25.095 79.325 ;
+      RECT 26.465 78.175 26.655 79.325 ;
+      RECT 28.025 78.175 28.215 79.325 ;
+      RECT 29.585 78.175 29.775 79.325 ;
+      RECT 31.145 78.175 31.335 79.325 ;
+      RECT 32.705 78.175 32.895 79.325 ;
+      RECT 47.885 78.175 48.075 79.325 ;
+      RECT 49.445 78.175 49.635 79.325 ;
+      RECT 51.005 78.175 51.195 79.325 ;
+      RECT 52.565 78.175 52.755 79.325 ;
+      RECT 54.125 78.175 54.315 79.325 ;
+      RECT 55.685 78.175 55.875 79.325 ;
+      RECT 57.245 78.175 57.435 79.325 ;
+      RECT 58.805 78.175 58.995 79.325 ;
+      RECT 60.365 78.175 60.555 79.325 ;
+      RECT 61.925 78.175 62.115 79.325 ;
+      RECT 67.125 78.175 67.315 79.325 ;
+      RECT 68.685 78.175 68.875 79.325 ;
+      RECT 0.410 66.175 2.040 91.325 ;
+      RECT 77.960 66.175 79.590 91.325 ;
+      RECT 0.410 93.675 2.040 118.825 ;
+      RECT 77.960 93.675 79.590 118.825 ;
+      RECT 0.360 126.065 4.390 133.935 ;
+      RECT 75.610 126.065 79.640 133.935 ;
+      RECT 3.175 140.125 4.325 155.675 ;
+      RECT 75.675 140.125 76.825 155.675 ;
+      RECT 0.410 156.625 2.040 157.775 ;
+      RECT 77.960 156.625 79.590 157.775 ;
     LAYER Metal4 ;
       RECT 38.500 62.000 41.500 64.000 ;
+    LAYER Via4 ;
+      RECT 2.185 7.655 3.815 31.845 ;
+      RECT 39.185 7.655 40.815 31.845 ;
+      RECT 76.185 7.655 77.815 31.845 ;
+      RECT 2.185 35.155 3.815 59.345 ;
+      RECT 39.185 35.155 40.815 59.345 ;
+      RECT 76.185 35.155 77.815 59.345 ;
+      RECT 38.705 62.185 41.295 63.815 ;
+      RECT 2.185 66.655 3.815 90.845 ;
+      RECT 39.185 66.655 40.815 90.845 ;
+      RECT 76.185 66.655 77.815 90.845 ;
+      RECT 2.185 94.155 3.815 118.345 ;
+      RECT 39.185 94.155 40.815 118.345 ;
+      RECT 76.185 94.155 77.815 118.345 ;
+      RECT 2.185 126.785 3.815 133.215 ;
+      RECT 39.185 126.785 40.815 133.215 ;
+      RECT 76.185 126.785 77.815 133.215 ;
+      RECT 2.185 140.605 3.815 155.195 ;
+      RECT 39.185 140.605 40.815 155.195 ;
+      RECT 76.185 140.605 77.815 155.195 ;
+      RECT 2.185 162.805 3.815 177.395 ;
+      RECT 39.185 162.805 40.815 177.395 ;
+      RECT 76.185 162.805 77.815 177.395 ;
     LAYER Metal5 ;
       RECT 38.500 62.000 41.500 64.000 ;
+    LAYER TopVia1 ;
+      RECT 2.790 8.200 3.210 31.300 ;
+      RECT 39.790 8.200 40.210 31.300 ;
+      RECT 76.790 8.200 77.210 31.300 ;
+      RECT 2.790 35.700 3.210 58.800 ;
+      RECT 39.790 35.700 40.210 58.800 ;
+      RECT 76.790 35.700 77.210 58.800 ;
+      RECT 38.950 62.790 41.050 63.210 ;
+      RECT 2.790 67.200 3.210 90.300 ;
+      RECT 39.790 67.200 40.210 90.300 ;
+      RECT 76.790 67.200 77.210 90.300 ;
+      RECT 2.790 94.700 3.210 117.800 ;
+      RECT 39.790 94.700 40.210 117.800 ;
+      RECT 76.790 94.700 77.210 117.800 ;
+      RECT 2.790 127.270 3.210 132.730 ;
+      RECT 39.790 127.270 40.210 132.730 ;
+      RECT 76.790 127.270 77.210 132.730 ;
+      RECT 2.790 141.230 3.210 156.770 ;
+      RECT 39.790 141.230 40.210 156.770 ;
+      RECT 76.790 141.230 77.210 156.770 ;
+      RECT 2.790 161.230 3.210 176.770 ;
+      RECT 39.790 161.230 40.210 176.770 ;
+      RECT 76.790 161.230 77.210 176.770 ;
     LAYER TopMetal1 ;
       RECT 38.500 62.000 41.500 64.000 ;
+    LAYER TopVia2 ;
+      RECT 2.550 10.480 3.450 29.020 ;
+      RECT 39.550 10.480 40.450 29.020 ;
+      RECT 76.550 10.480 77.450 29.020 ;
+      RECT 2.550 37.980 3.450 56.520 ;
+      RECT 39.550 37.980 40.450 56.520 ;
+      RECT 76.550 37.980 77.450 56.520 ;
+      RECT 39.550 62.550 40.450 63.450 ;
+      RECT 2.550 69.480 3.450 88.020 ;
+      RECT 39.550 69.480 40.450 88.020 ;
+      RECT 76.550 69.480 77.450 88.020 ;
+      RECT 2.550 96.980 3.450 115.520 ;
+      RECT 39.550 96.980 40.450 115.520 ;
+      RECT 76.550 96.980 77.450 115.520 ;
+      RECT 2.550 128.570 3.450 131.430 ;
+      RECT 39.550 128.570 40.450 131.430 ;
+      RECT 76.550 128.570 77.450 131.430 ;
   END
 END vm_ea_p
 

@@ -5,10 +5,11 @@ from __future__ import annotations
 
 import re
 
+import klayout.db as kdb
 import pytest
 
-from asdrvck import views_check as vc
-from asdrvck.build import METAL_STACK, METALS
+from asdrvck import tech, views_check as vc
+from asdrvck.build import METAL_STACK, METALS, _cut_rules, _cut_spacings
 from conftest import ROOT, SIGNOFF_CELLS
 from test_schematics import SCHEMATICS_PENDING
 
@@ -55,13 +56,43 @@ def test_lef_covers_every_gds_metal(built_cells, name):
     assert vc.lef_covers_gds(b["gds"], b["lef"], name, layers=METALS) == []
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="asdrvck/build.py lef_text writes OBS for the metals only, no Via1..TopVia2 "
-                   "OBS: the change is outside the rowblock task (reports/rowblock.md); strict, so it fails once fixed")
 @pytest.mark.parametrize("name", SIGNOFF_CELLS)
 def test_lef_covers_every_gds_cut(built_cells, name):
     """A router sees every Via1..TopVia2 cut of the cell (an OBS on the cut layer, or a PIN of its net)."""
     b = built_cells[name]
     assert vc.lef_covers_gds(b["gds"], b["lef"], name, layers=CUTS) == []
+
+
+def _lef_obs(text: str, layer: str) -> kdb.Region:
+    r = kdb.Region()
+    for block in re.findall(rf"^    LAYER {layer} ;\n((?:      RECT .*\n)+)", text.split("\n  OBS\n", 1)[1], re.M):
+        for x1, y1, x2, y2 in re.findall(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;", block):
+            r.insert(kdb.DBox(float(x1), float(y1), float(x2), float(y2)).to_itype(0.001))
+    return r.merged()
+
+
+def _hidden_via_positions(gds, lef_text: str, name: str) -> list[str]:
+    """Places inside a cut layer's LEF OBS where a router's cut (the kit's cut size) would keep the tech LEF's
+    smallest SPACING to every drawn cut: positions the OBS hides from the router for no reason."""
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell(name)
+    found = []
+    for cut in CUTS:
+        drawn = kdb.Region(top.begin_shapes_rec(ly.layer(*tech.layer(cut)))).merged()
+        w = _cut_rules(cut)[0]                                               # cut size, kit DRC rules
+        free = _lef_obs(lef_text, cut) - drawn.sized(round(min(_cut_spacings(cut)) / 0.001))   # tech LEF
+        fits = free.sized(-(round(w / 0.001) // 2 - 1))
+        if not fits.is_empty():
+            found.append(f"{cut} {fits.bbox().to_dtype(0.001)}")
+    return found
+
+
+@pytest.mark.parametrize("name", SIGNOFF_CELLS)
+def test_cut_obs_hides_no_legal_via(built_cells, name):
+    """The cut OBS closes the gaps inside a cut array into one rect, and nothing wider."""
+    b = built_cells[name]
+    assert _hidden_via_positions(b["gds"], b["lef"].read_text(), name) == []
 
 
 def test_every_liberty_cell_is_a_shipped_cell():
@@ -163,3 +194,29 @@ def test_lef_pin_over_another_net_is_found(built_cells, tmp_path):
     f = vc.lef_covers_gds(b["gds"], bad, "ls_up", layers=METALS)
     assert any(s.startswith("LEF pin A Metal2") and "of net X at" in s for s in f), f
     assert any(s.startswith("LEF pin X Metal2") and "of net A at" in s for s in f), f
+
+
+def test_lef_cut_obs_removed_is_found(built_cells, tmp_path):
+    """A copy of ls_up's LEF with its first Via1 OBS rect removed: that cut is reported, nothing else."""
+    b = built_cells["ls_up"]
+    text = b["lef"].read_text()
+    m = re.search(r"^  OBS\n.*?^    LAYER Via1 ;\n(\s+RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;\n)", text,
+                  re.M | re.S)
+    assert m, "ls_up's LEF has no Via1 OBS"
+    bad = tmp_path / "ls_up.lef"
+    bad.write_text(text[:m.start(1)] + text[m.end(1):])
+    x1, y1, x2, y2 = (float(m.group(i)) for i in range(2, 6))
+    f = vc.lef_covers_gds(b["gds"], bad, "ls_up", layers=CUTS)
+    assert f == [f"GDS Via1 ({x1:.3f},{y1:.3f};{x2:.3f},{y2:.3f}) is under no LEF rect on Via1 "
+                 "(neither a PIN nor an OBS)"], f
+
+
+def test_cut_obs_over_free_room_is_found(built_cells):
+    """A LEF whose Via1 OBS is one rect over the whole of ls_up (a lazy bounding box) hides legal via positions."""
+    b = built_cells["ls_up"]
+    text = b["lef"].read_text()
+    w, h = (float(v) for v in re.search(r"SIZE ([\d.]+) BY ([\d.]+)", text).groups())
+    lazy = re.sub(r"^(    LAYER Via1 ;\n)(?:      RECT .*\n)+", rf"\g<1>      RECT 0 0 {w} {h} ;\n", text, flags=re.M)
+    assert lazy != text
+    assert [s for s in _hidden_via_positions(b["gds"], lazy, "ls_up") if s.startswith("Via1 ")], "not found"
+    assert _hidden_via_positions(b["gds"], text, "ls_up") == []
