@@ -382,6 +382,119 @@ MACRO lshift
       RECT 44.640 43.320 44.900 51.180 ;
       RECT 45.470 43.320 45.730 51.180 ;
       RECT 46.300 43.320 46.560 51.180 ;
+    LAYER Via1 ;
+      RECT 28.450 146.835 28.640 147.025 ;
+      RECT 28.960 146.835 29.150 147.025 ;
+      RECT 28.195 147.565 28.385 148.235 ;
+      RECT 28.705 147.565 28.895 148.235 ;
+      RECT 29.215 147.565 29.405 148.235 ;
+      RECT 28.450 148.775 28.640 148.965 ;
+      RECT 28.960 148.775 29.150 148.965 ;
+      RECT 30.095 146.605 32.205 149.195 ;
+      RECT 28.450 169.285 28.640 169.475 ;
+      RECT 28.960 169.285 29.150 169.475 ;
+      RECT 28.195 170.005 28.385 170.195 ;
+      RECT 28.705 170.005 28.895 170.195 ;
+      RECT 29.215 170.005 29.405 170.195 ;
+      RECT 28.450 170.725 28.640 170.915 ;
+      RECT 28.960 170.725 29.150 170.915 ;
+      RECT 25.395 168.805 27.505 171.395 ;
+      RECT 30.675 45.955 32.785 48.545 ;
+      RECT 11.490 48.375 11.680 48.565 ;
+      RECT 12.320 48.375 12.510 48.565 ;
+      RECT 33.475 43.555 33.665 50.945 ;
+      RECT 34.305 43.555 34.495 50.945 ;
+      RECT 35.135 43.555 35.325 50.945 ;
+      RECT 33.890 51.375 34.080 51.565 ;
+      RECT 34.720 51.375 34.910 51.565 ;
+      RECT 11.515 76.685 11.705 76.875 ;
+      RECT 12.295 76.685 12.485 76.875 ;
+      RECT 22.715 77.935 22.905 78.125 ;
+      RECT 23.495 77.935 23.685 78.125 ;
+      RECT 33.815 78.185 34.005 78.375 ;
+      RECT 34.795 78.185 34.985 78.375 ;
+      RECT 33.325 78.905 33.515 79.095 ;
+      RECT 34.305 78.905 34.495 79.095 ;
+      RECT 35.285 78.905 35.475 79.095 ;
+      RECT 22.325 78.665 22.515 79.335 ;
+      RECT 23.105 78.665 23.295 79.335 ;
+      RECT 23.885 78.665 24.075 79.335 ;
+      RECT 33.815 79.625 34.005 79.815 ;
+      RECT 34.795 79.625 34.985 79.815 ;
+      RECT 22.715 79.875 22.905 80.065 ;
+      RECT 23.495 79.875 23.685 80.065 ;
+      RECT 8.325 77.705 10.435 80.295 ;
+      RECT 19.525 77.705 21.635 80.295 ;
+      RECT 30.525 77.705 32.635 80.295 ;
+      RECT 11.125 77.225 11.315 80.775 ;
+      RECT 11.905 77.225 12.095 80.775 ;
+      RECT 12.685 77.225 12.875 80.775 ;
+      RECT 11.515 81.125 11.705 81.315 ;
+      RECT 12.295 81.125 12.485 81.315 ;
+      RECT 33.890 42.935 34.080 43.125 ;
+      RECT 34.720 42.935 34.910 43.125 ;
+      RECT 11.490 45.935 11.680 46.125 ;
+      RECT 12.320 45.935 12.510 46.125 ;
+      RECT 22.690 46.435 22.880 46.625 ;
+      RECT 23.520 46.435 23.710 46.625 ;
+      RECT 22.275 47.155 22.465 47.345 ;
+      RECT 23.105 47.155 23.295 47.345 ;
+      RECT 23.935 47.155 24.125 47.345 ;
+      RECT 11.075 46.435 11.265 48.065 ;
+      RECT 11.905 46.435 12.095 48.065 ;
+      RECT 12.735 46.435 12.925 48.065 ;
+      RECT 22.690 47.875 22.880 48.065 ;
+      RECT 23.520 47.875 23.710 48.065 ;
+      RECT 8.275 45.955 10.385 48.545 ;
+      RECT 19.475 45.955 21.585 48.545 ;
+      RECT 45.505 78.905 45.695 79.095 ;
+      RECT 46.485 78.905 46.675 79.095 ;
+      RECT 69.615 45.955 71.725 48.545 ;
+      RECT 57.535 47.155 57.725 47.345 ;
+      RECT 45.920 42.935 46.110 43.125 ;
+      RECT 55.925 78.665 56.115 79.335 ;
+      RECT 56.705 78.665 56.895 79.335 ;
+      RECT 57.485 78.665 57.675 79.335 ;
+      RECT 67.490 48.375 67.680 48.565 ;
+      RECT 68.320 48.375 68.510 48.565 ;
+      RECT 45.015 79.625 45.205 79.815 ;
+      RECT 45.995 79.625 46.185 79.815 ;
+      RECT 56.290 46.435 56.480 46.625 ;
+      RECT 57.120 46.435 57.310 46.625 ;
+      RECT 56.315 79.875 56.505 80.065 ;
+      RECT 57.095 79.875 57.285 80.065 ;
+      RECT 67.490 45.935 67.680 46.125 ;
+      RECT 44.675 43.555 44.865 50.945 ;
+      RECT 45.505 43.555 45.695 50.945 ;
+      RECT 47.365 77.705 49.475 80.295 ;
+      RECT 58.365 77.705 60.475 80.295 ;
+      RECT 69.565 77.705 71.675 80.295 ;
+      RECT 46.335 43.555 46.525 50.945 ;
+      RECT 68.320 45.935 68.510 46.125 ;
+      RECT 56.290 47.875 56.480 48.065 ;
+      RECT 67.125 77.225 67.315 80.775 ;
+      RECT 67.905 77.225 68.095 80.775 ;
+      RECT 68.685 77.225 68.875 80.775 ;
+      RECT 45.090 51.375 45.280 51.565 ;
+      RECT 45.920 51.375 46.110 51.565 ;
+      RECT 67.515 81.125 67.705 81.315 ;
+      RECT 68.295 81.125 68.485 81.315 ;
+      RECT 57.120 47.875 57.310 48.065 ;
+      RECT 67.075 46.435 67.265 48.065 ;
+      RECT 67.515 76.685 67.705 76.875 ;
+      RECT 68.295 76.685 68.485 76.875 ;
+      RECT 67.905 46.435 68.095 48.065 ;
+      RECT 68.735 46.435 68.925 48.065 ;
+      RECT 56.315 77.935 56.505 78.125 ;
+      RECT 57.095 77.935 57.285 78.125 ;
+      RECT 45.090 42.935 45.280 43.125 ;
+      RECT 55.875 47.155 56.065 47.345 ;
+      RECT 45.015 78.185 45.205 78.375 ;
+      RECT 45.995 78.185 46.185 78.375 ;
+      RECT 56.705 47.155 56.895 47.345 ;
+      RECT 47.215 45.955 49.325 48.545 ;
+      RECT 58.415 45.955 60.525 48.545 ;
+      RECT 44.525 78.905 44.715 79.095 ;
     LAYER Metal2 ;
       RECT 39.750 37.750 40.250 37.800 ;
       RECT 39.750 37.800 45.600 38.000 ;
@@ -511,6 +624,72 @@ MACRO lshift
       RECT 68.730 46.385 68.930 48.115 ;
       RECT 55.920 78.385 56.120 79.615 ;
       RECT 56.700 78.385 56.900 79.615 ;
+    LAYER Via2 ;
+      RECT 28.705 37.905 28.895 38.095 ;
+      RECT 39.905 37.905 40.095 38.095 ;
+      RECT 22.275 47.155 22.465 47.345 ;
+      RECT 23.105 47.155 23.295 47.345 ;
+      RECT 23.935 47.155 24.125 47.345 ;
+      RECT 55.875 47.155 56.065 47.345 ;
+      RECT 56.705 47.155 56.895 47.345 ;
+      RECT 57.535 47.155 57.725 47.345 ;
+      RECT 11.075 46.435 11.265 48.065 ;
+      RECT 11.905 46.435 12.095 48.065 ;
+      RECT 12.735 46.435 12.925 48.065 ;
+      RECT 67.075 46.435 67.265 48.065 ;
+      RECT 67.905 46.435 68.095 48.065 ;
+      RECT 68.735 46.435 68.925 48.065 ;
+      RECT 8.275 45.955 10.385 48.545 ;
+      RECT 19.475 45.955 21.585 48.545 ;
+      RECT 30.675 45.955 32.785 48.545 ;
+      RECT 47.215 45.955 49.325 48.545 ;
+      RECT 58.415 45.955 60.525 48.545 ;
+      RECT 69.615 45.955 71.725 48.545 ;
+      RECT 33.475 43.555 33.665 50.945 ;
+      RECT 34.305 43.555 34.495 50.945 ;
+      RECT 35.135 43.555 35.325 50.945 ;
+      RECT 44.675 43.555 44.865 50.945 ;
+      RECT 45.505 43.555 45.695 50.945 ;
+      RECT 46.335 43.555 46.525 50.945 ;
+      RECT 14.405 61.905 14.595 62.095 ;
+      RECT 65.405 61.905 65.595 62.095 ;
+      RECT 45.505 63.905 45.695 64.095 ;
+      RECT 33.325 78.905 33.515 79.095 ;
+      RECT 34.305 78.905 34.495 79.095 ;
+      RECT 35.285 78.905 35.475 79.095 ;
+      RECT 44.525 78.905 44.715 79.095 ;
+      RECT 45.505 78.905 45.695 79.095 ;
+      RECT 46.485 78.905 46.675 79.095 ;
+      RECT 22.325 78.665 22.515 79.335 ;
+      RECT 23.105 78.665 23.295 79.335 ;
+      RECT 23.885 78.665 24.075 79.335 ;
+      RECT 55.925 78.665 56.115 79.335 ;
+      RECT 56.705 78.665 56.895 79.335 ;
+      RECT 57.485 78.665 57.675 79.335 ;
+      RECT 8.325 77.705 10.435 80.295 ;
+      RECT 19.525 77.705 21.635 80.295 ;
+      RECT 30.525 77.705 32.635 80.295 ;
+      RECT 47.365 77.705 49.475 80.295 ;
+      RECT 58.365 77.705 60.475 80.295 ;
+      RECT 69.565 77.705 71.675 80.295 ;
+      RECT 11.125 77.225 11.315 80.775 ;
+      RECT 11.905 77.225 12.095 80.775 ;
+      RECT 12.685 77.225 12.875 80.775 ;
+      RECT 67.125 77.225 67.315 80.775 ;
+      RECT 67.905 77.225 68.095 80.775 ;
+      RECT 68.685 77.225 68.875 80.775 ;
+      RECT 34.305 85.905 34.495 86.095 ;
+      RECT 25.395 128.705 27.505 131.295 ;
+      RECT 28.195 147.565 28.385 148.235 ;
+      RECT 28.705 147.565 28.895 148.235 ;
+      RECT 29.215 147.565 29.405 148.235 ;
+      RECT 30.095 146.605 32.205 149.195 ;
+      RECT 39.905 159.030 40.095 159.220 ;
+      RECT 28.195 170.005 28.385 170.195 ;
+      RECT 28.705 170.005 28.895 170.195 ;
+      RECT 29.215 170.005 29.405 170.195 ;
+      RECT 11.905 177.405 12.095 177.595 ;
+      RECT 67.905 177.405 68.095 177.595 ;
     LAYER Metal3 ;
       RECT 22.270 46.885 22.470 47.615 ;
       RECT 23.930 46.885 24.130 47.615 ;
@@ -578,6 +757,123 @@ MACRO lshift
       RECT 11.750 177.250 12.250 177.750 ;
       RECT 67.850 46.385 68.150 177.250 ;
       RECT 67.750 177.250 68.250 177.750 ;
+    LAYER Via3 ;
+      RECT 0.360 7.175 4.390 32.325 ;
+      RECT 75.610 7.175 79.640 32.325 ;
+      RECT 22.275 47.155 22.465 47.345 ;
+      RECT 23.935 47.155 24.125 47.345 ;
+      RECT 55.875 47.155 56.065 47.345 ;
+      RECT 57.535 47.155 57.725 47.345 ;
+      RECT 11.075 46.435 11.265 48.065 ;
+      RECT 12.735 46.435 12.925 48.065 ;
+      RECT 67.075 46.435 67.265 48.065 ;
+      RECT 68.735 46.435 68.925 48.065 ;
+      RECT 8.275 45.955 10.385 48.545 ;
+      RECT 19.475 45.955 21.585 48.545 ;
+      RECT 30.675 45.955 32.785 48.545 ;
+      RECT 47.215 45.955 49.325 48.545 ;
+      RECT 58.415 45.955 60.525 48.545 ;
+      RECT 69.615 45.955 71.725 48.545 ;
+      RECT 33.475 43.555 33.665 50.945 ;
+      RECT 35.135 43.555 35.325 50.945 ;
+      RECT 44.675 43.555 44.865 50.945 ;
+      RECT 46.335 43.555 46.525 50.945 ;
+      RECT 0.360 34.675 4.390 59.825 ;
+      RECT 75.610 34.675 79.640 59.825 ;
+      RECT 33.325 78.905 33.515 79.095 ;
+      RECT 35.285 78.905 35.475 79.095 ;
+      RECT 44.525 78.905 44.715 79.095 ;
+      RECT 46.485 78.905 46.675 79.095 ;
+      RECT 22.325 78.665 22.515 79.335 ;
+      RECT 23.885 78.665 24.075 79.335 ;
+      RECT 55.925 78.665 56.115 79.335 ;
+      RECT 57.485 78.665 57.675 79.335 ;
+      RECT 8.325 77.705 10.435 80.295 ;
+      RECT 19.525 77.705 21.635 80.295 ;
+      RECT 30.525 77.705 32.635 80.295 ;
+      RECT 47.365 77.705 49.475 80.295 ;
+      RECT 58.365 77.705 60.475 80.295 ;
+      RECT 69.565 77.705 71.675 80.295 ;
+      RECT 11.125 77.225 11.315 80.775 ;
+      RECT 12.685 77.225 12.875 80.775 ;
+      RECT 67.125 77.225 67.315 80.775 ;
+      RECT 68.685 77.225 68.875 80.775 ;
+      RECT 0.410 66.175 2.040 91.325 ;
+      RECT 77.960 66.175 79.590 91.325 ;
+      RECT 0.410 93.675 2.040 118.825 ;
+      RECT 77.960 93.675 79.590 118.825 ;
+      RECT 25.395 128.705 27.505 131.295 ;
+      RECT 0.360 126.065 4.390 133.935 ;
+      RECT 75.610 126.065 79.640 133.935 ;
+      RECT 28.195 147.565 28.385 148.235 ;
+      RECT 29.215 147.565 29.405 148.235 ;
+      RECT 30.095 146.605 32.205 149.195 ;
+      RECT 3.175 140.125 4.325 155.675 ;
+      RECT 75.675 140.125 76.825 155.675 ;
+      RECT 0.410 156.625 2.040 157.775 ;
+      RECT 77.960 156.625 79.590 157.775 ;
+      RECT 28.195 170.005 28.385 170.195 ;
+      RECT 29.215 170.005 29.405 170.195 ;
+    LAYER Via4 ;
+      RECT 2.185 7.655 3.815 31.845 ;
+      RECT 39.185 7.655 40.815 31.845 ;
+      RECT 76.185 7.655 77.815 31.845 ;
+      RECT 2.185 35.155 3.815 59.345 ;
+      RECT 39.185 35.155 40.815 59.345 ;
+      RECT 76.185 35.155 77.815 59.345 ;
+      RECT 2.185 66.655 3.815 90.845 ;
+      RECT 39.185 66.655 40.815 90.845 ;
+      RECT 76.185 66.655 77.815 90.845 ;
+      RECT 2.185 94.155 3.815 118.345 ;
+      RECT 39.185 94.155 40.815 118.345 ;
+      RECT 76.185 94.155 77.815 118.345 ;
+      RECT 2.185 126.785 3.815 133.215 ;
+      RECT 39.185 126.785 40.815 133.215 ;
+      RECT 76.185 126.785 77.815 133.215 ;
+      RECT 2.185 140.605 3.815 155.195 ;
+      RECT 39.185 140.605 40.815 155.195 ;
+      RECT 76.185 140.605 77.815 155.195 ;
+      RECT 2.185 162.805 3.815 177.395 ;
+      RECT 39.185 162.805 40.815 177.395 ;
+      RECT 76.185 162.805 77.815 177.395 ;
+    LAYER TopVia1 ;
+      RECT 2.790 8.200 3.210 31.300 ;
+      RECT 39.790 8.200 40.210 31.300 ;
+      RECT 76.790 8.200 77.210 31.300 ;
+      RECT 2.790 35.700 3.210 58.800 ;
+      RECT 39.790 35.700 40.210 58.800 ;
+      RECT 76.790 35.700 77.210 58.800 ;
+      RECT 2.790 67.200 3.210 90.300 ;
+      RECT 39.790 67.200 40.210 90.300 ;
+      RECT 76.790 67.200 77.210 90.300 ;
+      RECT 2.790 94.700 3.210 117.800 ;
+      RECT 39.790 94.700 40.210 117.800 ;
+      RECT 76.790 94.700 77.210 117.800 ;
+      RECT 2.790 127.270 3.210 132.730 ;
+      RECT 39.790 127.270 40.210 132.730 ;
+      RECT 76.790 127.270 77.210 132.730 ;
+      RECT 2.790 141.230 3.210 156.770 ;
+      RECT 39.790 141.230 40.210 156.770 ;
+      RECT 76.790 141.230 77.210 156.770 ;
+      RECT 2.790 161.230 3.210 176.770 ;
+      RECT 39.790 161.230 40.210 176.770 ;
+      RECT 76.790 161.230 77.210 176.770 ;
+    LAYER TopVia2 ;
+      RECT 2.550 10.480 3.450 29.020 ;
+      RECT 39.550 10.480 40.450 29.020 ;
+      RECT 76.550 10.480 77.450 29.020 ;
+      RECT 2.550 37.980 3.450 56.520 ;
+      RECT 39.550 37.980 40.450 56.520 ;
+      RECT 76.550 37.980 77.450 56.520 ;
+      RECT 2.550 69.480 3.450 88.020 ;
+      RECT 39.550 69.480 40.450 88.020 ;
+      RECT 76.550 69.480 77.450 88.020 ;
+      RECT 2.550 96.980 3.450 115.520 ;
+      RECT 39.550 96.980 40.450 115.520 ;
+      RECT 76.550 96.980 77.450 115.520 ;
+      RECT 2.550 128.570 3.450 131.430 ;
+      RECT 39.550 128.570 40.450 131.430 ;
+      RECT 76.550 128.570 77.450 131.430 ;
   END
 END lshift
 
