@@ -226,9 +226,18 @@ amplifier's ~0.2 mA -- I_B less what the mirror diode M5 takes at high output cu
 small-signal crossover. Now **1.44 pF on GN (2 x 20 x 24 um) and 1.80 pF on GP (2 x 25 x 24 um)**, the smallest pair
 that keeps PM >= 45 deg on the Magic R+C netlists: the P loop with the open load is the limit (1.44 pF on GP gave 40.5
 deg extracted, tt). Schematic eye at 100 Mb/s 0.55 V / 0.51 UI (125 Mb/s is not open at >= 0.5 UI; measured
-alternatives in cells/vm_slice.py). The eye on the extracted lane is NOT measured: the transient on the (reduced)
-Magic R+C vm_driver stopped at 182 ns of 1350 ns ("timestep too small"); the harness now rejects a truncated eye
-(an earlier collect had reported 0.70 V / 0.88 UI from those ~10 bits, and wrote docs/eye_vm.png from them: removed). vm_slice: kit DRC 0, kit LVS match, netgen match (`python -m asdrvck.signoff --drc
+alternatives in cells/vm_slice.py). Extracted eye (2026-12-16, 17:21-17:28 UTC): the PRBS7 transient of the reduced
+Magic R+C vm_driver (top labels only; resistors < 1 ohm shorted, 58600 -> 34981 R) now runs its full 1350 ns in 379 s:
+at 100 Mb/s **height 0.389 V, width 0.42 UI** -- open, but under the 0.5 UI band (Measure 9; docs/eye_vm.png), so no
+faster rate was tried. It had stopped at 102-185 ns ("timestep too small") because ngspice's lossless line put a
+breakpoint one TD (= the 1 ns step limit) after each numerical slope flip on a settled plateau and restarted at
+~1e-21 s steps every ns; the benches now give the two lines `ABS=1e6` and `.options rshunt=1e12` (reasons in
+sim/proof_eye_vm.spice). Check on hybrid_tx, whose extracted eye also finished without them: 1.419 V / 0.54 UI in
+592 s without, 1.417 V / 0.54 UI in 259 s with. Commands: `asdrvck build cells/vm_driver.py cells/hybrid_tx.py -o
+build/hC`, `asdrvck.pex.extract(cell, tool='magic', build_dir='build/hC', top_labels_only=True)`, `python -m
+asdrvck.proof eye_vm --variants sch,magic` and `... eye_hyb --variants magic` (both `--build-dir build/hC --nominal
+--report ''`), PNGs by `--collect 0 --build-dir build/hC --report '' --eye-png`. (An earlier collect had reported 0.70 V / 0.88 UI from a truncated ~10-bit run; the harness
+rejects truncated eyes.) vm_slice: kit DRC 0, kit LVS match, netgen match (`python -m asdrvck.signoff --drc
 --lvs --netgen --decks vm_slice`, build/p6full, 2026-12-16); xschem/vm_slice.sch and lef/vm_slice.lef updated. The
 lanes vm_driver / hybrid_tx contain vm_slice as a subcell (their LEF OBS follow on `make cells`; not re-signed here).
 
@@ -348,7 +357,7 @@ lower I_B at the same I_q (beta doubled, cells/vm_ea.py) would trade the eye for
 ## Driver measures against the papers' equations (issue 6 section 3)
 
 Benches `sim/proof_*.spice` run by `asdrvck/proof.py` (`make proof`, or `.venv/bin/python -m asdrvck.proof`) on three netlists of each cell: **sch** = build/<cell>.spice (asdrvck build), **magic** = Magic R+C, **kpex** = klayout-pex 2.5D C (asdrvck.pex.extract). Corners: cornerMOShv/lv mos_tt/ss/ff/sf/fs, cornerRES res_typ/bcs/wcs, VDDIO 3.3 V +-10 %, -40/27/125 C, one factor at a time from tt/typ/3.3 V/27 C plus ss/wcs/2.97 V/125 C and ff/bcs/3.63 V/-40 C, on the axes each bench depends on (asdrvck/proof.py BENCHES). Prediction = the equation with quantities read from the cell files (or the kit cell in the same bench); the papers' own figures are context only. Worst = the corner (any netlist) with the least margin to the band.
-Runs: 94 ngspice decks, 4 without result; wall time 5280 s on 8 cores (a shared machine, load from other jobs). SCOPE OF THIS RUN (2026-12-16, 11:16-12:44 UTC, load average 30-60 on 8 shared cores): NOT the full sweep, and not through 'make proof' itself (which first runs 'make pex' on every cell into the shared build/): the same code on a private folder, cells built by 'asdrvck build' into build/p6full, 'python -m asdrvck.pex --build-dir build/p6full' (Magic + kpex; the lanes vm_driver / hybrid_tx: Magic only, 1257 s / 761 s; their kpex did not finish in 900 s, so no kpex column for the lanes), then 'python -m asdrvck.proof BENCHES --build-dir build/p6full' in batches (--reduced: tt/typ/3.3 V/27 C and the two combined extremes; eyes at tt) and this report by '--collect'. The one-factor corners shown come from a first full-sweep batch (rterm, isrc_dc, lvdsc_im) stopped at 26 min with 44 of 207 decks done: at that rate the full sweep (about 280 decks with the extracted lanes) would take 2-3 h here; its runtime was not measured. Eyes: the vm and hyb transients on the extracted lanes stopped at ~185 ns of 1350 ns (ngspice 'timestep too small'), the schematic vm eye hit the 1800 s timeout and the schematic hyb eye was stopped: not measured in this run (the schematic vm eye at 100 Mb/s of the C_C choice, a complete 1.35 us run, is in cells/vm_slice.py: 0.55 V / 0.51 UI). Runs 'without result' = stopped or truncated. Wall time = 11:16-12:44.
+Runs: 94 ngspice decks, 4 without result; wall time 5280 s on 8 cores (a shared machine, load from other jobs). SCOPE OF THIS RUN (2026-12-16, 11:16-12:44 UTC, load average 30-60 on 8 shared cores): NOT the full sweep, and not through 'make proof' itself (which first runs 'make pex' on every cell into the shared build/): the same code on a private folder, cells built by 'asdrvck build' into build/p6full, 'python -m asdrvck.pex --build-dir build/p6full' (Magic + kpex; the lanes vm_driver / hybrid_tx: Magic only, 1257 s / 761 s; their kpex did not finish in 900 s, so no kpex column for the lanes), then 'python -m asdrvck.proof BENCHES --build-dir build/p6full' in batches (--reduced: tt/typ/3.3 V/27 C and the two combined extremes; eyes at tt) and this report by '--collect'. The one-factor corners shown come from a first full-sweep batch (rterm, isrc_dc, lvdsc_im) stopped at 26 min with 44 of 207 decks done: at that rate the full sweep (about 280 decks with the extracted lanes) would take 2-3 h here; its runtime was not measured. Eyes: the vm and hyb transients on the extracted lanes stopped at ~185 ns of 1350 ns (ngspice 'timestep too small'; measured since, 2026-12-16: Measure 9 rows and eye lines), the schematic vm eye hit the 1800 s timeout and the schematic hyb eye was stopped: not measured in this run (the schematic vm eye at 100 Mb/s of the C_C choice, a complete 1.35 us run, is in cells/vm_slice.py: 0.55 V / 0.51 UI). Runs 'without result' = stopped or truncated. Wall time = 11:16-12:44.
 
 
 ### Measure 1
@@ -451,13 +460,13 @@ Runs: 94 ngspice decks, 4 without result; wall time 5280 s on 8 cores (a shared 
 
 | quantity | unit | corner | prediction | sch | magic | kpex | band | in band |
 |---|---|---|---|---|---|---|---|---|
-| vm eye height (V), UI see table | V | tt_typ_3.3V_27C | - | - | - | - | 0 .. 99 | NO/NO/- |
+| vm eye height (V), UI see table | V | tt_typ_3.3V_27C | - | - | 0.3889 | - | 0 .. 99 | NO/yes/- |
 | *band reason* | | | | | | | | an open eye at the stated rate (height > 0) |
-| vm eye width (UI) | UI | tt_typ_3.3V_27C | - | - | - | - | 0.5 .. 1 | NO/NO/- |
+| vm eye width (UI) | UI | tt_typ_3.3V_27C | - | - | 0.42 | - | 0.5 .. 1 | NO/NO/- |
 | *band reason* | | | | | | | | at least half a UI open (a receiver's sampling window with margin for jitter) |
-| hyb eye height (V), UI see table | V | tt_typ_3.3V_27C | - | - | - | - | 0 .. 99 | NO/NO/- |
+| hyb eye height (V), UI see table | V | tt_typ_3.3V_27C | - | - | 1.417 | - | 0 .. 99 | NO/yes/- |
 | *band reason* | | | | | | | | an open eye at the stated rate (height > 0) |
-| hyb eye width (UI) | UI | tt_typ_3.3V_27C | - | - | - | - | 0.5 .. 1 | NO/NO/- |
+| hyb eye width (UI) | UI | tt_typ_3.3V_27C | - | - | 0.54 | - | 0.5 .. 1 | NO/yes/- |
 | *band reason* | | | | | | | | at least half a UI open (a receiver's sampling window with margin for jitter) |
 | lvds eye height (V), UI see table | V | tt_typ_3.3V_27C | - | 0.7022 | 0.3517 | 0.3517 | 0 .. 99 | yes/yes/yes |
 | *band reason* | | | | | | | | an open eye at the stated rate (height > 0) |
@@ -487,10 +496,10 @@ Holds after extraction (every corner run, magic and kpex):
 - 7 lvds_rx input offset (V): holds on the 1 extracted run(s) made
 - 7 lvds_rx common-mode range low end (V): holds on the 1 extracted run(s) made
 - 7 lvds_rx common-mode range high end (V): holds on the 1 extracted run(s) made
-- 9 vm eye height (V), UI see table: no extracted run finished
-- 9 vm eye width (UI): no extracted run finished
-- 9 hyb eye height (V), UI see table: no extracted run finished
-- 9 hyb eye width (UI): no extracted run finished
+- 9 vm eye height (V), UI see table: holds on the 1 extracted run(s) made
+- 9 vm eye width (UI): DOES NOT hold on the 1 extracted run(s) made (out of band: magic@tt_typ_3.3V_27C)
+- 9 hyb eye height (V), UI see table: holds on the 1 extracted run(s) made
+- 9 hyb eye width (UI): holds on the 1 extracted run(s) made
 - 9 lvds eye height (V), UI see table: holds on the 2 extracted run(s) made
 - 9 lvds eye width (UI): holds on the 2 extracted run(s) made
 
@@ -506,6 +515,9 @@ Eyes (PRBS7, lossless 50 ohm line pair 1 ns, 100 ohm far-end termination; PNG in
 - eye_lvds kpex: 1000 Mb/s, height 0.352 V, width 0.93 UI, far-end swing 0.615 V
 - eye_lvds magic: 1000 Mb/s, height 0.352 V, width 0.95 UI, far-end swing 0.581 V
 - eye_lvds sch: 1000 Mb/s, height 0.702 V, width 0.66 UI, far-end swing 0.972 V
+- eye_hyb magic: 100 Mb/s, height 1.417 V, width 0.54 UI, far-end swing 2.143 V
+- eye_vm magic: 100 Mb/s, height 0.389 V, width 0.42 UI, far-end swing 2.021 V
+- (2026-12-16, by hand from `python -m asdrvck.proof eye_vm` / `eye_hyb --build-dir build/hC --variants magic --nominal --report ''`: the Measure 9 vm/hyb magic cells and the two lines above; sch column as in the sweep above, not re-run. Rate search on the extracted hybrid_tx, `--eye-ui eye_hyb=UI`: 125 Mb/s 1.065 V / 0.53 UI, 150 Mb/s 0.783 V / 0.53 UI, 175 Mb/s 0.599 V / 0.52 UI, 200 Mb/s 0.465 V / 0.48 UI: the highest of these with >= 0.5 UI is 175 Mb/s; 302-437 s each. vm_driver: 0.42 UI at 100 Mb/s, no faster rate tried.)
 <!-- proof:end -->
 
 ## lvds_c: two-port current-reuse driver C beside driver A (issue 10 section 1)
