@@ -40,3 +40,8 @@ export GLOBAL_ROUTE_ARGS = -congestion_iterations 30 -congestion_report_iter_ste
 # the double-height ls_up cells are placed by chip/ls_place.tcl (detailed placement put them on rows of the
 # wrong rail parity)
 export POST_MACRO_PLACE_TCL = $(CHIP_DIR)/ls_place.tcl
+# the platform PDN's via stacks (Via1...TopVia1) landed on ls_up/ls_dn wherever a TopMetal1 stripe crossed one
+# (pdngen reads no CORE cell OBS; reports/rowblock.md): routing obstructions over them during pdngen only. ls_place.tcl
+# places every ls_up and ls_dn (FIRM) before the PDN, so the guard knows where they are.
+export PRE_PDN_TCL  = $(CHIP_DIR)/pdn_guard.tcl
+export POST_PDN_TCL = $(CHIP_DIR)/pdn_guard.tcl

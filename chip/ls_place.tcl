@@ -2,7 +2,8 @@
 # ls_up is double height with VSS on both edges and VDD in the middle: it belongs on a row pair whose outer
 # boundaries are VSS (the even rows, R0, in these kit rows: VSS at the bottom of an R0 row). Detailed
 # placement put it on odd (MX) rows, VSS pins on VDD rails; so the ls_up cells are placed here, FIRM, on
-# an even core row, side by side with 10 um between them.
+# an even core row, side by side with 10 um between them; ls_dn (double height too) after them on the same row,
+# so that every row cell of ours is in place before the PDN (chip/pdn_guard.tcl keeps the PDN's vias off them).
 set block [ord::get_db_block]
 set dbu [$block getDefUnits]
 set core [$block getCoreArea]
@@ -13,7 +14,7 @@ foreach r [$block getRows] {
 set lsrow [lindex $rows_even 2]
 set x [expr { [$core xMin] + round(20 * $dbu) }]
 foreach inst [$block getInsts] {
-  if { [[$inst getMaster] getName] != "ls_up" } { continue }
+  if { [lsearch {ls_up ls_dn} [[$inst getMaster] getName]] < 0 } { continue }
   set site [[$lsrow getSite] getWidth]
   set x [expr { ($x / $site) * $site }]
   $inst setOrient R0

@@ -16,8 +16,8 @@ export VERILOG_FILES = $(ROWBLOCK_DIR)/rowblock.v
 export SDC_FILE      = $(ROWBLOCK_DIR)/constraint.sdc
 export FOOTPRINT_TCL = $(ROWBLOCK_DIR)/rowblock.tcl
 export POST_MACRO_PLACE_TCL = $(ROWBLOCK_DIR)/ls_place.tcl
-export PRE_PDN_TCL  = $(ROWBLOCK_DIR)/pdn_guard.tcl
-export POST_PDN_TCL = $(ROWBLOCK_DIR)/pdn_guard.tcl
+export PRE_PDN_TCL  = $(ASDRVCK_ROOT)/chip/pdn_guard.tcl
+export POST_PDN_TCL = $(ASDRVCK_ROOT)/chip/pdn_guard.tcl
 export ROWBLOCK_PDN_GUARD ?= 1
 
 export ADDITIONAL_LEFS      += $(ROWBLOCK_LEF_DIR)/ls_up.lef $(ROWBLOCK_LEF_DIR)/ls_dn.lef

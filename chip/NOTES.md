@@ -37,8 +37,11 @@
   bias pins reachable from the core edge), not done here.
 - `ls_up` is double height (VSS at both edges, VDD in the middle); detailed placement put it on rows of the
   wrong rail parity (VSS pins on VDD followpins; found by PSM's connectivity check), so `chip/ls_place.tcl`
-  (ORFS POST_MACRO_PLACE_TCL) places the eight ls_up FIRM on an even (R0) row. `ls_dn` (single height) is
-  placed by the placer.
+  (ORFS POST_MACRO_PLACE_TCL) places the eight ls_up FIRM on an even (R0) row, and `ls_dn` (double height too)
+  after them on the same row, before the PDN: `chip/pdn_guard.tcl` (PRE_PDN_TCL/POST_PDN_TCL) puts routing
+  obstructions over them during pdngen only, which otherwise drops its Via1…TopVia1 stacks on them wherever a
+  TopMetal1 stripe crosses (pdngen reads no CORE cell OBS; reports/rowblock.md). Checked after the PDN stage with
+  tests/cases/rowblock/pdn_vias.tcl: 0 power-grid vias inside the 9 cells (30 inside 4 of the 8 ls_up before).
 - Global routing runs without timing-driven rip-up (`-critical_nets_percentage 0`): OpenROAD 26Q2 crashed
   (signal 11 in est::MakeWireParasitics::layerRC) in that mode on this design.
 - Timing: 50 MHz clock at the clk pad; `set_max_delay` (period − 2 ns) to the driver inputs (lvds_tx,

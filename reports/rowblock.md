@@ -26,9 +26,9 @@ stripes (VSS x 39.04/114.64, VDD 76.84/152.44) cross all four ls_up at local x 3
 - Cells (commit 2733d5d): `_rowcell.row_tap` puts contacts on the kit's site centres (0.24 + k·0.48);
   `ls_up` MPO 0.12 µm lower (island top 7.17), XB via on MPO's gate moved so Metal2 keeps 0.21 to the VDDIO bar.
   `signoff --drc --lvs --netgen ls_up ls_dn`: DRC 0, kit LVS match, netgen match (both); `tests/test_ls_row.py` 6 passed.
-- Flow: `tests/cases/rowblock/pdn_guard.tcl` (PRE_PDN_TCL/POST_PDN_TCL): routing obstructions on Via1…TopVia1 /
+- Flow: `chip/pdn_guard.tcl` (was tests/cases/rowblock/pdn_guard.tcl; PRE_PDN_TCL/POST_PDN_TCL of both flows): routing obstructions on Via1…TopVia1 /
   Metal2…Metal5 over each ls_up/ls_dn (box + 0.5 µm) during pdngen, removed after; ls_dn placed FIRM too.
-  **chip/ needs the same** (chip/config.mk PRE/POST_PDN_TCL, chip/ls_place.tcl placing ls_dn) — not my files.
+  chip/config.mk uses it too and chip/ls_place.tcl places ls_dn FIRM beside the ls_up (see the chip section).
   A double-height cell must cross its middle VDD rail with metal, so no cell layout can avoid a stack there.
 
 ## Results (same block, same placement)
@@ -46,9 +46,51 @@ Run times (NUM_CORES=3 on 6 shared cores): ORFS 75 s (first run, machine quieter
 
 `lef_covers_gds`: every GDS shape on Metal1…TopMetal2 and Via1…TopVia2 lies under a LEF OBS or a PIN of its own
 net. Metals: clean in all 17 cells. Planted: an OBS rect removed from ls_up's LEF and pins A/X swapped are found.
-Cuts: every cell fails (ls_up 58 Via1/Via2 shapes uncovered) because `asdrvck/build.py lef_text` writes OBS for
-METALS only — outside this task; the cut test is `xfail(strict)` until it loops over METAL_STACK. LEFs rebuilt
-from all cells: identical to lef/ (ls_up's changed with its layout).
+Cuts (d46b8d4): `asdrvck/build.py lef_text` now writes OBS on Via1…TopVia2 too (before: none; ls_up had 58
+Via1/Via2 shapes uncovered): every drawn cut, the gaps inside a cut array closed when at most the tech LEF's largest
+SPACING of the layer (Via1–4 0.29, TopVia1 0.42, TopVia2 1.06; a router's cut in such a gap would need cut width +
+2 × spacing), so one rect per array: vm_driver 106826 cuts → 2450 rects, lshift 9102 → 290, ls_up 58 → 58.
+`lef_covers_gds` on all layers: 0 findings for all 17 cells; the strict xfail is gone. New tests: the cut OBS hides
+no position where a kit-size cut keeps the smallest SPACING to every drawn cut (all 17); planted: a Via1 OBS rect
+removed from ls_up's LEF is found, a Via1 OBS that is the cell's bounding box is found. LEF metal parts unchanged
+(every new LEF minus its cut blocks = the committed one). lef/lshift.lef is NOT rewritten here (lshift is being
+redrawn; `test_committed_lef_is_the_rebuilt_lef[lshift]` fails until it is regenerated).
+
+## Rows above and below (tests/test_ls_row.py)
+
+The row test now puts full kit rows above (R0, on our top VSS rail) and below (MX, on our bottom VSS rail) of
+ls_up / ls_dn (dfrbp_1, nand2_1, xor2_1, decap_4, tiehi, buf_1, a21oi_1, dlygate4sd3_1, nor2_1, fill_1/2), as well
+as the kit cells left and right: kit DRC (--no_density) 0 markers for both. Planted on copies of the built GDS:
+
+| copy | kit cells left/right only (old test) | with the rows above and below |
+|---|---|---|
+| ls_up, rail tap contacts 0.07 off the site phase | 0 markers | CntB.a1 55, CntB.b 52 |
+| ls_dn, same | 0 | CntB.a1 26, CntB.b 24 |
+| ls_up, VDDIO NWell island 0.12 µm higher | 0 | NW.f 1 |
+
+`pytest tests/test_ls_row.py`: 9 passed in 145 s (was 6 passed in 51 s; 5 kit DRC runs instead of 2, two at a time).
+
+## Rowblock re-run with the cut OBS (build/hB2/rb, LEFs of d46b8d4, cells as committed, PDN guard on)
+
+ORFS (NUM_CORES=2) 126 s, OpenROAD read the LEFs without a warning, detailed routing done, 0 antenna violations;
+kit DRC of the block 0 markers (293 s, --mp=2); kit LVS match, all 9 circuits (27 s); ls_up/ls_dn alone: kit LVS
+match, netgen match. `tests/cases/rowblock/pdn_vias.tcl` (power-grid vias overlapping an ls_up/ls_dn instance in an
+ODB): with the guard 0 of 523 after the PDN stage; without it (ROWBLOCK_PDN_GUARD=0, floorplan only) 45 of 568
+(10 or 5 per cell) — pdngen ignores the new cut OBS as it ignores the metal OBS, so the guard stays needed.
+
+## chip/ (PDN guard and ls_dn placed before the PDN)
+
+chip/config.mk: PRE_PDN_TCL/POST_PDN_TCL = chip/pdn_guard.tcl; chip/ls_place.tcl places ls_dn FIRM beside the eight
+ls_up (same even row). ORFS `floorplan` (through 2_4_floorplan_pdn) into build/hB2/chip with the LEFs/GDS of
+build/hB2, then pdn_vias.tcl on 2_floorplan.odb:
+
+| chip flow | guard | ls_dn placed at PDN | power-grid vias inside ls_up/ls_dn |
+|---|---|---|---|
+| as committed before (HEAD chip/) | no | no (placer, later) | 30 (5 or 10 in 4 of 8 ls_up) of 3323 |
+| with the change | yes: 81 obstructions (9 cells × 9 layers), removed after | yes, FIRM | **0** of 3288 |
+
+The block keeps the 24 obstructions it had before (none left by the guard). Not run here: the rest of the chip
+flow (routing, merged-GDS DRC/LVS, ~1 h) — see the report of this task for how far it got.
 
 ## Commands
 
@@ -62,3 +104,7 @@ from all cells: identical to lef/ (ls_up's changed with its layout).
       ROWBLOCK_LEF_DIR=$PWD ROWBLOCK_GDS_DIR=$PWD/gds)        # ROWBLOCK_PDN_GUARD=0: without the guard
     .venv/bin/python tests/cases/rowblock/drc_block.py $W     # kit DRC, markers per instance -> $W/drc.json
     .venv/bin/python tests/cases/rowblock/lvs_block.py $W --build $B   # kit LVS -> $W/lvs.json
+    # power-grid vias inside our row cells after the PDN stage
+    (cd $W && ODB=orfs/results/ihp-sg13g2/rowblock/base/2_floorplan.odb openroad -exit -no_splash -no_init \
+      /work/main/tests/cases/rowblock/pdn_vias.tcl)
+    PDK=ihp-sg13g2 .venv/bin/pytest -q tests/test_ls_row.py
