@@ -25,9 +25,10 @@ X1 VDDIO 0 VDD 0 INP INN PP PN VBP VBN VBP VBN vm_driver
 * breakpoints one TD (1 ns = the step limit here) after the last point: the next step then ends a rounding error
 * short of one, ngspice restarts at 0.1 x that gap (dctran.c) and climbs back (seen on the extracted vm_driver: ~40
 * points within 1e-20 s of each 1 ns step point from 105 ns on); one of those 1e-21 s steps fails ('timestep too
-* small' at 102-185 ns, trouble with vdl#branch or vbp) or the run crawls (1 ns/min). ABS = 1e6 V/s (1 mV/ns) keeps every
-* data-edge corner (slopes ~1e8-1e9 V/s) as a breakpoint and drops the noise ones; the line itself (Z0, TD,
-* lossless) and every tolerance of the solution (reltol, abstol, vntol, trtol, step limit) are unchanged.
+* small' at 102-185 ns, trouble with vdl#branch or vbp) or the run crawls (1 ns/min). ABS = 1e6 V/s (1 mV/ns)
+* keeps every data-edge corner (slopes >= 5e7 V/s: the slew-limited vm edges, 0.05-0.2 V/ns) as a breakpoint
+* and drops the noise ones; the line (Z0, TD, lossless) and every tolerance of the solution (reltol, abstol,
+* vntol, trtol, step limit) are unchanged.
 T1 PP 0 FP 0 Z0=50 TD=1n ABS=1e6
 T2 PN 0 FN 0 Z0=50 TD=1n ABS=1e6
 RFP FP CT 50
