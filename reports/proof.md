@@ -517,7 +517,7 @@ Eyes (PRBS7, lossless 50 ohm line pair 1 ns, 100 ohm far-end termination; PNG in
 - eye_lvds sch: 1000 Mb/s, height 0.702 V, width 0.66 UI, far-end swing 0.972 V
 - eye_hyb magic: 100 Mb/s, height 1.417 V, width 0.54 UI, far-end swing 2.143 V
 - eye_vm magic: 100 Mb/s, height 0.389 V, width 0.42 UI, far-end swing 2.021 V
-- (2026-12-16, by hand from `python -m asdrvck.proof eye_vm` / `eye_hyb --build-dir build/hC --variants magic --nominal --report ''`: the Measure 9 vm/hyb magic cells and the two lines above; sch column as in the sweep above, not re-run. Rate search on the extracted hybrid_tx, `--eye-ui eye_hyb=UI`: 125 Mb/s 1.065 V / 0.53 UI, 150 Mb/s 0.783 V / 0.53 UI, 175 Mb/s 0.599 V / 0.52 UI, 200 Mb/s 0.465 V / 0.48 UI: the highest of these with >= 0.5 UI is 175 Mb/s; 302-437 s each. vm_driver: 0.42 UI at 100 Mb/s, no faster rate tried.)
+- (2026-12-16, by hand from `python -m asdrvck.proof eye_vm` / `eye_hyb --build-dir build/hC --variants magic --nominal --report ''`: the Measure 9 vm/hyb magic cells and the two lines above; sch column as in the sweep above, not re-run. Rate search on the extracted hybrid_tx, `--eye-ui eye_hyb=UI`: 125 Mb/s 1.065 V / 0.53 UI, 150 Mb/s 0.783 V / 0.53 UI, 175 Mb/s 0.599 V / 0.52 UI, 200 Mb/s 0.465 V / 0.48 UI: the highest of these with >= 0.5 UI is 175 Mb/s; 302-437 s each. vm_driver: 0.42 UI at 100 Mb/s, no faster rate tried. Schematic vm eye with the same decks: NOT measured, still the 1800 s timeout (`--variants sch,magic` above: TIMEOUT); run without the harness it had reached 542 ns of 1350 ns after 1071 s: on the schematic netlist the line-breakpoint restarts go on despite ABS=1e6 (~1900 timepoints in 127-129 ns, steps down to ~1e-21 s at every 1 ns step point).)
 <!-- proof:end -->
 
 ## lvds_c: two-port current-reuse driver C beside driver A (issue 10 section 1)
