@@ -46,7 +46,9 @@ build/%.sch.cdl: xschem/%.sch asdrvck/schematic.py | setup
 
 schematics: setup $(SCHEMATICS:%=build/%.sch.cdl)
 
-views: schematics
+# every view a flow reads, regenerated: LEF (make cells copies build/*.lef to lef/), the schematics' netlists, the
+# Liberty files rewritten from lef/ and their tables (`make liberty` re-characterises), then the agreement checks
+views: cells schematics liberty-views views-check
 
 # kit DRC (full rule set, --no_density) and kit LVS (deep), one table; LVS against the schematics
 signoff: cells schematics
