@@ -9,10 +9,11 @@ names, supplies and temperatures (libs.ref/sg13g2_io/lib/sg13g2_io_<corner>.lib:
 nom_temperature), with the kit's model corners (mos_tt/res_typ, mos_ss/res_wcs, mos_ff/res_bcs).
 Every cell with a lef/<cell>.lef is in every file: area = the LEF SIZE, pg_pins = the LEF's POWER/GROUND pins,
 pins = the LEF's signal pins (direction from the LEF for the untimed ones), read when the file is written.
-Timed cells (SPECS: lshift, lvds_tx, lvds_rx, ls_up, ls_dn) carry NLDM tables; the others (bias, lvds_c,
-terminations, amplifiers, slices, the lanes vm_driver and hybrid_tx) carry pins and supplies only. A run of some
-cells replaces those cells; every other timed cell is read back from the existing file (results_from_lib: the .lib
-is the store of a corner's runs) or from the same-named file in a --merge folder.
+Timed cells (SPECS: lshift, lvds_tx, lvds_rx, ls_up, ls_dn) carry NLDM tables; the others (bias, lvds_c, whose
+spec waits in PENDING_SPECS for its three corners, terminations, amplifiers, slices, the lanes vm_driver and
+hybrid_tx) carry pins and supplies only. A run of some cells replaces those cells; every other timed cell is read
+back from the existing file (results_from_lib: the .lib is the store of a corner's runs) or from the same-named file
+in a --merge folder.
 Pad cells (LEF CLASS PAD): pad_cell, and is_pad on the cell file's PAD_NETS pins.
 Level shifters (lshift, ls_up LH; ls_dn HL): is_level_shifter, level_shifter_type, std_cell_main_rail on VDD,
 input_signal_level, input/output_voltage_range = the span of the supply over the three corners.
@@ -39,7 +40,13 @@ Test conditions outside the cells: lvds_tx: 100 ohm between OUTP and OUTN (TIA/E
 3.5 mA into a diode-connected replica of MCS, VBN from a low-passed common-mode loop holding 1.2 V (as
 sim/lvds_tx_dc.spice), DP and DN driven complementary 0/VDDIO; lvds_rx: VBP from 300 uA into a replica of MT (as
 sim/lvds_rx_tran.spice), INP/INN complementary +-100 mV around 1.2 V; ls_up: A 0/VDD; ls_dn: A
-0/VDDIO (its only supply is VDD). Replicas sit on their own supply source.
+0/VDDIO (its only supply is VDD); lvds_c: 100 ohm between OUTUP and OUTUN and between OUTDP and OUTDN, the load on
+each of the four pad pins, VBP from 100 uA into a replica of the bias cell's MPD, DP and DN complementary 0/VDDIO,
+each output measured on its port's differential voltage (OUTUP: v(OUTUP) - v(OUTUN), OUTUN: the negative, ...;
+own swing, +-0.24 V): the single-ended pins carry the common-mode loops' slow recovery (typ, 2.5 ns slew, 14 pF:
+U port's common mode -52/+90 mV around its 2.473 V after an edge, still 27 mV off at the end of the 13.45 ns
+half-period, against a 0.12 V single-ended swing: no 10 % level on a pin), which the differential voltage cancels.
+Replicas sit on their own supply source.
 """
 from __future__ import annotations
 
@@ -150,8 +157,34 @@ XREF VBP VBP VDDIO_B VDDIO_B sg13_hv_pmos w=40u l=1u ng=4
         outputs={"X": dict(power="VDD", ground="VSS", swing="full", function="A",
                            arcs=[("A", "positive_unate")])},
         extra="", level=dict(type="HL", main="VDD", inp="VDDIO", out="VDD"), states=("A", "!A")),
-    # lvds_c is not timed: the cell was redrawn (commit 8b11b2d: both common-mode loops and VBN inside, 4 pad slots)
-    # while its tables were being made with the old cell's external-bias bench; it is written with pins only.
+}
+# specs whose tables are not in every corner's file yet (tests/test_liberty.py wants every SPECS cell timed at every
+# corner): simulated with the harness (sim_point, check_arc) but written with pins only. A cell moves into SPECS
+# when `python -m asdrvck.liberty --cells <cell>` has run at the three corners.
+PENDING_SPECS = {
+    # lvds_c: two ports carrying the same data (verilog/asdrvck.v: OUTUP = OUTDP = DP, OUTUN = OUTDN = DN), each port
+    # loaded as lvds_tx's (100 ohm between its pair, the load on each pad pin); both common-mode loops and VBN are
+    # inside the cell, VBP as the bias cell makes it (IREF 100 uA into its MPD 2 x 3.43 / 0.50, cells/bias.py; the
+    # same replica as asdrvck/vectors.py's lvds_c bench). Extracted with the subcells' labels stripped (pex=). KLU:
+    # the same numbers to 6 digits as the default solver on its 39k-resistor netlist, in half the time (measured).
+    "lvds_c": dict(
+        template="pad", ref="DP",
+        drive={"DP": (lambda c: 0.0, lambda c: c["vio"], +1), "DN": (lambda c: 0.0, lambda c: c["vio"], -1)},
+        inputs={"DP": ("VDDIO", "VSSIO"), "DN": ("VDDIO", "VSSIO")},
+        outputs={"OUTUP": dict(power="VDDIO", ground="VSSIO", swing="own", diff="OUTUN", function="DP",
+                               arcs=[("DP", "positive_unate")]),
+                 "OUTUN": dict(power="VDDIO", ground="VSSIO", swing="own", diff="OUTUP", function="DN",
+                               arcs=[("DN", "positive_unate")]),
+                 "OUTDP": dict(power="VDDIO", ground="VSSIO", swing="own", diff="OUTDN", function="DP",
+                               arcs=[("DP", "positive_unate")]),
+                 "OUTDN": dict(power="VDDIO", ground="VSSIO", swing="own", diff="OUTDP", function="DN",
+                               arcs=[("DN", "positive_unate")])},
+        extra="""IBP VBP 0 100u
+XRP VBP VBP VDDIO_B VDDIO_B sg13_hv_pmos w=6.86u l=0.5u ng=2
+RLU OUTUP OUTUN 100
+RLD OUTDP OUTDN 100
+.options klu
+""", level=None, states=("DP&!DN", "!DP&DN"), pex=dict(top_labels_only=True)),
 }
 # the kit's sg13g2_LevelUp, simulated from its CDL (ports renamed to ours) for reports/liberty.md only
 REF_SPECS = {
@@ -163,7 +196,7 @@ REF_SPECS = {
                              arcs=[("IN", "positive_unate")])},
         extra="", level=dict(type="LH", main="VDD", inp="VDD", out="VDDIO"), states=("IN", "!IN")),
 }
-ALL_SPECS = {**SPECS, **REF_SPECS}
+ALL_SPECS = {**SPECS, **PENDING_SPECS, **REF_SPECS}
 SUPPLIES = ("VDDIO", "VDD")
 GROUNDS = ("VSSIO", "VSS")
 # untimed pins whose domain is not the cell's 3.3 V pair: pin -> (power, ground), per cell
@@ -260,10 +293,13 @@ def extract(cell: str, gds: Path, out_dir: Path) -> Path:
         has_pex = hasattr(pex, "extract")
     except Exception:       # the shared helper is another engineer's work: fall back to our own Magic script
         has_pex = False
+    opts = ALL_SPECS.get(cell, {}).get("pex", {})      # e.g. top_labels_only=True (lvds_c)
+    if opts and not has_pex:
+        raise LibertyError(f"{cell}: extraction options {opts} need asdrvck.pex.extract")
     if has_pex:
         # the project's Magic R+C flow, into our own folder (nothing shared is rewritten under a running job)
         out = Path(out_dir).resolve() / "pex"
-        p = pex.extract(cell, tool="magic", build_dir=Path(gds).parent, out_dir=out)
+        p = pex.extract(cell, tool="magic", build_dir=Path(gds).parent, out_dir=out, **opts)
         if not (p and Path(p).is_file() and re.search(rf"^\.subckt {cell}\b", Path(p).read_text(), re.M | re.I)):
             raise LibertyError(f"asdrvck.pex.extract({cell}) gave no netlist with .subckt {cell}")
         return Path(p).resolve()
@@ -399,6 +435,8 @@ def measure(cell: str, cols: dict, corner: dict, slew: float, load: float, half:
     vref = {"VDDIO": corner["vio"], "VDD": corner["vdd"]}
     for pin, o in spec["outputs"].items():
         v = cols[f"v({pin.lower()})"]
+        if o.get("diff"):       # the port's differential voltage pin - partner (its common mode cancels)
+            v = [a - b for a, b in zip(v, cols[f"v({o['diff'].lower()})"])]
         va, vb = _avg(t, v, t2 - win, t2), _avg(t, v, tend - win, tend)     # settled after event 1, event 2
         if spec["outputs"][pin]["swing"] == "full":
             vl, vh = 0.0, vref[o["power"]]
@@ -735,7 +773,7 @@ def has_timing(lib_text: str, cell: str) -> bool:
 
 CHECK_ARC = {"lshift": ("OUT", "IN", "cell_rise"), "lvds_tx": ("OUTP", "DN", "cell_rise"),
              "lvds_rx": ("OUT", "INP", "cell_fall"), "ls_up": ("X", "A", "cell_rise"),
-             "ls_dn": ("X", "A", "cell_fall")}
+             "ls_dn": ("X", "A", "cell_fall"), "lvds_c": ("OUTUP", "DP", "cell_rise")}
 
 
 def check_arc(lib_path: Path, cell: str, simulated: dict, i: int, j: int, tol=0.10) -> tuple[float, float, float]:
@@ -831,8 +869,11 @@ def views_section(lib_dir: Path) -> str:
           "today's lvds_tx holds only its sg13_hv_nmos/pmos), so their "
           "capacitance on the pad nets is in none of the tables. `tests/test_liberty.py::test_arc_resimulated_"
           "matches_table` re-simulates one arc per timed cell on the layout as built now (typ, middle point) and "
-          "holds it within 10 % of the table. Not timed: `lvds_c` (redrawn with its common-mode loops inside in "
-          "commit 8b11b2d while its tables were running on the old cell's bench: dropped), the lanes `vm_driver` "
+          "holds it within 10 % of the table. Not timed yet: `lvds_c` (its bench is `PENDING_SPECS['lvds_c']` in "
+          "asdrvck/liberty.py, outputs on each port's differential voltage; on 2026-12-16 its typ corner ran "
+          "complete, 49 points and the static states in 24 min at 2-3 ngspice jobs on the shared machine, 30 s to "
+          "6 min a point on its 39k-resistor Magic RC netlist, middle point DP→OUTUP 0.298 / 0.298 ns; slow and "
+          "fast were not made in time, and a cell is timed in these files only with all three), the lanes `vm_driver` "
           "(current-summing inputs, proof_eye_vm.spice) and `hybrid_tx` (a 720 µm Magic RC netlist: no time on this "
           "machine today), and the analog cells.",
           "", "## OpenSTA through the kit's pad", "",
@@ -844,6 +885,17 @@ def views_section(lib_dir: Path) -> str:
           "Slow and fast: `ASDRVCK_CORNER=slow_1p08V_3p0V_125C sta -no_init -exit tests/cases/sta_pad.tcl` "
           "(tests/test_liberty.py runs all three)."]
     return "\n".join(L) + "\n"
+
+
+def lvds_c_row(cx: dict, static: dict) -> str:
+    """reports/liberty.md's lvds_c row beside the kit's IOPadOut4mA: `cx` = sim_point('lvds_c', ..., typ, 0.1 ns,
+    10 pF) (DP->OUTUP on the U port's differential voltage, 10 pF on each of the four pad pins, 100 ohm per port;
+    energy: the whole event, both ports), `static` = static_power('lvds_c', ...) at typ (VDDIO, mean of the states)."""
+    o = cx["out"]["OUTUP"]
+    return (f"| lvds_c (ours, simulated) | {lef_area('lvds_c'):.0f} | {o['cell_rise']:.3f} / {o['cell_fall']:.3f} | "
+            f"{o['rise_transition']:.3f} / {o['fall_transition']:.3f} | {cx['energy'][('VDDIO', 'rise')]:.3f} / "
+            f"{cx['energy'][('VDDIO', 'fall')]:.3f} | {sum(static['VDDIO']) / 2 * 1e3:.2f} mW (two ports' loop "
+            "current, both common-mode loops and VBN mirror, by design) |")
 
 
 def report(build_dir: Path, lib_dir: Path, jobs: int) -> str:
@@ -860,8 +912,12 @@ def report(build_dir: Path, lib_dir: Path, jobs: int) -> str:
     jobs_l = [(k, l) for k in nets for l in (0.010, 0.050)]
     with ThreadPoolExecutor(jobs) as ex:
         res = dict(zip(jobs_l, ex.map(lambda kl: sim_point(nets[kl[0]][0], nets[kl[0]][1], c, slew, kl[1]), jobs_l)))
-        tx = ex.submit(sim_point, "lvds_tx", extract("lvds_tx", build_dir / "lvds_tx.gds", work / "lvds_tx"),
-                       c, slew, 10.0).result()
+        txf = ex.submit(sim_point, "lvds_tx", extract("lvds_tx", build_dir / "lvds_tx.gds", work / "lvds_tx"),
+                        c, slew, 10.0)
+        cnet = extract("lvds_c", build_dir / "lvds_c.gds", work / "lvds_c")
+        cxf = ex.submit(sim_point, "lvds_c", cnet, c, slew, 10.0)
+        csf = ex.submit(static_power, "lvds_c", cnet, c)
+        tx, cx, cst = txf.result(), cxf.result(), csf.result()
     ly = kdb_area = None
     import klayout.db as kdb
     ly = kdb.Layout()
@@ -922,9 +978,16 @@ def report(build_dir: Path, lib_dir: Path, jobs: int) -> str:
           f"| lvds_tx (ours, simulated) | {lef_area('lvds_tx'):.0f} | {o['cell_rise']:.3f} / {o['cell_fall']:.3f} | "
           f"{o['rise_transition']:.3f} / {o['fall_transition']:.3f} | {tx['energy'][('VDDIO', 'rise')]:.3f} / "
           f"{tx['energy'][('VDDIO', 'fall')]:.3f} | {float(st.group(1)) * 1e-9:.2f} mW (3.5 mA loop current, by design) |",
+          lvds_c_row(cx, cst),
           "", "lvds_tx draws its loop current all the time (static power, not leakage); its switching energy per "
           "edge is small because the current is steered, not switched. Its 10-90 % transition at 10 pF is "
-          "set by the 100 Ω termination and load (τ = 50 Ω · 10 pF ≈ 0.5 ns per side).", ""]
+          "set by the 100 Ω termination and load (τ = 50 Ω · 10 pF ≈ 0.5 ns per side).", "",
+          f"lvds_c (DP→OUTUP; each port loaded as lvds_tx's, 100 Ω across it and 10 pF on each of the four pad pins; "
+          "delay and transition on the U port's differential voltage, its pins' common mode being the cell's own "
+          f"loops' to settle) drives two links from one current: {sum(cst['VDDIO']) / 2 * 1e3:.2f} mW static for both "
+          f"ports against lvds_tx's {float(st.group(1)) * 1e-9:.2f} mW for one. Its internal energy is the whole event "
+          "of both ports and their common-mode loops, booked on OUTUP" + ("." if has_timing(ours, "lvds_c") else
+          "; its tables are not in the .lib files yet (Library contents)."), ""]
     return "\n".join(L) + "\n" + views_section(lib_dir)
 
 

@@ -171,7 +171,7 @@ def resim(built_cells, tmp_path_factory):
         slews, loads = idx[liberty.SPECS[cell]["template"]]
         return cell, liberty.sim_point(cell, net, corner, slews[POINT[0]], loads[POINT[1]])
 
-    with ThreadPoolExecutor(len(liberty.SPECS)) as ex:
+    with ThreadPoolExecutor(min(3, len(liberty.SPECS))) as ex:     # at most 3 ngspice processes (shared machine)
         return dict(ex.map(one, liberty.SPECS))
 
 
@@ -209,3 +209,38 @@ def test_halved_delay_is_caught(cell, resim, tmp_path):
         rows[POINT[0]][POINT[1]] / 2, rel=1e-5)
     with pytest.raises(liberty.LibertyError, match="re-simulated"):
         liberty.check_arc(bad, cell, resim[cell], *POINT, tol=TOL)
+
+
+def _verilog_outputs(cell: str) -> dict:
+    """{output: (inverted, input)} of `assign OUT = <cond> ? [~]IN : 1'bx;` in cell's module of verilog/asdrvck.v."""
+    text = (ROOT / "verilog" / "asdrvck.v").read_text()
+    body = re.search(rf"^module {cell} \((.*?)^endmodule", text, re.S | re.M).group(1)
+    return {m.group(1): (m.group(2) == "~", m.group(3))
+            for m in re.finditer(r"^\s*assign (\w+) = [^?;]+\? (~?)(\w+) : 1'bx;", body, re.M)}
+
+
+@pytest.mark.parametrize("cell", list(liberty.SPECS) + list(liberty.PENDING_SPECS))
+def test_functions_match_verilog(cell):
+    """Every output's Liberty function and arc senses agree with the Verilog model under the cell's input use
+    (differential input pairs driven complementary, as the harness drives them): lvds_c's four arcs included."""
+    spec = liberty.ALL_SPECS[cell]
+    ver = _verilog_outputs(cell)
+    assert set(ver) == set(spec["outputs"]), (cell, ver)
+    ins = list(spec["drive"])
+
+    def state(name, bit):          # inputs with `name` at bit, a complementary partner (DP/DN, INP/INN) opposite
+        val = {name: bit}
+        for other in ins:
+            if other != name:
+                val[other] = 1 - bit
+        return val
+
+    for pin, o in spec["outputs"].items():
+        inv, src = ver[pin]
+        f = o["function"]
+        for bit in (0, 1):
+            val = state(ins[0], bit)
+            assert val[f.lstrip("!")] ^ f.startswith("!") == val[src] ^ inv, (cell, pin, f, ver[pin], val)
+        for rel, sense in o["arcs"]:
+            hi, lo = (val[src] ^ inv for val in (state(rel, 1), state(rel, 0)))
+            assert sense == ("positive_unate" if hi > lo else "negative_unate"), (cell, pin, rel, sense)

@@ -14,7 +14,9 @@ Each command creates the project venv (`.venv`, Python 3.11, the package install
 
 Other flows: `make cells`, `make drc`, `make lvs`, `make lvs-netgen` (Magic extraction + netgen; both against the
 cells' xschem schematics, `make schematics`, see `xschem/README.md`),
-`make io-report` (every deck on the kit's sg13g2_io), `make bench`.
+`make io-report` (every deck on the kit's sg13g2_io), `make bench`,
+`make views` (every view regenerated: LEF, schematic netlists, Liberty rewritten from lef/ and its tables; then the
+views agreement checks, `make views-check`).
 `make pex`: every cell extracted twice, Magic R+C and klayout-pex 2.5D C (its own venv `.venv-pex`, Python 3.12) →
 build/pex/<cell>/<cell>.magic_rc.spice / .kpex_c.spice (drop-in for build/<cell>.spice: same subckt, LEF pin order),
 reports/pex.md; in Python `asdrvck.pex.extract(cell, tool='magic'|'kpex', build_dir='build')` (Magic options:
@@ -22,7 +24,8 @@ reports/pex.md; in Python `asdrvck.pex.extract(cell, tool='magic'|'kpex', build_
 `make liberty`: NLDM Liberty of lshift, lvds_tx, lvds_rx at the kit's sg13g2_io corners, ngspice on the Magic RC
 netlists → lib/asdrvck_<corner>.lib and reports/liberty.md (about 25 min per corner on 8 busy cores).
 Every shipped cell is in every corner's file (area and pins from lef/ when written; timing tables for lshift,
-lvds_tx, lvds_rx, ls_up, ls_dn, lvds_c; the analog cells and lanes with pins and pg_pins only);
+lvds_tx, lvds_rx, ls_up, ls_dn; lvds_c (its bench in `PENDING_SPECS`, tables not yet made: reports/liberty.md), the
+analog cells and lanes with pins and pg_pins only);
 `make liberty-views` rewrites them from lef/ without simulating (e.g. after a cell's size changes),
 `make sta-pad` runs OpenSTA on our cells into the kit's IOPadOut4mA (tests/cases/sta_pad.tcl).
 `make kit-xor`: XOR of every cell and subcell against every kit io/stdcell cell, 8 orientations → reports/kit_xor.md.
@@ -68,7 +71,8 @@ narrowest cross-section or fewest cuts that cannot carry it. `make density`, fin
   instances another cell file's layout (not a copy) and returns its pins for wiring, `c.abutted_rails()` declares
   the slots' rails; CDL/SPICE become hierarchical (one subcircuit per slot cell, X calls in the lane).
 - `asdrvck/` — `tech.py` (reads the kit), `lef.py`, `build.py`, `signoff.py`, one module per deck, `cli.py`.
-- `lef/` — the cells' LEF (copied from `build/` by `make cells`); `reports/` — short measured reports.
+- `lef/` — the cells' LEF (copied from `build/` by `make cells`; OBS on every metal and cut layer, so a router's view
+  covers every GDS shape that is not a pin of its net: `asdrvck.views_check`, tests/test_views.py); `reports/` — short measured reports.
 - `tests/cases/` — inputs we write ourselves; `tests/fixtures/` — inputs taken from elsewhere (source named).
 - `verilog/asdrvck.v` — behavioural models (LEF pins, supplies under `USE_POWER_PINS`, no `specify` until Liberty);
   testbenches `tests/cases/tb_<cell>.v`; `python -m asdrvck.vectors lshift lvds_tx` runs the same vectors on the
@@ -85,14 +89,14 @@ narrowest cross-section or fewest cuts that cannot carry it. `make density`, fin
 | `vm_ea_p` | PMOS-side error amplifier (complement of `vm_ea`, I_q balanced at 1.29 mA); both amps around `vm_slice`: R_out 4.93 Ω closed loop (paper ~5 Ω) | DRC/LVS clean |
 | `lvds_tx` | conventional LVDS driver (A): hv current source, H-bridge, sink; VBP/VBN on own bias straps; pad cell (2 slots, 160 µm, CLASS PAD OUTPUT): OUTP/OUTN pad pins with the kit ESD (`diodevss_4kv` + `diodevdd_4kv`, Cell.esd) | DRC/LVS clean, mirror-symmetric |
 | `hyb_isrc` | hybrid driver's switched current-source slice, sized for the paper's I_A = 25 mA (eq. 9), run at 9.4 mA (eq. 9 redone for our supply and load, cells/hyb_isrc.py) (hv nmos tail + switch pair) | DRC/LVS clean, mirror-symmetric |
-| `lvds_c` | two-port current-reuse LVDS driver (paper 001 driver C), pad cell 4 slots (OUTUP/OUTUN/OUTDP/OUTDN pad pins): PMOS U cell over NMOS D cell, both CM loops inside (PMOS follower up-side, NMOS source follower down-side, V_RU = 3/4, V_RD = 1/4 VDDIO), VBP from `bias`; Magic R+C: eta_R 80-82 %, P_Normal 0.57-0.62 x driver A at 3.0-3.6 V (reports/lvds_c.md) | DRC/LVS clean |
+| `lvds_c` | two-port current-reuse LVDS driver (paper 001 driver C), pad cell 4 slots (OUTUP/OUTUN/OUTDP/OUTDN pad pins): PMOS U cell over NMOS D cell, both CM loops inside (PMOS follower up-side, NMOS source follower down-side, V_RU = 3/4, V_RD = 1/4 VDDIO), VBP from `bias`; kit ESD (diodevss_4kv + diodevdd_4kv) on each of the four pad nets (87-89 fF per output); Magic R+C: eta_R 80-82 %, P_Normal 0.57-0.62 x driver A at 3.0-3.6 V (reports/lvds_c.md) | DRC/LVS clean |
 | `lvds_rx` | LVDS receiver: hv PMOS-input comparator (VBP bias slot, tail 700 µA), hv level-down to VDD, lv output inverter; pad cell (2 slots, 160 µm, CLASS PAD INPUT): INP/INN pad pins with the kit ESD | DRC/LVS clean |
 | `bias` | IREF (100 µA) → VBP/VBN for `lvds_tx` on the same bias slots; its VBN is the open-loop option (V_OS 1.56–1.79 V); with `lvds_cmfb` the common mode is regulated | DRC/LVS clean |
 | `lvds_cmfb` | common-mode feedback beside `lvds_tx`: rppd sense pair on OUTP/OUTN, own 1.25 V reference (IREF copy × rppd), PMOS pair → lvds_tx's VBN; V_OS 1.240–1.286 V, \|V_OD\| 339–357 mV after Magic R+C extraction over MOS corners × VDDIO 3.0–3.6 V (reports/proof.md, tests/test_lvds_bias.py) | DRC/LVS clean |
 | `bias_aux` | from bias's VBP: VBNEA for `vm_ea_p` (1:4 replica of its tail, 344–366 µA of the 372 µA asked) and VCM for `lvds_c` (open-loop replica follower over a divider) | DRC/LVS clean |
 | `lshift` | 1.2 V → 3.3 V level shifter (lv inverter, hv latch, buffers, OUT/OUTB), pad pitch; `ls_up` does the same job in a core row in 131 µm². Against the kit's LevelUp (proof Measure 7) out of band after extraction: tt Magic R+C worse edge 0.82 / 0.86 ns at 10 / 50 fF (kit 0.63 / 0.75), 2.40 / 2.82 pJ per transition (band 2 × kit: 0.80 / 1.14); the limit (wiring C of the tall columns, ≥ 1 µm fingers) and a sizing that fits: cells/lshift.py, `sim/lshift_sizing.py` | DRC/LVS clean; Measure 7 out of band |
-| `ls_up` | 1.2 V → 3.3 V level shifter, core row cell (CoreSite, double height 7.56 µm, 17.28 µm wide), VDDIO on an in-cell Metal2 bar; tt 10 fF 0.33/0.61 ns vs kit LevelUp 0.53/0.62 ns (schematic netlist, reports/ls_row.md) | DRC clean alone and in a row between kit stdcells, LVS clean |
-| `ls_dn` | 3.3 V → 1.2 V level shifter, core row cell (6.24 × 7.56 µm), hv inverter then lv inverter on VDD | DRC clean alone and in a row, LVS clean |
+| `ls_up` | 1.2 V → 3.3 V level shifter, core row cell (CoreSite, double height 7.56 µm, 17.28 µm wide), VDDIO on an in-cell Metal2 bar; tt 10 fF 0.33/0.61 ns vs kit LevelUp 0.53/0.62 ns (schematic netlist, reports/ls_row.md); tap contacts on the kit's site phase; routed among kit cells under the platform's power grid (reports/rowblock.md: the grid needs the PDN guard, chip/pdn_guard.tcl) | DRC clean alone, in a row between kit stdcells and with kit rows above and below, LVS clean |
+| `ls_dn` | 3.3 V → 1.2 V level shifter, core row cell (6.24 × 7.56 µm), hv inverter then lv inverter on VDD | DRC clean alone, in a row and with kit rows above and below, LVS clean |
 | `vm_driver` | lane (cell of cells, 10 slots = 800 µm, CLASS PAD OUTPUT): paper Fig. 4 voltage-mode driver from instances of `vm_ea_p`, `vm_ea`, `vm_slice` ×2 each, `rterm_rppd`, `vm_fb` and two `vm_pad` (PADP/PADN pad pins with the kit ESD) (R = 1 kΩ ×2, V_C = VDDIO/2 divider 2 × 10 kΩ), Metal3 routing over y 150–176 | DRC clean, kit LVS + netgen match vs its hierarchical schematic |
 | `hybrid_tx` | lane, 9 slots = 720 µm: `vm_driver` slots + `hyb_isrc` (Fig. 6); A fans out to `vm_in` (R_in 1.94 kΩ) and `isrc_in` on matched Metal1 branches (`asdrvck skew --pair A:vm_in,A:isrc_in`) | DRC clean, kit LVS + netgen match vs its hierarchical schematic |
 
