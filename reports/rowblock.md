@@ -86,11 +86,20 @@ build/hB2, then pdn_vias.tcl on 2_floorplan.odb:
 
 | chip flow | guard | ls_dn placed at PDN | power-grid vias inside ls_up/ls_dn |
 |---|---|---|---|
-| as committed before (HEAD chip/) | no | no (placer, later) | 30 (5 or 10 in 4 of 8 ls_up) of 3323 |
+| chip/ before 1e79323 | no | no (placer, later) | 30 (5 or 10 in 4 of 8 ls_up) of 3323 |
 | with the change | yes: 81 obstructions (9 cells × 9 layers), removed after | yes, FIRM | **0** of 3288 |
 
-The block keeps the 24 obstructions it had before (none left by the guard). Not run here: the rest of the chip
-flow (routing, merged-GDS DRC/LVS, ~1 h) — see the report of this task for how far it got.
+The block keeps the 24 obstructions it had before (none left by the guard). The rest of the flow with the change
+(build/hB2/chip, NUM_CORES=2): placement keeps all 9 FIRM (R0, one even row; DPL 0 row-alignment problems),
+detailed routing ends with 0 violations, 6_final.gds merged (ORFS stages 102 s in total by their logs).
+Kit DRC (--no_density) of a clip of 6_final.gds 15 µm around the nine cells (the whole chip takes ~45 min, not
+run; tests/cases/rowblock/clip_drc.py, ~100 s): with the change 666 markers, every one within 3 µm of the clip edge
+(cut shapes, e.g. M1.a 430), **0 on or within 1 µm of a row cell, 0 elsewhere inside**. The same flow from the
+chip/ before 1e79323 (no guard, ls_dn placed by the placer) run to 6_final the same way: V1.a 3, V1.b 2, M2.b 1, M3.b 1 on the
+row cells (the PDN stacks), rest at the clip edge. Kit LVS of the chip (`python -m asdrvck.flow.chip lvs`, schematics
+of this checkout, 114 s): top still no match, 38 of 44 circuits match, now **LS_UP and LS_DN match** (reports/chip.md:
+LS_UP no match, XB a pin, from the PDN stack); no match: LVDS_TX, LVDS_RX, LVDS_C, VM_DRIVER__VM_PAD (the pads' ESD
+diodes, as in reports/chip.md; LVDS_C has had its ESD since 8c081f8), hence the top and VM_DRIVER skipped.
 
 ## Commands
 
@@ -108,3 +117,8 @@ flow (routing, merged-GDS DRC/LVS, ~1 h) — see the report of this task for how
     (cd $W && ODB=orfs/results/ihp-sg13g2/rowblock/base/2_floorplan.odb openroad -exit -no_splash -no_init \
       /work/main/tests/cases/rowblock/pdn_vias.tcl)
     PDK=ihp-sg13g2 .venv/bin/pytest -q tests/test_ls_row.py
+    # chip/ with the guard (inputs as `make chip-flow` makes them, into C=build/hB2/chip, LEFs/GDS of build/hB2)
+    (cd $C && env -u PDK make -f /opt/orfs/flow/Makefile FLOW_HOME=/opt/orfs/flow NUM_CORES=2 \
+      DESIGN_CONFIG=/work/main/chip/config.mk WORK_HOME=$C/orfs CHIP_LEF_DIR=$C/lef CHIP_GDS_DIR=$C/gds CHIP_BUILD=$C)
+    .venv/bin/python tests/cases/rowblock/clip_drc.py $C/orfs/results/ihp-sg13g2/asdrvck_chip/base $C/clip $C/ls_insts.txt
+    .venv/bin/python -m asdrvck.flow.chip lvs --work $C/orfs --out $C/lvsout --build build/hB2
