@@ -5,6 +5,20 @@ Written by `python -m asdrvck.flow.chip report --out build/chip_clone3/build/chi
 commit 8f4ae38); paths below (build/chip/…) are in that clone. Every number is read from those results (commands
 in each section); chip/NOTES.md, appended at the end, says how the chip is built and what the sign-off found.
 
+## Since this run (2026-12-16, later the same day): the row cells under the power grid — not a new `make chip`
+
+The results below are from the run named above. Changed since, and measured on a partial re-run (not a fresh-clone
+`make chip`, whose kit DRC of the whole merged GDS takes ~45 min and was not run): the row level shifters' tap
+contacts on the kit's site phase and ls_up's VDDIO well 0.24 um below the row above (commit 2733d5d), via OBS in
+every LEF (d46b8d4), and the PDN guard (`chip/pdn_guard.tcl` as ORFS PRE/POST_PDN_TCL, ls_dn placed FIRM beside the
+ls_up before the power grid, 1e79323): OpenROAD's pdngen drops its via stacks through CORE-cell OBS, which shorted
+ls_up's XB to VDD (the "XB becomes a pin" below) and gave the V1.a/V1.b/M2.b/M3.b markers on ls_up. On the chip's ORFS
+flow run to the final GDS in a scratch folder with these changes (reports/rowblock.md has the commands):
+`tests/cases/rowblock/pdn_vias.tcl` counts 0 of 3288 power-grid vias inside the 9 row cells (30, in 4 of the 8
+ls_up, before); routing 0 violations; kit DRC of a clip 15 um around the row cells: 0 markers on them (before:
+V1.a 3, V1.b 2, M2.b 1, M3.b 1); kit LVS of the chip: LS_UP and LS_DN match, 38 of 44 circuits match; the top still
+does not match (the pad cells' ESD diodes in LVDS_TX, LVDS_RX, LVDS_C, VM_DRIVER__VM_PAD, below).
+
 ## Run
 
 - `make chip` on this machine: make chip: 1852 s wall (cells, schematics, ORFS, sign-off), 8 cores, 2026-12-16, exit 0
