@@ -9,8 +9,8 @@ names, supplies and temperatures (libs.ref/sg13g2_io/lib/sg13g2_io_<corner>.lib:
 nom_temperature), with the kit's model corners (mos_tt/res_typ, mos_ss/res_wcs, mos_ff/res_bcs).
 Every cell with a lef/<cell>.lef is in every file: area = the LEF SIZE, pg_pins = the LEF's POWER/GROUND pins,
 pins = the LEF's signal pins (direction from the LEF for the untimed ones), read when the file is written.
-Timed cells (SPECS: lshift, lvds_tx, lvds_rx, ls_up, ls_dn) carry NLDM tables; the others (bias, lvds_c, whose
-spec waits in PENDING_SPECS for its three corners, terminations, amplifiers, slices, the lanes vm_driver and
+Timed cells (SPECS: lshift, lvds_tx, lvds_rx, ls_up, ls_dn, lvds_c) carry NLDM tables; the others (bias,
+terminations, amplifiers, slices, the lanes vm_driver and
 hybrid_tx) carry pins and supplies only. A run of some cells replaces those cells; every other timed cell is read
 back from the existing file (results_from_lib: the .lib is the store of a corner's runs) or from the same-named file
 in a --merge folder.
@@ -157,11 +157,6 @@ XREF VBP VBP VDDIO_B VDDIO_B sg13_hv_pmos w=40u l=1u ng=4
         outputs={"X": dict(power="VDD", ground="VSS", swing="full", function="A",
                            arcs=[("A", "positive_unate")])},
         extra="", level=dict(type="HL", main="VDD", inp="VDDIO", out="VDD"), states=("A", "!A")),
-}
-# specs whose tables are not in every corner's file yet (tests/test_liberty.py wants every SPECS cell timed at every
-# corner): simulated with the harness (sim_point, check_arc) but written with pins only. A cell moves into SPECS
-# when `python -m asdrvck.liberty --cells <cell>` has run at the three corners.
-PENDING_SPECS = {
     # lvds_c: two ports carrying the same data (verilog/asdrvck.v: OUTUP = OUTDP = DP, OUTUN = OUTDN = DN), each port
     # loaded as lvds_tx's (100 ohm between its pair, the load on each pad pin); both common-mode loops and VBN are
     # inside the cell, VBP as the bias cell makes it (IREF 100 uA into its MPD 2 x 3.43 / 0.50, cells/bias.py; the
@@ -185,6 +180,11 @@ RLU OUTUP OUTUN 100
 RLD OUTDP OUTDN 100
 .options klu
 """, level=None, states=("DP&!DN", "!DP&DN"), pex=dict(top_labels_only=True)),
+}
+# specs whose tables are not in every corner's file yet (tests/test_liberty.py wants every SPECS cell timed at every
+# corner): simulated with the harness (sim_point, check_arc) but written with pins only. A cell moves into SPECS
+# when `python -m asdrvck.liberty --cells <cell>` has run at the three corners.
+PENDING_SPECS = {
 }
 # the kit's sg13g2_LevelUp, simulated from its CDL (ports renamed to ours) for reports/liberty.md only
 REF_SPECS = {
@@ -869,11 +869,9 @@ def views_section(lib_dir: Path) -> str:
           "today's lvds_tx holds only its sg13_hv_nmos/pmos), so their "
           "capacitance on the pad nets is in none of the tables. `tests/test_liberty.py::test_arc_resimulated_"
           "matches_table` re-simulates one arc per timed cell on the layout as built now (typ, middle point) and "
-          "holds it within 10 % of the table. Not timed yet: `lvds_c` (its bench is `PENDING_SPECS['lvds_c']` in "
-          "asdrvck/liberty.py, outputs on each port's differential voltage; on 2026-12-16 its typ corner ran "
-          "complete, 49 points and the static states in 24 min at 2-3 ngspice jobs on the shared machine, 30 s to "
-          "6 min a point on its 39k-resistor Magic RC netlist, middle point DP→OUTUP 0.298 / 0.298 ns; slow and "
-          "fast were not made in time, and a cell is timed in these files only with all three), the lanes `vm_driver` "
+          "holds it within 10 % of the table. `lvds_c` on today's layout (after its kit ESD, commit 8c081f8; subcell "
+          "labels stripped, outputs on each port's differential voltage), 2026-12-16, 49 points and the static "
+          "states per corner at 2-3 ngspice jobs on the shared machine: typ 24 min (17:48-18:12 UTC), slow and fast 14 min together at 3 jobs (18:16-18:30; 5 of their points and slow's static states ran before, 17:53-18:14), 20 s to 6 min a point on its 39k-resistor Magic RC netlist. Not timed: the lanes `vm_driver` "
           "(current-summing inputs, proof_eye_vm.spice) and `hybrid_tx` (a 720 µm Magic RC netlist: no time on this "
           "machine today), and the analog cells.",
           "", "## OpenSTA through the kit's pad", "",

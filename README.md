@@ -24,8 +24,7 @@ reports/pex.md; in Python `asdrvck.pex.extract(cell, tool='magic'|'kpex', build_
 `make liberty`: NLDM Liberty of lshift, lvds_tx, lvds_rx at the kit's sg13g2_io corners, ngspice on the Magic RC
 netlists → lib/asdrvck_<corner>.lib and reports/liberty.md (about 25 min per corner on 8 busy cores).
 Every shipped cell is in every corner's file (area and pins from lef/ when written; timing tables for lshift,
-lvds_tx, lvds_rx, ls_up, ls_dn; lvds_c (its bench in `PENDING_SPECS`, tables not yet made: reports/liberty.md), the
-analog cells and lanes with pins and pg_pins only);
+lvds_tx, lvds_rx, ls_up, ls_dn, lvds_c; the analog cells and lanes with pins and pg_pins only);
 `make liberty-views` rewrites them from lef/ without simulating (e.g. after a cell's size changes),
 `make sta-pad` runs OpenSTA on our cells into the kit's IOPadOut4mA (tests/cases/sta_pad.tcl).
 `make kit-xor`: XOR of every cell and subcell against every kit io/stdcell cell, 8 orientations → reports/kit_xor.md.

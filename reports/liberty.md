@@ -31,7 +31,7 @@ Kit numbers from its Liberty (`sg13g2_io_typ_1p2V_3p3V_25C.lib`, slew 0.1 ns, 10
 
 lvds_tx draws its loop current all the time (static power, not leakage); its switching energy per edge is small because the current is steered, not switched. Its 10-90 % transition at 10 pF is set by the 100 Ω termination and load (τ = 50 Ω · 10 pF ≈ 0.5 ns per side).
 
-lvds_c (DP→OUTUP; each port loaded as lvds_tx's, 100 Ω across it and 10 pF on each of the four pad pins; delay and transition on the U port's differential voltage, its pins' common mode being the cell's own loops' to settle) drives two links from one current: 9.66 mW static for both ports against lvds_tx's 11.57 mW for one. Its internal energy is the whole event of both ports and their common-mode loops, booked on OUTUP; its tables are not in the .lib files yet (Library contents).
+lvds_c (DP→OUTUP; each port loaded as lvds_tx's, 100 Ω across it and 10 pF on each of the four pad pins; delay and transition on the U port's differential voltage, its pins' common mode being the cell's own loops' to settle) drives two links from one current: 9.66 mW static for both ports against lvds_tx's 11.57 mW for one. Its internal energy is the whole event of both ports and their common-mode loops, booked on OUTUP.
 
 ## Library contents
 
@@ -44,11 +44,11 @@ Every cell with a LEF is in every corner's file (`python -m asdrvck.liberty --wr
 | lvds_rx | 160 × 180 | 28800 | INP→OUT | 0.843 / 1.532 | 1.103 / 1.855 | 0.698 / 1.355 |
 | ls_up | 17.28 × 7.56 | 130.637 | A→X | 0.722 / 1.068 | 1.596 / 1.948 | 0.432 / 0.696 |
 | ls_dn | 6.24 × 7.56 | 47.1744 | A→X | 0.200 / 0.542 | 0.354 / 0.783 | 0.093 / 0.398 |
+| lvds_c | 320 × 180 | 57600 | DP→OUTUP | 0.298 / 0.298 | 0.304 / 0.303 | 0.295 / 0.298 |
 | bias | 80 × 180 | 14400 | - | - | - | - |
 | bias_aux | 80 × 180 | 14400 | - | - | - | - |
 | hyb_isrc | 80 × 180 | 14400 | - | - | - | - |
 | hybrid_tx | 720 × 180 | 129600 | - | - | - | - |
-| lvds_c | 320 × 180 | 57600 | - | - | - | - |
 | lvds_cmfb | 80 × 180 | 14400 | - | - | - | - |
 | rterm_rppd | 80 × 180 | 14400 | - | - | - | - |
 | rterm_rsil | 80 × 180 | 14400 | - | - | - | - |
@@ -57,7 +57,7 @@ Every cell with a LEF is in every corner's file (`python -m asdrvck.liberty --wr
 | vm_ea_p | 80 × 180 | 14400 | - | - | - | - |
 | vm_slice | 80 × 180 | 14400 | - | - | - | - |
 
-Provenance: the lshift, lvds_tx and lvds_rx tables were characterised (typ and slow: commits 68ce04a, 9b701dc; fast on 2026-12-16, 5740 s at 3 jobs on a loaded machine) on the layouts before the ESD / two-slot pad change (commit 9fae1ec); ls_up and ls_dn on today's. Magic does not extract the kit ESD devices (the Magic RC netlist of today's lvds_tx holds only its sg13_hv_nmos/pmos), so their capacitance on the pad nets is in none of the tables. `tests/test_liberty.py::test_arc_resimulated_matches_table` re-simulates one arc per timed cell on the layout as built now (typ, middle point) and holds it within 10 % of the table. Not timed yet: `lvds_c` (its bench is `PENDING_SPECS['lvds_c']` in asdrvck/liberty.py, outputs on each port's differential voltage; on 2026-12-16 its typ corner ran complete, 49 points and the static states in 24 min at 2-3 ngspice jobs on the shared machine, 30 s to 6 min a point on its 39k-resistor Magic RC netlist, middle point DP→OUTUP 0.298 / 0.298 ns; slow and fast were not made in time, and a cell is timed in these files only with all three), the lanes `vm_driver` (current-summing inputs, proof_eye_vm.spice) and `hybrid_tx` (a 720 µm Magic RC netlist: no time on this machine today), and the analog cells.
+Provenance: the lshift, lvds_tx and lvds_rx tables were characterised (typ and slow: commits 68ce04a, 9b701dc; fast on 2026-12-16, 5740 s at 3 jobs on a loaded machine) on the layouts before the ESD / two-slot pad change (commit 9fae1ec); ls_up and ls_dn on today's. Magic does not extract the kit ESD devices (the Magic RC netlist of today's lvds_tx holds only its sg13_hv_nmos/pmos), so their capacitance on the pad nets is in none of the tables. `tests/test_liberty.py::test_arc_resimulated_matches_table` re-simulates one arc per timed cell on the layout as built now (typ, middle point) and holds it within 10 % of the table. `lvds_c` on today's layout (after its kit ESD, commit 8c081f8; subcell labels stripped, outputs on each port's differential voltage), 2026-12-16, 49 points and the static states per corner at 2-3 ngspice jobs on the shared machine: typ 24 min (17:48-18:12 UTC), slow and fast 14 min together at 3 jobs (18:16-18:30; 5 of their points and slow's static states ran before, 17:53-18:14), 20 s to 6 min a point on its 39k-resistor Magic RC netlist. Not timed: the lanes `vm_driver` (current-summing inputs, proof_eye_vm.spice) and `hybrid_tx` (a 720 µm Magic RC netlist: no time on this machine today), and the analog cells.
 
 ## OpenSTA through the kit's pad
 
