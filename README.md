@@ -21,7 +21,7 @@ views agreement checks, `make views-check`).
 build/pex/<cell>/<cell>.magic_rc.spice / .kpex_c.spice (drop-in for build/<cell>.spice: same subckt, LEF pin order),
 reports/pex.md; in Python `asdrvck.pex.extract(cell, tool='magic'|'kpex', build_dir='build')` (Magic options:
 `mode='c'` capacitance only, `top_labels_only=True` without the subcells' labels, see reports/faults.md).
-`make liberty`: NLDM Liberty of lshift, lvds_tx, lvds_rx at the kit's sg13g2_io corners, ngspice on the Magic RC
+`make liberty`: NLDM Liberty of the timed cells (lshift, lvds_tx, lvds_rx, ls_up, ls_dn, lvds_c) at the kit's sg13g2_io corners, ngspice on the Magic RC
 netlists → lib/asdrvck_<corner>.lib and reports/liberty.md (about 25 min per corner on 8 busy cores).
 Every shipped cell is in every corner's file (area and pins from lef/ when written; timing tables for lshift,
 lvds_tx, lvds_rx, ls_up, ls_dn, lvds_c; the analog cells and lanes with pins and pg_pins only);
