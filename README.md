@@ -118,7 +118,10 @@ the abutment connectivity tests (rails and guard rings one net across every boun
 (`--no_density`) of the abutment windows: every boundary of our ring cells side by side, mirrored and between kit
 pads and fillers, less the kit cells' own markers (`ASDRVCK_ABUT_DRC=0` skips it). Not in it: `make chip` (~1 h),
 the full `make proof` / `make mc` sweeps.
-Time (`/usr/bin/time bash .ci/run` on a clean clone, `CI=true`): 8 cores, d054d70 (before the abutment-window DRC
-joined), machine otherwise idle: 1537 s = 25 min 37 s. 2 cores (`taskset -c 6,7`, the other 6 cores busy with other
-work), 7c6d84c (before the abutment-window DRC joined): 3527 s = 58 min 47 s (571 passed, 7 skipped, 1 xfailed).
-The abutment-window DRC alone: 228 s on 6 cores.
+Time (`/usr/bin/time bash .ci/run` on a clean clone, `CI=true`): 8 cores, 8784ae4, machine otherwise idle:
+1683 s = 28 min 3 s (645 passed, 6 skipped; 4666 s user CPU, 282 % CPU: most of the suite runs one tool at a time).
+2 cores (`taskset -c 6,7`, the other 6 cores busy with other work), e0c4bb0 (before the kit-rows-above/below DRC of
+tests/test_ls_row.py, the via-OBS views checks and lvds_c's Liberty arc joined): 3464 s = 57 min 43 s (598 passed,
+6 skipped, 17 xfailed). Longest items on those 2 cores: tests/test_proof.py's extraction and benches 960 s, kit DRC
+of every cell 325 s, the vectors on extracted netlists 323 s, the abutment-window kit DRC 268 s, the loop-stability
+benches 263 s, the cells' kit LVS + netgen 246 s, the Monte Carlo 211 s.
