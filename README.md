@@ -112,7 +112,8 @@ kit LVS (deep) and Magic + netgen against the independent xschem schematics, our
 faults and the damage suite, the views agreement checks (LEF = rebuilt LEF, LEF pins on their GDS nets, the same pins
 in LEF / Verilog / schematic / Liberty), the Verilog testbenches and the same vectors on Magic-extracted netlists at
 mos_tt and mos_ss, the tt extracted benches of `make proof`, the loop-stability and termination benches, a
-re-simulated Liberty arc per characterised cell, and the row-cell level shifters between kit stdcells.
+re-simulated Liberty arc per characterised cell, and the row-cell level shifters between kit stdcells and with kit
+rows above and below; the views checks include that the LEF's OBS and pins cover every metal and cut shape.
 It also runs the density deck's planted faults, the 20-sample Monte Carlo, lvds_c's two-port operating point and
 the abutment connectivity tests (rails and guard rings one net across every boundary), and the kit DRC
 (`--no_density`) of the abutment windows: every boundary of our ring cells side by side, mirrored and between kit
