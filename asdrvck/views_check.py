@@ -128,17 +128,25 @@ def _fmt_box(b):
     return f"({b.left:.3f},{b.bottom:.3f};{b.right:.3f},{b.top:.3f})"
 
 
-def lef_vs_gds(gds: Path, lef: Path, cell: str) -> list[str]:
-    """Findings of check 2 (empty when every LEF pin is on its net's metal and every GDS pin is in the LEF)."""
+def _gds_and_macro(gds: Path, lef: Path, cell: str):
+    """(layout, top cell, LEF macro, connectivity) of `cell`, or a one-line finding when either view lacks it."""
     ly = kdb.Layout()
     ly.read(str(gds))
     top = ly.cell(cell)
     if top is None:
-        return [f"{gds}: no cell {cell}"]
+        return f"{gds}: no cell {cell}"
     macro = read_lef(lef).macros.get(cell)
     if macro is None:
-        return [f"{lef}: no MACRO {cell}"]
-    con = Connectivity(ly, top)
+        return f"{lef}: no MACRO {cell}"
+    return ly, top, macro, Connectivity(ly, top)
+
+
+def lef_vs_gds(gds: Path, lef: Path, cell: str) -> list[str]:
+    """Findings of check 2 (empty when every LEF pin is on its net's metal and every GDS pin is in the LEF)."""
+    loaded = _gds_and_macro(gds, lef, cell)
+    if isinstance(loaded, str):
+        return [loaded]
+    ly, top, macro, con = loaded
     out = []
     lef_rects = {}   # (pin, layer) -> Region
     for pin in macro.pins.values():
@@ -187,15 +195,10 @@ def lef_covers_gds(gds: Path, lef: Path, cell: str, layers=tuple(METAL_STACK)) -
     the net of that shape. A shape outside both is invisible to a router, which may put its own wire or via on or
     beside it (a short, or a spacing/via-size fault in the merged GDS); a PIN over metal of another net lets the
     router connect that net to the pin."""
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    top = ly.cell(cell)
-    if top is None:
-        return [f"{gds}: no cell {cell}"]
-    macro = read_lef(lef).macros.get(cell)
-    if macro is None:
-        return [f"{lef}: no MACRO {cell}"]
-    con = Connectivity(ly, top)
+    loaded = _gds_and_macro(gds, lef, cell)
+    if isinstance(loaded, str):
+        return [loaded]
+    ly, top, macro, con = loaded
     out = []
     for layer in layers:
         drawn = kdb.Region(top.begin_shapes_rec(_li(ly, layer))).merged()

@@ -166,20 +166,22 @@ def test_liberty_reader_and_area(tmp_path):
     assert "area 1000.0 is not the LEF SIZE area 14400" in text
 
 
-def test_lef_obs_rect_removed_is_found(built_cells, tmp_path):
-    """A copy of ls_up's LEF with its first Metal2 OBS rect removed: that metal is reported, nothing else."""
+@pytest.mark.parametrize("layer", ["Metal2", "Via1"])
+def test_lef_obs_rect_removed_is_found(built_cells, tmp_path, layer):
+    """A copy of ls_up's LEF with its first OBS rect on `layer` removed: that shape is reported, nothing else."""
+    layers = METALS if layer.startswith("Metal") else CUTS
     b = built_cells["ls_up"]
     text = b["lef"].read_text()
-    m = re.search(r"^  OBS\n.*?^    LAYER Metal2 ;\n(\s+RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;\n)", text,
+    m = re.search(rf"^  OBS\n.*?^    LAYER {layer} ;\n(\s+RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;\n)", text,
                   re.M | re.S)
-    assert m, "ls_up's LEF has no Metal2 OBS"
+    assert m, f"ls_up's LEF has no {layer} OBS"
     bad = tmp_path / "ls_up.lef"
     bad.write_text(text[:m.start(1)] + text[m.end(1):])
     x1, y1, x2, y2 = (float(m.group(i)) for i in range(2, 6))
-    f = vc.lef_covers_gds(b["gds"], bad, "ls_up", layers=METALS)
-    assert f == [f"GDS Metal2 ({x1:.3f},{y1:.3f};{x2:.3f},{y2:.3f}) is under no LEF rect on Metal2 "
+    f = vc.lef_covers_gds(b["gds"], bad, "ls_up", layers=layers)
+    assert f == [f"GDS {layer} ({x1:.3f},{y1:.3f};{x2:.3f},{y2:.3f}) is under no LEF rect on {layer} "
                  "(neither a PIN nor an OBS)"], f
-    assert vc.lef_covers_gds(b["gds"], b["lef"], "ls_up", layers=METALS) == []
+    assert vc.lef_covers_gds(b["gds"], b["lef"], "ls_up", layers=layers) == []
 
 
 def test_lef_pin_over_another_net_is_found(built_cells, tmp_path):
@@ -194,21 +196,6 @@ def test_lef_pin_over_another_net_is_found(built_cells, tmp_path):
     f = vc.lef_covers_gds(b["gds"], bad, "ls_up", layers=METALS)
     assert any(s.startswith("LEF pin A Metal2") and "of net X at" in s for s in f), f
     assert any(s.startswith("LEF pin X Metal2") and "of net A at" in s for s in f), f
-
-
-def test_lef_cut_obs_removed_is_found(built_cells, tmp_path):
-    """A copy of ls_up's LEF with its first Via1 OBS rect removed: that cut is reported, nothing else."""
-    b = built_cells["ls_up"]
-    text = b["lef"].read_text()
-    m = re.search(r"^  OBS\n.*?^    LAYER Via1 ;\n(\s+RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;\n)", text,
-                  re.M | re.S)
-    assert m, "ls_up's LEF has no Via1 OBS"
-    bad = tmp_path / "ls_up.lef"
-    bad.write_text(text[:m.start(1)] + text[m.end(1):])
-    x1, y1, x2, y2 = (float(m.group(i)) for i in range(2, 6))
-    f = vc.lef_covers_gds(b["gds"], bad, "ls_up", layers=CUTS)
-    assert f == [f"GDS Via1 ({x1:.3f},{y1:.3f};{x2:.3f},{y2:.3f}) is under no LEF rect on Via1 "
-                 "(neither a PIN nor an OBS)"], f
 
 
 def test_cut_obs_over_free_room_is_found(built_cells):
