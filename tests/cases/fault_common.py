@@ -15,6 +15,7 @@ Each fault script derives a faulty copy of a CLEAN BUILT cell (`asdrvck build ce
 """
 from __future__ import annotations
 
+import re
 import sys
 from pathlib import Path
 
@@ -73,6 +74,26 @@ def write(ly, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(path))
+    return path
+
+
+def move_lef_pin(text: str, pin: str, new_rect) -> tuple[str, tuple]:
+    """LEF text with the one RECT of PIN `pin` replaced by new_rect(x1, y1, x2, y2) -> (x1, y1, x2, y2) (µm);
+    returns the new text and the pin's original rect."""
+    m = re.search(rf"^  PIN {pin}\n.*?^  END {pin}\n", text, re.M | re.S)
+    if not m:
+        raise RuntimeError(f"PIN {pin} not in the LEF")
+    rects = re.findall(r"RECT ([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+) ;", m.group(0))
+    assert len(rects) == 1, f"PIN {pin}: expected one RECT"
+    old = tuple(map(float, rects[0]))
+    new = m.group(0).replace(" ".join(rects[0]), " ".join(f"{v:.3f}" for v in new_rect(*old)))
+    return text[:m.start()] + new + text[m.end():], old
+
+
+def write_text(text: str, path) -> Path:
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
     return path
 
 

@@ -11,9 +11,6 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
 import fault_common as fc  # noqa: E402
-from fault_pins_offgrid import pin_block  # noqa: E402
-
-import re  # noqa: E402
 
 CELL, DECK = "ls_up", "pins"
 TITLE = "LEF pin A drawn 0.16 um across (Metal1's minimum width) on Metal2, whose track width is 0.20 um"
@@ -23,17 +20,11 @@ EXPECT = {"category": "too_narrow", "at": (2.40, 2.35), "words": ["pin A", "0.16
 
 
 def derive(clean, out):
-    text = Path(clean["lef"]).read_text()
-    m = pin_block(text, PIN)
-    rects = re.findall(r"RECT ([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+) ;", m.group(0))
-    assert len(rects) == 1, f"PIN {PIN}: expected one RECT"
-    x1, y1, x2, y2 = map(float, rects[0])
-    xc = (x1 + x2) / 2
-    new = m.group(0).replace(" ".join(rects[0]), f"{xc - WIDTH / 2:.3f} {y1:.3f} {xc + WIDTH / 2:.3f} {y2:.3f}")
-    path = Path(out) / f"{CELL}_pins_narrow.lef"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text[:m.start()] + new + text[m.end():])
-    return path
+    def narrow(x1, y1, x2, y2):
+        xc = (x1 + x2) / 2
+        return xc - WIDTH / 2, y1, xc + WIDTH / 2, y2
+    text, _ = fc.move_lef_pin(Path(clean["lef"]).read_text(), PIN, narrow)
+    return fc.write_text(text, Path(out) / f"{CELL}_pins_narrow.lef")
 
 
 def deck_args(path):

@@ -7,13 +7,11 @@ track (OBS above, the column's OBS below) nor through a via up to Metal3.
 """
 from __future__ import annotations
 
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
 import fault_common as fc  # noqa: E402
-from fault_pins_offgrid import pin_block  # noqa: E402
 
 CELL, DECK = "lvds_tx", "pins"
 TITLE = "LEF pin DP pulled 2 µm inside the cell under an OBS on Metal2 and Metal3 (not reachable)"
@@ -23,21 +21,12 @@ EXPECT = {"category": "unreachable", "at": (99.84, 177.0), "words": ["pin DP unr
 
 
 def derive(clean, out):
-    text = Path(clean["lef"]).read_text()
-    m = pin_block(text, PIN)
-    rects = re.findall(r"RECT ([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+) ;", m.group(0))
-    assert len(rects) == 1, f"PIN {PIN}: expected one RECT"
-    x1, y1, x2, y2 = map(float, rects[0])
-    new = m.group(0).replace(" ".join(rects[0]), f"{x1:.3f} {y1 - DROP:.3f} {x2:.3f} {y2 - DROP:.3f}")
-    text = text[:m.start()] + new + text[m.end():]
+    text, (x1, y1, x2, y2) = fc.move_lef_pin(Path(clean["lef"]).read_text(), PIN,
+                                             lambda x1, y1, x2, y2: (x1, y1 - DROP, x2, y2 - DROP))
     obs = (f"    LAYER Metal2 ;\n      RECT {x1:.3f} {y2 - DROP:.3f} {x2:.3f} {y2:.3f} ;\n"
            f"    LAYER Metal3 ;\n      RECT {x1 - 1:.3f} {y1 - DROP - 1:.3f} {x2 + 1:.3f} {y2:.3f} ;\n")
     k = text.index("  OBS\n") + len("  OBS\n")
-    text = text[:k] + obs + text[k:]
-    path = Path(out) / f"{CELL}_pins_obs.lef"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-    return path
+    return fc.write_text(text[:k] + obs + text[k:], Path(out) / f"{CELL}_pins_obs.lef")
 
 
 def deck_args(path):

@@ -6,7 +6,6 @@ The LEF the build writes for lvds_tx (two pad slots, the driver core at x 40) ha
 """
 from __future__ import annotations
 
-import re
 import sys
 from pathlib import Path
 
@@ -21,24 +20,9 @@ SHIFT = 0.24                                 # half the tech LEF Metal2 PITCH 0.
 EXPECT = {"category": "off_track_wide", "at": (60.24, 179.0), "words": ["pin DN", "0.240 um off"]}
 
 
-def pin_block(text, pin):
-    m = re.search(rf"^  PIN {pin}\n.*?^  END {pin}\n", text, re.M | re.S)
-    if not m:
-        raise RuntimeError(f"PIN {pin} not in the LEF")
-    return m
-
-
 def derive(clean, out):
-    text = Path(clean["lef"]).read_text()
-    m = pin_block(text, PIN)
-    rects = re.findall(r"RECT ([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+) ;", m.group(0))
-    assert len(rects) == 1, f"PIN {PIN}: expected one RECT"
-    x1, y1, x2, y2 = map(float, rects[0])
-    new = m.group(0).replace(" ".join(rects[0]), f"{x1 + SHIFT:.3f} {y1:.3f} {x2 + SHIFT:.3f} {y2:.3f}")
-    path = Path(out) / f"{CELL}_pins_offgrid.lef"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text[:m.start()] + new + text[m.end():])
-    return path
+    text, _ = fc.move_lef_pin(Path(clean["lef"]).read_text(), PIN, lambda x1, y1, x2, y2: (x1 + SHIFT, y1, x2 + SHIFT, y2))
+    return fc.write_text(text, Path(out) / f"{CELL}_pins_offgrid.lef")
 
 
 def deck_args(path):
