@@ -119,8 +119,9 @@ the abutment connectivity tests (rails and guard rings one net across every boun
 (`--no_density`) of the abutment windows: every boundary of our ring cells side by side, mirrored and between kit
 pads and fillers, less the kit cells' own markers (`ASDRVCK_ABUT_DRC=0` skips it). Not in it: `make chip` (~1 h),
 the full `make proof` / `make mc` sweeps.
-Time (`/usr/bin/time bash .ci/run` on a clean clone, `CI=true`): 8 cores, 8784ae4, machine otherwise idle:
-1683 s = 28 min 3 s (645 passed, 6 skipped; 4666 s user CPU, 282 % CPU: most of the suite runs one tool at a time).
+Time (`/usr/bin/time bash .ci/run` on a clean clone, `CI=true`): 8 cores, 9ff3b8e, machine otherwise idle:
+1462 s = 24 min 22 s (645 passed, 6 skipped; 4120 s user CPU, 287 % CPU: most of the suite runs one tool at a time;
+8784ae4 took 1683 s = 28 min 3 s).
 2 cores (`taskset -c 6,7`, the other 6 cores busy with other work), e0c4bb0 (before the kit-rows-above/below DRC of
 tests/test_ls_row.py, the via-OBS views checks and lvds_c's Liberty arc joined): 3464 s = 57 min 43 s (598 passed,
 6 skipped, 17 xfailed). Longest items on those 2 cores: tests/test_proof.py's extraction and benches 960 s, kit DRC
